@@ -1,0 +1,3 @@
+{% include "_stimulus.ctl" %}
+meas tran {{ tag }}_charge integ i(v{{ pin | lower }}) from={{ watch }} to={{ stop }}
+destroy all

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding
+below is a failing case they worked through, with the fix that the plan took and the test or run that now covers it.
+Findings whose part is not built yet are marked open, and their rule stands in the part's row of ``signoff/pending``.
+A second set of cases (S1 to S5) came later from a reading of the plan alone, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - DHLx1 setup at 0.70 V: Q follows D long before CLK falls, so a clock-to-output pushout rule finds no output
+       edge and the bracket never holds. Latch hold, ICG disable and removal have no output edge either.
+     - high
+     - One pass rule per arc kind: flop setup and hold by CLK-QN pushout, latch setup by D-Q pushout from the D edge,
+       latch hold by the output staying within 10 % of VDD of its rail and ending there.
+     - Every setup and hold table of DFFHQNx1, DHLx1 and DLLx1 is bisected in ``make``; the rule limits are in
+       ``tests/test_search.py``; a separation sweep in a deck of its own puts DHLx1 setup (D rising, 40/40 ps)
+       between a failing run at minus 2 ps and a passing run at plus 2 ps (``tests/test_second_simulation.py``).
+       ICG disable and removal: open, with their cells.
+   * - R2
+     - Fitting log(energy) fails on the zero and negative energies that flops have.
+     - high
+     - Energies and constraints stay linear wherever they are stored or fitted.
+     - Tables store energies in fJ as measured, negative ones included. The fit is open (regression not built).
+   * - R3
+     - A DHLx1 description with DLLx1's enable makes every deck fail to measure, which is a crash and not a caught
+       fault.
+     - high
+     - A cell probe checks the declared enable level against the transistors before any deck.
+     - Open: probe not built.
+   * - R4
+     - CI on two cores from the plan's figures is about 65 minutes.
+     - high
+     - Bisection from the neighbouring point's value plus and minus 5 ps; each session prints its transient count.
+     - ``make`` prints transients and ngspice core-seconds per cell; the CI time on two cores is given with each
+       change. The box sample is open.
+   * - R5
+     - A crossover supply read from predicted tables can land anywhere, since the regression's error is larger than the
+       temperature effect near 0.70 V.
+     - high
+     - Inversion figures come from direct sweeps.
+     - Open: inversion report not built.
+   * - R6
+     - signoff judges every listed cell at every corner of a configuration, so cells built at other conditions fail.
+     - high
+     - One configuration per set of conditions.
+     - ``signoff/metherm.toml`` holds the three cells at tt_0p70v_25c and runs whole in CI. The box and release
+       configurations are open.
+   * - R7
+     - Per-state tables of the larger cells exceed 50 KB.
+     - high
+     - Index lines equal to the template's are left out, values carry 5 significant digits, indentation is two spaces.
+       No side states are merged (see S3).
+     - ``tests/test_liberty.py`` writes a flop with every leakage and power state and one added index point per axis,
+       under 50 KB. The per-cell sizes of the CI run are in the README.
+   * - R8
+     - A session that keeps every plot grows by about 1.2 MB a transient.
+     - high
+     - Each session saves only the vectors its measures read and destroys its plots after every point.
+     - ``tests/test_ngspice.py`` runs 20 points in one session and holds its peak memory within 10 % of the peak after
+       2 points. Each cell's peak is printed by ``make``.
+   * - R9
+     - Yosys mapping and chains need cells that the box libraries do not hold.
+     - high
+     - They run only on complete libraries.
+     - Open: mapping and chains not built.
+   * - R10
+     - In a toggling flop chain the measured energy also holds the charging of QN and D, so it cannot equal the arc's
+       Liberty energy alone.
+     - medium
+     - Compare with the matching sum of Liberty figures.
+     - Open: chains not built. The arc energy itself is held against a 2 ns window in a deck of its own, within 5 %
+       for both edges of DHLx1 D-Q (``tests/test_second_simulation.py``).
+   * - R11
+     - The DHLx1 fault changes every DHLx1 deck, so its build reruns all training sessions.
+     - high
+     - Each fault's build remakes only what its check reads.
+     - Open: faults not built.
+   * - S1
+     - ICG hold of falling ENA judged by GCLK staying low fails at every safe separation, so hold is written near
+       minus the setup.
+     - high
+     - Split rule: falling ENA or SE hold passes when GCLK gives its full pulse within 10 % of relaxed delay and width;
+       rising ENA or SE hold and disable setup when GCLK stays below 10 % of VDD.
+     - Not built yet; the rule stands in the ICGx3 row of ``signoff/pending``.
+   * - S2
+     - Constraint and energy tables are checked only at grid points, so interpolation between points can be 4 ps off.
+     - high
+     - The unseen-point check covers constraint and energy tables too, and adds index points on a miss.
+     - Not built yet; listed in ``signoff/pending``.
+   * - S3
+     - Merging side states that agree within 5 % can leave the merged state outside the 2 ps or 5 % bound.
+     - medium
+     - The writer merges no side states. A merge, when one is needed, must keep every merged state within the final
+       bounds.
+     - No merge is written; the rule stands in ``signoff/pending``.
+   * - S4
+     - Index points added per condition break a regression per table entry.
+     - medium
+     - One index grid per cell and table, the union of what every training condition needs.
+     - Not built yet; the rule stands in the regression row of ``signoff/pending``.
+   * - S5
+     - On QN, RESETN drives the output high, so RESETN-QN is a preset arc and SETN-QN a clear arc, not the reverse.
+     - high
+     - Write RESETN-QN as preset and SETN-QN as clear, with the ff group matched to its state variable.
+     - Not built yet; the rule stands in the DFFASRHQNx1 row of ``signoff/pending``.

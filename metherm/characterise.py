@@ -1,0 +1,462 @@
+import dataclasses
+import hashlib
+import itertools
+import json
+import math
+import time
+from pathlib import Path
+
+import jinja2
+
+from . import cells as cellmodel
+from . import kit, rules, search
+from .ngspice import Session, SimulationError, measures
+from .stimulus import PS, Edge, Thresholds, edge_span, pwl, pwl_text
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+FF = 1e-15
+FAST_PS = 10.0  # slew of the edges that only set a state up
+RELAXED_PS = 1000.0  # separation at which a constraint's reference delay is taken
+CAPACITANCE_SLEW_PS = 20.0
+LEAKAGE_SETTLE = 200e-9
+PROCESS_PACE = {"tt": 1.0, "ff": 0.8, "ss": 1.6}
+# Tolerances by kind of trial. Delay, slew, energy and capacitance are fine; a constraint trial is coarse, since only its
+# pass or fail is read. At ngspice's default abstol of 1 pA, BSIM-CMG through OSDI takes about 20 Newton iterations a
+# time point; 0.1 nA cuts that sevenfold. Leakage currents are a few hundred pA, so leakage trials keep the default 1 pA.
+ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10), "leakage": (1.0, 1e-12)}  # (trtol, abstol)
+# BSIM-CMG through OSDI now and then drives ngspice's time step to nothing on a slow ramp ("Timestep too small").
+# Such a transient is run again with the other truncation setting, then with a quarter of the step limit as well.
+RETRIES = ((True, 1), (True, 4), (False, 4))  # (other trtol, step limit divided by)
+
+# Files whose text decides a result: a change to any of them reruns the cell.
+METHOD_FILES = ["metherm/characterise.py", "metherm/rules.py", "metherm/search.py", "metherm/stimulus.py",
+                "metherm/ngspice.py", *sorted(f"decks/{path.name}" for path in DECKS.iterdir())]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+@dataclasses.dataclass
+class Point:
+    """Measured values of one trial, by measure name without its tag."""
+
+    values: dict
+    deck: str
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+
+class Bench:
+    """One cell at one condition in one ngspice session."""
+
+    def __init__(self, cell, condition, header, kit_folder, run_folder):
+        self.cell, self.condition, self.header = cell, condition, header
+        self.vdd = condition.vdd
+        self.thresholds = Thresholds.from_header(header)
+        self.pace = PROCESS_PACE[condition.process] * (0.7 / self.vdd) ** 2
+        self.templates = environment()
+        netlist = self.netlist = Path(kit_folder, f"{cell.name}.sp").resolve()
+        ports = json.loads(Path(kit_folder, "cells.json").read_text())[cell.name]["ports"]
+        strangers = set(ports) - {"VDD", "VSS", *cell.inputs, cell.output}
+        if strangers:
+            raise cellmodel.CellError(f"{cell.name}: kit ports {sorted(strangers)} are not described in cells.toml")
+        self.deck_text = self.templates.get_template("cell.sp").render(
+            cell=cell.name, condition=condition.name, models=kit.path(kit.MODELS[condition.process]), netlist=netlist,
+            temp=condition.temp, vdd=self.vdd, trtol=ACCURACY["fine"][0], abstol=ACCURACY["fine"][1], inputs=cell.inputs, ports=ports, output=cell.output)
+        self.run_folder = Path(run_folder)
+        self.session = None
+        self.retries = 0
+        self.tolerances = ACCURACY["fine"]
+        self.leakage_power = None  # W, mean over states; set by leakage(), which runs first
+
+    def start(self):
+        self.session = Session(self.run_folder, self.deck_text)
+        probes = [f"v({pin.lower()})" for pin in (*self.cell.inputs, self.cell.output)]
+        probes += ["i(vvdd)"] + [f"i(v{pin.lower()})" for pin in self.cell.inputs]
+        self.session.send([f"save {' '.join(probes)}"])
+
+    def close(self):
+        if self.session:
+            self.session.close()
+
+    # STIMULUS
+
+    def settle(self, load=0.0):
+        """Time after an edge's ramp for the output to settle, s."""
+        return self.pace * (150 + 25 * load / FF) * PS
+
+    def prime(self, data, load=0.0):
+        """(levels at t=0, edges, time when ready): the cell left holding data with its clock out of enable.
+
+        A flop's output may swing at the priming edge, so ready leaves it time to settle into load. A latch is
+        transparent at t=0, where the operating point already puts its output at the rail.
+        """
+        cell, clock = self.cell, self.cell.clock
+        if cell.kind == "flop":
+            levels = {clock: 1 - cell.active, cell.data: data}
+            high = 80 * PS * self.pace
+            edges = [Edge(clock, 30 * PS, cell.active == 1, FAST_PS * PS),
+                     Edge(clock, 30 * PS + high, cell.active == 0, FAST_PS * PS)]
+            return levels, edges, 30 * PS + high + 60 * PS * self.pace + self.settle(load)
+        levels = {clock: cell.active, cell.data: data}
+        return levels, [Edge(clock, 30 * PS, cell.active == 0, FAST_PS * PS)], 90 * PS * self.pace
+
+    def reach(self, state):
+        """(levels, edges, ready) that leave the cell in state: {pin: level} of every input and 'out' for the output."""
+        cell = self.cell
+        wanted = [data for data in (0, 1) if cell.output_for(data) == state["out"]][0]
+        if cell.kind == "latch" and state[cell.clock] == cell.active:
+            return {pin: state[pin] for pin in cell.inputs}, [], 60 * PS * self.pace
+        levels, edges, ready = self.prime(wanted)
+        for pin in sorted(cell.inputs, key=lambda pin: pin != cell.clock):
+            now = levels.get(pin, 0) ^ (sum(edge.pin == pin for edge in edges) % 2)
+            if state[pin] != now:
+                edges.append(Edge(pin, ready, state[pin] == 1, FAST_PS * PS))
+                ready += 50 * PS * self.pace
+        return levels, edges, ready
+
+    def sources(self, levels, edges):
+        found = {}
+        for pin in self.cell.inputs:
+            points = pwl(levels.get(pin, 0), [edge for edge in edges if edge.pin == pin], self.vdd, self.thresholds)
+            found[pin] = pwl_text(points)
+        return found
+
+    def trial(self, template, tag, levels, edges, load, watch, stop, accuracy="fine", **fields):
+        """Run one transient; returns its measures by name.
+
+        A fine trial limits the step to a fiftieth of the watched window, the others to a fiftieth of the whole transient.
+        """
+        window = stop - watch
+        limit = (window if accuracy == "fine" else stop) / 50
+        text = self.templates.get_template(template).render(
+            sources=self.sources(levels, edges), load=f"{load:.6g}", stop=f"{stop:.6g}", watch=f"{watch:.6g}",
+            end=f"{stop + window / 100:.6g}", step="STEP", max_step="LIMIT", tag=tag, output=self.cell.output, **fields)
+        lines = [line for line in text.split("\n") if line.strip()]
+        names = [line.split()[2] for line in lines if line.startswith("meas ")]
+        truncation, absolute = ACCURACY[accuracy]
+        error = None
+        for other, divided in ((False, 1), *RETRIES):
+            tolerances = (ACCURACY["coarse" if truncation == ACCURACY["fine"][0] else "fine"][0] if other else truncation, absolute)
+            if tolerances != self.tolerances:
+                self.session.send([f"option trtol={tolerances[0]} abstol={tolerances[1]}"])
+                self.tolerances = tolerances
+            step = limit / divided
+            try:
+                output = self.session.send([line.replace("STEP", f"{step / 10:.4g}").replace("LIMIT", f"{step:.4g}") for line in lines])
+                break
+            except SimulationError as failed:
+                if "Timestep too small" not in str(failed):
+                    raise
+                error = failed
+                self.retries += 1
+        else:
+            raise error
+        found = measures(output, names)
+        return Point({name[len(tag) + 1:]: value for name, value in found.items()}, str(self.session.deck))
+
+    def fail(self, what, point=None):
+        where = f" (deck {point.deck}, commands {self.run_folder / 'commands.ctl'})" if point else ""
+        raise MeasurementError(f"{self.cell.name} at {self.condition.name}: {what}{where}")
+
+    # DELAY, SLEW AND ARC ENERGY
+
+    def output_edge(self, arc, rising, slew, load):
+        """(delay, transition, energy) of the arc's output edge, in ps and fJ."""
+        cell = self.cell
+        new = [data for data in (0, 1) if cell.output_for(data) == rising][0]
+        if arc.timing_type == "combinational":
+            levels, edges, ready = {cell.clock: cell.active, cell.data: 1 - new}, [], 60 * PS * self.pace
+            event_pin, event_rising = cell.data, bool(new)
+        else:
+            opening = cell.active
+            if cellmodel.EDGE_TYPES[arc.timing_type] != opening:
+                raise cellmodel.CellError(f"{cell.name}: {arc.timing_type} from {arc.related_pin} disagrees with its clock")
+            levels, edges, ready = self.prime(1 - new, load * FF)
+            edges = edges + [Edge(cell.data, ready, bool(new), FAST_PS * PS)]
+            ready += 50 * PS * self.pace
+            event_pin, event_rising = cell.clock, opening == 1
+        if event_pin != arc.related_pin:
+            raise cellmodel.CellError(f"{cell.name}: arc {arc.timing_type} is related to {arc.related_pin}, not {event_pin}")
+        ramp = self.thresholds.ramp(slew * PS, event_rising)
+        event = Edge(event_pin, ready + self.thresholds.input_fraction(event_rising) * ramp, event_rising, slew * PS)
+        watch = edge_span(event, self.thresholds)[0]
+        stop = watch + ramp + self.settle(load * FF)
+        first, second = self.thresholds.slew_levels(bool(rising))
+        point = self.trial("delay.ctl", "d", levels, edges + [event], load * FF, watch, stop,
+                           middle=f"{self.thresholds.output_level(bool(rising)) * self.vdd:.6g}",
+                           first=f"{first * self.vdd:.6g}", second=f"{second * self.vdd:.6g}",
+                           sense="rise" if rising else "fall")
+        values = [point["cross"], point["first"], point["second"], point["charge"], point["final"]]
+        if not all(map(math.isfinite, values)) or not rules.settled(point["final"] / self.vdd, rising):
+            self.fail(f"{arc.related_pin}->{arc.pin} {'rise' if rising else 'fall'} at {slew} ps, {load} fF gave {point.values}", point)
+        delay = (point["cross"] - event.at) / PS
+        transition = (point["second"] - point["first"]) / self.thresholds.derate / PS
+        supplied = -self.vdd * point["charge"] - self.leakage_power * (stop - watch)
+        if rising:
+            supplied -= self.vdd * load * FF * point["final"]
+        return delay, transition, supplied / FF
+
+    def delay_tables(self, arc):
+        template = self.header["templates"]["delay_template_7x7"]
+        slews, loads = template["indices"]
+        tables = {name: [[0.0] * len(loads) for _ in slews] for name in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        for (i, slew), (j, load), rising in itertools.product(enumerate(slews), enumerate(loads), (1, 0)):
+            delay, transition, energy = self.output_edge(arc, rising, slew, load)
+            edge = "rise" if rising else "fall"
+            tables[f"cell_{edge}"][i][j] = delay
+            tables[f"{edge}_transition"][i][j] = transition
+            tables[f"{edge}_power"][i][j] = energy
+        timing = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                  "timing_sense": arc.timing_sense, "when": arc.when, "template": "delay_template_7x7",
+                  "tables": {name: tables[name] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
+        power = {"pin": arc.pin, "related_pin": arc.related_pin, "when": arc.when, "template": "power_template_7x7",
+                 "tables": {"rise_power": tables["rise_power"], "fall_power": tables["fall_power"]}}
+        return timing, power
+
+    # CONSTRAINTS
+
+    def constraint_trial(self, kind, data_rising, separation, data_slew, clock_slew):
+        """(expected output level, output's final, lowest and highest shares of VDD, delay in ps) at a separation (ps).
+
+        Setup separations count the data edge ahead of the closing clock edge, hold separations after it. The delay runs
+        from the clock edge for a flop and from the data edge for a latch (D-Q).
+        """
+        cell, clock, data = self.cell, self.cell.clock, self.cell.data
+        closing = cell.closing_edge == 1
+        data_ramp = self.thresholds.ramp(data_slew * PS, data_rising)
+        clock_ramp = self.thresholds.ramp(clock_slew * PS, closing)
+        load = self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
+        late = 1 if data_rising else 0
+        taken = late if kind == "setup" else 1 - late  # the data value that the cell must end up holding
+        if cell.kind == "flop":
+            levels, edges, ready = self.prime(1 - taken)
+            if kind == "hold":
+                edges.append(Edge(data, ready, taken == 1, FAST_PS * PS))
+                ready += 50 * PS * self.pace
+        else:
+            levels, edges, ready = {clock: cell.active, data: 1 - late}, [], 60 * PS * self.pace
+        expected = cell.output_for(taken)
+        lead = separation * PS if kind == "setup" else -separation * PS
+        clock_at = ready + data_ramp + clock_ramp + max(lead, 0) + 20 * PS
+        data_edge = Edge(data, clock_at - lead, data_rising, data_slew * PS)
+        clock_edge = Edge(clock, clock_at, closing, clock_slew * PS)
+        reference = clock_edge if cell.kind == "flop" else data_edge
+        watch = edge_span(reference, self.thresholds)[0]
+        stop = max(data_edge.at + data_ramp, clock_at + clock_ramp) + self.settle(load)
+        point = self.trial("constraint.ctl", "c", levels, edges + [data_edge, clock_edge], load, watch, stop, accuracy="coarse",
+                           middle=f"{self.thresholds.output_level(bool(expected)) * self.vdd:.6g}",
+                           sense="rise" if expected else "fall")
+        shares = [point[name] / self.vdd for name in ("final", "lowest", "highest")]
+        return (expected, *shares, (point["cross"] - reference.at) / PS)
+
+    def meets(self, kind, measured, relaxed):
+        """The pass rule of the arc kind at one separation."""
+        expected, final, lowest, highest, delay = measured
+        if self.cell.kind == "latch" and kind == "hold":
+            return rules.held(lowest, highest, final, expected)
+        return rules.captured(final, expected, delay, relaxed)
+
+    def constraint_tables(self, arc):
+        kind, edge = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
+        if edge != self.cell.closing_edge:
+            raise cellmodel.CellError(f"{self.cell.name}: {arc.timing_type} disagrees with the closing edge of its clock")
+        template = self.header["templates"]["constraint_template_7x7"]
+        data_slews, clock_slews = template["indices"]
+        tables = {}
+        for data_rising in (1, 0):
+            values = [[0.0] * len(clock_slews) for _ in data_slews]
+            previous = None
+            for i, data_slew in enumerate(data_slews):
+                columns = list(enumerate(clock_slews))
+                for j, clock_slew in (columns if i % 2 == 0 else columns[::-1]):
+                    values[i][j] = self.constraint_point(kind, data_rising, data_slew, clock_slew, previous)
+                    previous = values[i][j]
+            tables["rise_constraint" if data_rising else "fall_constraint"] = values
+        return {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "when": arc.when,
+                "template": "constraint_template_7x7", "tables": tables}
+
+    def constraint_point(self, kind, data_rising, data_slew, clock_slew, previous):
+        where = f"{kind} of {self.cell.data} {'rise' if data_rising else 'fall'} at {data_slew}/{clock_slew} ps"
+        relaxed = math.nan
+        if not (self.cell.kind == "latch" and kind == "hold"):
+            expected, final, _, _, relaxed = self.constraint_trial(kind, data_rising, RELAXED_PS, data_slew, clock_slew)
+            if not (rules.settled(final, expected) and relaxed > 0):
+                self.fail(f"{where}: the relaxed run does not work (final {final:.3f} of VDD, delay {relaxed} ps)")
+
+        def passes(separation):
+            return self.meets(kind, self.constraint_trial(kind, data_rising, separation, data_slew, clock_slew), relaxed)
+
+        low, high = search.FIRST_BRACKET_PS if previous is None else (previous - search.NEIGHBOUR_PS, previous + search.NEIGHBOUR_PS)
+        try:
+            return search.bisect(passes, low, high)
+        except search.BracketError as error:
+            self.fail(f"{where}: {error}")
+
+    # PIN CAPACITANCE, LEAKAGE AND PASSIVE ENERGY
+
+    def states(self):
+        """Every consistent state: {pin: level, 'out': level}."""
+        cell, found = self.cell, []
+        for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+            state = dict(zip(cell.inputs, levels))
+            for out in (0, 1):
+                transparent = cell.kind == "latch" and state[cell.clock] == cell.active
+                if transparent and out != cell.output_for(state[cell.data]):
+                    continue
+                found.append({**state, "out": out})
+        return found
+
+    def after(self, state, pin):
+        """The output level after pin toggles in state."""
+        cell, moved = self.cell, {**state, pin: 1 - state[pin]}
+        if cell.kind == "flop":
+            if pin == cell.clock and moved[pin] == cell.active:
+                return cell.output_for(moved[cell.data])
+            return state["out"]
+        if moved[cell.clock] == cell.active:
+            return cell.output_for(moved[cell.data])
+        return state["out"]
+
+    def when(self, state, skip):
+        words = [("" if state[pin] else "!") + pin for pin in self.cell.inputs if pin != skip]
+        words.append(("" if state["out"] else "!") + self.cell.output)
+        return " & ".join(words)
+
+    def passive(self, pin, state, slew, template, tag):
+        """Run pin's edge in state, with the output unchanged; returns the point and the edge."""
+        levels, edges, ready = self.reach(state)
+        rising = state[pin] == 0
+        ramp = self.thresholds.ramp(slew * PS, rising)
+        event = Edge(pin, ready + self.thresholds.input_fraction(rising) * ramp, rising, slew * PS)
+        watch = edge_span(event, self.thresholds)[0]
+        stop = watch + ramp + self.settle()
+        point = self.trial(template, tag, levels, edges + [event], self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF,
+                           watch, stop if template != "capacitance.ctl" else watch + ramp + 40 * PS * self.pace, pin=pin)
+        return point, watch, stop
+
+    def capacitance(self):
+        found = {}
+        for pin in self.cell.inputs:
+            caps = {"rise_capacitance": [], "fall_capacitance": []}
+            for state in self.states():
+                if self.after(state, pin) != state["out"]:
+                    continue
+                point, _, _ = self.passive(pin, state, CAPACITANCE_SLEW_PS, "capacitance.ctl", "q")
+                if not math.isfinite(point["charge"]):
+                    self.fail(f"capacitance of {pin} in {state} gave {point.values}", point)
+                edge = "rise_capacitance" if state[pin] == 0 else "fall_capacitance"
+                caps[edge].append(abs(point["charge"]) / self.vdd / FF)
+            if not caps["rise_capacitance"] or not caps["fall_capacitance"]:
+                self.fail(f"{pin} has no state in which both its edges leave the output alone")
+            found[pin] = {edge: max(values) for edge, values in caps.items()}
+        return found
+
+    def leakage(self):
+        found = []
+        for state in self.states():
+            levels, edges, ready = self.reach(state)
+            # Floating storage nodes creep for tens of ns after the last edge, so the supply current is read at 200 ns.
+            stop = ready + LEAKAGE_SETTLE
+            point = self.trial("leakage.ctl", "l", levels, edges, self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF,
+                               stop - LEAKAGE_SETTLE / 10, stop, accuracy="leakage")
+            if point["current"] > 0:
+                self.fail(f"leakage in {state}: the supply takes current back ({point['current']:.3g} A), so it has not settled", point)
+            if not math.isfinite(point["current"]) or not rules.settled(point["final"] / self.vdd, state["out"]):
+                self.fail(f"leakage in {state} gave {point.values}", point)
+            found.append({"when": self.when(state, None), "value": -point["current"] * self.vdd / 1e-12})
+        self.leakage_power = sum(state["value"] for state in found) / len(found) * 1e-12
+        return found
+
+    def passive_power(self):
+        template = self.header["templates"]["passive_power_template_7x1"]
+        slews = template["indices"][0]
+        groups = {}
+        for pin in self.cell.inputs:
+            for state in self.states():
+                if self.after(state, pin) != state["out"]:
+                    continue
+                before = {**state, pin: 0}
+                key = (pin, self.when(before, pin))
+                edge = "rise_power" if state[pin] == 0 else "fall_power"
+                values = []
+                for slew in slews:
+                    point, watch, stop = self.passive(pin, state, slew, "energy.ctl", "e")
+                    moved = max(state["out"] - point["lowest"] / self.vdd, point["highest"] / self.vdd - state["out"])
+                    if not all(map(math.isfinite, point.values.values())) or moved > rules.RAIL:
+                        self.fail(f"{pin} {edge} in {state} at {slew} ps gave {point.values}", point)
+                    energy = -self.vdd * point["charge"] - self.leakage_power * (stop - watch)
+                    values.append(energy / FF)
+                groups.setdefault(key, {})[edge] = values
+        return [{"pin": pin, "related_pin": None, "when": when, "template": "passive_power_template_7x1", "tables": tables}
+                for (pin, when), tables in groups.items()]
+
+
+def method_hash():
+    digest = hashlib.sha256()
+    for name in METHOD_FILES:
+        digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes())
+    return digest.hexdigest()
+
+
+def cache_key(bench, cell_entry):
+    digest = hashlib.sha256(bench.deck_text.encode())
+    for path in (kit.path(kit.MODELS[bench.condition.process]), kit.path(kit.OSDI),
+                 bench.netlist):
+        digest.update(hashlib.sha256(path.read_bytes()).digest())
+    digest.update(json.dumps(cell_entry, sort_keys=True, default=str).encode())
+    digest.update(json.dumps(bench.header, sort_keys=True).encode())
+    digest.update(method_hash().encode())
+    return digest.hexdigest()
+
+
+def run(cell, condition, header, build):
+    """Characterise cell at condition; returns the tables (also written to build/tables)."""
+    build = Path(build)
+    bench = Bench(cell, condition, header, build / "kit", build / "runs" / cell.name / condition.name)
+    key = cache_key(bench, dataclasses.asdict(cell))
+    cached = build / "cache" / f"{key}.json"
+    if cached.exists():
+        tables = json.loads(cached.read_text())
+    else:
+        started = time.process_time()
+        bench.start()
+        try:
+            leakage = bench.leakage()
+            timing, power = [], []
+            for arc in cell.arcs:
+                if arc.timing_type in (*cellmodel.EDGE_TYPES, "combinational"):
+                    delay, energy = bench.delay_tables(arc)
+                    timing.append(delay)
+                    power.append(energy)
+                else:
+                    timing.append(bench.constraint_tables(arc))
+            pins = bench.capacitance()
+            power += bench.passive_power()
+            peak, cpu = bench.session.peak_kilobytes(), bench.session.cpu_seconds()
+        except SimulationError as error:
+            raise MeasurementError(f"{cell.name} at {condition.name}: {error}") from None
+        finally:
+            bench.close()
+        seconds = time.process_time() - started
+        tables = {"cell": cell.name, "condition": {"name": condition.name, "process": condition.process,
+                                                   "vdd": condition.vdd, "temp": condition.temp},
+                  "transients": bench.session.transients, "retries": bench.retries, "peak_kilobytes": peak,
+                  "pins": pins, "timing": timing, "power": power, "leakage": leakage}
+        tables["ngspice_seconds"] = round(cpu, 2)
+        tables["python_seconds"] = round(seconds, 2)
+        cached.parent.mkdir(parents=True, exist_ok=True)
+        cached.write_text(json.dumps(tables) + "\n")
+    out = build / "tables" / cell.name / f"{condition.name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(tables, indent=1) + "\n")
+    return tables

@@ -1,0 +1,119 @@
+import argparse
+import json
+import multiprocessing
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import cells as cellmodel
+from . import conditions, kit
+
+
+def _characterise(job):
+    from . import characterise
+
+    name, condition_name, build = job
+    try:
+        cell, = cellmodel.load("cells.toml", [name])
+        header = json.loads(Path(build, "kit", "header.json").read_text())
+        started = time.time()
+        tables = characterise.run(cell, conditions.parse(condition_name), header, build)
+        return name, condition_name, None, tables, time.time() - started
+    except Exception as error:  # every failure is reported and fails the run
+        return name, condition_name, f"{type(error).__name__}: {error}", None, 0.0
+
+
+def characterise_command(arguments):
+    build = Path(arguments.build)
+    names = arguments.cells or [cell.name for cell in cellmodel.load("cells.toml")]
+    cellmodel.load("cells.toml", names)
+    chosen = [conditions.parse(name) for name in arguments.conditions]
+    kit.prepare(build / "kit", names)
+    jobs = [(name, condition.name, str(build)) for condition in chosen for name in names]
+    workers = max(1, min(len(jobs), arguments.jobs or os.cpu_count() or 1))
+    failed = []
+    with multiprocessing.Pool(workers) as pool:
+        for name, condition, error, tables, seconds in pool.imap_unordered(_characterise, jobs):
+            if error:
+                failed.append(f"{name} at {condition}: {error}")
+                print(f"FAILED {name} at {condition}: {error}", flush=True)
+            else:
+                print(f"{name} at {condition}: {tables['transients']} transients, {tables['retries']} retried, "
+                      f"{tables['ngspice_seconds']} ngspice core-s, peak {tables['peak_kilobytes'] // 1024} MB, "
+                      f"{seconds:.0f} s", flush=True)
+    if failed:
+        print(f"{len(failed)} of {len(jobs)} cell and condition runs failed; their Liberty is not written", file=sys.stderr)
+        return 1
+    return 0
+
+
+def liberty_command(arguments):
+    from . import liberty
+
+    build = Path(arguments.build)
+    header = json.loads(Path(build, "kit", "header.json").read_text())
+    written = 0
+    for condition_name in arguments.conditions:
+        condition = conditions.parse(condition_name)
+        for cell in cellmodel.load("cells.toml", arguments.cells or None):
+            if not (build / "tables" / cell.name / f"{condition.name}.json").exists():
+                print(f"no tables for {cell.name} at {condition.name}: run metherm characterise first", file=sys.stderr)
+                return 1
+            out = build / "lib" / condition.name / f"{cell.name}.lib"
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(liberty.write_cell(build, header, condition, cell))
+            print(f"{out}: {out.stat().st_size} bytes")
+            written += 1
+    return 0 if written else 1
+
+
+def merge_command(arguments):
+    from . import liberty
+
+    build = Path(arguments.build)
+    for condition_name in arguments.conditions:
+        folder = build / "lib" / condition_name
+        parts = sorted(path for path in folder.glob("*.lib") if not path.name.startswith("metherm_"))
+        if not parts:
+            print(f"{folder}: no per-cell Liberty to merge", file=sys.stderr)
+            return 1
+        out = folder / f"metherm_{condition_name}.lib"
+        out.write_text(liberty.merge([path.read_text() for path in parts], f"metherm_{condition_name}"))
+        print(f"{out}: {len(parts)} cells, {out.stat().st_size} bytes")
+    return 0
+
+
+def kit_command(arguments):
+    names = arguments.cells or [cell.name for cell in cellmodel.load("cells.toml")]
+    kit.check_kit(arguments.kit)
+    kit.prepare(Path(arguments.build) / "kit", names)
+    print(f"{arguments.build}/kit: {len(names)} cells and header.json")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="metherm", description="Liberty for ASAP7 sequential cells at any supply and temperature")
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function in (("kit", kit_command), ("characterise", characterise_command), ("liberty", liberty_command),
+                           ("merge", merge_command)):
+        command = commands.add_parser(name)
+        command.set_defaults(function=function)
+        command.add_argument("--cells", nargs="*")
+        if name != "kit":
+            command.add_argument("--conditions", nargs="+", required=True)
+        else:
+            command.add_argument("--kit", default="asap7")
+        if name == "characterise":
+            command.add_argument("--jobs", type=int, default=0)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except (cellmodel.CellError, conditions.ConditionError, kit.KitError) as error:
+        print(f"metherm: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

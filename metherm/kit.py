@@ -1,0 +1,185 @@
+import json
+import os
+import re
+from pathlib import Path
+
+KITS = {"asap7"}
+NETLIST = "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"
+MODELS = {process: f"$PDK_ROOT/asap7/models/ngspice/7nm_{process.upper()}.pm" for process in ("tt", "ss", "ff")}
+OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
+HEADER_LIBERTY = "$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
+LEF = "$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"
+
+UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
+THRESHOLDS = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper") for edge in ("rise", "fall"))
+TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+
+
+class KitError(Exception):
+    pass
+
+
+def check_kit(name):
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}: metherm characterises {', '.join(sorted(KITS))} only")
+
+
+def path(pattern):
+    expanded = os.path.expandvars(pattern)
+    if "$" in expanded:
+        raise KitError(f"{pattern}: set PDK_ROOT and FLOW_HOME to the kit and the flow")
+    found = Path(expanded)
+    if not found.is_file():
+        raise KitError(f"kit file {found} is missing")
+    return found
+
+
+# NETLIST CUT
+
+def _cards(text):
+    """Whole cards: continuation lines joined, comment lines dropped."""
+    cards = []
+    for line in text.split("\n"):
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.strip())
+    return cards
+
+
+def subcircuits(text):
+    """{name in lower case: [cards from .subckt to .ends]}."""
+    found, current = {}, None
+    for card in _cards(text):
+        words = card.split()
+        first = words[0].lower()
+        if first == ".subckt":
+            current = [card]
+            found[words[1].lower()] = current
+        elif first == ".ends" and current is not None:
+            current.append(".ends")
+            current = None
+        elif current is not None:
+            current.append(card)
+    return found
+
+
+def for_osdi(card):
+    """BSIM-CMG through OSDI takes device letter N and nfin alone, so M becomes N and W= is dropped."""
+    if not re.match(r"[Mm]", card):
+        return card
+    card = re.sub(r"(?i)\sW=\S+", "", card)
+    return "N" + card
+
+
+def cut(text, cell):
+    """The cell's .subckt and every subcircuit that it calls, prepared for ngspice."""
+    parts = subcircuits(text)
+    if cell.lower() not in parts:
+        raise KitError(f"cell {cell} is not in the kit netlist")
+    order, wanted = [], [cell.lower()]
+    while wanted:
+        name = wanted.pop()
+        if name in order:
+            continue
+        if name not in parts:
+            raise KitError(f"{cell} calls subcircuit {name}, which the kit netlist does not define")
+        order.append(name)
+        for card in parts[name][1:-1]:
+            if card[0] in "Xx":
+                words = [word for word in card.split() if "=" not in word and not word.startswith("$")]
+                wanted.append(words[-1].lower())
+    cards = [for_osdi(card) for name in reversed(order) for card in parts[name]]
+    return "\n".join(cards) + "\n"
+
+
+def ports(text, cell):
+    """The port order of the cell's .subckt line."""
+    parts = subcircuits(text)
+    if cell.lower() not in parts:
+        raise KitError(f"cell {cell} is not in the kit netlist")
+    return parts[cell.lower()][0].split()[2:]
+
+
+def area(lef_text, cell):
+    """Width times height of the cell's LEF macro, um2."""
+    match = re.search(rf"(?ms)^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", lef_text)
+    if not match:
+        raise KitError(f"cell {cell} is not in the kit LEF")
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match[1])
+    if not size:
+        raise KitError(f"the LEF macro of {cell} has no SIZE")
+    return round(float(size[1]) * float(size[2]), 6)
+
+
+# LIBERTY HEADER
+
+def header_text(liberty_path):
+    text = Path(liberty_path).read_text(errors="replace")
+    match = re.search(r"(?m)^\s*cell\s*\(", text)
+    if not match:
+        raise KitError(f"{liberty_path}: no cell group, so the header has no end")
+    return text[:match.start()] + "}\n"
+
+
+def _number(value):
+    if isinstance(value, (int, float)):
+        return float(value)
+    return float(str(value).strip('"'))
+
+
+def read_header(liberty_path):
+    """Units, thresholds, derate, default_max_transition and table templates of the kit's Liberty header."""
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(header_text(liberty_path))
+    except KitError:
+        raise
+    except Exception as error:
+        raise KitError(f"{liberty_path}: the header does not parse ({type(error).__name__}: {error})") from None
+    header = {"library": library.args[0]}
+
+    def attribute(name):
+        try:
+            return library[name]
+        except Exception:
+            raise KitError(f"{liberty_path}: the header has no single {name}") from None
+
+    header["units"] = {name: str(attribute(name)).strip('"') for name in UNITS}
+    load = attribute("capacitive_load_unit")
+    header["units"]["capacitive_load_unit"] = [_number(load[0]), str(load[1])]
+    header["thresholds"] = {name: _number(attribute(name)) for name in THRESHOLDS}
+    header["slew_derate_from_library"] = _number(attribute("slew_derate_from_library"))
+    header["default_max_transition"] = _number(attribute("default_max_transition"))
+    templates = {}
+    for kind in TEMPLATE_GROUPS:
+        for group in library.get_groups(kind):
+            variables, indices = [], []
+            for number in (1, 2, 3):
+                if f"variable_{number}" not in [each.name for each in group.attributes]:
+                    break
+                variables.append(str(group[f"variable_{number}"]))
+                indices.append([float(value) for value in group.get_array(f"index_{number}")[0]])
+            templates[group.args[0]] = {"group": kind, "variables": variables, "indices": indices}
+    if not templates:
+        raise KitError(f"{liberty_path}: the header has no table templates")
+    header["templates"] = templates
+    return header
+
+
+def prepare(folder, cells):
+    """Write build/kit: each cell's subcircuit and header.json."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = path(NETLIST).read_text(errors="replace")
+    lef = path(LEF).read_text(errors="replace")
+    listing = folder / "cells.json"
+    views = json.loads(listing.read_text()) if listing.exists() else {}
+    for cell in cells:
+        (folder / f"{cell}.sp").write_text(f"* {cell} cut from the kit netlist for ngspice with OSDI\n" + cut(text, cell))
+        views[cell] = {"ports": ports(text, cell), "area": area(lef, cell)}
+    listing.write_text(json.dumps(views, indent=1) + "\n")
+    header = read_header(path(HEADER_LIBERTY))
+    (folder / "header.json").write_text(json.dumps(header, indent=1) + "\n")
+    return header

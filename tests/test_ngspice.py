@@ -1,0 +1,44 @@
+import json
+import math
+
+import pytest
+
+from metherm import cells, characterise, conditions
+from metherm.ngspice import SimulationError, measures
+
+
+def test_measures_are_read():
+    lines = ["d_cross             =  8.547022e-11", "ngspice 3 -> meas tran d_final find v(q) at=1",
+             "Error: measure  d_final  find(AT) : out of interval", " meas tran d_final find v(q) at=1 failed!"]
+    found = measures(lines, ["d_cross", "d_final"])
+    assert found["d_cross"] == pytest.approx(8.547022e-11) and math.isnan(found["d_final"])
+
+
+def test_garbled_measure_line_fails():
+    with pytest.raises(SimulationError, match="cannot read"):
+        measures(["d_cross             =  8.5470x2e-11"], ["d_cross"])
+
+
+def test_missing_or_doubled_measure_fails():
+    with pytest.raises(SimulationError, match="no result for d_leak"):
+        measures(["d_cross = 1e-11"], ["d_cross", "d_leak"])
+    with pytest.raises(SimulationError, match="twice"):
+        measures(["d_cross = 1e-11", "d_cross = 2e-11"], ["d_cross"])
+
+
+def test_session_memory_stays_flat(kit_folder, header, in_root, tmp_path):
+    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
+    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    bench.start()
+    bench.leakage_power = 0.0
+    try:
+        arc = cell.arcs_of("combinational")[0]
+        peaks = []
+        for point in range(20):
+            bench.output_edge(arc, point % 2, 20.0, 2.88)
+            if point in (1, 19):
+                peaks.append(bench.session.peak_kilobytes())
+        assert bench.session.transients == 20
+    finally:
+        bench.close()
+    assert peaks[1] < 1.1 * peaks[0], peaks

@@ -1,0 +1,81 @@
+"""Figures that signoff does not re-simulate exactly, against decks written here independently of the decks/ templates."""
+
+import os
+import re
+import subprocess
+
+import pytest
+
+from metherm import cells, characterise, conditions, kit
+
+CONDITION = conditions.parse("tt_0p70v_25c")
+
+
+def run_deck(folder, body, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit.path(kit.OSDI)}\n")
+    deck = folder / "second.sp"
+    deck.write_text(f"* second simulation\n.include {kit.path(kit.MODELS['tt'])}\n.include {netlist}\n.temp 25\n"
+                    f".option noinit klu method=gear reltol=1e-4 chgtol=1e-16\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, HOME=str(folder)))
+    assert done.returncode == 0 and "too small" not in done.stdout, done.stdout[-2000:]
+    values = {}
+    for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+\d.eE]+)", done.stdout):
+        values.setdefault(match[1].lower(), []).append(float(match[2]))
+    return values
+
+
+@pytest.fixture()
+def latch(in_root, kit_folder, header, tmp_path):
+    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
+    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "bench")
+    bench.start()
+    yield cell, bench
+    bench.close()
+
+
+def test_internal_energy_against_a_long_window(latch, kit_folder, tmp_path):
+    cell, bench = latch
+    arc = cell.arcs_of("combinational")[0]
+    bench.leakage()
+    ours = {rising: bench.output_edge(arc, rising, 20.0, 5.76)[2] for rising in (1, 0)}
+    # D rises at 1 ns and falls at 3 ns, 25 ps ramps (20 ps from 10 to 90 %); each edge gets a 2 ns window.
+    body = """vvdd VDD 0 0.7
+vvss VSS 0 0
+vclk CLK 0 0.7
+vd D 0 pwl(0 0 1n 0 1.025n 0.7 3n 0.7 3.025n 0)
+xdut VSS VDD CLK D Q DHLx1_ASAP7_75t_R
+cload Q 0 5.76f
+.control
+tran 0.1p 5n 0 5p
+meas tran charge_rise integ i(vvdd) from=1n to=3n
+meas tran charge_fall integ i(vvdd) from=3n to=5n
+meas tran quiet_low avg i(vvdd) from=0.6n to=0.95n
+meas tran quiet_high avg i(vvdd) from=2.6n to=2.95n
+meas tran final_rise find v(q) at=2.99n
+.endc"""
+    found = {name: values[-1] for name, values in run_deck(tmp_path / "energy", body, kit_folder / f"{cell.name}.sp").items()}
+    load_energy = 5.76e-15 * 0.7 * found["final_rise"]
+    rise = (-0.7 * found["charge_rise"] + 0.7 * found["quiet_high"] * 2e-9 - load_energy) / 1e-15
+    fall = (-0.7 * found["charge_fall"] + 0.7 * found["quiet_low"] * 2e-9) / 1e-15
+    assert abs(rise - fall) > 0.1 * max(rise, fall), "the two edges must differ for this test to see a swap"
+    assert ours[1] == pytest.approx(rise, rel=0.05) and ours[0] == pytest.approx(fall, rel=0.05), (ours, rise, fall)
+
+
+def test_setup_against_a_separation_sweep(latch, kit_folder, tmp_path):
+    cell, bench = latch
+    setup = bench.constraint_point("setup", 1, 40.0, 40.0, None)
+    close = 2.0e-9
+    separations = [1000.0, setup - 2, setup + 2]
+    lines = ["vvdd VDD 0 0.7", "vvss VSS 0 0", "vclk CLK 0 pwl(0 0.7 1.975n 0.7 2.025n 0)", "vd D 0 pwl(0 0 1 0)",
+             "xdut VSS VDD CLK D Q DHLx1_ASAP7_75t_R", "cload Q 0 0.72f", ".control"]
+    for run, separation in enumerate(separations):
+        middle = close - separation * 1e-12
+        lines += [f"alter @vd[pwl] = [ 0 0 {middle - 25e-12:.6g} 0 {middle + 25e-12:.6g} 0.7 ]", "tran 0.1p 3n 0 5p",
+                  f"meas tran crossing{run} when v(q)=0.35 rise=1 td={middle - 25e-12:.6g}",
+                  f"meas tran final{run} find v(q) at=2.95n", "destroy all"]
+    values = run_deck(tmp_path / "setup", "\n".join(lines + [".endc"]), kit_folder / f"{cell.name}.sp")
+    delays = [values.get(f"crossing{run}", [float("inf")])[0] - (close - separation * 1e-12) for run, separation in enumerate(separations)]
+    works = [values[f"final{run}"][0] > 0.63 and delays[run] <= 1.1 * delays[0] for run in range(len(separations))]
+    assert works == [True, False, True], (setup, values)

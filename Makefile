@@ -1,6 +1,6 @@
 PYTHON_VENV := .venv
 PYTHON := $(PYTHON_VENV)/bin/python
-METHERM := $(PYTHON) -m metherm
+METHERM := bin/metherm
 CONDITIONS ?= tt_0p70v_25c
 CELLS ?= DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R
 SIGNOFF_CONFIGS ?= signoff/metherm.toml

@@ -63,14 +63,15 @@ class Bench:
         self.thresholds = Thresholds.from_header(header)
         self.pace = PROCESS_PACE[condition.process] * (0.7 / self.vdd) ** 2
         self.templates = environment()
-        netlist = self.netlist = Path(kit_folder, f"{cell.name}.sp").resolve()
+        self.netlist = Path(kit_folder, f"{cell.name}.sp").resolve()
         ports = json.loads(Path(kit_folder, "cells.json").read_text())[cell.name]["ports"]
         strangers = set(ports) - {"VDD", "VSS", *cell.inputs, cell.output}
         if strangers:
             raise cellmodel.CellError(f"{cell.name}: kit ports {sorted(strangers)} are not described in cells.toml")
         self.deck_text = self.templates.get_template("cell.sp").render(
-            cell=cell.name, condition=condition.name, models=kit.path(kit.MODELS[condition.process]), netlist=netlist,
-            temp=condition.temp, vdd=self.vdd, trtol=ACCURACY["fine"][0], abstol=ACCURACY["fine"][1], inputs=cell.inputs, ports=ports, output=cell.output)
+            cell=cell.name, condition=condition.name, models=kit.path(kit.MODELS[condition.process]),
+            netlist=self.netlist, temp=condition.temp, vdd=self.vdd, trtol=ACCURACY["fine"][0], abstol=ACCURACY["fine"][1],
+            inputs=cell.inputs, ports=ports, output=cell.output)
         self.run_folder = Path(run_folder)
         self.session = None
         self.retries = 0
@@ -347,7 +348,7 @@ class Bench:
     def capacitance(self):
         found = {}
         for pin in self.cell.inputs:
-            caps = {"rise_capacitance": [], "fall_capacitance": []}
+            samples = []
             for state in self.states():
                 if self.after(state, pin) != state["out"]:
                     continue
@@ -355,10 +356,11 @@ class Bench:
                 if not math.isfinite(point["charge"]):
                     self.fail(f"capacitance of {pin} in {state} gave {point.values}", point)
                 edge = "rise_capacitance" if state[pin] == 0 else "fall_capacitance"
-                caps[edge].append(abs(point["charge"]) / self.vdd / FF)
-            if not caps["rise_capacitance"] or not caps["fall_capacitance"]:
-                self.fail(f"{pin} has no state in which both its edges leave the output alone")
-            found[pin] = {edge: max(values) for edge, values in caps.items()}
+                samples.append((edge, abs(point["charge"]) / self.vdd / FF))
+            try:
+                found[pin] = pin_capacitance(samples)
+            except ValueError as error:
+                self.fail(f"{pin}: {error}")
         return found
 
     def leakage(self):
@@ -399,6 +401,19 @@ class Bench:
                 groups.setdefault(key, {})[edge] = values
         return [{"pin": pin, "related_pin": None, "when": when, "template": "passive_power_template_7x1", "tables": tables}
                 for (pin, when), tables in groups.items()]
+
+
+def pin_capacitance(samples):
+    """Largest rise and fall capacitance over the states sampled: [(edge name, fF)]."""
+    found = {}
+    for edge, value in samples:
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{edge} of {value} fF is no capacitance")
+        found[edge] = max(found.get(edge, value), value)
+    missing = {"rise_capacitance", "fall_capacitance"} - found.keys()
+    if missing:
+        raise ValueError(f"no state in which the output stays put gives {', '.join(sorted(missing))}")
+    return found
 
 
 def method_hash():

@@ -42,3 +42,16 @@ def test_session_memory_stays_flat(kit_folder, header, in_root, tmp_path):
     finally:
         bench.close()
     assert peaks[1] < 1.1 * peaks[0], peaks
+
+
+def test_pin_capacitance_takes_the_largest_state_in_either_order():
+    for samples in ([("rise_capacitance", 0.47), ("rise_capacitance", 0.51), ("fall_capacitance", 0.46)],
+                    [("rise_capacitance", 0.51), ("rise_capacitance", 0.47), ("fall_capacitance", 0.46)]):
+        assert characterise.pin_capacitance(samples) == {"rise_capacitance": 0.51, "fall_capacitance": 0.46}
+
+
+def test_pin_capacitance_refuses_a_missing_edge_or_a_bad_value():
+    with pytest.raises(ValueError, match="fall_capacitance"):
+        characterise.pin_capacitance([("rise_capacitance", 0.47)])
+    with pytest.raises(ValueError, match="no capacitance"):
+        characterise.pin_capacitance([("rise_capacitance", math.nan), ("fall_capacitance", 0.46)])

@@ -26,10 +26,10 @@ Each stage reads the files of the stage before it.
 
 | stage | command | writes |
 |---|---|---|
-| kit | `metherm kit` | build/kit: each cell cut from the kit netlist with its PM_ subcircuits, MOS lines renamed to N and W= dropped for OSDI; cells.json with ports and LEF area; header.json from the kit's SEQ RVT TT Liberty header |
-| characterise | `metherm characterise` | build/tables/CELL/COND.json, one ngspice session per cell and condition, cached in build/cache by a hash of the deck, the netlist, the models and the measurement code |
-| liberty | `metherm liberty` | build/lib/COND/CELL.lib, one whole library per cell |
-| merge | `metherm merge` | build/lib/COND/metherm_COND.lib, which signoff reads |
+| kit | `bin/metherm kit` | build/kit: each cell cut from the kit netlist with its PM_ subcircuits, MOS lines renamed to N and W= dropped for OSDI; cells.json with ports and LEF area; header.json from the kit's SEQ RVT TT Liberty header |
+| characterise | `bin/metherm characterise` | build/tables/CELL/COND.json, one ngspice session per cell and condition, cached in build/cache by a hash of the deck, the netlist, the models and the measurement code |
+| liberty | `bin/metherm liberty` | build/lib/COND/CELL.lib, one whole library per cell |
+| merge | `bin/metherm merge` | build/lib/COND/metherm_COND.lib, which signoff reads |
 
 Cells are described in cells.toml as the kit spells them: inputs, the output with its function, the ff or latch group, and the arcs. The ff and latch groups and the functions are written to Liberty as given, and the stimulus of every deck follows from the same entries. Conditions are named like tt_0p70v_25c (tt_0p55v_m40c for minus 40 C). A temperature outside -40 to 125 C is written with a comment that the tables are a model extrapolation.
 
@@ -71,17 +71,28 @@ Everything else of the specification that is not built yet stands in signoff/pen
 
 ## Results
 
-The figures below come from `make` followed by `signoff run signoff/metherm.toml` on this tree at tt_0p70v_25c (kit TT models, 0.70 V, 25 C).
+The figures below come from one run of `make` and `signoff run signoff/metherm.toml` on 2026-12-20 at tt_0p70v_25c (kit TT models, 0.70 V, 25 C), with the three sessions in parallel on an 8-core machine. signoff ended in SIGNOFF PASS.
 
-| cell | transients | ngspice core-s | file size |
-|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | see the closing notes | | |
+| cell | transients | retried | ngspice core-s | peak memory | Liberty file |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 1982 | 2 | 783 | 26 MB | 13,713 bytes |
+| DHLx1_ASAP7_75t_R | 1921 | 1 | 397 | 24 MB | 15,961 bytes |
+| DLLx1_ASAP7_75t_R | 1887 | 1 | 331 | 24 MB | 15,852 bytes |
+
+| figure (signoff report.json) | value |
+|---|---|
+| worst delay item against signoff's ngspice | 1.26 % (0.79 ps), DLLx1 D-Q fall between grid points |
+| worst slew item against signoff's ngspice | 0.79 % (0.15 ps), DLLx1 D-Q fall between grid points |
+| median delay and slew error against the kit's TT tables | 3.71 % over 980 entries (bound 25 %, plain netlists) |
+| median constraint difference from the kit's TT tables | 16.2 %, not judged by signoff (the kit's Liberty does not state its constraint criterion) |
+
+Setup, hold, capacitance, leakage and energy are compared by signoff only roughly. Our own checks of them are one point each in tests/test_second_simulation.py; the checks over whole tables are not built yet and stand in signoff/pending.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| metherm/ | the characteriser |
+| metherm/, bin/metherm | the characteriser and its command |
 | decks/ | the session deck and the trial templates |
 | cells.toml, conditions.toml | cell descriptions, condition grid and the CI sample |
 | signoff/ | signoff configuration, the locked limits and the pending list |

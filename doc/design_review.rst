@@ -90,12 +90,16 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
      - high
      - Split rule: falling ENA or SE hold passes when GCLK gives its full pulse within 10 % of relaxed delay and width;
        rising ENA or SE hold and disable setup when GCLK stays below 10 % of VDD.
-     - Not built yet; the rule stands in the ICGx3 row of ``signoff/pending``.
+     - Not built yet; the rule stands in the ICGx3 row of ``signoff/pending``. The case holds: in a transient of
+       ICGx3 at tt 0.70 V 25 C with ENA falling 200 ps after CLK rises, GCLK rose to 0.705 V and gave a 500 ps pulse,
+       which the GCLK-stays-low rule would count as a failure.
    * - S2
      - Constraint and energy tables are checked only at grid points, so interpolation between points can be 4 ps off.
      - high
      - The unseen-point check covers constraint and energy tables too, and adds index points on a miss.
-     - Not built yet; listed in ``signoff/pending``.
+     - Not built yet; listed in ``signoff/pending``. At tt 0.70 V 25 C, DFFHQNx1 setup with a 40 ps clock was
+       bisected at data slews of 160, 240 and 320 ps; linear interpolation at 240 ps is 0.44 ps off for both data
+       edges, inside 2 ps there, which does not show the case false elsewhere.
    * - S3
      - Merging side states that agree within 5 % can leave the merged state outside the 2 ps or 5 % bound.
      - medium
@@ -111,4 +115,5 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
      - On QN, RESETN drives the output high, so RESETN-QN is a preset arc and SETN-QN a clear arc, not the reverse.
      - high
      - Write RESETN-QN as preset and SETN-QN as clear, with the ff group matched to its state variable.
-     - Not built yet; the rule stands in the DFFASRHQNx1 row of ``signoff/pending``.
+     - Not built yet; the rule stands in the DFFASRHQNx1 row of ``signoff/pending``. The case holds: in a transient of
+       DFFASRHQNx1 at tt 0.70 V 25 C with CLK and D low, SETN low took QN to 0 V and RESETN low took it to 0.70 V.

@@ -31,7 +31,7 @@ def characterise_command(arguments):
     chosen = [conditions.parse(name) for name in arguments.conditions]
     kit.prepare(build / "kit", names)
     jobs = [(name, condition.name, str(build)) for condition in chosen for name in names]
-    workers = max(1, min(len(jobs), arguments.jobs or os.cpu_count() or 1))
+    workers = max(1, min(len(jobs), arguments.jobs or len(os.sched_getaffinity(0))))
     failed = []
     with multiprocessing.Pool(workers) as pool:
         for name, condition, error, tables, seconds in pool.imap_unordered(_characterise, jobs):

@@ -334,7 +334,7 @@ class Bench:
         return " & ".join(words)
 
     def passive(self, pin, state, slew, template, tag):
-        """Run pin's edge in state, with the output unchanged; returns the point and the edge."""
+        """Run pin's edge in state, with the output unchanged; returns the point and its window (watch, stop)."""
         levels, edges, ready = self.reach(state)
         rising = state[pin] == 0
         ramp = self.thresholds.ramp(slew * PS, rising)
@@ -371,11 +371,11 @@ class Bench:
             stop = ready + LEAKAGE_SETTLE
             point = self.trial("leakage.ctl", "l", levels, edges, self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF,
                                stop - LEAKAGE_SETTLE / 10, stop, accuracy="leakage")
-            if point["current"] > 0:
-                self.fail(f"leakage in {state}: the supply takes current back ({point['current']:.3g} A), so it has not settled", point)
-            if not math.isfinite(point["current"]) or not rules.settled(point["final"] / self.vdd, state["out"]):
-                self.fail(f"leakage in {state} gave {point.values}", point)
-            found.append({"when": self.when(state, None), "value": -point["current"] * self.vdd / 1e-12})
+            try:
+                value = leakage_picowatts(point["current"], point["final"] / self.vdd, state["out"], self.vdd)
+            except ValueError as error:
+                self.fail(f"leakage in {state}: {error}", point)
+            found.append({"when": self.when(state, None), "value": value})
         self.leakage_power = sum(state["value"] for state in found) / len(found) * 1e-12
         return found
 
@@ -401,6 +401,17 @@ class Bench:
                 groups.setdefault(key, {})[edge] = values
         return [{"pin": pin, "related_pin": None, "when": when, "template": "passive_power_template_7x1", "tables": tables}
                 for (pin, when), tables in groups.items()]
+
+
+def leakage_picowatts(current, final, level, vdd):
+    """Leakage power, pW, from the supply source's current (negative while it delivers) after the state has settled."""
+    if not math.isfinite(current) or not math.isfinite(final):
+        raise ValueError(f"the current ({current}) or the output ({final} of VDD) was not measured")
+    if current > 0:
+        raise ValueError(f"the supply takes current back ({current:.3g} A), so the state has not settled")
+    if not rules.settled(final, level):
+        raise ValueError(f"the output sits at {final:.3f} of VDD, not at its rail {level}")
+    return -current * vdd / 1e-12
 
 
 def pin_capacitance(samples):

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from metherm import cells, characterise, conditions
-from metherm.ngspice import SimulationError, measures
+from metherm.ngspice import Session, SimulationError, measures
 
 
 def test_measures_are_read():
@@ -55,3 +55,49 @@ def test_pin_capacitance_refuses_a_missing_edge_or_a_bad_value():
         characterise.pin_capacitance([("rise_capacitance", 0.47)])
     with pytest.raises(ValueError, match="no capacitance"):
         characterise.pin_capacitance([("rise_capacitance", math.nan), ("fall_capacitance", 0.46)])
+
+
+def test_leakage_from_the_supply_current():
+    assert characterise.leakage_picowatts(-2e-10, 0.0, 0, 0.7) == pytest.approx(140.0)  # 0.2 nA at 0.7 V
+    assert characterise.leakage_picowatts(-2e-10, 0.95, 1, 0.7) == pytest.approx(140.0)
+    with pytest.raises(ValueError, match="takes current back"):
+        characterise.leakage_picowatts(1e-12, 0.0, 0, 0.7)
+    with pytest.raises(ValueError, match="not at its rail"):
+        characterise.leakage_picowatts(-2e-10, 0.11, 0, 0.7)
+    with pytest.raises(ValueError, match="not measured"):
+        characterise.leakage_picowatts(math.nan, 0.0, 0, 0.7)
+
+
+def test_ngspice_error_fails_the_session(tmp_path):
+    with Session(tmp_path / "run", "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.end\n") as session:
+        with pytest.raises(SimulationError, match="no such command"):
+            session.send(["no_such_command_here"])
+        found = measures(session.send(["op", "let half = v(b)", "print half"]), ["half"])
+    assert found["half"] == pytest.approx(0.5)
+
+
+class Collapsing:
+    """A session whose first transients end in a collapsed time step."""
+
+    def __init__(self, failures):
+        self.failures, self.sent, self.deck = failures, [], "stub"
+
+    def send(self, commands):
+        self.sent.append(commands)
+        if any(command.startswith("tran ") for command in commands) and self.failures:
+            self.failures -= 1
+            raise SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.9e-10")
+        return [f"{command.split()[2]} = 1e-12" for command in commands if command.startswith("meas ")]
+
+
+def test_collapsed_transient_is_rerun_then_fails(kit_folder, header, in_root, tmp_path):
+    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
+    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    bench.session = Collapsing(2)
+    point = bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine")
+    assert point["current"] == 1e-12 and bench.retries == 2
+    options = [commands[0] for commands in bench.session.sent if commands[0].startswith("option")]
+    assert options[0] == "option trtol=1.0 abstol=1e-10"
+    bench.session = Collapsing(len(characterise.RETRIES) + 1)
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine")

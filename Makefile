@@ -5,7 +5,7 @@ CONDITIONS ?= tt_0p70v_25c
 CELLS ?= DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R
 SIGNOFF_CONFIGS ?= signoff/metherm.toml
 
-.PHONY: all setup kit characterise liberty merge samples test signoff check clean
+.PHONY: all setup kit characterise checks liberty merge samples report test signoff check clean
 
 all: merge
 
@@ -22,7 +22,11 @@ kit: setup
 characterise: kit
 	$(METHERM) characterise --cells $(CELLS) --conditions $(CONDITIONS)
 
-liberty: characterise
+# Own checks: unseen table points, constraints at plus and minus 2 ps, energy against a second simulation.
+checks: characterise
+	$(METHERM) check --cells $(CELLS) --conditions $(CONDITIONS)
+
+liberty: checks
 	$(METHERM) liberty --cells $(CELLS) --conditions $(CONDITIONS)
 
 merge: liberty
@@ -33,12 +37,16 @@ samples: merge
 	mkdir -p samples/tt_0p70v_25c
 	cp $(foreach cell,$(CELLS),build/lib/tt_0p70v_25c/$(cell).lib) samples/tt_0p70v_25c/
 
+report: checks
+	mkdir -p reports
+	cp build/checks/tt_0p70v_25c/report.md reports/own_checks_tt_0p70v_25c.md
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: merge
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; $(METHERM) pending signoff/pending || status=1; exit $$status
 
 check: test signoff
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding
 below is a failing case they worked through, with the fix that the plan took and the test or run that now covers it.
 Findings whose part is not built yet are marked open, and their rule stands in the part's row of ``signoff/pending``.
-A second set of cases (S1 to S5) came later from a reading of the plan alone, with nothing simulated.
+A second set of cases (S1 to S5) came later from a reading of the plan alone, with nothing simulated. A third set
+(T1 to T5) came from a review of the revised plan, with short runs at tt 0.70 V 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +78,10 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
        Liberty energy alone.
      - medium
      - Compare with the matching sum of Liberty figures.
-     - Open: chains not built. The arc energy itself is held against a 2 ns window in a deck of its own, within 5 %
-       for both edges of DHLx1 D-Q (``tests/test_second_simulation.py``).
+     - Chains: open (not built). The energy arithmetic that the chain sum will use is held to a hand calculation: a
+       switched 5.76 fF load at 0.70 V takes 2.8224 fJ (C VDD squared) from the supply in the second-simulation deck,
+       within 0.5 %, and leaves no internal energy within 0.01 fJ
+       (``tests/test_second_simulation.py::test_second_simulation_of_a_switched_load_against_c_vdd_squared``).
    * - R11
      - The DHLx1 fault changes every DHLx1 deck, so its build reruns all training sessions.
      - high
@@ -97,9 +100,10 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
      - Constraint and energy tables are checked only at grid points, so interpolation between points can be 4 ps off.
      - high
      - The unseen-point check covers constraint and energy tables too, and adds index points on a miss.
-     - Not built yet; listed in ``signoff/pending``. At tt 0.70 V 25 C, DFFHQNx1 setup with a 40 ps clock was
-       bisected at data slews of 160, 240 and 320 ps; linear interpolation at 240 ps is 0.44 ps off for both data
-       edges, inside 2 ps there, which does not show the case false elsewhere.
+     - ``metherm check`` in ``make``: direct runs at the diagonal midpoints and both last intervals of every delay, slew
+       and internal-power table, and three points of every setup and hold table searched from the interpolated value
+       plus and minus 5 ps. The worst point of each check is in ``reports/own_checks_tt_0p70v_25c.md``. The
+       interpolation is tested off the grid in both axes and in the last interval in ``tests/test_checks.py``.
    * - S3
      - Merging side states that agree within 5 % can leave the merged state outside the 2 ps or 5 % bound.
      - medium
@@ -117,3 +121,44 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
      - Write RESETN-QN as preset and SETN-QN as clear, with the ff group matched to its state variable.
      - Not built yet; the rule stands in the DFFASRHQNx1 row of ``signoff/pending``. The case holds: in a transient of
        DFFASRHQNx1 at tt 0.70 V 25 C with CLK and D low, SETN low took QN to 0 V and RESETN low took it to 0.70 V.
+   * - T1
+     - Bisection from the neighbouring point needs about 9 transients a constraint point, because 41 % of neighbour
+       steps in the kit's own tables are over 5 ps and widen the bracket. Six cells at that rate need about 50 minutes
+       on two cores before any check.
+     - high
+     - A regula falsi step on the continuous quantity behind each rule, from the neighbour's value and slope, with
+       bisection as the fallback; one relaxed run per clock slew where the relaxed delay does not depend on the data
+       slew; shorter windows.
+     - Open, listed in ``signoff/pending``: the search is still bisection, at 8.3 to 9.0 transients a constraint
+       point for the three cells at tt_0p70v_25c (run of 2026-12-20 in the README).
+   * - T2
+     - Unseen points on every constraint table at full coverage cost about 780 core-seconds at one condition, and a
+       miss that adds index points has no limit on its rounds.
+     - high
+     - Three unseen points per constraint table in CI, each searched from the interpolated value plus and minus 5 ps;
+       at most two rounds of adding index points and checking again, after which the cell is left out and listed.
+     - ``tests/test_checks.py::test_a_table_that_still_misses_after_two_rounds_is_left_out_and_listed``; the transients
+       of each check per cell are in ``reports/own_checks_tt_0p70v_25c.md``.
+   * - T3
+     - Most internal-power tables of these cells lie below 0.5 fJ, so a halved table or one with rise and fall
+       swapped still passes 5 % or 0.5 fJ.
+     - medium
+     - The accuracy bound stays 5 % or 0.5 fJ. The comparison with a second simulation takes three entries of each
+       internal-power table, those above 0.4 fJ in magnitude first, and holds them to 5 % with a 0.02 fJ floor.
+     - ``tests/test_checks.py::test_second_simulation_bound_catches_a_halved_or_swapped_table``, and on DHLx1 D-Q at
+       20 ps and 5.76 fF a halved and a swapped table both fail against the second simulation while the written
+       values pass (``tests/test_second_simulation.py``).
+   * - T4
+     - With RESETN and SETN both low QN sits at 0 V, so releasing SETN while RESETN is held raises QN. That edge had no
+       arc, and clear_preset_var2 names a variable that drives no pin.
+     - medium
+     - A second SETN-QN arc, timing_type preset with when !RESETN; var1 read from QN and var2 from the internal
+       complement node in the same run.
+     - Open: DFFASRHQNx1 is not built; the rule stands in its row of ``signoff/pending``.
+   * - T5
+     - A one-fin transmission gate shields a large load instead of adding delay (DHLx1 D-Q rise into 23.04 fF drops
+       from 120.6 to 27.4 ps), so a calibrated switch delay cannot be subtracted.
+     - high
+     - Size the switch so that its on-resistance times the largest load stays under 5 % of the stage delay, add its
+       diffusion capacitance to the load that OpenSTA sees, and leave out loads that no size serves.
+     - Open: chains are not built; the rule stands in the delay-chain row of ``signoff/pending``.

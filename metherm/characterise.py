@@ -29,9 +29,10 @@ ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10), "leakage": (1.0, 1e-1
 # Such a transient is run again with the other truncation setting, then with a quarter of the step limit as well.
 RETRIES = ((True, 1), (True, 4), (False, 4))  # (other trtol, step limit divided by)
 
-# Files whose text decides a result: a change to any of them reruns the cell.
+# Files whose text decides a table: a change to any of them reruns the cell. The check decks are not among them.
+CHECK_DECKS = {"second_energy.sp"}
 METHOD_FILES = ["metherm/characterise.py", "metherm/rules.py", "metherm/search.py", "metherm/stimulus.py",
-                "metherm/ngspice.py", *sorted(f"decks/{path.name}" for path in DECKS.iterdir())]
+                "metherm/ngspice.py", *sorted(f"decks/{path.name}" for path in DECKS.iterdir() if path.name not in CHECK_DECKS)]
 
 
 class MeasurementError(Exception):
@@ -64,7 +65,7 @@ class Bench:
         self.pace = PROCESS_PACE[condition.process] * (0.7 / self.vdd) ** 2
         self.templates = environment()
         self.netlist = Path(kit_folder, f"{cell.name}.sp").resolve()
-        ports = json.loads(Path(kit_folder, "cells.json").read_text())[cell.name]["ports"]
+        ports = self.ports = json.loads(Path(kit_folder, "cells.json").read_text())[cell.name]["ports"]
         strangers = set(ports) - {"VDD", "VSS", *cell.inputs, cell.output}
         if strangers:
             raise cellmodel.CellError(f"{cell.name}: kit ports {sorted(strangers)} are not described in cells.toml")
@@ -81,7 +82,7 @@ class Bench:
     def start(self):
         self.session = Session(self.run_folder, self.deck_text)
         probes = [f"v({pin.lower()})" for pin in (*self.cell.inputs, self.cell.output)]
-        probes += ["i(vvdd)"] + [f"i(v{pin.lower()})" for pin in self.cell.inputs]
+        probes += ["i(vvdd)", "@cload[i]"] + [f"i(v{pin.lower()})" for pin in self.cell.inputs]
         self.session.send([f"save {' '.join(probes)}"])
 
     def close(self):
@@ -170,8 +171,8 @@ class Bench:
 
     # DELAY, SLEW AND ARC ENERGY
 
-    def output_edge(self, arc, rising, slew, load):
-        """(delay, transition, energy) of the arc's output edge, in ps and fJ."""
+    def edge_stimulus(self, arc, rising, slew, load):
+        """(levels, edges, event, watch, stop) of the arc's output edge at one slew (ps) and load (fF)."""
         cell = self.cell
         new = [data for data in (0, 1) if cell.output_for(data) == rising][0]
         if arc.timing_type == "combinational":
@@ -190,37 +191,52 @@ class Bench:
         ramp = self.thresholds.ramp(slew * PS, event_rising)
         event = Edge(event_pin, ready + self.thresholds.input_fraction(event_rising) * ramp, event_rising, slew * PS)
         watch = edge_span(event, self.thresholds)[0]
-        stop = watch + ramp + self.settle(load * FF)
+        return levels, edges + [event], event, watch, watch + ramp + self.settle(load * FF)
+
+    def output_edge(self, arc, rising, slew, load):
+        """(delay, transition, energy) of the arc's output edge, in ps and fJ."""
+        levels, edges, event, watch, stop = self.edge_stimulus(arc, rising, slew, load)
         first, second = self.thresholds.slew_levels(bool(rising))
-        point = self.trial("delay.ctl", "d", levels, edges + [event], load * FF, watch, stop,
+        point = self.trial("delay.ctl", "d", levels, edges, load * FF, watch, stop,
                            middle=f"{self.thresholds.output_level(bool(rising)) * self.vdd:.6g}",
                            first=f"{first * self.vdd:.6g}", second=f"{second * self.vdd:.6g}",
                            sense="rise" if rising else "fall")
-        values = [point["cross"], point["first"], point["second"], point["charge"], point["final"]]
+        values = [point["cross"], point["first"], point["second"], point["charge"], point["load"], point["final"]]
         if not all(map(math.isfinite, values)) or not rules.settled(point["final"] / self.vdd, rising):
             self.fail(f"{arc.related_pin}->{arc.pin} {'rise' if rising else 'fall'} at {slew} ps, {load} fF gave {point.values}", point)
         delay = (point["cross"] - event.at) / PS
         transition = (point["second"] - point["first"]) / self.thresholds.derate / PS
         supplied = -self.vdd * point["charge"] - self.leakage_power * (stop - watch)
+        # A rising output's load charge is taken as the load current integrated over the same time points as the
+        # supply's. C VDD V(final) instead leaves the integration error of the supply charge in the difference, which at
+        # 46 fF and a 34 ps step limit is 0.035 fJ of an internal energy of 0.57 fJ.
         if rising:
-            supplied -= self.vdd * load * FF * point["final"]
+            supplied -= self.vdd * point["load"]
         return delay, transition, supplied / FF
 
-    def delay_tables(self, arc):
-        template = self.header["templates"]["delay_template_7x7"]
-        slews, loads = template["indices"]
+    def delay_tables(self, arc, indices=None, known=None):
+        """Timing and internal-power groups of a delay arc on indices (default: the kit template's).
+
+        known maps (edge, slew, load) to (delay, transition, energy) already measured on an earlier grid.
+        """
+        slews, loads = indices or self.header["templates"]["delay_template_7x7"]["indices"]
+        known = known or {}
         tables = {name: [[0.0] * len(loads) for _ in slews] for name in
                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
         for (i, slew), (j, load), rising in itertools.product(enumerate(slews), enumerate(loads), (1, 0)):
-            delay, transition, energy = self.output_edge(arc, rising, slew, load)
             edge = "rise" if rising else "fall"
+            found = known.get((edge, slew, load))
+            delay, transition, energy = found if found else self.output_edge(arc, rising, slew, load)
             tables[f"cell_{edge}"][i][j] = delay
             tables[f"{edge}_transition"][i][j] = transition
             tables[f"{edge}_power"][i][j] = energy
-        timing = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+        key = arc_key(arc)
+        timing = {"key": key, "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                   "timing_sense": arc.timing_sense, "when": arc.when, "template": "delay_template_7x7",
+                  "indices": [list(slews), list(loads)],
                   "tables": {name: tables[name] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
-        power = {"pin": arc.pin, "related_pin": arc.related_pin, "when": arc.when, "template": "power_template_7x7",
+        power = {"key": key, "pin": arc.pin, "related_pin": arc.related_pin, "when": arc.when, "template": "power_template_7x7",
+                 "indices": [list(slews), list(loads)],
                  "tables": {"rise_power": tables["rise_power"], "fall_power": tables["fall_power"]}}
         return timing, power
 
@@ -267,26 +283,32 @@ class Bench:
             return rules.held(lowest, highest, final, expected)
         return rules.captured(final, expected, delay, relaxed)
 
-    def constraint_tables(self, arc):
+    def constraint_tables(self, arc, indices=None, known=None):
+        """Setup or hold group on indices (default: the kit template's); known maps (edge, data slew, clock slew) to ps."""
         kind, edge = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
         if edge != self.cell.closing_edge:
             raise cellmodel.CellError(f"{self.cell.name}: {arc.timing_type} disagrees with the closing edge of its clock")
-        template = self.header["templates"]["constraint_template_7x7"]
-        data_slews, clock_slews = template["indices"]
+        data_slews, clock_slews = indices or self.header["templates"]["constraint_template_7x7"]["indices"]
+        known = known or {}
         tables = {}
         for data_rising in (1, 0):
+            edge = "rise" if data_rising else "fall"
             values = [[0.0] * len(clock_slews) for _ in data_slews]
             previous = None
             for i, data_slew in enumerate(data_slews):
                 columns = list(enumerate(clock_slews))
                 for j, clock_slew in (columns if i % 2 == 0 else columns[::-1]):
-                    values[i][j] = self.constraint_point(kind, data_rising, data_slew, clock_slew, previous)
-                    previous = values[i][j]
-            tables["rise_constraint" if data_rising else "fall_constraint"] = values
-        return {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type, "when": arc.when,
-                "template": "constraint_template_7x7", "tables": tables}
+                    found = known.get((edge, data_slew, clock_slew))
+                    if found is None:
+                        found = self.constraint_point(kind, data_rising, data_slew, clock_slew, previous)
+                    values[i][j] = previous = found
+            tables[f"{edge}_constraint"] = values
+        return {"key": arc_key(arc), "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                "when": arc.when, "template": "constraint_template_7x7", "indices": [list(data_slews), list(clock_slews)],
+                "tables": tables}
 
-    def constraint_point(self, kind, data_rising, data_slew, clock_slew, previous):
+    def judge(self, kind, data_rising, data_slew, clock_slew):
+        """The pass test of one constraint point: a function of the separation (ps), with its relaxed run done."""
         where = f"{kind} of {self.cell.data} {'rise' if data_rising else 'fall'} at {data_slew}/{clock_slew} ps"
         relaxed = math.nan
         if not (self.cell.kind == "latch" and kind == "hold"):
@@ -297,11 +319,17 @@ class Bench:
         def passes(separation):
             return self.meets(kind, self.constraint_trial(kind, data_rising, separation, data_slew, clock_slew), relaxed)
 
+        passes.where = where
+        return passes
+
+    def constraint_point(self, kind, data_rising, data_slew, clock_slew, previous):
+        """Least passing separation (ps), searched from previous plus and minus 5 ps, or the first bracket."""
+        passes = self.judge(kind, data_rising, data_slew, clock_slew)
         low, high = search.FIRST_BRACKET_PS if previous is None else (previous - search.NEIGHBOUR_PS, previous + search.NEIGHBOUR_PS)
         try:
             return search.bisect(passes, low, high)
         except search.BracketError as error:
-            self.fail(f"{where}: {error}")
+            self.fail(f"{passes.where}: {error}")
 
     # PIN CAPACITANCE, LEAKAGE AND PASSIVE ENERGY
 
@@ -333,16 +361,21 @@ class Bench:
         words.append(("" if state["out"] else "!") + self.cell.output)
         return " & ".join(words)
 
-    def passive(self, pin, state, slew, template, tag):
-        """Run pin's edge in state, with the output unchanged; returns the point and its window (watch, stop)."""
+    def passive_stimulus(self, pin, state, slew, window=None):
+        """(levels, edges, watch, stop, load in fF) of pin's edge in state, which leaves the output where it is."""
         levels, edges, ready = self.reach(state)
         rising = state[pin] == 0
         ramp = self.thresholds.ramp(slew * PS, rising)
         event = Edge(pin, ready + self.thresholds.input_fraction(rising) * ramp, rising, slew * PS)
         watch = edge_span(event, self.thresholds)[0]
-        stop = watch + ramp + self.settle()
-        point = self.trial(template, tag, levels, edges + [event], self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF,
-                           watch, stop if template != "capacitance.ctl" else watch + ramp + 40 * PS * self.pace, pin=pin)
+        stop = watch + ramp + (self.settle() if window is None else window)
+        return levels, edges + [event], watch, stop, self.header["templates"]["delay_template_7x7"]["indices"][1][0]
+
+    def passive(self, pin, state, slew, template, tag):
+        """Run pin's edge in state, with the output unchanged; returns the point and its window (watch, stop)."""
+        window = 40 * PS * self.pace if template == "capacitance.ctl" else None
+        levels, edges, watch, stop, load = self.passive_stimulus(pin, state, slew, window)
+        point = self.trial(template, tag, levels, edges, load * FF, watch, stop, pin=pin)
         return point, watch, stop
 
     def capacitance(self):
@@ -379,28 +412,59 @@ class Bench:
         self.leakage_power = sum(state["value"] for state in found) / len(found) * 1e-12
         return found
 
-    def passive_power(self):
+    def passive_energy(self, pin, state, slew):
+        """Internal energy (fJ) of pin's edge in state, which must leave the output where it is."""
+        edge = "rise_power" if state[pin] == 0 else "fall_power"
+        point, watch, stop = self.passive(pin, state, slew, "energy.ctl", "e")
+        moved = max(state["out"] - point["lowest"] / self.vdd, point["highest"] / self.vdd - state["out"])
+        if not all(map(math.isfinite, point.values.values())) or moved > rules.RAIL:
+            self.fail(f"{pin} {edge} in {state} at {slew} ps gave {point.values}", point)
+        return (-self.vdd * point["charge"] - self.leakage_power * (stop - watch)) / FF
+
+    def passive_power(self, grid=None, known=None):
+        """Passive internal-power groups per pin and side state.
+
+        grid maps a passive group's key to its slew index (default: the kit template's); known maps
+        (key, edge, slew) to fJ already measured on an earlier grid.
+        """
         template = self.header["templates"]["passive_power_template_7x1"]
-        slews = template["indices"][0]
+        grid, known = grid or {}, known or {}
         groups = {}
         for pin in self.cell.inputs:
             for state in self.states():
                 if self.after(state, pin) != state["out"]:
                     continue
-                before = {**state, pin: 0}
-                key = (pin, self.when(before, pin))
+                when = self.when({**state, pin: 0}, pin)
+                key = passive_key(pin, when)
+                slews = grid.get(key, template["indices"])[0]
                 edge = "rise_power" if state[pin] == 0 else "fall_power"
                 values = []
                 for slew in slews:
-                    point, watch, stop = self.passive(pin, state, slew, "energy.ctl", "e")
-                    moved = max(state["out"] - point["lowest"] / self.vdd, point["highest"] / self.vdd - state["out"])
-                    if not all(map(math.isfinite, point.values.values())) or moved > rules.RAIL:
-                        self.fail(f"{pin} {edge} in {state} at {slew} ps gave {point.values}", point)
-                    energy = -self.vdd * point["charge"] - self.leakage_power * (stop - watch)
-                    values.append(energy / FF)
-                groups.setdefault(key, {})[edge] = values
-        return [{"pin": pin, "related_pin": None, "when": when, "template": "passive_power_template_7x1", "tables": tables}
-                for (pin, when), tables in groups.items()]
+                    found = known.get((key, edge, slew))
+                    values.append(found if found is not None else self.passive_energy(pin, state, slew))
+                group = groups.setdefault(key, {"key": key, "pin": pin, "related_pin": None, "when": when,
+                                                "template": "passive_power_template_7x1", "indices": [list(slews)],
+                                                "tables": {}})
+                group["tables"][edge] = values
+        return list(groups.values())
+
+    def state_of(self, when, pin, edge):
+        """The state {pin: level, 'out': level} in which a passive group's edge of pin is taken."""
+        state = {pin: 0 if edge == "rise_power" else 1}
+        for word in when.split("&"):
+            name, inverted = cellmodel.literal(word, f"{self.cell.name} when {when!r}")
+            state["out" if name == self.cell.output else name] = 0 if inverted else 1
+        if set(state) != {*self.cell.inputs, "out"}:
+            raise cellmodel.CellError(f"{self.cell.name}: when {when!r} of {pin} does not give every input and the output")
+        return state
+
+
+def arc_key(arc):
+    return "/".join((arc.pin, arc.related_pin, arc.timing_type, arc.when))
+
+
+def passive_key(pin, when):
+    return "/".join((pin, "", "passive", when))
 
 
 def leakage_picowatts(current, final, level, vdd):
@@ -434,8 +498,9 @@ def method_hash():
     return digest.hexdigest()
 
 
-def cache_key(bench, cell_entry):
+def cache_key(bench, cell_entry, grid=None):
     digest = hashlib.sha256(bench.deck_text.encode())
+    digest.update(json.dumps(grid or {}, sort_keys=True).encode())
     for path in (kit.path(kit.MODELS[bench.condition.process]), kit.path(kit.OSDI),
                  bench.netlist):
         digest.update(hashlib.sha256(path.read_bytes()).digest())
@@ -445,41 +510,89 @@ def cache_key(bench, cell_entry):
     return digest.hexdigest()
 
 
-def run(cell, condition, header, build):
-    """Characterise cell at condition; returns the tables (also written to build/tables)."""
+def known_entries(tables):
+    """Entries of earlier tables by position, as delay_tables, constraint_tables and passive_power take them."""
+    found = {"delay": {}, "constraint": {}, "passive": {}}
+    power = {group["key"]: group for group in tables["power"]}
+    for group in tables["timing"]:
+        rows, columns = group["indices"]
+        entries = found["delay" if group["key"] in power else "constraint"].setdefault(group["key"], {})
+        for (i, row), (j, column) in itertools.product(enumerate(rows), enumerate(columns)):
+            if group["key"] in power:
+                for edge in ("rise", "fall"):
+                    entries[(edge, row, column)] = (group["tables"][f"cell_{edge}"][i][j],
+                                                    group["tables"][f"{edge}_transition"][i][j],
+                                                    power[group["key"]]["tables"][f"{edge}_power"][i][j])
+            else:
+                for edge in ("rise", "fall"):
+                    entries[(edge, row, column)] = group["tables"][f"{edge}_constraint"][i][j]
+    for group in tables["power"]:
+        if group["template"].startswith("passive"):
+            for edge, values in group["tables"].items():
+                for slew, value in zip(group["indices"][0], values):
+                    found["passive"][(group["key"], edge, slew)] = value
+    return found
+
+
+def grid_path(build, cell_name):
+    return Path(build) / "grid" / f"{cell_name}.json"
+
+
+def load_grid(build, cell_name):
+    """{group key: indices} of a cell's grown tables; groups not named keep the kit template's indices."""
+    path = grid_path(build, cell_name)
+    return json.loads(path.read_text()) if path.exists() else {}
+
+
+def run(cell, condition, header, build, known=None):
+    """Characterise cell at condition on the cell's grid; returns the tables (also written to build/tables).
+
+    known holds tables of the same cell and condition on an earlier grid: their entries, leakage and pin capacitance
+    are kept, and only the new grid points are simulated.
+    """
     build = Path(build)
+    grid = load_grid(build, cell.name)
     bench = Bench(cell, condition, header, build / "kit", build / "runs" / cell.name / condition.name)
-    key = cache_key(bench, dataclasses.asdict(cell))
+    key = cache_key(bench, dataclasses.asdict(cell), grid)
     cached = build / "cache" / f"{key}.json"
     if cached.exists():
         tables = json.loads(cached.read_text())
     else:
+        entries = known_entries(known) if known else {"delay": {}, "constraint": {}, "passive": {}}
         started = time.process_time()
         bench.start()
         try:
-            leakage = bench.leakage()
+            if known:
+                leakage = known["leakage"]
+                bench.leakage_power = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
+            else:
+                leakage = bench.leakage()
             timing, power = [], []
             for arc in cell.arcs:
+                indices = grid.get(arc_key(arc))
                 if arc.timing_type in (*cellmodel.EDGE_TYPES, "combinational"):
-                    delay, energy = bench.delay_tables(arc)
+                    delay, energy = bench.delay_tables(arc, indices, entries["delay"].get(arc_key(arc)))
                     timing.append(delay)
                     power.append(energy)
                 else:
-                    timing.append(bench.constraint_tables(arc))
-            pins = bench.capacitance()
-            power += bench.passive_power()
+                    timing.append(bench.constraint_tables(arc, indices, entries["constraint"].get(arc_key(arc))))
+            pins = known["pins"] if known else bench.capacitance()
+            power += bench.passive_power(grid, entries["passive"])
             peak, cpu = bench.session.peak_kilobytes(), bench.session.cpu_seconds()
         except SimulationError as error:
             raise MeasurementError(f"{cell.name} at {condition.name}: {error}") from None
         finally:
             bench.close()
         seconds = time.process_time() - started
+        earlier = known or {"transients": 0, "retries": 0, "peak_kilobytes": 0, "ngspice_seconds": 0.0, "python_seconds": 0.0}
         tables = {"cell": cell.name, "condition": {"name": condition.name, "process": condition.process,
                                                    "vdd": condition.vdd, "temp": condition.temp},
-                  "transients": bench.session.transients, "retries": bench.retries, "peak_kilobytes": peak,
+                  "transients": earlier["transients"] + bench.session.transients,
+                  "grown_transients": bench.session.transients if known else 0,
+                  "retries": earlier["retries"] + bench.retries, "peak_kilobytes": max(peak, earlier["peak_kilobytes"]),
                   "pins": pins, "timing": timing, "power": power, "leakage": leakage}
-        tables["ngspice_seconds"] = round(cpu, 2)
-        tables["python_seconds"] = round(seconds, 2)
+        tables["ngspice_seconds"] = round(earlier["ngspice_seconds"] + cpu, 2)
+        tables["python_seconds"] = round(earlier["python_seconds"] + seconds, 2)
         cached.parent.mkdir(parents=True, exist_ok=True)
         cached.write_text(json.dumps(tables) + "\n")
     out = build / "tables" / cell.name / f"{condition.name}.json"

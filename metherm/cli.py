@@ -1,4 +1,5 @@
 import argparse
+import datetime
 import json
 import multiprocessing
 import os
@@ -48,8 +49,79 @@ def characterise_command(arguments):
     return 0
 
 
+def _check(job):
+    from . import checks
+
+    name, condition_names, build, every = job
+    try:
+        cell, = cellmodel.load("cells.toml", [name])
+        header = json.loads(Path(build, "kit", "header.json").read_text())
+        return name, None, [checks.check_cell(cell, conditions.parse(condition), header, build, every)
+                            for condition in condition_names]
+    except Exception as error:  # every failure is reported and fails the run
+        return name, f"{type(error).__name__}: {error}", None
+
+
+def check_command(arguments):
+    from . import checks, pending
+
+    build = Path(arguments.build)
+    names = arguments.cells or [cell.name for cell in cellmodel.load("cells.toml")]
+    chosen = [conditions.parse(name).name for name in arguments.conditions]
+    # The conditions of one cell run in one job, because a table that misses grows the cell's one grid.
+    jobs = [(name, chosen, str(build), arguments.every) for name in names]
+    workers = max(1, min(len(jobs), arguments.jobs or len(os.sched_getaffinity(0))))
+    listed = pending.left_out(pending.read(arguments.pending))
+    status, results = 0, []
+    with multiprocessing.Pool(workers) as pool:
+        for name, error, found in pool.imap_unordered(_check, jobs):
+            if error:
+                print(f"FAILED checks of {name}: {error}", flush=True)
+                status = 1
+                continue
+            for result in found:
+                results.append(result)
+                spent = result["transients"]
+                print(f"{name} at {result['condition']}: {result['verdict']} after {result['rounds']} rounds; "
+                      f"transients unseen {spent['unseen']}, margin {spent['margin']}, second {spent['second']}, "
+                      f"grown {spent['grown']}; {result['ngspice_seconds']} ngspice core-s", flush=True)
+                for check, figures in result["summary"].items():
+                    print(f"  {check}: {figures['misses']} of {figures['points']} miss; worst {figures['worst']}")
+                row = pending.left_out_key(name, result["condition"])
+                if result["verdict"] == "left_out" and row not in listed:
+                    print(f"  {name} misses at {result['condition']} and is left out of the library; list it in "
+                          f"{arguments.pending} as\n  {row}  left out: {result['misses'][0]}", flush=True)
+                    status = 1
+                if result["verdict"] == "pass" and row in listed:
+                    print(f"  {name} passes at {result['condition']}: remove {row} from {arguments.pending}", flush=True)
+                    status = 1
+    for condition in chosen:
+        report = build / "checks" / condition / "report.md"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        run = (f"run of {datetime.date.today().isoformat()} with {workers} workers, code hash {checks.checks_hash()[:12]} "
+               f"of the measurement and check code")
+        report.write_text(checks.report([result for result in results if result["condition"] == condition], condition, run))
+        print(f"{report}")
+    return status
+
+
+def pending_command(arguments):
+    from . import pending
+
+    try:
+        rows = pending.read(arguments.file)
+    except pending.PendingError as error:
+        print(f"metherm: {error}", file=sys.stderr)
+        return 1
+    print(Path(arguments.file).read_text(), end="")
+    flagged = pending.accuracy_rows(rows)
+    for key in flagged:
+        print(f"{arguments.file}: {key} is an accuracy check, which may never stand on the pending list", file=sys.stderr)
+    return 1 if flagged else 0
+
+
 def liberty_command(arguments):
-    from . import liberty
+    from . import checks, liberty
 
     build = Path(arguments.build)
     header = json.loads(Path(build, "kit", "header.json").read_text())
@@ -59,6 +131,13 @@ def liberty_command(arguments):
         for cell in cellmodel.load("cells.toml", arguments.cells or None):
             if not (build / "tables" / cell.name / f"{condition.name}.json").exists():
                 print(f"no tables for {cell.name} at {condition.name}: run metherm characterise first", file=sys.stderr)
+                return 1
+            try:
+                if not checks.passed(build, condition.name, cell.name):
+                    print(f"{cell.name} at {condition.name} missed its checks and is left out")
+                    continue
+            except checks.CheckError as error:
+                print(f"metherm: {error}", file=sys.stderr)
                 return 1
             out = build / "lib" / condition.name / f"{cell.name}.lib"
             out.parent.mkdir(parents=True, exist_ok=True)
@@ -96,8 +175,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="metherm", description="Liberty for ASAP7 sequential cells at any supply and temperature")
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("kit", kit_command), ("characterise", characterise_command), ("liberty", liberty_command),
-                           ("merge", merge_command)):
+    pending_parser = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
+    pending_parser.set_defaults(function=pending_command)
+    pending_parser.add_argument("file", nargs="?", default="signoff/pending")
+    for name, function in (("kit", kit_command), ("characterise", characterise_command), ("check", check_command),
+                           ("liberty", liberty_command), ("merge", merge_command)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)
         command.add_argument("--cells", nargs="*")
@@ -105,8 +187,11 @@ def main(argv=None):
             command.add_argument("--conditions", nargs="+", required=True)
         else:
             command.add_argument("--kit", default="asap7")
-        if name == "characterise":
+        if name in ("characterise", "check"):
             command.add_argument("--jobs", type=int, default=0)
+        if name == "check":
+            command.add_argument("--every", action="store_true", help="every interval in both axes (release run)")
+            command.add_argument("--pending", default="signoff/pending")
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from metherm import cells, characterise, conditions, kit
+from metherm import cells, characterise, checks, conditions, kit
 
 CONDITION = conditions.parse("tt_0p70v_25c")
 
@@ -79,3 +79,45 @@ def test_setup_against_a_separation_sweep(latch, kit_folder, tmp_path):
     delays = [values.get(f"crossing{run}", [float("inf")])[0] - (close - separation * 1e-12) for run, separation in enumerate(separations)]
     works = [values[f"final{run}"][0] > 0.63 and delays[run] <= 1.1 * delays[0] for run in range(len(separations))]
     assert works == [True, False, True], (setup, values)
+
+
+def test_second_simulation_of_a_switched_load_against_c_vdd_squared(tmp_path):
+    load, vdd = 5.76e-15, 0.7
+    fields = {"models": kit.path(kit.MODELS["tt"]), "netlist": characterise.ROOT / "tests" / "cases" / "switched_load.sp",
+              "cell": "SWITCHED_LOAD", "ports": ["VSS", "VDD", "A", "Y"], "output": "Y", "temp": 25, "vdd": vdd,
+              "condition": CONDITION.name, "sources": {"A": "0 0 1e-10 0 1.25e-10 0.7"}, "load": load,
+              "watch": 0.9e-10, "end": 2.1e-9, "quiet": 1.9e-9, "step": 0.5e-12, "limit": 2e-12}
+    values = checks.run_second(tmp_path, characterise.environment().get_template("second_energy.sp").render(**fields))
+    # C VDD^2 = 5.76 fF * 0.49 V^2 = 2.8224 fJ from the supply, all of it taken off as the load's
+    assert -vdd * values["charge"] / 1e-15 == pytest.approx(2.8224, rel=0.005)
+    assert checks.internal_energy(values, vdd, load, 2.01e-9, "rise") == pytest.approx(0.0, abs=0.01)
+
+
+def test_second_simulation_agrees_and_catches_a_halved_or_swapped_table(latch, tmp_path):
+    cell, bench = latch
+    arc = cell.arcs_of("combinational")[0]
+    bench.leakage()
+    table, second = {}, {}
+    for rising, edge in ((1, "rise"), (0, "fall")):
+        table[edge] = bench.output_edge(arc, rising, 20.0, 5.76)[2]
+        levels, edges, _, watch, stop = bench.edge_stimulus(arc, rising, 20.0, 5.76)
+        second[edge] = checks.second_energy(bench, tmp_path / edge, levels, edges, watch, stop, 5.76, edge)
+    assert abs(second["rise"] - second["fall"]) > 0.1 * second["fall"], "the edges must differ for a swap to show"
+    for edge in ("rise", "fall"):
+        assert checks.Finding("second", "Q/D", f"{edge}_power", (20.0, 5.76), "second", table[edge], second[edge]).passed, (table, second)
+        assert not checks.Finding("second", "Q/D", f"{edge}_power", (20.0, 5.76), "second", table[edge] / 2, second[edge]).passed
+    swapped = {"rise": table["fall"], "fall": table["rise"]}
+    assert not any(checks.Finding("second", "Q/D", f"{edge}_power", (20.0, 5.76), "second", swapped[edge], second[edge]).passed
+                   for edge in ("rise", "fall"))
+
+
+def test_second_simulation_of_a_passive_edge_keeps_the_bench_load(latch, tmp_path):
+    cell, bench = latch
+    bench.leakage()
+    state = {"CLK": 0, "D": 0, "out": 1}  # D rises while the latch holds a 1
+    ours = bench.passive_energy("D", state, 20.0)
+    levels, edges, watch, stop, load = bench.passive_stimulus("D", state, 20.0)
+    second = checks.second_energy(bench, tmp_path / "passive", levels, edges, watch, stop, load, "stay1")
+    assert "cload Q 0 7.2e-16" in (tmp_path / "passive" / "second.sp").read_text()
+    assert checks.Finding("second", "D//passive/", "rise_power", (20.0,), "second", ours, second).passed, (ours, second)
+    assert abs(ours - second) < 0.02, (ours, second)

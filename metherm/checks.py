@@ -1,0 +1,517 @@
+import bisect
+import dataclasses
+import hashlib
+import itertools
+import json
+import math
+import os
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+from . import cells as cellmodel
+from . import characterise, kit
+from .characterise import FF, Bench, MeasurementError
+from .ngspice import SimulationError, measures, spiceinit
+
+# LIMITS
+DELAY_SHARE = 0.05  # delay and slew: 5 % or 2 ps, whichever is larger
+DELAY_PS = 2.0
+CONSTRAINT_PS = 2.0
+ENERGY_SHARE = 0.05  # internal energy: 5 % or 0.5 fJ
+ENERGY_FJ = 0.5
+# Most flop energies sit below 0.5 fJ, where 5 % or 0.5 fJ passes a halved or edge-swapped table, so the second
+# simulation holds entries above 0.4 fJ to 5 % with a 0.02 fJ floor.
+SECOND_ABOVE_FJ = 0.4
+SECOND_FLOOR_FJ = 0.02
+SECOND_POINTS = 3
+MARGIN_PS = 2.0  # a written constraint must pass 2 ps above and fail 2 ps below
+MOST_ROUNDS = 2  # rounds of adding index points to a table that misses
+
+CHECK_FILES = ["metherm/checks.py", "decks/second_energy.sp"]
+
+
+class CheckError(Exception):
+    pass
+
+
+# INTERPOLATION
+
+def _interval(index, value):
+    """(i, fraction) of value in index[i]..index[i + 1]; past either end the end interval is extended."""
+    if len(index) < 2 or any(not b > a for a, b in zip(index, index[1:])):
+        raise ValueError(f"index {index} is not a rising list of two or more values")
+    if not math.isfinite(value):
+        raise ValueError(f"{value} is no table position")
+    i = max(0, min(bisect.bisect_right(index, value) - 1, len(index) - 2))
+    return i, (value - index[i]) / (index[i + 1] - index[i])
+
+
+def interpolate(indices, values, point):
+    """A table's value at point, linear in each axis between the index values around it, as OpenSTA reads it."""
+    rows = [values] if len(indices) == 1 else values
+    shape = [len(index) for index in indices] if len(indices) == 2 else [1, len(indices[0])]
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        raise ValueError(f"values do not fit indices of {shape}")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise ValueError("the table holds a value that is not finite")
+    if len(indices) == 1:
+        i, t = _interval(indices[0], point[0])
+        return (1 - t) * values[i] + t * values[i + 1]
+    (i, t), (j, u) = _interval(indices[0], point[0]), _interval(indices[1], point[1])
+    return ((1 - t) * (1 - u) * values[i][j] + t * (1 - u) * values[i + 1][j]
+            + (1 - t) * u * values[i][j + 1] + t * u * values[i + 1][j + 1])
+
+
+def midpoints(index):
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def unseen_positions(indices, every=False):
+    """Off-grid points of a delay, slew or energy table.
+
+    One axis: the middle of every interval. Two axes: the diagonal midpoints and the last interval of each axis at the
+    first interval of the other; with every, the middle of every cell of the grid.
+    """
+    if len(indices) == 1:
+        return [(value,) for value in midpoints(indices[0])]
+    rows, columns = midpoints(indices[0]), midpoints(indices[1])
+    if every:
+        return list(itertools.product(rows, columns))
+    points = list(zip(rows, columns))
+    for extra in ((rows[-1], columns[0]), (rows[0], columns[-1])):
+        if extra not in points:
+            points.append(extra)
+    return points
+
+
+def constraint_positions(indices):
+    """Three off-grid points of a constraint table: a diagonal midpoint and the last interval of each axis."""
+    rows, columns = midpoints(indices[0]), midpoints(indices[1])
+    middle = min(len(rows), len(columns)) // 2
+    return [(rows[middle], columns[middle]), (rows[-1], columns[0]), (rows[0], columns[-1])]
+
+
+def margin_positions(indices):
+    """Grid positions (i, j) of the four corners and the centre."""
+    last_row, last_column = len(indices[0]) - 1, len(indices[1]) - 1
+    return [(0, 0), (0, last_column), (last_row, 0), (last_row, last_column), (last_row // 2, last_column // 2)]
+
+
+# BOUNDS
+
+def allowed(kind, direct, written=0.0):
+    """The bound on |written - direct| for a figure of kind delay (also slew), constraint, energy or second."""
+    if not math.isfinite(direct):
+        raise ValueError(f"the direct value {direct} is not finite")
+    if kind == "delay":
+        return max(DELAY_SHARE * abs(direct), DELAY_PS)
+    if kind == "constraint":
+        return CONSTRAINT_PS
+    if kind == "energy":
+        return max(ENERGY_SHARE * abs(direct), ENERGY_FJ)
+    if kind == "second":
+        above = max(abs(direct), abs(written)) > SECOND_ABOVE_FJ
+        return max(ENERGY_SHARE * abs(direct), SECOND_FLOOR_FJ if above else ENERGY_FJ)
+    raise ValueError(f"no bound for {kind!r}")
+
+
+@dataclasses.dataclass
+class Finding:
+    """One written (or interpolated) value against a direct run."""
+
+    check: str  # unseen or second
+    group: str  # key of the timing or power group
+    table: str  # cell_rise, rise_constraint, fall_power, ...
+    point: tuple  # slew, load or data slew, clock slew
+    kind: str  # delay, constraint, energy or second
+    written: float
+    direct: float
+
+    @property
+    def error(self):
+        return self.written - self.direct
+
+    @property
+    def bound(self):
+        return allowed(self.kind, self.direct, self.written)
+
+    @property
+    def ratio(self):
+        if not math.isfinite(self.written):
+            raise ValueError(f"{self.group} {self.table} at {self.point}: written value {self.written} is not finite")
+        return abs(self.error) / self.bound
+
+    @property
+    def passed(self):
+        return self.ratio <= 1.0
+
+    def text(self):
+        unit = "ps" if self.kind in ("delay", "constraint") else "fJ"
+        share = f", {100 * abs(self.error / self.direct):.2f} %" if self.direct else ""
+        return (f"{self.group} {self.table} at {', '.join(f'{value:g}' for value in self.point)}: written "
+                f"{self.written:.4g} against {self.direct:.4g} {unit} ({self.error:+.3g} {unit}{share}; "
+                f"bound {self.bound:.3g} {unit})")
+
+
+@dataclasses.dataclass
+class Margin:
+    """A written constraint run directly 2 ps above (must pass) and 2 ps below (must fail)."""
+
+    group: str
+    table: str
+    point: tuple
+    written: float
+    above: bool
+    below: bool
+
+    @property
+    def passed(self):
+        if not (isinstance(self.above, bool) and isinstance(self.below, bool)):
+            raise ValueError(f"{self.group} {self.table} at {self.point}: undecided ({self.above}, {self.below})")
+        return self.above and not self.below
+
+    def text(self):
+        return (f"{self.group} {self.table} at {', '.join(f'{value:g}' for value in self.point)}: {self.written:.4g} ps "
+                f"{'passes' if self.above else 'fails'} at +{MARGIN_PS:g} ps, {'passes' if self.below else 'fails'} "
+                f"at -{MARGIN_PS:g} ps")
+
+
+def worst(findings):
+    """The finding furthest past (or closest to) its bound; None for none."""
+    found = None
+    for finding in findings:
+        if found is None or finding.ratio > found.ratio:
+            found = finding
+    return found
+
+
+# DIRECT RUNS
+
+def groups_of(tables):
+    """(delay groups as (timing, power), constraint groups, passive power groups) of a cell's tables."""
+    power = {group["key"]: group for group in tables["power"]}
+    delay = [(group, power[group["key"]]) for group in tables["timing"] if group["key"] in power]
+    constraint = [group for group in tables["timing"] if group["key"] not in power]
+    passive = [group for group in tables["power"] if group["template"].startswith("passive")]
+    return delay, constraint, passive
+
+
+class Checker:
+    """Direct runs against one cell's tables at one condition, in one bench session."""
+
+    def __init__(self, bench, tables):
+        self.bench, self.tables = bench, tables
+        self.arcs = {characterise.arc_key(arc): arc for arc in bench.cell.arcs}
+        leakage = tables["leakage"]
+        bench.leakage_power = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
+        self.transients = {"unseen": 0, "margin": 0, "second": 0}
+
+    def arc(self, key):
+        if key not in self.arcs:
+            raise CheckError(f"{self.bench.cell.name}: tables name group {key!r}, which cells.toml does not describe")
+        return self.arcs[key]
+
+    def counted(self, check, function, *arguments):
+        before = self.bench.session.transients
+        try:
+            return function(*arguments)
+        finally:
+            self.transients[check] += self.bench.session.transients - before
+
+    def unseen(self, every=False):
+        bench, found = self.bench, []
+        delay, constraint, passive = groups_of(self.tables)
+        for timing, power in delay:
+            arc = self.arc(timing["key"])
+            for point, rising in itertools.product(unseen_positions(timing["indices"], every), (1, 0)):
+                edge = "rise" if rising else "fall"
+                measured = self.counted("unseen", bench.output_edge, arc, rising, *point)
+                for table, source, kind, value in ((f"cell_{edge}", timing, "delay", measured[0]),
+                                                   (f"{edge}_transition", timing, "delay", measured[1]),
+                                                   (f"{edge}_power", power, "energy", measured[2])):
+                    written = interpolate(source["indices"], source["tables"][table], point)
+                    found.append(Finding("unseen", timing["key"], table, point, kind, written, value))
+        for group in constraint:
+            kind, _ = cellmodel.CONSTRAINT_TYPES[self.arc(group["key"]).timing_type]
+            for table, data_rising in (("rise_constraint", 1), ("fall_constraint", 0)):
+                positions = unseen_positions(group["indices"], True) if every else constraint_positions(group["indices"])
+                for point in positions:
+                    written = interpolate(group["indices"], group["tables"][table], point)
+                    value = self.counted("unseen", bench.constraint_point, kind, data_rising, *point, written)
+                    found.append(Finding("unseen", group["key"], table, point, "constraint", written, value))
+        for group in passive:
+            for table, values in group["tables"].items():
+                state = bench.state_of(group["when"], group["pin"], table)
+                for point in unseen_positions(group["indices"], every):
+                    value = self.counted("unseen", bench.passive_energy, group["pin"], state, point[0])
+                    found.append(Finding("unseen", group["key"], table, point, "energy",
+                                         interpolate(group["indices"], values, point), value))
+        return found
+
+    def margins(self):
+        found = []
+        for group in groups_of(self.tables)[1]:
+            kind, _ = cellmodel.CONSTRAINT_TYPES[self.arc(group["key"]).timing_type]
+            for table, data_rising in (("rise_constraint", 1), ("fall_constraint", 0)):
+                for i, j in margin_positions(group["indices"]):
+                    point = (group["indices"][0][i], group["indices"][1][j])
+                    written = group["tables"][table][i][j]
+                    passes = self.counted("margin", self.bench.judge, kind, data_rising, *point)
+                    above = self.counted("margin", passes, written + MARGIN_PS)
+                    below = self.counted("margin", passes, written - MARGIN_PS)
+                    found.append(Margin(group["key"], table, point, written, above, below))
+        return found
+
+    def second(self, folder):
+        """Three entries of every internal-power table against a separate, longer simulation of each."""
+        bench, found = self.bench, []
+        delay, _, passive = groups_of(self.tables)
+        for timing, power in delay:
+            arc = self.arc(timing["key"])
+            for table in ("rise_power", "fall_power"):
+                rising = table == "rise_power"
+                for i, j in second_positions(power["tables"][table]):
+                    slew, load = power["indices"][0][i], power["indices"][1][j]
+                    levels, edges, _, watch, stop = bench.edge_stimulus(arc, rising, slew, load)
+                    value = second_energy(bench, folder / f"{len(found):03d}", levels, edges, watch, stop, load,
+                                          "rise" if rising else "fall")
+                    found.append(Finding("second", power["key"], table, (slew, load), "second",
+                                         power["tables"][table][i][j], value))
+        for group in passive:
+            for table, values in group["tables"].items():
+                state = bench.state_of(group["when"], group["pin"], table)
+                for _, i in second_positions([values]):
+                    slew = group["indices"][0][i]
+                    levels, edges, watch, stop, load = bench.passive_stimulus(group["pin"], state, slew)
+                    value = second_energy(bench, folder / f"{len(found):03d}", levels, edges, watch, stop, load,
+                                          "stay" + str(state["out"]))
+                    found.append(Finding("second", group["key"], table, (slew,), "second", values[i], value))
+        self.transients["second"] += len(found)
+        return found
+
+
+def second_positions(values):
+    """Three entries of a table: those above 0.4 fJ in magnitude first, spread over the table, then the largest."""
+    entries = [(i, j) for i, row in enumerate(values) for j, _ in enumerate(row)]
+    above = [entry for entry in entries if abs(values[entry[0]][entry[1]]) > SECOND_ABOVE_FJ]
+    if len(above) >= SECOND_POINTS:
+        last = len(above) - 1
+        return [above[round(last * share)] for share in (0, 0.5, 1)]
+    rest = sorted((entry for entry in entries if entry not in above), key=lambda entry: -abs(values[entry[0]][entry[1]]))
+    return above + rest[:SECOND_POINTS - len(above)]
+
+
+# SECOND SIMULATION OF INTERNAL ENERGY
+
+LONG_WINDOW = 2e-9  # at 0.70 V and tt; scaled by the bench's pace
+# A step limit of 2 ps moved a DFFHQNx1 CLK-QN energy by 0.0006 fJ against 0.35 ps, at a sixth of the cost.
+FLOOR_STEP = 2e-12
+
+
+def second_energy(bench, folder, levels, edges, watch, stop, load, output):
+    """Internal energy (fJ) of one point from a deck of its own, run alone in batch mode from a DC operating point.
+
+    The supply charge is integrated from the start of the event over a window 2 ns (scaled by the condition's pace)
+    longer than the bench's, at a step limit a tenth of the bench's or 2 ps, whichever is larger. The state's own
+    quiescent current at the end of that window stands in for leakage, and a rising output's C VDD V(final) is taken
+    off. output is rise, fall, stay0 or stay1: the run must show it.
+    """
+    end = stop + LONG_WINDOW * bench.pace
+    fields = {"models": kit.path(kit.MODELS[bench.condition.process]), "netlist": bench.netlist, "cell": bench.cell.name,
+              "ports": bench.ports, "output": bench.cell.output, "temp": bench.condition.temp, "vdd": bench.vdd,
+              "condition": bench.condition.name, "sources": bench.sources(levels, edges), "load": load * FF,
+              "watch": watch, "end": end, "quiet": end - (end - stop) / 10, "step": (stop - watch) / 1000,
+              "limit": max((stop - watch) / 500, FLOOR_STEP)}
+    values = run_second(folder, characterise.environment().get_template("second_energy.sp").render(**fields))
+    return internal_energy(values, bench.vdd, load * FF, end - watch, output)
+
+
+def run_second(folder, text):
+    """Run a second-simulation deck in batch mode; its measures by name. A failed run or measure is an error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "second.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, HOME=str(folder)))
+    (folder / "second.log").write_text(done.stdout + done.stderr)
+    lines = (done.stdout + done.stderr).splitlines()
+    trouble = [line for line in lines if "too small" in line or "singular" in line.lower() or "aborted" in line]
+    if done.returncode != 0 or trouble:
+        raise SimulationError(f"second simulation in {folder} failed: {(trouble or lines[-3:] or ['no output'])[0]}")
+    found = measures(lines, ["charge", "quiescent", "start", "final"])
+    missing = [name for name, value in found.items() if not math.isfinite(value)]
+    if missing:
+        raise SimulationError(f"second simulation in {folder}: {', '.join(missing)} not measured")
+    return found
+
+
+def internal_energy(values, vdd, load, window, output):
+    """fJ from the supply charge, less the quiescent current over the window and a rising output's load energy.
+
+    values holds charge (C through the supply source, negative while it delivers), quiescent (A), start and final
+    (output volts). output is rise, fall, stay0 or stay1, and the output must have done that.
+    """
+    start, final = values["start"] / vdd, values["final"] / vdd
+    levels = {"rise": (0, 1), "fall": (1, 0), "stay0": (0, 0), "stay1": (1, 1)}
+    if output not in levels:
+        raise ValueError(f"output {output!r} is none of {', '.join(levels)}")
+    wanted = levels[output]
+    if abs(start - wanted[0]) > 0.1 or abs(final - wanted[1]) > 0.1:
+        raise CheckError(f"the output went from {start:.3f} to {final:.3f} of VDD, not {output}")
+    energy = -vdd * values["charge"] + vdd * values["quiescent"] * window
+    if output == "rise":
+        energy -= load * vdd * values["final"]
+    return energy / FF
+
+
+# ONE CELL
+
+def checks_hash():
+    digest = hashlib.sha256(characterise.method_hash().encode())
+    for name in CHECK_FILES:
+        digest.update((characterise.ROOT / name).read_bytes())
+    return digest.hexdigest()
+
+
+def tables_hash(tables):
+    return hashlib.sha256(json.dumps(tables, sort_keys=True).encode()).hexdigest()
+
+
+def result_path(build, condition_name, cell_name):
+    return Path(build) / "checks" / condition_name / f"{cell_name}.json"
+
+
+def grow(grid, misses):
+    """Add the off-grid position of each miss to its group's indices; returns the groups that grew."""
+    grown = set()
+    for miss in misses:
+        indices = grid[miss.group]
+        for axis, value in enumerate(miss.point):
+            if value not in indices[axis]:
+                indices[axis] = sorted(indices[axis] + [value])
+                grown.add(miss.group)
+    return grown
+
+
+def summary(findings, margins):
+    """Per check: the worst finding or margin and the count of misses."""
+    found = {}
+    parts = {"unseen_delay": ("unseen", "delay"), "unseen_constraint": ("unseen", "constraint"),
+             "unseen_energy": ("unseen", "energy"), "second": ("second", "second")}
+    for name, (check, kind) in parts.items():
+        chosen = [finding for finding in findings if finding.check == check and finding.kind == kind]
+        if chosen:
+            top = worst(chosen)
+            found[name] = {"points": len(chosen), "misses": sum(not each.passed for each in chosen),
+                            "worst": top.text(), "worst_ratio": round(top.ratio, 4)}
+    if margins:
+        failed = [margin for margin in margins if not margin.passed]
+        found["margin"] = {"points": len(margins), "misses": len(failed),
+                           "worst": failed[0].text() if failed else "every point passes at +2 ps and fails at -2 ps"}
+    return found
+
+
+def check_cell(cell, condition, header, build, every=False):
+    """Run the own checks of one cell at one condition, growing a table that misses for at most two rounds.
+
+    Returns the result, also written to build/checks/CONDITION/CELL.json: verdict pass or left_out, the findings
+    that miss, a summary per check and the transients spent.
+    """
+    build = Path(build)
+    source = build / "tables" / cell.name / f"{condition.name}.json"
+    if not source.exists():
+        raise CheckError(f"no tables for {cell.name} at {condition.name}: run metherm characterise first")
+    tables = json.loads(source.read_text())
+    out = result_path(build, condition.name, cell.name)
+    method = checks_hash() + (" every" if every else "")
+    if out.exists():
+        earlier = json.loads(out.read_text())
+        if earlier.get("method") == method and earlier.get("tables") == tables_hash(tables):
+            return earlier
+    started, rounds, grown_transients = time.time(), 0, 0
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = {"unseen": 0, "margin": 0, "second": 0}
+    while True:
+        bench = Bench(cell, condition, header, build / "kit", build / "runs" / cell.name / condition.name / f"check{rounds}")
+        bench.start()
+        try:
+            checker = Checker(bench, tables)
+            findings = checker.unseen(every)
+            misses = [finding for finding in findings if not finding.passed]
+            if not misses or rounds == MOST_ROUNDS:
+                margins = checker.margins()
+                findings += checker.second(bench.run_folder / "second")
+            for check, count in checker.transients.items():
+                spent[check] += count
+        except (SimulationError, MeasurementError) as error:
+            raise CheckError(f"{cell.name} at {condition.name}: a direct run failed: {error}") from None
+        finally:
+            bench.close()
+        if not misses or rounds == MOST_ROUNDS:
+            break
+        grid = characterise.load_grid(build, cell.name)
+        for group in tables["timing"] + tables["power"]:
+            grid.setdefault(group["key"], [list(index) for index in group["indices"]])
+        grown = grow(grid, misses)
+        path = characterise.grid_path(build, cell.name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({name: grid[name] for name in sorted(grown | set(characterise.load_grid(build, cell.name)))},
+                                   indent=1) + "\n")
+        rounds += 1
+        print(f"{cell.name} at {condition.name}: round {rounds} adds index points to {', '.join(sorted(grown))}", flush=True)
+        tables = characterise.run(cell, condition, header, build, known=tables)
+        grown_transients += tables["grown_transients"]
+    # Every ngspice process of the check (sessions, second simulations, grown tables) has ended and been waited for.
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = now.ru_utime + now.ru_stime - children.ru_utime - children.ru_stime
+    failed = [finding for finding in findings if not finding.passed] + [margin for margin in margins if not margin.passed]
+    result = {"cell": cell.name, "condition": condition.name, "method": method, "tables": tables_hash(tables),
+              "verdict": "left_out" if failed else "pass", "rounds": rounds,
+              "misses": [miss.text() for miss in failed], "summary": summary(findings, margins),
+              "transients": {**spent, "grown": grown_transients}, "ngspice_seconds": round(cpu, 2),
+              "seconds": round(time.time() - started, 1)}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def passed(build, condition_name, cell_name):
+    """True when the cell's checks at the condition passed on the tables now built; False when they left it out."""
+    out = result_path(build, condition_name, cell_name)
+    source = Path(build) / "tables" / cell_name / f"{condition_name}.json"
+    if not out.exists() or not source.exists():
+        raise CheckError(f"{cell_name} at {condition_name} has no check result: run metherm check first")
+    result = json.loads(out.read_text())
+    if result.get("tables") != tables_hash(json.loads(source.read_text())):
+        raise CheckError(f"the check result of {cell_name} at {condition_name} is for other tables: run metherm check again")
+    if result["verdict"] not in ("pass", "left_out"):
+        raise CheckError(f"{out}: verdict {result['verdict']!r} is neither pass nor left_out")
+    return result["verdict"] == "pass"
+
+
+# REPORT
+
+def report(results, condition, run):
+    """Markdown: per cell the verdict and transients, then per check the worst point."""
+    lines = [f"# Own checks at {condition}", "", f"Generated by metherm check ({run}).", "",
+             "| cell | verdict | rounds | unseen | margin | second | grown | ngspice core-s |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in sorted(results, key=lambda each: each["cell"]):
+        spent = result["transients"]
+        lines.append(f"| {result['cell']} | {result['verdict']} | {result['rounds']} | {spent['unseen']} | "
+                     f"{spent['margin']} | {spent['second']} | {spent['grown']} | {result['ngspice_seconds']} |")
+    titles = {"unseen_delay": "Unseen points of delay and slew tables", "unseen_constraint": "Unseen points of setup and hold tables",
+              "unseen_energy": "Unseen points of internal-power tables", "margin": "Constraints at plus and minus 2 ps",
+              "second": "Internal energy against a second simulation"}
+    for check, title in titles.items():
+        lines += ["", f"## {title}", "", "| cell | points | misses | worst |", "|---|---|---|---|"]
+        for result in sorted(results, key=lambda each: each["cell"]):
+            figures = result["summary"].get(check)
+            if figures:
+                lines.append(f"| {result['cell']} | {figures['points']} | {figures['misses']} | {figures['worst']} |")
+    misses = [(result["cell"], miss) for result in results for miss in result["misses"]]
+    lines += ["", "## Misses", ""] + ([f"- {cell}: {miss}" for cell, miss in misses] or ["None."])
+    return "\n".join(lines) + "\n"

@@ -87,13 +87,8 @@ def check_command(arguments):
                       f"grown {spent['grown']}; {result['ngspice_seconds']} ngspice core-s", flush=True)
                 for check, figures in result["summary"].items():
                     print(f"  {check}: {figures['misses']} of {figures['points']} miss; worst {figures['worst']}")
-                row = pending.left_out_key(name, result["condition"])
-                if result["verdict"] == "left_out" and row not in listed:
-                    print(f"  {name} misses at {result['condition']} and is left out of the library; list it in "
-                          f"{arguments.pending} as\n  {row}  left out: {result['misses'][0]}", flush=True)
-                    status = 1
-                if result["verdict"] == "pass" and row in listed:
-                    print(f"  {name} passes at {result['condition']}: remove {row} from {arguments.pending}", flush=True)
+                for problem in pending.listing_problems(result, listed, arguments.pending):
+                    print(f"  {problem}", flush=True)
                     status = 1
     for condition in chosen:
         report = build / "checks" / condition / "report.md"

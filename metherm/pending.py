@@ -50,3 +50,15 @@ def left_out_key(cell, condition):
 
 def left_out(rows):
     return {key for key, _ in rows if re.fullmatch(r"metherm:liberty:[\w]+/\w+/present", key)}
+
+
+def listing_problems(result, listed, path):
+    """What is wrong between a check result and the left-out rows of the pending list: a miss that is not listed, or a
+    row for a cell that passes."""
+    row = left_out_key(result["cell"], result["condition"])
+    if result["verdict"] == "left_out" and row not in listed:
+        return [f"{result['cell']} misses at {result['condition']} and is left out of the library; list it in {path} as\n"
+                f"  {row}  left out: {result['misses'][0]}"]
+    if result["verdict"] == "pass" and row in listed:
+        return [f"{result['cell']} passes at {result['condition']}: remove {row} from {path}"]
+    return []

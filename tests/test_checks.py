@@ -337,3 +337,12 @@ def test_a_grown_grid_simulates_only_its_new_entries(in_root, kit_folder, header
     assert [value for row in timing["tables"]["cell_rise"] for value in row] == pytest.approx([5.72, 7.88, 10.72, 12.88,
                                                                                                20.72, 22.88])
     assert grown["tables"]["fall_constraint"] == [[0.0, -5.0, -15.0], [15.0, 10.0, 0.0]]
+
+
+def test_a_cell_left_out_must_be_listed_and_a_passing_one_must_not():
+    listed = pending.left_out(pending.read(CASES / "pending_left_out"))
+    missed = {"cell": "DHLx1_ASAP7_75t_R", "condition": "tt_0p70v_25c", "verdict": "left_out", "misses": ["2.6 ps off"]}
+    assert pending.listing_problems(missed, listed, "pending") == []
+    assert "list it" in pending.listing_problems({**missed, "cell": "DLLx1_ASAP7_75t_R"}, listed, "pending")[0]
+    assert "remove" in pending.listing_problems({**missed, "verdict": "pass"}, listed, "pending")[0]
+    assert pending.listing_problems({**missed, "cell": "DLLx1_ASAP7_75t_R", "verdict": "pass"}, listed, "pending") == []

@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from metherm import cells, characterise, checks, conditions, kit
+from metherm.ngspice import SimulationError
 
 CONDITION = conditions.parse("tt_0p70v_25c")
 
@@ -121,3 +122,15 @@ def test_second_simulation_of_a_passive_edge_keeps_the_bench_load(latch, tmp_pat
     assert "cload Q 0 7.2e-16" in (tmp_path / "passive" / "second.sp").read_text()
     assert checks.Finding("second", "D//passive/", "rise_power", (20.0,), "second", ours, second).passed, (ours, second)
     assert abs(ours - second) < 0.02, (ours, second)
+
+
+def test_second_simulation_with_a_missing_measure_or_a_failed_run_fails(tmp_path):
+    divider = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\ntran 1p 10p\n{}\nquit\n.endc\n.end\n"
+    measures = ("meas tran charge integ i(v1) from=0 to=10p\nmeas tran quiescent avg i(v1) from=0 to=10p\n"
+                "meas tran start find v(b) at=0\nmeas tran final find v(b) at=20p")
+    with pytest.raises(SimulationError, match="final not measured"):
+        checks.run_second(tmp_path / "late", divider.format(measures))
+    with pytest.raises(SimulationError, match="no result for"):
+        checks.run_second(tmp_path / "short", divider.format("meas tran charge integ i(v1) from=0 to=10p"))
+    with pytest.raises(SimulationError):
+        checks.run_second(tmp_path / "broken", divider.format("no_such_command").replace("r2 b 0 1k", "r2 b 0"))

@@ -71,7 +71,7 @@ signoff runs its own ngspice against our delay and slew tables, but compares con
 | constraints at the grid | four corners and the centre of every setup and hold table | the written value passes 2 ps above and fails 2 ps below |
 | internal energy against a second simulation | three entries of each internal-power table, those above 0.4 fJ in magnitude first | 5 % with a 0.02 fJ floor at entries above 0.4 fJ, else 5 % or 0.5 fJ |
 
-An unseen point is compared with the table's bilinear interpolation on its own index values, as OpenSTA reads it. The second simulation (decks/second_energy.sp) runs alone in batch mode from a DC operating point at reltol 1e-4. It integrates the supply charge over a window 2 ns longer than the bench's (scaled with the condition's pace), takes the state's own quiescent current at the end of that window in place of the cell's mean leakage, and takes C times VDD times V(final) off a rising output. It also requires the output to make the edge that the table names. The 0.02 fJ floor is there because most flop energies lie below 0.5 fJ, where 5 % or 0.5 fJ would pass a halved table or one with rise and fall swapped. A table whose entries all lie below 0.4 fJ is still held to 0.5 fJ, so a halved one passes. 16 of the 40 internal-power tables of the three cells at tt_0p70v_25c are of that kind, and tests/test_checks.py keeps the case as a listed miss (xfail).
+An unseen point is compared with the table's bilinear interpolation on its own index values, as OpenSTA reads it. The second simulation (decks/second_energy.sp) runs alone in batch mode from a DC operating point, with a step limit a tenth of the bench's or 2 ps, whichever is larger. It integrates the supply charge over a window 2 ns longer than the bench's (scaled with the condition's pace), takes the state's own quiescent current at the end of that window in place of the cell's mean leakage, and takes C times VDD times V(final) off a rising output. It also requires the output to make the edge that the table names. The 0.02 fJ floor is there because most flop energies lie below 0.5 fJ, where 5 % or 0.5 fJ would pass a halved table or one with rise and fall swapped. A table whose entries all lie below 0.4 fJ is still held to 0.5 fJ, so a halved one passes. 16 of the 40 internal-power tables of the three cells at tt_0p70v_25c are of that kind, and tests/test_checks.py keeps the case as a listed miss (xfail).
 
 A table that misses at an unseen point gains the point's slew and load as index values on the grid of its arc (build/grid/CELL.json, shared by every condition of the cell). The kit's points stay, only the new entries are simulated, and the checks run again. After two such rounds a cell that still misses, or that misses the plus-and-minus 2 ps runs or the second simulation, is left out. `bin/metherm liberty` then writes no file for it, and `bin/metherm check` fails until signoff/pending lists it as `metherm:liberty:CELL/CONDITION/present` with its measured error. An accuracy check never stands on that list as a row of its own. `bin/metherm pending`, which prints the list at the end of `make check`, fails when a row names one (signoff's arcs or reference, unseen points, held-out conditions, whole paths, kit median).
 

@@ -3,7 +3,10 @@ PYTHON := $(PYTHON_VENV)/bin/python
 METHERM := bin/metherm
 CONDITIONS ?= tt_0p70v_25c
 CELLS ?= DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R
-SIGNOFF_CONFIGS ?= signoff/metherm.toml
+# The CI box: low supply and cold, on the inverted side of the crossover, for one cell
+BOX_CONDITIONS ?= tt_0p55v_m40c
+BOX_CELLS ?= DHLx1_ASAP7_75t_R
+SIGNOFF_CONFIGS ?= signoff/metherm.toml signoff/metherm-box.toml
 
 .PHONY: all setup kit characterise checks liberty merge samples report test signoff check clean
 
@@ -19,27 +22,34 @@ $(PYTHON_VENV)/done: requirements.txt
 kit: setup
 	$(METHERM) kit --cells $(CELLS)
 
+# The box runs beside the CI condition, so that its session shares the cores with the others.
 characterise: kit
-	$(METHERM) characterise --cells $(CELLS) --conditions $(CONDITIONS)
+	$(METHERM) characterise --cells $(CELLS) --conditions $(CONDITIONS) & sample=$$!; \
+	$(METHERM) characterise --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS); box=$$?; \
+	wait $$sample && exit $$box
 
 # Own checks: unseen table points, constraints at plus and minus 2 ps, energy against a second simulation.
 checks: characterise
-	$(METHERM) check --cells $(CELLS) --conditions $(CONDITIONS)
+	$(METHERM) check --cells $(CELLS) --conditions $(CONDITIONS) & sample=$$!; \
+	$(METHERM) check --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS); box=$$?; \
+	wait $$sample && exit $$box
 
 liberty: checks
 	$(METHERM) liberty --cells $(CELLS) --conditions $(CONDITIONS)
+	$(METHERM) liberty --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS)
 
 merge: liberty
-	$(METHERM) merge --conditions $(CONDITIONS)
+	$(METHERM) merge --conditions $(CONDITIONS) $(BOX_CONDITIONS)
 
-# Committed samples are copies of the per-cell files of the CI condition.
+# Committed samples are copies of the per-cell files of the CI conditions.
 samples: merge
-	mkdir -p samples/tt_0p70v_25c
+	mkdir -p samples/tt_0p70v_25c samples/tt_0p55v_m40c
 	cp $(foreach cell,$(CELLS),build/lib/tt_0p70v_25c/$(cell).lib) samples/tt_0p70v_25c/
+	cp $(foreach cell,$(BOX_CELLS),build/lib/tt_0p55v_m40c/$(cell).lib) samples/tt_0p55v_m40c/
 
 report: checks
 	mkdir -p reports
-	cp build/checks/tt_0p70v_25c/report.md reports/own_checks_tt_0p70v_25c.md
+	for condition in $(CONDITIONS) $(BOX_CONDITIONS); do cp build/checks/$$condition/report.md reports/own_checks_$$condition.md; done
 
 test: setup
 	$(PYTHON) -m pytest -q tests

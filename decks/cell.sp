@@ -4,7 +4,7 @@
 .temp {{ temp }}
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol={{ trtol }} abstol={{ abstol }}
 
-vvdd VDD 0 {{ vdd }}
+vvdd VDD 0 pwl(0 0 {{ "%.15g" | format(rise) }} {{ vdd }})
 vvss VSS 0 0
 {%- for pin in inputs %}
 v{{ pin | lower }} {{ pin }} 0 pwl(0 0 1 0)

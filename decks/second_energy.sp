@@ -4,7 +4,6 @@
 .temp {{ temp }}
 .option klu method=gear reltol=1e-3 trtol=0.15 abstol=1e-10 chgtol=1e-16
 
-vvdd VDD 0 {{ vdd }}
 vvss VSS 0 0
 {%- for pin, points in sources.items() %}
 v{{ pin | lower }} {{ pin }} 0 pwl( {{ points }} )

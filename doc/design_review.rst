@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
 below is a failing case they worked through, with the fix that the plan took and the test or run that now covers it.
 Findings whose part is not built yet are marked open, and their rule stands in the part's row of ``signoff/pending``.
 A second set of cases (S1 to S5) came later from a reading of the plan alone, with nothing simulated. A third set
-(T1 to T5) came from a review of the revised plan, with short runs at tt 0.70 V 25 C.
+(T1 to T5) came from a review of the revised plan, with short runs at tt 0.70 V 25 C. A fourth set (U1 to U6) came
+from the runs that made the cold end of the grid start without the DC operating point.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,13 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
      - A DHLx1 description with DLLx1's enable makes every deck fail to measure, which is a crash and not a caught
        fault.
      - high
-     - A cell probe checks the declared enable level against the transistors before any deck.
-     - Open: probe not built.
+     - A cell probe checks the declared enable level against the transistors before any deck: two short transients
+       hold CLK at each level while D rises and falls, and a cell whose output swing disagrees is refused with the
+       swings printed.
+     - The fault ``dhlx1_enable_edge`` of ``signoff/metherm-box.toml`` patches DHLx1's enable to !CLK and runs only
+       the probe at tt_0p55v_m40c, which refuses the cell on its Q swing (0.00 % with CLK low, where at least 90 % is
+       needed). ``tests/test_startup.py`` runs the probe on the three cells at tt_0p70v_m40c, refuses the patched
+       DHLx1, and holds the rule just inside and just past 90 % and 10 %.
    * - R4
      - CI on two cores from the plan's figures is about 65 minutes.
      - high
@@ -53,8 +59,8 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
      - signoff judges every listed cell at every corner of a configuration, so cells built at other conditions fail.
      - high
      - One configuration per set of conditions.
-     - ``signoff/metherm.toml`` holds the three cells at tt_0p70v_25c and runs whole in CI. The box and release
-       configurations are open.
+     - ``signoff/metherm.toml`` holds the three cells at tt_0p70v_25c and ``signoff/metherm-box.toml`` holds DHLx1 at
+       tt_0p55v_m40c; both run whole in CI. The release configuration is open.
    * - R7
      - Per-state tables of the larger cells exceed 50 KB.
      - high
@@ -86,7 +92,8 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
      - The DHLx1 fault changes every DHLx1 deck, so its build reruns all training sessions.
      - high
      - Each fault's build remakes only what its check reads.
-     - Open: faults not built.
+     - The DHLx1 fault has no build; its command is the probe alone (two transients) on the patched copy. Its time is
+       in the signoff log of ``make check``. The two other faults are open with their parts.
    * - S1
      - ICG hold of falling ENA judged by GCLK staying low fails at every safe separation, so hold is written near
        minus the setup.
@@ -162,3 +169,56 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
      - Size the switch so that its on-resistance times the largest load stays under 5 % of the stage delay, add its
        diffusion capacitance to the load that OpenSTA sees, and leave out loads that no size serves.
      - Open: chains are not built; the rule stands in the delay-chain row of ``signoff/pending``.
+   * - U1
+     - With the supply ramped from 0 V, a PWL input that starts high ends its ramp at 3.2396694e-11 s while the supply
+       ends at 3.23967e-11 s (six digits in the deck). The two breakpoints 1e-16 s apart stop DHLx1 at tt_0p55v_m40c
+       with "Timestep too small" on every retry.
+     - high
+     - The ramp time is rounded to 0.001 ps and written with all its digits in the session deck and in every PWL.
+     - Every cell starts at tt_0p70v_m40c, tt_0p55v_m40c, ss_0p50v_m40c and ss_0p63v_100c in the probe runs of
+       2026-12-20; ``tests/test_startup.py::test_sessions_start_without_the_dc_operating_point``.
+   * - U2
+     - A transparent latch whose output starts at 0 V after power-up must charge its load before the event. At
+       46.08 fF DHLx1 Q was still rising when D fell 60 ps after the supply, and the 90 % crossing of the fall was never
+       measured.
+     - high
+     - Wherever the output swings after power-up, the stimulus waits 25 ps a femtofarad of load (scaled with the
+       condition's pace) before the event, as it already did after a flop's priming edge.
+     - The D-Q tables of DHLx1 and DLLx1 at tt_0p70v_25c and tt_0p55v_m40c in ``make``.
+   * - U3
+     - DFFHQNx1 powered up with CLK held high at tt_0p55v_m40c leaves QN near mid-rail, and it resolves about 270 ps
+       later, while D is rising. Read as the largest minus the least value, the probe saw a 39 % swing and refused the
+       flop.
+     - high
+     - The probe's swing is the smaller of the output's moves over data's high phase and over its low phase, so a move
+       in one direction only is not counted as following data.
+     - The probe runs of 2026-12-20 (QN swing 0.00 % at both clock levels at every condition tried).
+   * - U4
+     - A latch's pulse out of enable stores nothing: the latch is transparent before and after it. A low CLK pulse
+       of DHLx1 at tt_0p70v_25c leaves Q at D's level at 0.5, 2 and 10 ps with D at either level, so the search for its
+       width passes at the least width tried and stops with no bracket.
+     - medium
+     - min_pulse_width is written for both pulses of a flop and for the enable pulse of a latch (high for DHLx1, low
+       for DLLx1), as the kit's own tables are.
+     - ``tests/test_startup.py::test_pulse_width_arcs_are_described_on_the_clock_with_a_data_level``.
+   * - U5
+     - The DC operating point stands for a cell that has sat in its state for over 100 ns. Stack nodes between
+       transistors that are off relax over tens of nanoseconds (DHLx1 n_m5_s sits at 0.027 V at DC and at -0.15 V
+       after a clock edge), so DHLx1 D-Q rise at 5 ps and 0.72 fF is 21.89 ps 138 ps after power-up, 22.11 ps after
+       2 ns, 22.26 ps after 20 ns and 22.35 ps from the DC operating point. Where the pushout curve is shallow (DLLx1
+       setup of a rising D at a 320 ps clock edge gains 0.1 ps of D-Q per ps of separation), this moves a setup entry by
+       up to 3.4 ps.
+     - medium
+     - None taken. A ramped start gives the state of a cell that has just switched, as in a clocked design, and
+       waiting 20 ns before every event would cost about ten times as much. A walk of clock and data through their
+       four combinations after power-up was tried. It moved DHLx1 D-Q by 0.002 ps and the D capacitance by under
+       0.1 % and cost 60 % more time, so it was not kept.
+     - The change of every entry at tt_0p70v_25c against the run before is given in the README. Five entries of DLLx1
+       setup_rising rise_constraint moved by more than 2 ps, and stand in ``signoff/pending``.
+   * - U6
+     - The pin capacitance skipped states in which the output follows the pin, so the D capacitance of a transparent
+       latch (DHLx1 0.5036 fF) was taken from the states that hold, about 10 % below the kit's 0.557 fF.
+     - medium
+     - Every state is run, with a window that lasts until the output has settled where the output follows the pin.
+     - ``tests/test_startup.py::test_transparent_latch_d_capacitance_against_a_charge_over_swing_deck`` against a
+       deck written apart from the bench.

@@ -8,6 +8,7 @@ EDGE_TYPES = {"rising_edge": 1, "falling_edge": 0}
 CONSTRAINT_TYPES = {f"{kind}_{edge}": (kind, 1 if edge == "rising" else 0)
                     for kind in ("setup", "hold") for edge in ("rising", "falling")}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+PULSE = "min_pulse_width"
 
 
 class CellError(Exception):
@@ -74,6 +75,14 @@ class Cell:
         """The clock edge after which the cell holds: a flop's capturing edge, a latch's edge out of enable."""
         return self.active if self.kind == "flop" else 1 - self.active
 
+    @property
+    def pulse_levels(self):
+        """Clock pulses (1 high, 0 low) that have a least width: both for a flop, the enable pulse for a latch.
+
+        A latch's pulse out of enable stores nothing, so no width of it can fail.
+        """
+        return (1, 0) if self.kind == "flop" else (self.active,)
+
     def arcs_of(self, *types):
         return [arc for arc in self.arcs if arc.timing_type in types]
 
@@ -99,7 +108,7 @@ def _cell(entry, source):
         except TypeError as error:
             raise CellError(f"{source}: cell {name}: arc {arc}: {error}") from None
         timing_type = arcs[-1].timing_type
-        if timing_type not in (*EDGE_TYPES, *CONSTRAINT_TYPES, "combinational"):
+        if timing_type not in (*EDGE_TYPES, *CONSTRAINT_TYPES, PULSE, "combinational"):
             raise CellError(f"{source}: cell {name}: timing_type {timing_type!r} is not characterised yet")
         if timing_type in (*EDGE_TYPES, "combinational") and arcs[-1].timing_sense not in SENSES:
             raise CellError(f"{source}: cell {name}: arc {arc} needs a timing_sense")
@@ -108,6 +117,11 @@ def _cell(entry, source):
     for pin in (cell.clock, cell.data):
         if pin not in cell.inputs:
             raise CellError(f"{source}: cell {name}: {pin} is used by [{key}] but is not among its inputs")
+    for arc in cell.arcs_of(PULSE):
+        if arc.pin != cell.clock or arc.related_pin != cell.clock:
+            raise CellError(f"{source}: cell {name}: min_pulse_width is taken on the clock {cell.clock}, related to itself")
+        if literal(arc.when, f"{name} min_pulse_width when")[0] != cell.data:
+            raise CellError(f"{source}: cell {name}: min_pulse_width needs when {cell.data} or !{cell.data}, the data level it stores")
     literal(function, f"{name} {output} function")
     if literal(function, name)[0] not in cell.variables:
         raise CellError(f"{source}: cell {name}: function {function!r} names neither of {cell.variables}")

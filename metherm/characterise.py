@@ -20,14 +20,23 @@ FAST_PS = 10.0  # slew of the edges that only set a state up
 RELAXED_PS = 1000.0  # separation at which a constraint's reference delay is taken
 CAPACITANCE_SLEW_PS = 20.0
 LEAKAGE_SETTLE = 200e-9
+# Start-up: the supply, and every input that starts high, ramp up from 0 V, so no transient needs the DC operating
+# point with full supplies, which does not converge at -40 C and for DLLx1 at ss_0p63v_100c. Times are at tt and
+# 0.70 V and scale with the condition's pace.
+POWER_RAMP_PS = 20.0
+POWER_SETTLE_PS = 40.0
+
 PROCESS_PACE = {"tt": 1.0, "ff": 0.8, "ss": 1.6}
 # Tolerances by kind of trial. Delay, slew, energy and capacitance are fine; a constraint trial is coarse, since only its
 # pass or fail is read. At ngspice's default abstol of 1 pA, BSIM-CMG through OSDI takes about 20 Newton iterations a
 # time point; 0.1 nA cuts that sevenfold. Leakage currents are a few hundred pA, so leakage trials keep the default 1 pA.
 ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10), "leakage": (1.0, 1e-12)}  # (trtol, abstol)
-# BSIM-CMG through OSDI now and then drives ngspice's time step to nothing on a slow ramp ("Timestep too small").
-# Such a transient is run again with the other truncation setting, then with a quarter of the step limit as well.
-RETRIES = ((True, 1), (True, 4), (False, 4))  # (other trtol, step limit divided by)
+# BSIM-CMG through OSDI now and then drives ngspice's time step to nothing on a slow ramp ("Timestep too small"), and
+# at -40 C also while the supply comes up, where a singular matrix comes first. Such a transient is run again with the
+# other truncation setting, then with a quarter of the step limit as well, then with the supply ramp twice and half as
+# long.
+COLLAPSE = ("Timestep too small", "singular matrix")  # what ngspice prints on such a transient
+RETRIES = ((True, 1, 1), (True, 4, 1), (False, 4, 1), (False, 1, 2), (True, 1, 0.5))  # (other trtol, limit divided by, ramp times)
 
 # Files whose text decides a table: a change to any of them reruns the cell. The check decks are not among them.
 CHECK_DECKS = {"second_energy.sp"}
@@ -37,6 +46,10 @@ METHOD_FILES = ["metherm/characterise.py", "metherm/rules.py", "metherm/search.p
 
 class MeasurementError(Exception):
     pass
+
+
+class ProbeError(MeasurementError):
+    """The cell's description disagrees with its transistors."""
 
 
 def environment():
@@ -63,6 +76,10 @@ class Bench:
         self.vdd = condition.vdd
         self.thresholds = Thresholds.from_header(header)
         self.pace = PROCESS_PACE[condition.process] * (0.7 / self.vdd) ** 2
+        # The inputs that start high end their ramp at exactly this time, written with all its digits in both places:
+        # breakpoints 1e-16 s apart stop ngspice with "Timestep too small".
+        self.rise = round(POWER_RAMP_PS * self.pace, 3) * PS
+        self.powered = self.rise + POWER_SETTLE_PS * PS * self.pace  # earliest edge of a trial
         self.templates = environment()
         self.netlist = Path(kit_folder, f"{cell.name}.sp").resolve()
         ports = self.ports = json.loads(Path(kit_folder, "cells.json").read_text())[cell.name]["ports"]
@@ -72,7 +89,7 @@ class Bench:
         self.deck_text = self.templates.get_template("cell.sp").render(
             cell=cell.name, condition=condition.name, models=kit.path(kit.MODELS[condition.process]),
             netlist=self.netlist, temp=condition.temp, vdd=self.vdd, trtol=ACCURACY["fine"][0], abstol=ACCURACY["fine"][1],
-            inputs=cell.inputs, ports=ports, output=cell.output)
+            inputs=cell.inputs, ports=ports, output=cell.output, rise=self.rise)
         self.run_folder = Path(run_folder)
         self.session = None
         self.retries = 0
@@ -89,35 +106,75 @@ class Bench:
         if self.session:
             self.session.close()
 
+    # CELL PROBE
+
+    def probe(self):
+        """Output swing (share of VDD) by clock level {0, 1}, with data rising and falling while the clock is held.
+
+        The swing is the smaller of the output's moves over data's high and low phases, so an output that is still
+        settling from power-up does not count as following data.
+        """
+        cell, found = self.cell, {}
+        load = self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
+        for level in (0, 1):
+            rising = Edge(cell.data, self.powered + 60 * PS * self.pace, True, FAST_PS * PS)
+            falling = Edge(cell.data, rising.at + self.settle(load), False, FAST_PS * PS)
+            watch, high = edge_span(rising, self.thresholds)[0], edge_span(falling, self.thresholds)[0]
+            point = self.trial("probe.ctl", "p", {cell.clock: level, cell.data: 0}, [rising, falling], load, watch,
+                               falling.at + self.settle(load), high=f"{high:.6g}")
+            if not all(map(math.isfinite, point.values.values())):
+                self.fail(f"the probe with {cell.clock} at {level} gave {point.values}", point)
+            found[level] = min(abs(point["high"] - point["before"]), abs(point["high"] - point["low"])) / self.vdd
+        return found
+
+    def refuse(self, swings):
+        """Raise ProbeError when the swings disagree with the cell's description."""
+        cell = self.cell
+        problems = rules.probe_problems(cell.kind, cell.active, swings)
+        if problems:
+            declared = f"enable {cell.group['enable']}" if cell.kind == "latch" else f"clocked_on {cell.group['clocked_on']}"
+            raise ProbeError(f"{cell.name} at {self.condition.name} disagrees with its description: {cell.output} swing "
+                             f"{100 * swings[0]:.2f} % of VDD with {cell.clock} low and {100 * swings[1]:.2f} % with "
+                             f"{cell.clock} high, against the declared {declared} ({'; '.join(problems)})")
+
     # STIMULUS
 
     def settle(self, load=0.0):
         """Time after an edge's ramp for the output to settle, s."""
-        return self.pace * (150 + 25 * load / FF) * PS
+        return 150 * PS * self.pace + self.charging(load)
+
+    def charging(self, load):
+        """Time for the output to swing into load, s: added wherever it moves after power-up."""
+        return 25 * load / FF * PS * self.pace
 
     def prime(self, data, load=0.0):
         """(levels at t=0, edges, time when ready): the cell left holding data with its clock out of enable.
 
         A flop's output may swing at the priming edge, so ready leaves it time to settle into load. A latch is
-        transparent at t=0, where the operating point already puts its output at the rail.
+        transparent while the supply comes up, so its output follows data before the latch closes.
         """
-        cell, clock = self.cell, self.cell.clock
+        cell, clock, start = self.cell, self.cell.clock, self.powered
         if cell.kind == "flop":
             levels = {clock: 1 - cell.active, cell.data: data}
             high = 80 * PS * self.pace
-            edges = [Edge(clock, 30 * PS, cell.active == 1, FAST_PS * PS),
-                     Edge(clock, 30 * PS + high, cell.active == 0, FAST_PS * PS)]
-            return levels, edges, 30 * PS + high + 60 * PS * self.pace + self.settle(load)
+            edges = [Edge(clock, start + 30 * PS, cell.active == 1, FAST_PS * PS),
+                     Edge(clock, start + 30 * PS + high, cell.active == 0, FAST_PS * PS)]
+            return levels, edges, start + 30 * PS + high + 60 * PS * self.pace + self.settle(load)
         levels = {clock: cell.active, cell.data: data}
-        return levels, [Edge(clock, 30 * PS, cell.active == 0, FAST_PS * PS)], 90 * PS * self.pace
+        ready = start + 90 * PS * self.pace + self.charging(load)
+        return levels, [Edge(clock, start + 30 * PS, cell.active == 0, FAST_PS * PS)], ready
 
     def reach(self, state):
-        """(levels, edges, ready) that leave the cell in state: {pin: level} of every input and 'out' for the output."""
+        """(levels, edges, ready) that leave the cell in state: {pin: level} of every input and 'out' for the output.
+
+        The output drives the smallest load of the delay template.
+        """
         cell = self.cell
+        load = self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
         wanted = [data for data in (0, 1) if cell.output_for(data) == state["out"]][0]
         if cell.kind == "latch" and state[cell.clock] == cell.active:
-            return {pin: state[pin] for pin in cell.inputs}, [], 60 * PS * self.pace
-        levels, edges, ready = self.prime(wanted)
+            return {pin: state[pin] for pin in cell.inputs}, [], self.powered + 60 * PS * self.pace + self.charging(load)
+        levels, edges, ready = self.prime(wanted, load)
         for pin in sorted(cell.inputs, key=lambda pin: pin != cell.clock):
             now = levels.get(pin, 0) ^ (sum(edge.pin == pin for edge in edges) % 2)
             if state[pin] != now:
@@ -125,38 +182,48 @@ class Bench:
                 ready += 50 * PS * self.pace
         return levels, edges, ready
 
-    def sources(self, levels, edges):
-        found = {}
+    def sources(self, levels, edges, runt=(), rise=None):
+        """PWL text of the supply and of each input; rise (default the bench's) is the supply ramp's length."""
+        rise = self.rise if rise is None else rise
+        found = {"VDD": pwl_text([(0.0, 0.0), (rise, self.vdd)])}
         for pin in self.cell.inputs:
-            points = pwl(levels.get(pin, 0), [edge for edge in edges if edge.pin == pin], self.vdd, self.thresholds)
+            points = pwl(levels.get(pin, 0), [edge for edge in edges if edge.pin == pin], self.vdd, self.thresholds,
+                         rise, pin in runt)
             found[pin] = pwl_text(points)
         return found
 
-    def trial(self, template, tag, levels, edges, load, watch, stop, accuracy="fine", **fields):
+    def trial(self, template, tag, levels, edges, load, watch, stop, accuracy="fine", runt=(), **fields):
         """Run one transient; returns its measures by name.
 
         A fine trial limits the step to a fiftieth of the watched window, the others to a fiftieth of the whole transient.
         """
         window = stop - watch
         limit = (window if accuracy == "fine" else stop) / 50
-        text = self.templates.get_template(template).render(
-            sources=self.sources(levels, edges), load=f"{load:.6g}", stop=f"{stop:.6g}", watch=f"{watch:.6g}",
-            end=f"{stop + window / 100:.6g}", step="STEP", max_step="LIMIT", tag=tag, output=self.cell.output, **fields)
-        lines = [line for line in text.split("\n") if line.strip()]
+
+        def render(ramp):
+            rise = round(self.rise / PS * ramp, 3) * PS
+            text = self.templates.get_template(template).render(
+                sources=self.sources(levels, edges, runt, rise), load=f"{load:.6g}", stop=f"{stop:.6g}",
+                watch=f"{watch:.6g}", end=f"{stop + window / 100:.6g}", step="STEP", max_step="LIMIT", tag=tag,
+                output=self.cell.output, **fields)
+            return [line for line in text.split("\n") if line.strip()]
+
+        lines = render(1)
         names = [line.split()[2] for line in lines if line.startswith("meas ")]
         truncation, absolute = ACCURACY[accuracy]
         error = None
-        for other, divided in ((False, 1), *RETRIES):
+        for other, divided, ramp in ((False, 1, 1), *RETRIES):
             tolerances = (ACCURACY["coarse" if truncation == ACCURACY["fine"][0] else "fine"][0] if other else truncation, absolute)
             if tolerances != self.tolerances:
                 self.session.send([f"option trtol={tolerances[0]} abstol={tolerances[1]}"])
                 self.tolerances = tolerances
             step = limit / divided
             try:
-                output = self.session.send([line.replace("STEP", f"{step / 10:.4g}").replace("LIMIT", f"{step:.4g}") for line in lines])
+                output = self.session.send([line.replace("STEP", f"{step / 10:.4g}").replace("LIMIT", f"{step:.4g}")
+                                            for line in (lines if ramp == 1 else render(ramp))])
                 break
             except SimulationError as failed:
-                if "Timestep too small" not in str(failed):
+                if not any(sign in str(failed) for sign in COLLAPSE):
                     raise
                 error = failed
                 self.retries += 1
@@ -176,7 +243,8 @@ class Bench:
         cell = self.cell
         new = [data for data in (0, 1) if cell.output_for(data) == rising][0]
         if arc.timing_type == "combinational":
-            levels, edges, ready = {cell.clock: cell.active, cell.data: 1 - new}, [], 60 * PS * self.pace
+            levels, edges = {cell.clock: cell.active, cell.data: 1 - new}, []
+            ready = self.powered + 60 * PS * self.pace + self.charging(load * FF)
             event_pin, event_rising = cell.data, bool(new)
         else:
             opening = cell.active
@@ -256,12 +324,13 @@ class Bench:
         late = 1 if data_rising else 0
         taken = late if kind == "setup" else 1 - late  # the data value that the cell must end up holding
         if cell.kind == "flop":
-            levels, edges, ready = self.prime(1 - taken)
+            levels, edges, ready = self.prime(1 - taken, load)
             if kind == "hold":
                 edges.append(Edge(data, ready, taken == 1, FAST_PS * PS))
                 ready += 50 * PS * self.pace
         else:
-            levels, edges, ready = {clock: cell.active, data: 1 - late}, [], 60 * PS * self.pace
+            levels, edges = {clock: cell.active, data: 1 - late}, []
+            ready = self.powered + 60 * PS * self.pace + self.charging(load)
         expected = cell.output_for(taken)
         lead = separation * PS if kind == "setup" else -separation * PS
         clock_at = ready + data_ramp + clock_ramp + max(lead, 0) + 20 * PS
@@ -331,6 +400,77 @@ class Bench:
         except search.BracketError as error:
             self.fail(f"{passes.where}: {error}")
 
+    # PULSE WIDTH
+
+    def pulse_trial(self, level, data, width, slew):
+        """(expected output level, output's final, lowest and highest shares of VDD over the hold window) after one
+        clock pulse at level (1 high) of width ps, between its threshold crossings, with data held at data.
+
+        The cell starts holding the other data value, so the pulse must store data. The output must hold the new value
+        over the second half of the settling time after the pulse.
+        """
+        cell, clock = self.cell, self.cell.clock
+        load = self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
+        levels, edges, ready = self.prime(1 - data, load)
+        if level != cell.active:
+            # A flop's pulse out of its active level opens the master; an active edge must come first, and it
+            # stores the old value again.
+            edges.append(Edge(clock, ready, cell.active == 1, FAST_PS * PS))
+            ready += 50 * PS * self.pace
+        edges.append(Edge(cell.data, ready, data == 1, FAST_PS * PS))
+        ready += 50 * PS * self.pace
+        ramp = self.thresholds.ramp(slew * PS, level == 1)
+        opening = Edge(clock, ready + self.thresholds.input_fraction(level == 1) * ramp, level == 1, slew * PS)
+        closing = Edge(clock, opening.at + width * PS, level == 0, slew * PS)
+        end = edge_span(closing, self.thresholds)[1]
+        stop = end + self.settle(load)
+        expected = cell.output_for(data)
+        point = self.trial("pulse.ctl", "w", levels, edges + [opening, closing], load, stop - self.settle(load) / 2, stop,
+                           accuracy="coarse", runt=(clock,))
+        return (expected, *(point[name] / self.vdd for name in ("final", "lowest", "highest")))
+
+    def pulse_judge(self, level, data, slew):
+        """The pass test of one pulse-width point: a function of the width (ps); None for no width."""
+        def passes(width):
+            if width <= 0:
+                return None
+            expected, final, lowest, highest = self.pulse_trial(level, data, width, slew)
+            return rules.held(lowest, highest, final, expected)
+
+        passes.where = f"{'high' if level else 'low'} pulse of {self.cell.clock} with {self.cell.data} at {data}, {slew} ps"
+        return passes
+
+    def pulse_point(self, level, data, slew, previous):
+        """Least passing pulse width (ps), searched from previous plus and minus 5 ps, or the first bracket."""
+        passes = self.pulse_judge(level, data, slew)
+        if previous is None:
+            low, high = search.FIRST_PULSE_PS
+        else:
+            low, high = max(previous - search.NEIGHBOUR_PS, search.FIRST_PULSE_PS[0]), previous + search.NEIGHBOUR_PS
+        try:
+            return search.bisect(passes, low, high)
+        except search.BracketError as error:
+            self.fail(f"{passes.where}: {error}")
+
+    def pulse_tables(self, arc, indices=None, known=None):
+        """min_pulse_width group of the clock on indices (default: the kit template's); known maps (edge, slew) to ps."""
+        data = pulse_data(self.cell, arc)
+        slews, = indices or self.header["templates"]["mpw_constraint_template_7x7"]["indices"]
+        known = known or {}
+        tables = {}
+        for level in self.cell.pulse_levels:
+            edge = "rise" if level else "fall"
+            values, previous = [], None
+            for slew in slews:
+                found = known.get((edge, slew))
+                if found is None:
+                    found = self.pulse_point(level, data, slew, previous)
+                values.append(found)
+                previous = found
+            tables[f"{edge}_constraint"] = values
+        return {"key": arc_key(arc), "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                "when": arc.when, "template": "mpw_constraint_template_7x7", "indices": [list(slews)], "tables": tables}
+
     # PIN CAPACITANCE, LEAKAGE AND PASSIVE ENERGY
 
     def states(self):
@@ -362,7 +502,7 @@ class Bench:
         return " & ".join(words)
 
     def passive_stimulus(self, pin, state, slew, window=None):
-        """(levels, edges, watch, stop, load in fF) of pin's edge in state, which leaves the output where it is."""
+        """(levels, edges, watch, stop, load in fF) of pin's edge in state."""
         levels, edges, ready = self.reach(state)
         rising = state[pin] == 0
         ramp = self.thresholds.ramp(slew * PS, rising)
@@ -373,19 +513,24 @@ class Bench:
 
     def passive(self, pin, state, slew, template, tag):
         """Run pin's edge in state, with the output unchanged; returns the point and its window (watch, stop)."""
-        window = 40 * PS * self.pace if template == "capacitance.ctl" else None
-        levels, edges, watch, stop, load = self.passive_stimulus(pin, state, slew, window)
+        levels, edges, watch, stop, load = self.passive_stimulus(pin, state, slew)
         point = self.trial(template, tag, levels, edges, load * FF, watch, stop, pin=pin)
         return point, watch, stop
 
     def capacitance(self):
+        """Largest rise and fall capacitance (fF) of each input over every state, from the charge its source delivers.
+
+        Where the output follows the pin (a transparent latch's D, a flop's clock), the window runs until the output
+        has settled, since the output's swing couples charge back into the pin.
+        """
         found = {}
         for pin in self.cell.inputs:
             samples = []
             for state in self.states():
-                if self.after(state, pin) != state["out"]:
-                    continue
-                point, _, _ = self.passive(pin, state, CAPACITANCE_SLEW_PS, "capacitance.ctl", "q")
+                follows = self.after(state, pin) != state["out"]
+                window = self.settle() if follows else 40 * PS * self.pace
+                levels, edges, watch, stop, load = self.passive_stimulus(pin, state, CAPACITANCE_SLEW_PS, window)
+                point = self.trial("capacitance.ctl", "q", levels, edges, load * FF, watch, stop, pin=pin)
                 if not math.isfinite(point["charge"]):
                     self.fail(f"capacitance of {pin} in {state} gave {point.values}", point)
                 edge = "rise_capacitance" if state[pin] == 0 else "fall_capacitance"
@@ -459,6 +604,11 @@ class Bench:
         return state
 
 
+def pulse_data(cell, arc):
+    """The data level (0, 1) that a min_pulse_width arc's when holds."""
+    return 0 if cellmodel.literal(arc.when, cell.name)[1] else 1
+
+
 def arc_key(arc):
     return "/".join((arc.pin, arc.related_pin, arc.timing_type, arc.when))
 
@@ -510,11 +660,22 @@ def cache_key(bench, cell_entry, grid=None):
     return digest.hexdigest()
 
 
+def stored_probe(tables):
+    """The probe's swings by clock level {0, 1}, from tables as written to JSON."""
+    return {0: tables["probe"]["clock_low"], 1: tables["probe"]["clock_high"]}
+
+
 def known_entries(tables):
     """Entries of earlier tables by position, as delay_tables, constraint_tables and passive_power take them."""
     found = {"delay": {}, "constraint": {}, "passive": {}}
     power = {group["key"]: group for group in tables["power"]}
     for group in tables["timing"]:
+        if len(group["indices"]) == 1:
+            entries = found["constraint"].setdefault(group["key"], {})
+            for name, values in group["tables"].items():
+                for slew, value in zip(group["indices"][0], values):
+                    entries[(name.split("_")[0], slew)] = value
+            continue
         rows, columns = group["indices"]
         entries = found["delay" if group["key"] in power else "constraint"].setdefault(group["key"], {})
         for (i, row), (j, column) in itertools.product(enumerate(rows), enumerate(columns)):
@@ -562,6 +723,8 @@ def run(cell, condition, header, build, known=None):
         started = time.process_time()
         bench.start()
         try:
+            probe = stored_probe(known) if known else bench.probe()
+            bench.refuse(probe)
             if known:
                 leakage = known["leakage"]
                 bench.leakage_power = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
@@ -574,6 +737,8 @@ def run(cell, condition, header, build, known=None):
                     delay, energy = bench.delay_tables(arc, indices, entries["delay"].get(arc_key(arc)))
                     timing.append(delay)
                     power.append(energy)
+                elif arc.timing_type == cellmodel.PULSE:
+                    timing.append(bench.pulse_tables(arc, indices, entries["constraint"].get(arc_key(arc))))
                 else:
                     timing.append(bench.constraint_tables(arc, indices, entries["constraint"].get(arc_key(arc))))
             pins = known["pins"] if known else bench.capacitance()
@@ -590,7 +755,7 @@ def run(cell, condition, header, build, known=None):
                   "transients": earlier["transients"] + bench.session.transients,
                   "grown_transients": bench.session.transients if known else 0,
                   "retries": earlier["retries"] + bench.retries, "peak_kilobytes": max(peak, earlier["peak_kilobytes"]),
-                  "pins": pins, "timing": timing, "power": power, "leakage": leakage}
+                  "probe": {"clock_low": probe[0], "clock_high": probe[1]}, "pins": pins, "timing": timing, "power": power, "leakage": leakage}
         tables["ngspice_seconds"] = round(earlier["ngspice_seconds"] + cpu, 2)
         tables["python_seconds"] = round(earlier["python_seconds"] + seconds, 2)
         cached.parent.mkdir(parents=True, exist_ok=True)

@@ -87,14 +87,23 @@ def unseen_positions(indices, every=False):
 
 
 def constraint_positions(indices):
-    """Three off-grid points of a constraint table: a diagonal midpoint and the last interval of each axis."""
+    """Off-grid points of a constraint table: a diagonal midpoint and the last interval of each axis.
+
+    A pulse-width table has one axis: the middle of its middle and of its last interval.
+    """
+    if len(indices) == 1:
+        slews = midpoints(indices[0])
+        return [(slews[len(slews) // 2],), (slews[-1],)]
     rows, columns = midpoints(indices[0]), midpoints(indices[1])
     middle = min(len(rows), len(columns)) // 2
     return [(rows[middle], columns[middle]), (rows[-1], columns[0]), (rows[0], columns[-1])]
 
 
 def margin_positions(indices):
-    """Grid positions (i, j) of the four corners and the centre."""
+    """Grid positions (i, j) of the four corners and the centre; (i,) of both ends and the centre of one axis."""
+    if len(indices) == 1:
+        last = len(indices[0]) - 1
+        return [(0,), (last,), (last // 2,)]
     last_row, last_column = len(indices[0]) - 1, len(indices[1]) - 1
     return [(0, 0), (0, last_column), (last_row, 0), (last_row, last_column), (last_row // 2, last_column // 2)]
 
@@ -213,6 +222,24 @@ class Checker:
             raise CheckError(f"{self.bench.cell.name}: tables name group {key!r}, which cells.toml does not describe")
         return self.arcs[key]
 
+    def search(self, group):
+        """The direct search of a constraint group: (level or data edge, *point, start) to ps."""
+        arc = self.arc(group["key"])
+        if arc.timing_type == cellmodel.PULSE:
+            data = characterise.pulse_data(self.bench.cell, arc)
+            return lambda level, slew, start: self.bench.pulse_point(level, data, slew, start)
+        kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
+        return lambda rising, data_slew, clock_slew, start: self.bench.constraint_point(kind, rising, data_slew, clock_slew, start)
+
+    def judge(self, group):
+        """The pass test of a constraint group at one point: (level or data edge, *point) to a test of the value."""
+        arc = self.arc(group["key"])
+        if arc.timing_type == cellmodel.PULSE:
+            data = characterise.pulse_data(self.bench.cell, arc)
+            return lambda level, slew: self.bench.pulse_judge(level, data, slew)
+        kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
+        return lambda rising, data_slew, clock_slew: self.bench.judge(kind, rising, data_slew, clock_slew)
+
     def counted(self, check, function, *arguments):
         before = self.bench.session.transients
         try:
@@ -234,12 +261,14 @@ class Checker:
                     written = interpolate(source["indices"], source["tables"][table], point)
                     found.append(Finding("unseen", timing["key"], table, point, kind, written, value))
         for group in constraint:
-            kind, _ = cellmodel.CONSTRAINT_TYPES[self.arc(group["key"]).timing_type]
-            for table, data_rising in (("rise_constraint", 1), ("fall_constraint", 0)):
+            search = self.search(group)
+            for table, level in (("rise_constraint", 1), ("fall_constraint", 0)):
+                if table not in group["tables"]:
+                    continue
                 positions = unseen_positions(group["indices"], True) if every else constraint_positions(group["indices"])
                 for point in positions:
                     written = interpolate(group["indices"], group["tables"][table], point)
-                    value = self.counted("unseen", bench.constraint_point, kind, data_rising, *point, written)
+                    value = self.counted("unseen", search, level, *point, written)
                     found.append(Finding("unseen", group["key"], table, point, "constraint", written, value))
         for group in passive:
             for table, values in group["tables"].items():
@@ -253,12 +282,16 @@ class Checker:
     def margins(self):
         found = []
         for group in groups_of(self.tables)[1]:
-            kind, _ = cellmodel.CONSTRAINT_TYPES[self.arc(group["key"]).timing_type]
-            for table, data_rising in (("rise_constraint", 1), ("fall_constraint", 0)):
-                for i, j in margin_positions(group["indices"]):
-                    point = (group["indices"][0][i], group["indices"][1][j])
-                    written = group["tables"][table][i][j]
-                    passes = self.counted("margin", self.bench.judge, kind, data_rising, *point)
+            judge = self.judge(group)
+            for table, level in (("rise_constraint", 1), ("fall_constraint", 0)):
+                if table not in group["tables"]:
+                    continue
+                for position in margin_positions(group["indices"]):
+                    point = tuple(index[at] for index, at in zip(group["indices"], position))
+                    written = group["tables"][table][position[0]]
+                    if len(position) == 2:
+                        written = written[position[1]]
+                    passes = self.counted("margin", judge, level, *point)
                     above = self.counted("margin", passes, written + MARGIN_PS)
                     below = self.counted("margin", passes, written - MARGIN_PS)
                     found.append(Margin(group["key"], table, point, written, above, below))
@@ -311,7 +344,7 @@ FLOOR_STEP = 2e-12
 
 
 def second_energy(bench, folder, levels, edges, watch, stop, load, output):
-    """Internal energy (fJ) of one point from a deck of its own, run alone in batch mode from a DC operating point.
+    """Internal energy (fJ) of one point from a deck of its own, run alone in batch mode.
 
     The supply charge is integrated from the start of the event over a window 2 ns (scaled by the condition's pace)
     longer than the bench's, at a step limit a tenth of the bench's or 2 ps, whichever is larger. The state's own
@@ -503,7 +536,7 @@ def report(results, condition, run):
         spent = result["transients"]
         lines.append(f"| {result['cell']} | {result['verdict']} | {result['rounds']} | {spent['unseen']} | "
                      f"{spent['margin']} | {spent['second']} | {spent['grown']} | {result['ngspice_seconds']} |")
-    titles = {"unseen_delay": "Unseen points of delay and slew tables", "unseen_constraint": "Unseen points of setup and hold tables",
+    titles = {"unseen_delay": "Unseen points of delay and slew tables", "unseen_constraint": "Unseen points of setup, hold and pulse-width tables",
               "unseen_energy": "Unseen points of internal-power tables", "margin": "Constraints at plus and minus 2 ps",
               "second": "Internal energy against a second simulation"}
     for check, title in titles.items():

@@ -25,14 +25,19 @@ def _characterise(job):
         return name, condition_name, f"{type(error).__name__}: {error}", None, 0.0
 
 
-def characterise_command(arguments):
+def cell_jobs(arguments):
+    """(jobs, workers): a (cell, condition, build) job for each cell at each condition, with the kit prepared."""
     build = Path(arguments.build)
     names = arguments.cells or [cell.name for cell in cellmodel.load("cells.toml")]
     cellmodel.load("cells.toml", names)
     chosen = [conditions.parse(name) for name in arguments.conditions]
     kit.prepare(build / "kit", names)
     jobs = [(name, condition.name, str(build)) for condition in chosen for name in names]
-    workers = max(1, min(len(jobs), arguments.jobs or len(os.sched_getaffinity(0))))
+    return jobs, max(1, min(len(jobs), arguments.jobs or len(os.sched_getaffinity(0))))
+
+
+def characterise_command(arguments):
+    jobs, workers = cell_jobs(arguments)
     failed = []
     with multiprocessing.Pool(workers) as pool:
         for name, condition, error, tables, seconds in pool.imap_unordered(_characterise, jobs):
@@ -47,6 +52,40 @@ def characterise_command(arguments):
         print(f"{len(failed)} of {len(jobs)} cell and condition runs failed; their Liberty is not written", file=sys.stderr)
         return 1
     return 0
+
+
+def _probe(job):
+    from . import characterise
+
+    name, condition_name, build = job
+    try:
+        cell, = cellmodel.load("cells.toml", [name])
+        header = json.loads(Path(build, "kit", "header.json").read_text())
+        condition = conditions.parse(condition_name)
+        bench = characterise.Bench(cell, condition, header, Path(build, "kit"), Path(build, "probe", name, condition_name))
+        bench.start()
+        try:
+            swings = bench.probe()
+            transients = bench.session.transients
+        finally:
+            bench.close()
+        bench.refuse(swings)
+        return (f"{name} at {condition_name}: {cell.output} swing {100 * swings[1]:.2f} % of VDD with {cell.clock} high "
+                f"and {100 * swings[0]:.2f} % with {cell.clock} low, as its description says ({transients} transients)"), 0
+    except characterise.ProbeError as error:
+        return f"REFUSED {error}", 1
+    except Exception as error:  # every failure is reported and fails the run
+        return f"FAILED probe of {name} at {condition_name}: {type(error).__name__}: {error}", 2
+
+
+def probe_command(arguments):
+    jobs, workers = cell_jobs(arguments)
+    status = 0
+    with multiprocessing.Pool(workers) as pool:
+        for text, code in pool.imap_unordered(_probe, jobs):
+            print(text, flush=True)
+            status = max(status, code)
+    return min(status, 1)
 
 
 def _check(job):
@@ -173,7 +212,8 @@ def main(argv=None):
     pending_parser = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
     pending_parser.set_defaults(function=pending_command)
     pending_parser.add_argument("file", nargs="?", default="signoff/pending")
-    for name, function in (("kit", kit_command), ("characterise", characterise_command), ("check", check_command),
+    for name, function in (("kit", kit_command), ("probe", probe_command), ("characterise", characterise_command),
+                           ("check", check_command),
                            ("liberty", liberty_command), ("merge", merge_command)):
         command = commands.add_parser(name)
         command.set_defaults(function=function)
@@ -182,7 +222,7 @@ def main(argv=None):
             command.add_argument("--conditions", nargs="+", required=True)
         else:
             command.add_argument("--kit", default="asap7")
-        if name in ("characterise", "check"):
+        if name in ("probe", "characterise", "check"):
             command.add_argument("--jobs", type=int, default=0)
         if name == "check":
             command.add_argument("--every", action="store_true", help="every interval in both axes (release run)")

@@ -1,3 +1,4 @@
+import fcntl
 import json
 import os
 import re
@@ -168,18 +169,32 @@ def read_header(liberty_path):
     return header
 
 
+def replace(target, text):
+    """Write text to target unless it holds it already, by a rename, so that a reader never sees half a file."""
+    if target.exists() and target.read_text() == text:
+        return
+    draft = target.with_name(f".{target.name}.{os.getpid()}")
+    draft.write_text(text)
+    os.replace(draft, target)
+
+
 def prepare(folder, cells):
-    """Write build/kit: each cell's subcircuit and header.json."""
+    """Write build/kit: each cell's subcircuit and header.json.
+
+    Characterisations started side by side each prepare their cells, so the listing is updated under a lock.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = path(NETLIST).read_text(errors="replace")
     lef = path(LEF).read_text(errors="replace")
     listing = folder / "cells.json"
-    views = json.loads(listing.read_text()) if listing.exists() else {}
-    for cell in cells:
-        (folder / f"{cell}.sp").write_text(f"* {cell} cut from the kit netlist for ngspice with OSDI\n" + cut(text, cell))
-        views[cell] = {"ports": ports(text, cell), "area": area(lef, cell)}
-    listing.write_text(json.dumps(views, indent=1) + "\n")
-    header = read_header(path(HEADER_LIBERTY))
-    (folder / "header.json").write_text(json.dumps(header, indent=1) + "\n")
+    with open(folder / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        views = json.loads(listing.read_text()) if listing.exists() else {}
+        for cell in cells:
+            replace(folder / f"{cell}.sp", f"* {cell} cut from the kit netlist for ngspice with OSDI\n" + cut(text, cell))
+            views[cell] = {"ports": ports(text, cell), "area": area(lef, cell)}
+        replace(listing, json.dumps(views, indent=1) + "\n")
+        header = read_header(path(HEADER_LIBERTY))
+        replace(folder / "header.json", json.dumps(header, indent=1) + "\n")
     return header

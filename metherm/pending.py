@@ -34,11 +34,17 @@ def read(path):
 
 
 def accuracy_rows(rows):
-    """Keys of rows that hold an accuracy check."""
+    """Keys of rows that hold an accuracy check.
+
+    A row of signoff's own accuracy checks may stand where signoff cannot run it, with a reason that starts with
+    'tool:'; an own check stands in for it and fails CI when missed. Our own accuracy checks never stand.
+    """
     flagged = []
-    for key, _ in rows:
+    for key, reason in rows:
         parts = key.lower().split(":")
-        if parts[1] in SIGNOFF_ACCURACY or any(word in part for part in parts for word in OWN_ACCURACY):
+        if any(word in part for part in parts for word in OWN_ACCURACY):
+            flagged.append(key)
+        elif parts[1] in SIGNOFF_ACCURACY and not reason.startswith("tool:"):
             flagged.append(key)
     return flagged
 

@@ -23,3 +23,30 @@ def held(lowest, highest, final, level):
         return False
     moved = level - lowest if level else highest
     return moved < RAIL and settled(final, level)
+
+
+PASSING = 0.90  # share of VDD a transparent latch's output must follow data by
+
+
+def probe_problems(kind, active, swings):
+    """Disagreements between a cell's description and its output swings; empty when they agree.
+
+    swings maps the clock level (0, 1) to the output's swing as a share of VDD while data rose and fell. A latch must
+    follow data at its enable level active (at least 90 % of VDD) and not at the other (under 10 %); a flop at neither.
+    """
+    if set(swings) != {0, 1}:
+        raise ValueError(f"the probe needs a swing at both clock levels, not at {sorted(swings)}")
+    problems = []
+    for level in (0, 1):
+        swing = swings[level]
+        if not math.isfinite(swing) or swing < 0:
+            raise ValueError(f"swing {swing} with the clock at {level} is no swing")
+        clock = "high" if level else "low"
+        if kind == "latch" and level == active:
+            if swing < PASSING:
+                problems.append(f"with the clock {clock} the output follows data by {100 * swing:.1f} % of VDD, "
+                                f"where its enable needs at least {100 * PASSING:.0f} %")
+        elif swing >= RAIL:
+            problems.append(f"with the clock {clock} the output follows data by {100 * swing:.1f} % of VDD, "
+                            f"where it must hold (under {100 * RAIL:.0f} %)")
+    return problems

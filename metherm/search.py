@@ -1,6 +1,7 @@
 import math
 
 FIRST_BRACKET_PS = (-100.0, 200.0)
+FIRST_PULSE_PS = (0.5, 200.0)  # widths; the low end is also the least width tried
 NEIGHBOUR_PS = 5.0
 RESOLUTION_PS = 0.5
 MOST_STEPS = 10

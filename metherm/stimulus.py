@@ -58,18 +58,34 @@ def edge_span(edge, thresholds):
     return start, start + ramp
 
 
-def pwl(start_level, edges, vdd, thresholds):
-    """PWL (time, volts) points of one pin: a straight ramp for each edge, in time order."""
-    points, level, last = [(0.0, start_level * vdd)], start_level, 0.0
+def pwl(start_level, edges, vdd, thresholds, rise=0.0, runt=False):
+    """PWL (time, volts) points of one pin: a straight ramp for each edge, in time order.
+
+    With rise, the supply ramps up from 0 V over that time, a pin that starts high follows it, and no edge may start
+    before the supply is up. With runt, an edge may start before the one before it has ended, and the two ramps meet
+    where they cross (a pulse narrower than its edges, which never reaches the rail).
+    """
+    points, level, last = [(0.0, 0.0 if rise else start_level * vdd)], start_level, rise
+    if rise and start_level:
+        points.append((rise, vdd))
+    previous = None
     for edge in sorted(edges, key=lambda each: each.at):
         if edge.rising == bool(level):
             raise ValueError(f"{edge.pin}: an edge at {edge.at / PS:.3f} ps goes to the level it already has")
         start, end = edge_span(edge, thresholds)
-        if start <= last:
-            raise ValueError(f"{edge.pin}: the edge at {edge.at / PS:.3f} ps starts before the one before it has ended")
         level = 1 if edge.rising else 0
-        points += [(start, (1 - level) * vdd), (end, level * vdd)]
-        last = end
+        if start < last and runt and previous and start > previous[0]:
+            # Slopes in share of the swing per second; the crossing replaces the end of the ramp before.
+            first, second = 1 / (previous[1] - previous[0]), 1 / (end - start)
+            crossing = (1 + previous[0] * first + start * second) / (first + second)
+            height = (crossing - previous[0]) * first
+            points[-1] = (crossing, (height if level == 0 else 1 - height) * vdd)
+        elif start <= last:
+            raise ValueError(f"{edge.pin}: the edge at {edge.at / PS:.3f} ps starts before the one before it has ended")
+        else:
+            points.append((start, (1 - level) * vdd))
+        points.append((end, level * vdd))
+        last, previous = end, (start, end)
     return points
 
 

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -205,6 +206,23 @@ def flat_tables(cell, indices):
                        "indices": indices, "tables": {"rise_power": energy, "fall_power": energy}}]}
 
 
+def test_growing_from_stored_tables_keeps_their_probe(in_root, kit_folder, header, tmp_path):
+    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
+    cell = dataclasses.replace(cell, arcs=cell.arcs_of("combinational"))
+    condition = conditions.parse("tt_0p70v_25c")
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "kit").symlink_to(kit_folder)
+    known = flat_tables(cell, [list(index) for index in header["templates"]["delay_template_7x7"]["indices"]])
+    known.update(probe={"clock_low": 0.0001, "clock_high": 0.9999},
+                 pins={pin: {"rise_capacitance": 0.5, "fall_capacitance": 0.5} for pin in cell.inputs})
+    tables = characterise.run(cell, condition, header, build, known=json.loads(json.dumps(known)))
+    assert tables["probe"] == known["probe"] and tables["pins"] == known["pins"]
+    # only the passive tables, which the stored tables lack, were simulated
+    passive = sum(len(group["indices"][0]) * len(group["tables"]) for group in tables["power"][1:])
+    assert tables["grown_transients"] == passive > 0
+
+
 def test_a_table_that_still_misses_after_two_rounds_is_left_out_and_listed(in_root, tmp_path, monkeypatch, capsys):
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     condition = conditions.parse("tt_0p70v_25c")
@@ -271,6 +289,11 @@ def test_pending_list_may_name_a_cell_left_out():
     assert pending.accuracy_rows(rows) == []
     assert pending.left_out(rows) == {pending.left_out_key("DHLx1_ASAP7_75t_R", "tt_0p70v_25c")}
     assert cli.main(["pending", str(CASES / "pending_left_out")]) == 0
+
+
+def test_only_a_tool_row_of_signoffs_accuracy_checks_may_stand():
+    rows = pending.read(CASES / "pending_tool_rows")
+    assert pending.accuracy_rows(rows) == ["metherm:arcs:DHLx1_ASAP7_75t_R/cell_rise", "spec:check:unseen_points"]
 
 
 def test_project_pending_list_holds_no_accuracy_check(in_root):

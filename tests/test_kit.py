@@ -74,3 +74,13 @@ def test_header_units_other_than_the_tables_are_refused(header):
     changed = {**header, "units": {**header["units"], "time_unit": "1ns"}}
     with pytest.raises(liberty.LibertyError, match="time_unit"):
         liberty.check_units(changed)
+
+
+def test_kit_files_are_replaced_whole_and_only_when_they_change(tmp_path):
+    target = tmp_path / "cells.json"
+    kit.replace(target, "one\n")
+    stamp = target.stat().st_mtime_ns
+    kit.replace(target, "one\n")
+    assert target.stat().st_mtime_ns == stamp
+    kit.replace(target, "two\n")
+    assert target.read_text() == "two\n" and [path.name for path in tmp_path.iterdir()] == ["cells.json"]

@@ -18,6 +18,7 @@ def synthetic(cell, header, add_points=True):
     delay = header["templates"]["delay_template_7x7"]["indices"]
     constraint = header["templates"]["constraint_template_7x7"]["indices"]
     passive = header["templates"]["passive_power_template_7x1"]["indices"]
+    pulse = header["templates"]["mpw_constraint_template_7x7"]["indices"]
     delay, constraint = ([grown(index) for index in each] if add_points else each for each in (delay, constraint))
     count = itertools.count(1)
 
@@ -37,6 +38,10 @@ def synthetic(cell, header, add_points=True):
             *({"pin": "D", "related_pin": "CLK", "timing_type": kind, "when": "", "template": "constraint_template_7x7",
                "indices": constraint, "tables": {name: grid(*constraint) for name in ("rise_constraint", "fall_constraint")}}
               for kind in ("setup_rising", "hold_rising")),
+            *({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "when": when,
+               "template": "mpw_constraint_template_7x7", "indices": pulse,
+               "tables": {name: grid([0], *pulse)[0] for name in ("rise_constraint", "fall_constraint")}}
+              for when in ("D", "!D")),
         ],
         "power": [
             {"pin": "QN", "related_pin": "CLK", "when": "", "template": "power_template_7x7", "indices": delay,
@@ -61,8 +66,13 @@ def test_every_state_and_an_added_point_stay_under_50_kb(flop, header):
     cell = library.get_groups("cell")[0]
     assert len(cell.get_groups("leakage_power")) == 8
     timing = [group for pin in cell.get_groups("pin") for group in pin.get_groups("timing")]
-    assert {str(group["timing_type"]) for group in timing} == {"rising_edge", "setup_rising", "hold_rising"}
+    assert {str(group["timing_type"]) for group in timing} == {"rising_edge", "setup_rising", "hold_rising", "min_pulse_width"}
     assert all("related_pin" in [each.name for each in group.attributes] for group in timing)
+    pulses = [group for group in timing if str(group["timing_type"]) == "min_pulse_width"]
+    assert sorted(str(group["when"]).strip('"') for group in pulses) == ["!D", "D"]
+    for group in pulses:
+        assert {table.group_name for table in group.groups} == {"rise_constraint", "fall_constraint"}
+        assert all(table.args[0] == "mpw_constraint_template_7x7" for table in group.groups)
 
 
 def test_template_index_lines_are_left_out(flop, header):

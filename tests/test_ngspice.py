@@ -79,14 +79,14 @@ def test_ngspice_error_fails_the_session(tmp_path):
 class Collapsing:
     """A session whose first transients end in a collapsed time step."""
 
-    def __init__(self, failures):
-        self.failures, self.sent, self.deck = failures, [], "stub"
+    def __init__(self, failures, message="doAnalyses: TRAN:  Timestep too small; time = 2.9e-10"):
+        self.failures, self.sent, self.deck, self.message = failures, [], "stub", message
 
     def send(self, commands):
         self.sent.append(commands)
         if any(command.startswith("tran ") for command in commands) and self.failures:
             self.failures -= 1
-            raise SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.9e-10")
+            raise SimulationError(f"ngspice: {self.message}")
         return [f"{command.split()[2]} = 1e-12" for command in commands if command.startswith("meas ")]
 
 
@@ -98,6 +98,25 @@ def test_collapsed_transient_is_rerun_then_fails(kit_folder, header, in_root, tm
     assert point["current"] == 1e-12 and bench.retries == 2
     options = [commands[0] for commands in bench.session.sent if commands[0].startswith("option")]
     assert options[0] == "option trtol=1.0 abstol=1e-10"
+    # the fifth attempt brings the supply up over twice the time, and the inputs that start high with it
+    bench.session = Collapsing(4)
+    bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine")
+    ramps = [[command for command in commands if command.startswith(("alter @vvdd", "alter @vclk"))]
+             for commands in bench.session.sent if any(command.startswith("tran ") for command in commands)]
+    rise, doubled = f"{bench.rise:.15g}", f"{round(bench.rise / 1e-12 * 2, 3) * 1e-12:.15g}"
+    assert ramps[0] == [f"alter @vvdd[pwl] = [ 0 0 {rise} 0.7 ]", f"alter @vclk[pwl] = [ 0 0 {rise} 0.7 ]"]
+    assert ramps[4] == [f"alter @vvdd[pwl] = [ 0 0 {doubled} 0.7 ]", f"alter @vclk[pwl] = [ 0 0 {doubled} 0.7 ]"]
     bench.session = Collapsing(len(characterise.RETRIES) + 1)
     with pytest.raises(SimulationError, match="Timestep too small"):
         bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine")
+
+
+def test_singular_matrix_is_rerun_and_other_errors_are_not(kit_folder, header, in_root, tmp_path):
+    cell, = cells.load("cells.toml", ["DLLx1_ASAP7_75t_R"])
+    bench = characterise.Bench(cell, conditions.parse("ss_0p50v_m40c"), header, kit_folder, tmp_path / "run")
+    bench.session = Collapsing(1, "Warning: singular matrix:  check node n.xdut.nm13#t")
+    assert bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9)["current"] == 1e-12
+    assert bench.retries == 1
+    bench.session = Collapsing(1, "Unable to open deck.sp")
+    with pytest.raises(SimulationError, match="Unable to open"):
+        bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9)

@@ -86,7 +86,7 @@ def test_second_simulation_of_a_switched_load_against_c_vdd_squared(tmp_path):
     load, vdd = 5.76e-15, 0.7
     fields = {"models": kit.path(kit.MODELS["tt"]), "netlist": characterise.ROOT / "tests" / "cases" / "switched_load.sp",
               "cell": "SWITCHED_LOAD", "ports": ["VSS", "VDD", "A", "Y"], "output": "Y", "temp": 25, "vdd": vdd,
-              "condition": CONDITION.name, "sources": {"A": "0 0 1e-10 0 1.25e-10 0.7"}, "load": load,
+              "condition": CONDITION.name, "sources": {"VDD": "0 0 2e-11 0.7", "A": "0 0 1e-10 0 1.25e-10 0.7"}, "load": load,
               "watch": 0.9e-10, "end": 2.1e-9, "quiet": 1.9e-9, "step": 0.5e-12, "limit": 2e-12}
     values = checks.run_second(tmp_path, characterise.environment().get_template("second_energy.sp").render(**fields))
     # C VDD^2 = 5.76 fF * 0.49 V^2 = 2.8224 fJ from the supply, all of it taken off as the load's

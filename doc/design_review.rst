@@ -48,7 +48,8 @@ from the runs that made the cold end of the grid start without the DC operating 
      - high
      - Bisection from the neighbouring point's value plus and minus 5 ps; each session prints its transient count.
      - ``make`` prints transients and ngspice core-seconds per cell; the CI time on two cores is given with each
-       change. The box sample is open.
+       change. The box sample is DHLx1 at tt_0p55v_m40c, run beside the tt_0p70v_25c sessions; the held-out conditions
+       and the ss and ff corners are open with the sampler.
    * - R5
      - A crossover supply read from predicted tables can land anywhere, since the regression's error is larger than the
        temperature effect near 0.70 V.

@@ -125,7 +125,18 @@ At tt_0p70v_25c signoff ended in SIGNOFF PASS (86 of 86 arcs items). At tt_0p55v
 | constraints at plus and minus 2 ps | all 84 points pass above and fail below | all 26 points |
 | internal energy against the second simulation, worst | 1.35 % (0.0068 fJ, bound 0.025 fJ), DFFHQNx1 D fall_power when !CLK & !QN at 5 ps | 0.72 % (0.0029 fJ, bound 0.020 fJ), D-Q fall_power at 5 ps and 1.44 fF |
 
-The own checks are in reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md (`make report`). No table missed, so no index point was added.
+The own checks are in reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md (`make report`). No table missed, so no index point was added. `taskset -c 0,1 bash .ci/run` on a fresh clone took 1131 s.
+
+Four cell and condition runs beyond the CI sample, each in a build folder of its own (a grid grown at one condition is every condition's), all passed their own checks:
+
+| cell | condition | transients (of them grown) | retried | ngspice core-s | checks (transients, core-s) | worst unseen constraint |
+|---|---|---|---|---|---|---|
+| DHLx1_ASAP7_75t_R | tt_0p70v_m40c | 2067 | 7 | 209 | 296, 56 | 1.25 ps, min_pulse_width at 240 ps |
+| DLLx1_ASAP7_75t_R | ss_0p63v_100c | 2062 | 0 | 228 | 296, 74 | 1.56 ps, min_pulse_width at 240 ps |
+| DLLx1_ASAP7_75t_R | ss_0p50v_m40c | 3587 | 760 | 561 | 351, 113 | 1.88 ps, hold_rising fall_constraint at 240/7.5 ps |
+| DFFHQNx1_ASAP7_75t_R | ss_0p50v_m40c | 3511 (437) | 691 | 1044 | 702, 491 | 1.88 ps, setup_rising rise_constraint at 30/60 ps |
+
+At ss_0p50v_m40c both cells missed at unseen points of setup_rising and min_pulse_width tables in their first round of checks. The added index values (7.5 and 240 ps in setup_rising, 60 and 240 ps in min_pulse_width) were then simulated and the second round passed. For DLLx1 the miss sizes of that first round were not kept, because the round stopped on a fault of the growth path (the probe's swings did not survive the tables' JSON), which is now fixed and tested. At that corner about a fifth of the transients were run again, for a step that collapsed while the supply came up (all 760 of DLLx1's, and 70 of 71 in DFFHQNx1's growth session, the only DFFHQNx1 log kept).
 
 | pin capacitance, fF (rise, fall) | DFFHQNx1 | DHLx1 | DLLx1 | DHLx1 at tt_0p55v_m40c |
 |---|---|---|---|---|

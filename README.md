@@ -143,9 +143,9 @@ At ss_0p50v_m40c both cells missed at unseen points of setup_rising and min_puls
 | CLK | 0.4690, 0.4699 | 0.4680, 0.4680 | 0.4700, 0.4701 | 0.4406, 0.4398 |
 | D | 0.5416, 0.5419 | 0.5343, 0.5342 | 0.5406, 0.5402 | 0.4768, 0.4764 |
 
-The latches' D capacitance rose from 0.5036 (DHLx1) and 0.5071 fF (DLLx1), once the transparent states were run. signoff's charge over swing gives at most 0.5511 and 0.5572 fF and the kit 0.557 and 0.564 fF. Those start from the DC operating point, and the gap of about 3 % is the state of the stack nodes (design review U5).
+The latches' D capacitance rose from 0.5036 (DHLx1) and 0.5071 fF (DLLx1), once the transparent states were run. signoff's charge over swing gives at most 0.5511 and 0.5572 fF and the kit 0.557 and 0.564 fF. signoff's decks start from the DC operating point, and the same transparent state of DHLx1 run from the DC operating point with the earlier code gave 0.552 fF, so the gap of about 3 % is the state of the stack nodes (design review U5). How the kit's figures were taken is not stated in its Liberty.
 
-The cell probe gave Q swings of 100.0 % with the enable level and 0.0 % with the other for both latches, and 0.0 % at both levels for DFFHQNx1 (QN), at tt_0p70v_25c and tt_0p55v_m40c. With DHLx1 given DLLx1's enable, it refuses DHLx1 at tt_0p55v_m40c with 0.00 % of VDD with CLK low, where the enable needs at least 90 %.
+The cell probe (`bin/metherm probe`, two transients a cell and condition) gave Q swings of 100.00 % with the enable level and 0.00 % with the other for both latches, and at most 0.01 % at either level for DFFHQNx1 (QN), at each of tt_0p70v_25c, tt_0p55v_m40c, tt_0p70v_m40c, ss_0p63v_100c and ss_0p50v_m40c. With DHLx1 given DLLx1's enable, it refuses DHLx1 at tt_0p55v_m40c with 0.00 % of VDD with CLK low, where the enable needs at least 90 %.
 
 Against the run before, which started every transient from the DC operating point, the largest changes at tt_0p70v_25c are 0.76 ps in a delay (DLLx1 D-Q cell_rise at 80 ps and 0.72 fF, 36.69 to 35.93 ps), 0.22 ps in a slew, 0.012 fJ in an internal energy, 14 pW (9 %) in a leakage state, and 3.40 ps in a constraint. Five entries of DLLx1 setup_rising rise_constraint, at clock slews of 160 and 320 ps, moved by more than the 2 ps that the constraint checks hold (25.43 to 22.03 ps at 5/320 ps), and every other constraint entry moved by at most 1.84 ps. The cause is the state history of design review U5, and the five entries stand in signoff/pending. The pin capacitances changed as described above, and min_pulse_width is new.
 

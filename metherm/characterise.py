@@ -122,9 +122,10 @@ class Bench:
             watch, high = edge_span(rising, self.thresholds)[0], edge_span(falling, self.thresholds)[0]
             point = self.trial("probe.ctl", "p", {cell.clock: level, cell.data: 0}, [rising, falling], load, watch,
                                falling.at + self.settle(load), high=f"{high:.6g}")
-            if not all(map(math.isfinite, point.values.values())):
-                self.fail(f"the probe with {cell.clock} at {level} gave {point.values}", point)
-            found[level] = min(abs(point["high"] - point["before"]), abs(point["high"] - point["low"])) / self.vdd
+            try:
+                found[level] = rules.following_swing(point["before"], point["high"], point["low"]) / self.vdd
+            except ValueError as error:
+                self.fail(f"the probe with {cell.clock} at {level}: {error}", point)
         return found
 
     def refuse(self, swings):

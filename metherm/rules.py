@@ -28,6 +28,18 @@ def held(lowest, highest, final, level):
 PASSING = 0.90  # share of VDD a transparent latch's output must follow data by
 
 
+def following_swing(before, high, low):
+    """How far the output follows data (volts): the smaller of its moves over data's high phase and its low phase.
+
+    before, high and low are the output at the start of data's rise, fall and at the end. An output that moves one way
+    only, as one still settling from power-up does, follows by nothing.
+    """
+    values = (before, high, low)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError(f"the output was not measured at each phase: {values}")
+    return min(abs(high - before), abs(high - low))
+
+
 def probe_problems(kind, active, swings):
     """Disagreements between a cell's description and its output swings; empty when they agree.
 

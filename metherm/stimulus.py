@@ -74,7 +74,7 @@ def pwl(start_level, edges, vdd, thresholds, rise=0.0, runt=False):
             raise ValueError(f"{edge.pin}: an edge at {edge.at / PS:.3f} ps goes to the level it already has")
         start, end = edge_span(edge, thresholds)
         level = 1 if edge.rising else 0
-        if start < last and runt and previous and start > previous[0]:
+        if start <= last and runt and previous and start > previous[0]:
             # Slopes in share of the swing per second; the crossing replaces the end of the ramp before.
             first, second = 1 / (previous[1] - previous[0]), 1 / (end - start)
             crossing = (1 + previous[0] * first + start * second) / (first + second)

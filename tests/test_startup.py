@@ -51,6 +51,17 @@ def test_probe_rule_refuses_a_missing_or_garbled_swing():
             rules.probe_problems("latch", 1, swings)
 
 
+def test_probe_swing_is_the_smaller_move_in_either_order():
+    assert rules.following_swing(0.0, 0.7, 0.0) == 0.7
+    assert rules.following_swing(0.0, 0.7, 0.35) == pytest.approx(0.35)
+    assert rules.following_swing(0.35, 0.7, 0.0) == pytest.approx(0.35)
+    # an output that settles from mid-rail while data moves has followed it by nothing
+    assert rules.following_swing(0.21, 0.55, 0.55) == 0.0
+    for garbled in ((math.nan, 0.7, 0.0), (0.0, None, 0.0)):
+        with pytest.raises(ValueError):
+            rules.following_swing(*garbled)
+
+
 # PROBE ON THE TRANSISTORS, COLD, WITH NO DC OPERATING POINT
 
 def test_probe_agrees_with_the_three_cells_at_minus_40c(in_root, kit_folder, header, tmp_path):
@@ -123,6 +134,10 @@ def test_runt_pulse_meets_where_its_ramps_cross():
     assert [(round(time / PS, 6), round(volts, 6)) for time, volts in points] == [(0, 1), (95, 1), (102, 0.3), (109, 1)]
     with pytest.raises(ValueError, match="starts before"):
         pwl(0, high, 1.0, thresholds)
+    # a pulse exactly as wide as its ramps just touches the rail
+    touching = [Edge("CLK", 100 * PS, True, 8 * PS), Edge("CLK", 110 * PS, False, 8 * PS)]
+    points = pwl(0, touching, 1.0, thresholds, runt=True)
+    assert [(round(time / PS, 6), round(volts, 6)) for time, volts in points] == [(0, 0), (95, 0), (105, 1), (115, 0)]
 
 
 def test_pulse_width_passes_at_its_value_and_fails_just_under(in_root, kit_folder, header, tmp_path):

@@ -2,7 +2,7 @@ PYTHON_VENV := .venv
 PYTHON := $(PYTHON_VENV)/bin/python
 METHERM := bin/metherm
 CONDITIONS ?= tt_0p70v_25c
-CELLS ?= DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R
+CELLS ?= DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R
 # The CI box: low supply and cold, on the inverted side of the crossover, for one cell
 BOX_CONDITIONS ?= tt_0p55v_m40c
 BOX_CELLS ?= DHLx1_ASAP7_75t_R
@@ -22,17 +22,17 @@ $(PYTHON_VENV)/done: requirements.txt
 kit: setup
 	$(METHERM) kit --cells $(CELLS)
 
-# The box runs beside the CI condition, so that its session shares the cores with the others.
+# The box is characterised and checked beside the CI condition's characterisation, so that its sessions share the
+# cores with the others.
 characterise: kit
 	$(METHERM) characterise --cells $(CELLS) --conditions $(CONDITIONS) & sample=$$!; \
-	$(METHERM) characterise --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS); box=$$?; \
+	$(METHERM) characterise --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS) && \
+	$(METHERM) check --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS); box=$$?; \
 	wait $$sample && exit $$box
 
 # Own checks: unseen table points, constraints at plus and minus 2 ps, energy against a second simulation.
 checks: characterise
-	$(METHERM) check --cells $(CELLS) --conditions $(CONDITIONS) & sample=$$!; \
-	$(METHERM) check --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS); box=$$?; \
-	wait $$sample && exit $$box
+	$(METHERM) check --cells $(CELLS) --conditions $(CONDITIONS)
 
 liberty: checks
 	$(METHERM) liberty --cells $(CELLS) --conditions $(CONDITIONS)
@@ -58,7 +58,9 @@ signoff: merge
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; $(METHERM) pending signoff/pending || status=1; exit $$status
 
-check: test signoff
+# The tests share the cores with the build instead of running before it.
+check:
+	$(MAKE) --no-print-directory -j2 test signoff
 
 clean:
 	rm -rf build

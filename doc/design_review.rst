@@ -6,7 +6,8 @@ below is a failing case they worked through, with the fix that the plan took and
 Findings whose part is not built yet are marked open, and their rule stands in the part's row of ``signoff/pending``.
 A second set of cases (S1 to S5) came later from a reading of the plan alone, with nothing simulated. A third set
 (T1 to T5) came from a review of the revised plan, with short runs at tt 0.70 V 25 C. A fourth set (U1 to U6) came
-from the runs that made the cold end of the grid start without the DC operating point.
+from the runs that made the cold end of the grid start without the DC operating point, and a fifth (V1 to V6) from the
+runs that added the scan flop and moved every cell onto stimulus from its own description.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +40,12 @@ from the runs that made the cold end of the grid start without the DC operating 
      - A cell probe checks the declared enable level against the transistors before any deck: two short transients
        hold CLK at each level while D rises and falls, and a cell whose output swing disagrees is refused with the
        swings printed.
-     - The fault ``dhlx1_enable_edge`` of ``signoff/metherm-box.toml`` patches DHLx1's enable to !CLK and runs only
-       the probe at tt_0p55v_m40c, which refuses the cell on its Q swing (0.00 % with CLK low, where at least 90 % is
-       needed). ``tests/test_startup.py`` runs the probe on the three cells at tt_0p70v_m40c, refuses the patched
-       DHLx1, and holds the rule just inside and just past 90 % and 10 %.
+     - The fault ``dhlx1_enable_edge`` of ``signoff/metherm-box.toml`` describes DHLx1 as DLLx1 (enable !CLK, clock
+       arcs on the other edge) and runs only the probe at tt_0p55v_m40c, which refuses the cell on its Q swing
+       (0.00 % with CLK low, where at least 90 % is needed). Only the enable changed is refused earlier, when
+       cells.toml is read, since no state lets a rising CLK move Q (``tests/test_cells.py``).
+       ``tests/test_startup.py`` runs the probe on the three cells at tt_0p70v_m40c, refuses DHLx1 with DLLx1's
+       enable, and holds the rule just inside and just past 90 % and 10 %.
    * - R4
      - CI on two cores from the plan's figures is about 65 minutes.
      - high
@@ -60,15 +63,15 @@ from the runs that made the cold end of the grid start without the DC operating 
      - signoff judges every listed cell at every corner of a configuration, so cells built at other conditions fail.
      - high
      - One configuration per set of conditions.
-     - ``signoff/metherm.toml`` holds the three cells at tt_0p70v_25c and ``signoff/metherm-box.toml`` holds DHLx1 at
+     - ``signoff/metherm.toml`` holds the four cells at tt_0p70v_25c and ``signoff/metherm-box.toml`` holds DHLx1 at
        tt_0p55v_m40c; both run whole in CI. The release configuration is open.
    * - R7
      - Per-state tables of the larger cells exceed 50 KB.
      - high
-     - Index lines equal to the template's are left out, values carry 5 significant digits, indentation is two spaces.
-       No side states are merged (see S3).
-     - ``tests/test_liberty.py`` writes a flop with every leakage and power state and one added index point per axis,
-       under 50 KB. The per-cell sizes of the CI run are in the README.
+     - Index lines equal to the template's are left out, values carry 5 significant digits, and a grown table refers
+       to a template of its cell's own (V4). No side states are merged to save size (see S3).
+     - ``tests/test_liberty.py`` writes DFFHQNx1 and SDFHx1 with every leakage and power state and one added index
+       point per axis, under 50 KB. The per-cell sizes of the CI run are in the README.
    * - R8
      - A session that keeps every plot grows by about 1.2 MB a transient.
      - high
@@ -110,7 +113,7 @@ from the runs that made the cold end of the grid start without the DC operating 
      - The unseen-point check covers constraint and energy tables too, and adds index points on a miss.
      - ``metherm check`` in ``make``: direct runs at the diagonal midpoints and both last intervals of every delay, slew
        and internal-power table, and three points of every setup and hold table searched from the interpolated value
-       plus and minus 5 ps. The worst point of each check is in ``reports/own_checks_tt_0p70v_25c.md``. The
+       in every side state. The worst point of each check is in ``reports/own_checks_tt_0p70v_25c.md``. The
        interpolation is tested off the grid in both axes and in the last interval in ``tests/test_checks.py``.
    * - S3
      - Merging side states that agree within 5 % can leave the merged state outside the 2 ps or 5 % bound.
@@ -134,11 +137,14 @@ from the runs that made the cold end of the grid start without the DC operating 
        steps in the kit's own tables are over 5 ps and widen the bracket. Six cells at that rate need about 50 minutes
        on two cores before any check.
      - high
-     - A regula falsi step on the continuous quantity behind each rule, from the neighbour's value and slope, with
-       bisection as the fallback; one relaxed run per clock slew where the relaxed delay does not depend on the data
-       slew; shorter windows.
-     - Open, listed in ``signoff/pending``: the search is still bisection, at 8.3 to 9.0 transients a constraint
-       point for the three cells at tt_0p70v_25c (run of 2026-12-20 in the README).
+     - Regula falsi (Illinois) on the continuous quantity behind each rule (the pushout past its limit, the output's
+       excursion past its limit), from the value that the neighbouring entries predict (a plane through three of them)
+       and the previous point's slope, with bisection where no quantity can be used; one relaxed run for each slew of
+       the edge that the delay runs from.
+     - ``tests/test_search.py`` (synthetic rules, a secant step into the failing region, a cliff) and
+       ``tests/test_scan.py::test_the_faster_search_agrees_with_bisection_on_a_real_table``. The transients a point of
+       every table are printed by ``bin/metherm characterise`` and reported in the own checks' report; the figures are
+       in the README. Latch setup and pulse-width tables stay above 4 a point (V3).
    * - T2
      - Unseen points on every constraint table at full coverage cost about 780 core-seconds at one condition, and a
        miss that adds index points has no limit on its rounds.
@@ -223,3 +229,54 @@ from the runs that made the cold end of the grid start without the DC operating 
      - Every state is run, with a window that lasts until the output has settled where the output follows the pin.
      - ``tests/test_startup.py::test_transparent_latch_d_capacitance_against_a_charge_over_swing_deck`` against a
        deck written apart from the bench.
+   * - V1
+     - At ngspice's default abstol of 1 pA, the 200 ns leakage transients of SDFHx1 stopped with "Timestep too small"
+       while the supply came up, or crawled for minutes at around 150 ns, where a floating node creeps. A replay of the
+       same commands crawled at a different transient each time.
+     - high
+     - Leakage trials take abstol 0.1 nA, as every other trial does. Over the 14 states of DFFHQNx1 and DHLx1 at
+       tt_0p70v_25c the leakage moved by at most 0.25 % against 1 pA.
+     - ``tests/test_scan.py::test_leakage_at_the_session_tolerance_against_1_pa`` (DHLx1, six states, 1 %).
+   * - V2
+     - An input that has not moved since power-up leaves internal nodes where the supply ramp put them. A DFFHQNx1 D
+       fall energy was 0.508 fJ with D high since power-up and 0.466 fJ after an earlier toggle of D, which is 8 %,
+       beyond the second simulation's 5 %.
+     - medium
+     - Every passive energy is taken after a fast toggle of its pin away and back, unless that toggle would move the
+       output. A pin whose two edges both leave the output gets its whole table from one transient (a sweep of its
+       edges at every slew, each window as long as a single trial's), which agrees with single trials within 0.4 %.
+     - ``tests/test_scan.py::test_a_sweep_gives_the_energies_of_single_trials``; the second simulation, which starts
+       from the same toggle.
+   * - V3
+     - A rule that fails at a cliff has no quantity on its failing side. Latch setup fails when the latch stops
+       capturing, at a pushout of 5 % or less, and a pulse either stores or not, so regula falsi has only the passing
+       side to extrapolate from.
+     - medium
+     - The passing side's slope and the quantity at which the neighbour's rule failed predict the next point, and a
+       one-sided prediction that misses is not used again in that search. The first step from a guess is as large as
+       the neighbours' miss.
+     - Measured a point over every table (README); the tables above 4 stand in ``signoff/pending``.
+   * - V4
+     - SDFHx1 with every state and one added index point an axis came to 69 KB: 64 passive groups, 32 leakage states
+       and 8 constraint groups, each grown table repeating its index lines and each level indented by two spaces.
+     - high
+     - A table whose indices differ from its template refers to a template of the cell's own, one-axis values go on one
+       line, and each level is indented by a tab. The same cell and grid come to 48.5 KB.
+     - ``tests/test_liberty.py::test_the_scan_flop_with_every_state_and_an_added_point_stays_under_50_kb``.
+   * - V5
+     - The when of D's constraints ("!SE") leaves SI free, and that of SE's ("(D&!SI)|(!D&SI)") allows two states. One
+       state's value written for both would be a merge of side states (S3).
+     - medium
+     - Each point is searched in one side state and its value is then run in each other state; where it fails there,
+       that state is searched upward from it, so the most demanding value is written. The state that set the last
+       value goes first. The own checks search unseen points in every state and run plus and minus 2 ps in every
+       state.
+     - ``tests/test_cells.py::test_scan_constraints_take_the_select_from_their_when`` and
+       ``tests/test_scan.py::test_the_select_in_the_deck_follows_the_when``.
+   * - V6
+     - SDFHx1 CLK-QN has four side states for each output edge (SE and the unselected data pin), and signoff holds a
+       delay to the slowest state that its when allows.
+     - medium
+     - Each side state is run at the smallest slew and load and at the largest, and the table is taken in the state
+       with the larger sum of the two delays. The delays of every state are kept with the tables.
+     - signoff's arcs check of SDFHx1 at tt_0p70v_25c (README).

@@ -1,7 +1,11 @@
 import dataclasses
+import functools
+import itertools
 import re
 import tomllib
 from pathlib import Path
+
+from . import logic
 
 KINDS = ("flop", "latch")
 EDGE_TYPES = {"rising_edge": 1, "falling_edge": 0}
@@ -40,12 +44,20 @@ class Cell:
     output: str
     function: str
     variables: list  # the ff or latch state pair, e.g. IQN IQNN
-    group: dict  # clocked_on and next_state, or enable and data_in
+    group: dict  # clocked_on and next_state, or enable and data_in, with clear and preset where the cell has them
     arcs: list
     ports: list = dataclasses.field(default_factory=list)
     area: float = 0.0
 
     # BEHAVIOUR
+
+    @functools.cached_property
+    def machine(self):
+        storage = {"ff" if self.kind == "flop" else "latch": {"variables": list(self.variables), **self.group}}
+        try:
+            return logic.Machine(self.inputs, {self.output: self.function}, **storage)
+        except logic.LogicError as error:
+            raise CellError(f"{self.name}: {error}") from None
 
     @property
     def clock(self):
@@ -58,33 +70,140 @@ class Cell:
         return 0 if inverted else 1
 
     @property
-    def data(self):
-        return literal(self.group["next_state" if self.kind == "flop" else "data_in"], self.name)[0]
-
-    def output_for(self, data):
-        """The output level once the cell has taken data in."""
-        _, data_inverted = literal(self.group["next_state" if self.kind == "flop" else "data_in"], self.name)
-        variable, function_inverted = literal(self.function, f"{self.name} {self.output} function")
-        state = data ^ data_inverted
-        if variable == self.variables[1]:
-            state ^= 1
-        return state ^ function_inverted
-
-    @property
     def closing_edge(self):
         """The clock edge after which the cell holds: a flop's capturing edge, a latch's edge out of enable."""
         return self.active if self.kind == "flop" else 1 - self.active
 
-    @property
-    def pulse_levels(self):
-        """Clock pulses (1 high, 0 low) that have a least width: both for a flop, the enable pulse for a latch.
-
-        A latch's pulse out of enable stores nothing, so no width of it can fail.
-        """
-        return (1, 0) if self.kind == "flop" else (self.active,)
-
     def arcs_of(self, *types):
         return [arc for arc in self.arcs if arc.timing_type in types]
+
+    # STATES FROM THE EVALUATOR
+
+    def taken(self, levels):
+        """The value that the cell stores from the inputs at levels: next_state or data_in."""
+        expression = logic.parse(self.group["next_state" if self.kind == "flop" else "data_in"])
+        return expression.value(levels)
+
+    def states(self):
+        """Every state that the cell holds with its inputs still, as {pin: level, 'out': level}, in the evaluator's order."""
+        found = []
+        for state in self.machine.stable_states():
+            entry = {pin: state[pin] for pin in self.inputs}
+            entry["out"] = self.machine.output(state)
+            if entry["out"] is not None and entry not in found:
+                found.append(entry)
+        return found
+
+    def held(self, state):
+        """The evaluator's state (inputs and variables) behind {pin: level, 'out': level}."""
+        for each in self.machine.stable_states():
+            if all(each[pin] == state[pin] for pin in self.inputs) and self.machine.output(each) == state["out"]:
+                return each
+        raise CellError(f"{self.name} cannot hold {state}")
+
+    def after(self, state, *events):
+        """The output level after the events [(pin, level)] from state."""
+        held = self.held(state)
+        for pin, level in events:
+            held = self.machine.step(held, pin, level)
+        return self.machine.output(held)
+
+    def _when(self, when, side):
+        try:
+            expression = logic.parse(when)
+        except logic.LogicError as error:
+            raise CellError(f"{self.name}: when {when!r}: {error}") from None
+        unknown = expression.names - set(side)
+        if unknown:
+            raise CellError(f"{self.name}: when {when!r} names {', '.join(sorted(unknown))}, which it cannot set")
+        return expression.value(side) == 1
+
+    def edge_states(self, arc, rising):
+        """States before the related pin's edge in which the edge moves the output to rising, under the arc's when."""
+        found = []
+        for state in self.states():
+            if state["out"] != 1 - rising or not (not arc.when or self._when(arc.when, _inputs(state, arc.related_pin))):
+                continue
+            level = 1 - state[arc.related_pin]
+            if arc.timing_type in EDGE_TYPES and level != EDGE_TYPES[arc.timing_type]:
+                continue
+            if arc.timing_type == "combinational" and arc.timing_sense != "non_unate":
+                if (level == rising) != (arc.timing_sense == "positive_unate"):
+                    continue
+            if self.after(state, (arc.related_pin, level)) == rising:
+                found.append(state)
+        if not found:
+            raise CellError(f"{self.name}: no state lets {arc.related_pin} move {arc.pin} {'up' if rising else 'down'} "
+                            f"for {arc.timing_type}{' when ' + arc.when if arc.when else ''}")
+        return found
+
+    def constraint_states(self, arc, kind, rising):
+        """(state before, expected output) of a setup or hold of arc.pin's edge rising against the closing clock edge.
+
+        One entry for each side state that the arc's when allows. Before a setup the cell holds the complement of what
+        it must capture; a hold's late edge would change what it captures. An edge that changes nothing it stores
+        under the when is refused.
+        """
+        pin, clock = arc.pin, self.clock
+        before_clock = 1 - self.closing_edge
+        found = []
+        for side in self._sides_of(arc, (pin, clock)):
+            old, new = {**side, pin: 1 - rising, clock: before_clock}, {**side, pin: rising, clock: before_clock}
+            if self.taken(old) == self.taken(new):
+                continue
+            expected = self.taken(new if kind == "setup" else old)
+            if self.kind == "flop":
+                state = {**old, "out": self._output_of(1 - expected)}
+            else:
+                state = {**old, clock: self.active, "out": self._output_of(self.taken(old))}
+            found.append((state, self._output_of(expected)))
+        if not found:
+            raise CellError(f"{self.name}: {pin}'s edge changes nothing that the cell stores "
+                            f"{'when ' + arc.when if arc.when else 'in any state'}, so {arc.timing_type} has no bound")
+        return found
+
+    def pulse_states(self, arc, level):
+        """States before a clock pulse at level (1 high) that the pulse must change, under the arc's when.
+
+        Empty for a pulse that stores nothing, as a latch's pulse out of enable.
+        """
+        clock, found = self.clock, []
+        for side in self._sides_of(arc, (clock,)):
+            for state in self.states():
+                if state[clock] != 1 - level or any(state[pin] != value for pin, value in side.items()):
+                    continue
+                if self.after(state, (clock, level), (clock, 1 - level)) != state["out"]:
+                    found.append(state)
+        return found
+
+    def probe_pins(self):
+        """(data pin, side levels) for the probe: the first input whose toggle changes what the cell stores."""
+        for pin in self.inputs:
+            if pin == self.clock:
+                continue
+            for side in self._sides_of(None, (pin, self.clock)):
+                if self.taken({**side, pin: 0, self.clock: 0}) != self.taken({**side, pin: 1, self.clock: 0}):
+                    return pin, side
+        raise CellError(f"{self.name}: no input changes what the cell stores")
+
+    def _sides_of(self, arc, pins):
+        others = [pin for pin in self.inputs if pin not in pins]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            if arc is None or not arc.when or self._when(arc.when, side):
+                yield side
+
+    def _output_of(self, stored):
+        """The output level when the first variable holds stored."""
+        variables = {self.variables[0]: stored, self.variables[1]: 1 - stored}
+        return logic.parse(self.function).value(variables)
+
+
+def _inputs(state, skip):
+    return {pin: level for pin, level in state.items() if pin not in ("out", skip)}
+
+
+OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 
 
 def _cell(entry, source):
@@ -97,6 +216,9 @@ def _cell(entry, source):
     needed = ("clocked_on", "next_state") if kind == "flop" else ("enable", "data_in")
     if not isinstance(group, dict) or any(word not in group for word in needed) or len(group.get("variables", [])) != 2:
         raise CellError(f"{source}: cell {name} needs [{key}] with variables (two names) and {' and '.join(needed)}")
+    strangers = set(group) - {"variables", *needed, *OPTIONAL}
+    if strangers:
+        raise CellError(f"{source}: cell {name}: [{key}] has {', '.join(sorted(strangers))}, which metherm does not read")
     outputs = entry.get("outputs", {})
     if len(outputs) != 1:
         raise CellError(f"{source}: cell {name} needs exactly one output with its function")
@@ -112,16 +234,28 @@ def _cell(entry, source):
             raise CellError(f"{source}: cell {name}: timing_type {timing_type!r} is not characterised yet")
         if timing_type in (*EDGE_TYPES, "combinational") and arcs[-1].timing_sense not in SENSES:
             raise CellError(f"{source}: cell {name}: arc {arc} needs a timing_sense")
-    cell = Cell(name, kind, list(entry.get("inputs", [])), output, function,
-                list(group["variables"]), {word: group[word] for word in needed}, arcs)
-    for pin in (cell.clock, cell.data):
-        if pin not in cell.inputs:
-            raise CellError(f"{source}: cell {name}: {pin} is used by [{key}] but is not among its inputs")
+    cell = Cell(name, kind, list(entry.get("inputs", [])), output, function, list(group["variables"]),
+                {word: group[word] for word in (*needed, *OPTIONAL) if word in group}, arcs)
+    cell.machine  # the evaluator refuses a name that is neither an input nor a variable
+    if cell.clock not in cell.inputs:
+        raise CellError(f"{source}: cell {name}: {cell.clock} is used by [{key}] but is not among its inputs")
     for arc in cell.arcs_of(PULSE):
         if arc.pin != cell.clock or arc.related_pin != cell.clock:
             raise CellError(f"{source}: cell {name}: min_pulse_width is taken on the clock {cell.clock}, related to itself")
-        if literal(arc.when, f"{name} min_pulse_width when")[0] != cell.data:
-            raise CellError(f"{source}: cell {name}: min_pulse_width needs when {cell.data} or !{cell.data}, the data level it stores")
+    for arc in cell.arcs:
+        if arc.pin not in (*cell.inputs, cell.output) or arc.related_pin not in cell.inputs:
+            raise CellError(f"{source}: cell {name}: arc {arc.timing_type} from {arc.related_pin} to {arc.pin} names a pin it does not have")
+        if arc.when:
+            cell._when(arc.when, {pin: 0 for pin in cell.inputs if pin not in (arc.pin, arc.related_pin)})
+    for arc in cell.arcs_of(PULSE):
+        if not any(cell.pulse_states(arc, level) for level in (0, 1)):
+            raise CellError(f"{source}: cell {name}: no pulse of {cell.clock} changes what it stores when {arc.when}")
+    for arc in cell.arcs:
+        for rising in (0, 1):
+            if arc.timing_type in CONSTRAINT_TYPES:
+                cell.constraint_states(arc, CONSTRAINT_TYPES[arc.timing_type][0], rising)
+            elif arc.timing_type != PULSE:
+                cell.edge_states(arc, rising)
     literal(function, f"{name} {output} function")
     if literal(function, name)[0] not in cell.variables:
         raise CellError(f"{source}: cell {name}: function {function!r} names neither of {cell.variables}")

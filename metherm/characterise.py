@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 
 from . import cells as cellmodel
-from . import kit, rules, search
+from . import kit, logic, rules, search
 from .ngspice import Session, SimulationError, measures
 from .stimulus import PS, Edge, Thresholds, edge_span, pwl, pwl_text
 
@@ -19,6 +19,7 @@ FF = 1e-15
 FAST_PS = 10.0  # slew of the edges that only set a state up
 RELAXED_PS = 1000.0  # separation at which a constraint's reference delay is taken
 CAPACITANCE_SLEW_PS = 20.0
+SWEEP_IDLE_PS = 100.0  # between one energy window and the next edge
 LEAKAGE_SETTLE = 200e-9
 # Start-up: the supply, and every input that starts high, ramp up from 0 V, so no transient needs the DC operating
 # point with full supplies, which does not converge at -40 C and for DLLx1 at ss_0p63v_100c. Times are at tt and
@@ -29,8 +30,10 @@ POWER_SETTLE_PS = 40.0
 PROCESS_PACE = {"tt": 1.0, "ff": 0.8, "ss": 1.6}
 # Tolerances by kind of trial. Delay, slew, energy and capacitance are fine; a constraint trial is coarse, since only its
 # pass or fail is read. At ngspice's default abstol of 1 pA, BSIM-CMG through OSDI takes about 20 Newton iterations a
-# time point; 0.1 nA cuts that sevenfold. Leakage currents are a few hundred pA, so leakage trials keep the default 1 pA.
-ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10), "leakage": (1.0, 1e-12)}  # (trtol, abstol)
+# time point; 0.1 nA cuts that sevenfold. Leakage trials take 0.1 nA as well, although the currents are a few hundred
+# pA: the current of a settled state moved by 0.25 % at most against 1 pA over the 14 states of DFFHQNx1 and DHLx1, and
+# at 1 pA the 200 ns transients of SDFHx1 crawled for minutes or stopped with "Timestep too small".
+ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10), "leakage": (1.0, 1e-10)}  # (trtol, abstol)
 # BSIM-CMG through OSDI now and then drives ngspice's time step to nothing on a slow ramp ("Timestep too small"), and
 # at -40 C also while the supply comes up, where a singular matrix comes first. Such a transient is run again with the
 # other truncation setting, then with a quarter of the step limit as well, then with the supply ramp twice and half as
@@ -40,8 +43,8 @@ RETRIES = ((True, 1, 1), (True, 4, 1), (False, 4, 1), (False, 1, 2), (True, 1, 0
 
 # Files whose text decides a table: a change to any of them reruns the cell. The check decks are not among them.
 CHECK_DECKS = {"second_energy.sp"}
-METHOD_FILES = ["metherm/characterise.py", "metherm/rules.py", "metherm/search.py", "metherm/stimulus.py",
-                "metherm/ngspice.py", *sorted(f"decks/{path.name}" for path in DECKS.iterdir() if path.name not in CHECK_DECKS)]
+METHOD_FILES = ["metherm/characterise.py", "metherm/cells.py", "metherm/logic.py", "metherm/rules.py", "metherm/search.py",
+                "metherm/stimulus.py", "metherm/ngspice.py", *sorted(f"decks/{path.name}" for path in DECKS.iterdir() if path.name not in CHECK_DECKS)]
 
 
 class MeasurementError(Exception):
@@ -95,6 +98,9 @@ class Bench:
         self.retries = 0
         self.tolerances = ACCURACY["fine"]
         self.leakage_power = None  # W, mean over states; set by leakage(), which runs first
+        self.chosen = {}  # (arc key, edge): the side state that its delay table is taken in
+        self.scans = {}  # delays of each side state where there was a choice
+        self.relaxed = {}  # relaxed delays of constraint points, by arc, output level, edge and slew
 
     def start(self):
         self.session = Session(self.run_folder, self.deck_text)
@@ -115,12 +121,13 @@ class Bench:
         settling from power-up does not count as following data.
         """
         cell, found = self.cell, {}
-        load = self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
+        load = self.smallest_load
+        data, side = cell.probe_pins()
         for level in (0, 1):
-            rising = Edge(cell.data, self.powered + 60 * PS * self.pace, True, FAST_PS * PS)
-            falling = Edge(cell.data, rising.at + self.settle(load), False, FAST_PS * PS)
+            rising = Edge(data, self.powered + 60 * PS * self.pace, True, FAST_PS * PS)
+            falling = Edge(data, rising.at + self.settle(load), False, FAST_PS * PS)
             watch, high = edge_span(rising, self.thresholds)[0], edge_span(falling, self.thresholds)[0]
-            point = self.trial("probe.ctl", "p", {cell.clock: level, cell.data: 0}, [rising, falling], load, watch,
+            point = self.trial("probe.ctl", "p", {**side, cell.clock: level, data: 0}, [rising, falling], load, watch,
                                falling.at + self.settle(load), high=f"{high:.6g}")
             try:
                 found[level] = rules.following_swing(point["before"], point["high"], point["low"]) / self.vdd
@@ -140,6 +147,10 @@ class Bench:
 
     # STIMULUS
 
+    @property
+    def smallest_load(self):
+        return self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
+
     def settle(self, load=0.0):
         """Time after an edge's ramp for the output to settle, s."""
         return 150 * PS * self.pace + self.charging(load)
@@ -148,40 +159,28 @@ class Bench:
         """Time for the output to swing into load, s: added wherever it moves after power-up."""
         return 25 * load / FF * PS * self.pace
 
-    def prime(self, data, load=0.0):
-        """(levels at t=0, edges, time when ready): the cell left holding data with its clock out of enable.
+    def reach(self, state, load=None):
+        """(levels, edges, ready) that leave the cell in state {pin: level, 'out': level}, from power-up on.
 
-        A flop's output may swing at the priming edge, so ready leaves it time to settle into load. A latch is
-        transparent while the supply comes up, so its output follows data before the latch closes.
-        """
-        cell, clock, start = self.cell, self.cell.clock, self.powered
-        if cell.kind == "flop":
-            levels = {clock: 1 - cell.active, cell.data: data}
-            high = 80 * PS * self.pace
-            edges = [Edge(clock, start + 30 * PS, cell.active == 1, FAST_PS * PS),
-                     Edge(clock, start + 30 * PS + high, cell.active == 0, FAST_PS * PS)]
-            return levels, edges, start + 30 * PS + high + 60 * PS * self.pace + self.settle(load)
-        levels = {clock: cell.active, cell.data: data}
-        ready = start + 90 * PS * self.pace + self.charging(load)
-        return levels, [Edge(clock, start + 30 * PS, cell.active == 0, FAST_PS * PS)], ready
-
-    def reach(self, state):
-        """(levels, edges, ready) that leave the cell in state: {pin: level} of every input and 'out' for the output.
-
-        The output drives the smallest load of the delay template.
+        The evaluator gives the shortest sequence of input changes. They become fast edges 60 ps apart (at tt and
+        0.70 V), and after one that moves the output the next waits until the output has settled into load. An output
+        that is known at power-up (a transparent latch) charges load while the supply comes up.
         """
         cell = self.cell
-        load = self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
-        wanted = [data for data in (0, 1) if cell.output_for(data) == state["out"]][0]
-        if cell.kind == "latch" and state[cell.clock] == cell.active:
-            return {pin: state[pin] for pin in cell.inputs}, [], self.powered + 60 * PS * self.pace + self.charging(load)
-        levels, edges, ready = self.prime(wanted, load)
-        for pin in sorted(cell.inputs, key=lambda pin: pin != cell.clock):
-            now = levels.get(pin, 0) ^ (sum(edge.pin == pin for edge in edges) % 2)
-            if state[pin] != now:
-                edges.append(Edge(pin, ready, state[pin] == 1, FAST_PS * PS))
-                ready += 50 * PS * self.pace
-        return levels, edges, ready
+        load = self.smallest_load if load is None else load
+        try:
+            levels, events = cell.machine.reach({pin: state[pin] for pin in cell.inputs}, state["out"])
+        except logic.LogicError as error:
+            raise cellmodel.CellError(f"{cell.name}: {error}") from None
+        outputs = [cell.machine.output(each) for each in cell.machine.trace(levels, events)]
+        at = self.powered + 30 * PS + (self.charging(load) if outputs[0] is not None else 0.0)
+        if not events:
+            return levels, [], self.powered + 60 * PS * self.pace + (self.charging(load) if outputs[0] is not None else 0.0)
+        edges = []
+        for (pin, level), before, after in zip(events, outputs, outputs[1:]):
+            edges.append(Edge(pin, at, level == 1, FAST_PS * PS))
+            at += 60 * PS * self.pace + (self.settle(load) if after != before else 0.0)
+        return levels, edges, at
 
     def sources(self, levels, edges, runt=(), rise=None):
         """PWL text of the supply and of each input; rise (default the bench's) is the supply ramp's length."""
@@ -193,13 +192,14 @@ class Bench:
             found[pin] = pwl_text(points)
         return found
 
-    def trial(self, template, tag, levels, edges, load, watch, stop, accuracy="fine", runt=(), **fields):
+    def trial(self, template, tag, levels, edges, load, watch, stop, accuracy="fine", runt=(), limit=None, **fields):
         """Run one transient; returns its measures by name.
 
-        A fine trial limits the step to a fiftieth of the watched window, the others to a fiftieth of the whole transient.
+        A fine trial limits the step to a fiftieth of the watched window, the others to a fiftieth of the whole
+        transient, unless limit is given.
         """
         window = stop - watch
-        limit = (window if accuracy == "fine" else stop) / 50
+        limit = limit or (window if accuracy == "fine" else stop) / 50
 
         def render(ramp):
             rise = round(self.rise / PS * ramp, 3) * PS
@@ -239,32 +239,41 @@ class Bench:
 
     # DELAY, SLEW AND ARC ENERGY
 
-    def edge_stimulus(self, arc, rising, slew, load):
+    def edge_state(self, arc, rising):
+        """The state before the arc's output edge: the slowest of the side states that its when allows.
+
+        Where more than one state gives the edge, each is run at the smallest slew and load and at the largest, and
+        the one with the larger sum of the two delays is taken. The delays are kept in self.scans.
+        """
+        key = (arc_key(arc), "rise" if rising else "fall")
+        if key not in self.chosen:
+            candidates = self.cell.edge_states(arc, rising)
+            if len(candidates) == 1:
+                self.chosen[key] = candidates[0]
+            else:
+                slews, loads = self.header["templates"]["delay_template_7x7"]["indices"]
+                delays = []
+                for state in candidates:
+                    total = sum(self.output_edge(arc, rising, slew, load, state)[0]
+                                for slew, load in ((slews[0], loads[0]), (slews[-1], loads[-1])))
+                    delays.append(total)
+                    self.scans.setdefault("/".join(key), []).append({"state": state, "delay_sum": round(total, 4)})
+                self.chosen[key] = candidates[delays.index(max(delays))]
+        return self.chosen[key]
+
+    def edge_stimulus(self, arc, rising, slew, load, state=None):
         """(levels, edges, event, watch, stop) of the arc's output edge at one slew (ps) and load (fF)."""
-        cell = self.cell
-        new = [data for data in (0, 1) if cell.output_for(data) == rising][0]
-        if arc.timing_type == "combinational":
-            levels, edges = {cell.clock: cell.active, cell.data: 1 - new}, []
-            ready = self.powered + 60 * PS * self.pace + self.charging(load * FF)
-            event_pin, event_rising = cell.data, bool(new)
-        else:
-            opening = cell.active
-            if cellmodel.EDGE_TYPES[arc.timing_type] != opening:
-                raise cellmodel.CellError(f"{cell.name}: {arc.timing_type} from {arc.related_pin} disagrees with its clock")
-            levels, edges, ready = self.prime(1 - new, load * FF)
-            edges = edges + [Edge(cell.data, ready, bool(new), FAST_PS * PS)]
-            ready += 50 * PS * self.pace
-            event_pin, event_rising = cell.clock, opening == 1
-        if event_pin != arc.related_pin:
-            raise cellmodel.CellError(f"{cell.name}: arc {arc.timing_type} is related to {arc.related_pin}, not {event_pin}")
+        state = state or self.edge_state(arc, rising)
+        levels, edges, ready = self.reach(state, load * FF)
+        event_rising = state[arc.related_pin] == 0
         ramp = self.thresholds.ramp(slew * PS, event_rising)
-        event = Edge(event_pin, ready + self.thresholds.input_fraction(event_rising) * ramp, event_rising, slew * PS)
+        event = Edge(arc.related_pin, ready + self.thresholds.input_fraction(event_rising) * ramp, event_rising, slew * PS)
         watch = edge_span(event, self.thresholds)[0]
         return levels, edges + [event], event, watch, watch + ramp + self.settle(load * FF)
 
-    def output_edge(self, arc, rising, slew, load):
+    def output_edge(self, arc, rising, slew, load, state=None):
         """(delay, transition, energy) of the arc's output edge, in ps and fJ."""
-        levels, edges, event, watch, stop = self.edge_stimulus(arc, rising, slew, load)
+        levels, edges, event, watch, stop = self.edge_stimulus(arc, rising, slew, load, state)
         first, second = self.thresholds.slew_levels(bool(rising))
         point = self.trial("delay.ctl", "d", levels, edges, load * FF, watch, stop,
                            middle=f"{self.thresholds.output_level(bool(rising)) * self.vdd:.6g}",
@@ -303,7 +312,8 @@ class Bench:
         timing = {"key": key, "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                   "timing_sense": arc.timing_sense, "when": arc.when, "template": "delay_template_7x7",
                   "indices": [list(slews), list(loads)],
-                  "tables": {name: tables[name] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
+                  "tables": {name: tables[name] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")},
+                  "states": {edge: self.chosen[(key, edge)] for edge in ("rise", "fall") if (key, edge) in self.chosen}}
         power = {"key": key, "pin": arc.pin, "related_pin": arc.related_pin, "when": arc.when, "template": "power_template_7x7",
                  "indices": [list(slews), list(loads)],
                  "tables": {"rise_power": tables["rise_power"], "fall_power": tables["fall_power"]}}
@@ -311,32 +321,23 @@ class Bench:
 
     # CONSTRAINTS
 
-    def constraint_trial(self, kind, data_rising, separation, data_slew, clock_slew):
+    def constraint_trial(self, arc, kind, rising, separation, data_slew, clock_slew, state, expected):
         """(expected output level, output's final, lowest and highest shares of VDD, delay in ps) at a separation (ps).
 
-        Setup separations count the data edge ahead of the closing clock edge, hold separations after it. The delay runs
-        from the clock edge for a flop and from the data edge for a latch (D-Q).
+        state is the cell before arc.pin's edge (rising), and expected the output level that the trial must end with.
+        Setup separations count the pin's edge ahead of the closing clock edge, hold separations after it. The delay
+        runs from the clock edge for a flop and from the pin's edge for a latch (D-Q).
         """
-        cell, clock, data = self.cell, self.cell.clock, self.cell.data
+        cell = self.cell
         closing = cell.closing_edge == 1
-        data_ramp = self.thresholds.ramp(data_slew * PS, data_rising)
+        data_ramp = self.thresholds.ramp(data_slew * PS, rising)
         clock_ramp = self.thresholds.ramp(clock_slew * PS, closing)
-        load = self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
-        late = 1 if data_rising else 0
-        taken = late if kind == "setup" else 1 - late  # the data value that the cell must end up holding
-        if cell.kind == "flop":
-            levels, edges, ready = self.prime(1 - taken, load)
-            if kind == "hold":
-                edges.append(Edge(data, ready, taken == 1, FAST_PS * PS))
-                ready += 50 * PS * self.pace
-        else:
-            levels, edges = {clock: cell.active, data: 1 - late}, []
-            ready = self.powered + 60 * PS * self.pace + self.charging(load)
-        expected = cell.output_for(taken)
+        load = self.smallest_load
+        levels, edges, ready = self.reach(state, load)
         lead = separation * PS if kind == "setup" else -separation * PS
         clock_at = ready + data_ramp + clock_ramp + max(lead, 0) + 20 * PS
-        data_edge = Edge(data, clock_at - lead, data_rising, data_slew * PS)
-        clock_edge = Edge(clock, clock_at, closing, clock_slew * PS)
+        data_edge = Edge(arc.pin, clock_at - lead, bool(rising), data_slew * PS)
+        clock_edge = Edge(cell.clock, clock_at, closing, clock_slew * PS)
         reference = clock_edge if cell.kind == "flop" else data_edge
         watch = edge_span(reference, self.thresholds)[0]
         stop = max(data_edge.at + data_ramp, clock_at + clock_ramp) + self.settle(load)
@@ -346,171 +347,245 @@ class Bench:
         shares = [point[name] / self.vdd for name in ("final", "lowest", "highest")]
         return (expected, *shares, (point["cross"] - reference.at) / PS)
 
-    def meets(self, kind, measured, relaxed):
-        """The pass rule of the arc kind at one separation."""
-        expected, final, lowest, highest, delay = measured
-        if self.cell.kind == "latch" and kind == "hold":
-            return rules.held(lowest, highest, final, expected)
-        return rules.captured(final, expected, delay, relaxed)
+    def constraint_measure(self, arc, rising, data_slew, clock_slew, number):
+        """The pass test of one constraint point in the arc's side state number: a function of the separation (ps)
+        giving (verdict, the rule's quantity), with its relaxed run done.
+
+        A flop's relaxed run is shared by the points of one clock slew, and a latch's setup by those of one data slew,
+        since the delay runs from that edge and the other slew moves it by hundredths of a ps. Side states that end
+        with the same output level share it too.
+        """
+        cell = self.cell
+        kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
+        state, expected = cell.constraint_states(arc, kind, rising)[number]
+        where = (f"{arc.timing_type} of {arc.pin} {'rise' if rising else 'fall'} at {data_slew}/{clock_slew} ps "
+                 f"in {self.when(state, None)}")
+        hold_rule = cell.kind == "latch" and kind == "hold"
+        relaxed = math.nan
+        if not hold_rule:
+            reference = clock_slew if cell.kind == "flop" else data_slew
+            key = (arc_key(arc), expected, rising, reference)
+            if key not in self.relaxed:
+                _, final, _, _, delay = self.constraint_trial(arc, kind, rising, RELAXED_PS, data_slew, clock_slew, state, expected)
+                if not (rules.settled(final, expected) and delay > 0):
+                    self.fail(f"{where}: the relaxed run does not work (final {final:.3f} of VDD, delay {delay} ps)")
+                self.relaxed[key] = delay
+            relaxed = self.relaxed[key]
+
+        def measure(separation):
+            _, final, lowest, highest, delay = self.constraint_trial(arc, kind, rising, separation, data_slew, clock_slew,
+                                                                     state, expected)
+            if hold_rule:
+                return rules.held(lowest, highest, final, expected), rules.hold_excess(lowest, highest, final, expected)
+            return rules.captured(final, expected, delay, relaxed), rules.pushout_excess(final, expected, delay, relaxed)
+
+        measure.where = where
+        return measure
+
+    def judge(self, arc, rising, data_slew, clock_slew, number=0):
+        """The pass test of one constraint point in side state number: a function of the separation (ps)."""
+        measure = self.constraint_measure(arc, rising, data_slew, clock_slew, number)
+
+        def passes(separation):
+            return measure(separation)[0]
+
+        passes.where = measure.where
+        return passes
+
+    def sides(self, arc, rising):
+        """How many side states the arc's when allows for an edge (rising) of its pin."""
+        if arc.timing_type == cellmodel.PULSE:
+            return len(self.cell.pulse_states(arc, rising))
+        kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
+        return len(self.cell.constraint_states(arc, kind, rising))
+
+    def demanding(self, measures, guess, previous, first, spread=0.0):
+        """The least separation that passes in every side state: (value, the first state's search, the state that set
+        the value).
+
+        The first state is searched by regula falsi from guess, with the slope and edge of the previous point's search.
+        The value found is then run in each other state, and where it fails there, that state is searched upward
+        from it.
+        """
+        leader = 0
+        slope, edge = (previous.slope, previous.edge) if previous else (None, 0.0)
+        try:
+            found = search.falsi(measures[0], guess, slope, first=first, spread=spread, edge=edge)
+            value = found.value
+            for number, measure in enumerate(measures[1:], 1):
+                if not measure(value)[0]:
+                    other = search.falsi(measure, value + search.NEAR * search.RESOLUTION_PS, found.slope, first=first,
+                                         failing=value, edge=found.edge)
+                    value, leader = other.value, number
+        except search.BracketError as error:
+            self.fail(f"{measures[0].where}: {error}")
+        return value, found, leader
+
+    def direct(self, measures, start, first):
+        """The least separation that passes in every side state, searched from start (or the first bracket) as a
+        table point is: the direct search of the own checks."""
+        return self.demanding(measures, start, None, first)[0]
+
+    def constraint_point(self, arc, rising, data_slew, clock_slew, start=None):
+        """The direct search of one constraint point over its side states (the own checks)."""
+        measures = [self.constraint_measure(arc, rising, data_slew, clock_slew, number)
+                    for number in range(self.sides(arc, rising))]
+        return self.direct(measures, start, search.FIRST_BRACKET_PS)
 
     def constraint_tables(self, arc, indices=None, known=None):
-        """Setup or hold group on indices (default: the kit template's); known maps (edge, data slew, clock slew) to ps."""
+        """Setup or hold group on indices (default: the kit template's); known maps (edge, data slew, clock slew) to ps.
+
+        Points are taken row by row, each row the other way round, each from the value that its neighbours predict.
+        The transients of each table, relaxed runs included, are kept with the group.
+        """
         kind, edge = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
         if edge != self.cell.closing_edge:
             raise cellmodel.CellError(f"{self.cell.name}: {arc.timing_type} disagrees with the closing edge of its clock")
         data_slews, clock_slews = indices or self.header["templates"]["constraint_template_7x7"]["indices"]
         known = known or {}
-        tables = {}
-        for data_rising in (1, 0):
-            edge = "rise" if data_rising else "fall"
-            values = [[0.0] * len(clock_slews) for _ in data_slews]
-            previous = None
+        tables, spent = {}, {}
+        for rising in (1, 0):
+            edge = "rise" if rising else "fall"
+            before = self.session.transients
+            found, last, searched, spread = {}, None, 0, 0.0
+            order = list(range(self.sides(arc, rising)))  # the state that set the last value goes first
             for i, data_slew in enumerate(data_slews):
                 columns = list(enumerate(clock_slews))
                 for j, clock_slew in (columns if i % 2 == 0 else columns[::-1]):
-                    found = known.get((edge, data_slew, clock_slew))
-                    if found is None:
-                        found = self.constraint_point(kind, data_rising, data_slew, clock_slew, previous)
-                    values[i][j] = previous = found
-            tables[f"{edge}_constraint"] = values
+                    value = known.get((edge, data_slew, clock_slew))
+                    if value is None:
+                        measures = [self.constraint_measure(arc, rising, data_slew, clock_slew, number) for number in order]
+                        guess = search.predict(found, data_slews, clock_slews, i, j)
+                        value, last, leader = self.demanding(measures, guess, last, search.FIRST_BRACKET_PS, spread)
+                        order.insert(0, order.pop(leader))
+                        spread = 0.0 if guess is None else abs(value - guess)
+                        searched += 1
+                    found[(i, j)] = value
+            tables[f"{edge}_constraint"] = [[found[(i, j)] for j in range(len(clock_slews))] for i in range(len(data_slews))]
+            spent[f"{edge}_constraint"] = {"points": searched, "transients": self.session.transients - before}
         return {"key": arc_key(arc), "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                 "when": arc.when, "template": "constraint_template_7x7", "indices": [list(data_slews), list(clock_slews)],
-                "tables": tables}
-
-    def judge(self, kind, data_rising, data_slew, clock_slew):
-        """The pass test of one constraint point: a function of the separation (ps), with its relaxed run done."""
-        where = f"{kind} of {self.cell.data} {'rise' if data_rising else 'fall'} at {data_slew}/{clock_slew} ps"
-        relaxed = math.nan
-        if not (self.cell.kind == "latch" and kind == "hold"):
-            expected, final, _, _, relaxed = self.constraint_trial(kind, data_rising, RELAXED_PS, data_slew, clock_slew)
-            if not (rules.settled(final, expected) and relaxed > 0):
-                self.fail(f"{where}: the relaxed run does not work (final {final:.3f} of VDD, delay {relaxed} ps)")
-
-        def passes(separation):
-            return self.meets(kind, self.constraint_trial(kind, data_rising, separation, data_slew, clock_slew), relaxed)
-
-        passes.where = where
-        return passes
-
-    def constraint_point(self, kind, data_rising, data_slew, clock_slew, previous):
-        """Least passing separation (ps), searched from previous plus and minus 5 ps, or the first bracket."""
-        passes = self.judge(kind, data_rising, data_slew, clock_slew)
-        low, high = search.FIRST_BRACKET_PS if previous is None else (previous - search.NEIGHBOUR_PS, previous + search.NEIGHBOUR_PS)
-        try:
-            return search.bisect(passes, low, high)
-        except search.BracketError as error:
-            self.fail(f"{passes.where}: {error}")
+                "tables": tables, "search": spent}
 
     # PULSE WIDTH
 
-    def pulse_trial(self, level, data, width, slew):
+    def pulse_trial(self, level, width, slew, state):
         """(expected output level, output's final, lowest and highest shares of VDD over the hold window) after one
-        clock pulse at level (1 high) of width ps, between its threshold crossings, with data held at data.
+        clock pulse at level (1 high) of width ps, between its threshold crossings, from state.
 
-        The cell starts holding the other data value, so the pulse must store data. The output must hold the new value
-        over the second half of the settling time after the pulse.
+        The pulse must change the output, and the output must hold the new value over the second half of the
+        settling time after the pulse.
         """
         cell, clock = self.cell, self.cell.clock
-        load = self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF
-        levels, edges, ready = self.prime(1 - data, load)
-        if level != cell.active:
-            # A flop's pulse out of its active level opens the master; an active edge must come first, and it
-            # stores the old value again.
-            edges.append(Edge(clock, ready, cell.active == 1, FAST_PS * PS))
-            ready += 50 * PS * self.pace
-        edges.append(Edge(cell.data, ready, data == 1, FAST_PS * PS))
-        ready += 50 * PS * self.pace
+        load = self.smallest_load
+        levels, edges, ready = self.reach(state, load)
         ramp = self.thresholds.ramp(slew * PS, level == 1)
         opening = Edge(clock, ready + self.thresholds.input_fraction(level == 1) * ramp, level == 1, slew * PS)
         closing = Edge(clock, opening.at + width * PS, level == 0, slew * PS)
         end = edge_span(closing, self.thresholds)[1]
         stop = end + self.settle(load)
-        expected = cell.output_for(data)
+        expected = cell.after(state, (clock, level), (clock, 1 - level))
         point = self.trial("pulse.ctl", "w", levels, edges + [opening, closing], load, stop - self.settle(load) / 2, stop,
                            accuracy="coarse", runt=(clock,))
         return (expected, *(point[name] / self.vdd for name in ("final", "lowest", "highest")))
 
-    def pulse_judge(self, level, data, slew):
-        """The pass test of one pulse-width point: a function of the width (ps); None for no width."""
-        def passes(width):
-            if width <= 0:
-                return None
-            expected, final, lowest, highest = self.pulse_trial(level, data, width, slew)
-            return rules.held(lowest, highest, final, expected)
+    def pulse_measure(self, arc, level, slew, number):
+        """The pass test of one pulse-width point in side state number: width (ps) to (verdict, the rule's quantity)."""
+        state = self.cell.pulse_states(arc, level)[number]
 
-        passes.where = f"{'high' if level else 'low'} pulse of {self.cell.clock} with {self.cell.data} at {data}, {slew} ps"
+        def measure(width):
+            if width < search.FIRST_PULSE_PS[0]:
+                raise search.BracketError(f"the pulse passes at {width + search.RESOLUTION_PS:.4g} ps; no narrower one is tried")
+            expected, final, lowest, highest = self.pulse_trial(level, width, slew, state)
+            return rules.held(lowest, highest, final, expected), rules.hold_excess(lowest, highest, final, expected)
+
+        measure.where = f"{'high' if level else 'low'} pulse of {self.cell.clock} at {slew} ps in {self.when(state, None)}"
+        return measure
+
+    def pulse_judge(self, arc, level, slew, number=0):
+        measure = self.pulse_measure(arc, level, slew, number)
+
+        def passes(width):
+            return measure(width)[0]
+
+        passes.where = measure.where
         return passes
 
-    def pulse_point(self, level, data, slew, previous):
-        """Least passing pulse width (ps), searched from previous plus and minus 5 ps, or the first bracket."""
-        passes = self.pulse_judge(level, data, slew)
-        if previous is None:
-            low, high = search.FIRST_PULSE_PS
-        else:
-            low, high = max(previous - search.NEIGHBOUR_PS, search.FIRST_PULSE_PS[0]), previous + search.NEIGHBOUR_PS
-        try:
-            return search.bisect(passes, low, high)
-        except search.BracketError as error:
-            self.fail(f"{passes.where}: {error}")
+    def pulse_point(self, arc, level, slew, start=None):
+        """The direct search of one pulse-width point over its side states (the own checks)."""
+        measures = [self.pulse_measure(arc, level, slew, number) for number in range(self.sides(arc, level))]
+        return self.direct(measures, start, search.FIRST_PULSE_PS)
 
     def pulse_tables(self, arc, indices=None, known=None):
-        """min_pulse_width group of the clock on indices (default: the kit template's); known maps (edge, slew) to ps."""
-        data = pulse_data(self.cell, arc)
+        """min_pulse_width group of the clock on indices (default: the kit template's); known maps (edge, slew) to ps.
+
+        A pulse level that stores nothing in any state the when allows (a latch's pulse out of enable) has no table.
+        """
         slews, = indices or self.header["templates"]["mpw_constraint_template_7x7"]["indices"]
         known = known or {}
-        tables = {}
-        for level in self.cell.pulse_levels:
+        tables, spent = {}, {}
+        for level in (1, 0):
+            if not self.sides(arc, level):
+                continue
             edge = "rise" if level else "fall"
-            values, previous = [], None
-            for slew in slews:
-                found = known.get((edge, slew))
-                if found is None:
-                    found = self.pulse_point(level, data, slew, previous)
-                values.append(found)
-                previous = found
-            tables[f"{edge}_constraint"] = values
+            before = self.session.transients
+            found, last, searched, spread = {}, None, 0, 0.0
+            order = list(range(self.sides(arc, level)))
+            for j, slew in enumerate(slews):
+                value = known.get((edge, slew))
+                if value is None:
+                    measures = [self.pulse_measure(arc, level, slew, number) for number in order]
+                    guess = search.predict(found, [0], slews, 0, j)
+                    if guess is not None:
+                        guess = max(guess, search.FIRST_PULSE_PS[0] + search.RESOLUTION_PS)
+                    value, last, leader = self.demanding(measures, guess, last, search.FIRST_PULSE_PS, spread)
+                    order.insert(0, order.pop(leader))
+                    spread = 0.0 if guess is None else abs(value - guess)
+                    searched += 1
+                found[(0, j)] = value
+            tables[f"{edge}_constraint"] = [found[(0, j)] for j in range(len(slews))]
+            spent[f"{edge}_constraint"] = {"points": searched, "transients": self.session.transients - before}
+        if not tables:
+            raise cellmodel.CellError(f"{self.cell.name}: no pulse of {self.cell.clock} changes what it stores when {arc.when}")
         return {"key": arc_key(arc), "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-                "when": arc.when, "template": "mpw_constraint_template_7x7", "indices": [list(slews)], "tables": tables}
+                "when": arc.when, "template": "mpw_constraint_template_7x7", "indices": [list(slews)], "tables": tables,
+                "search": spent}
 
     # PIN CAPACITANCE, LEAKAGE AND PASSIVE ENERGY
-
-    def states(self):
-        """Every consistent state: {pin: level, 'out': level}."""
-        cell, found = self.cell, []
-        for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-            state = dict(zip(cell.inputs, levels))
-            for out in (0, 1):
-                transparent = cell.kind == "latch" and state[cell.clock] == cell.active
-                if transparent and out != cell.output_for(state[cell.data]):
-                    continue
-                found.append({**state, "out": out})
-        return found
-
-    def after(self, state, pin):
-        """The output level after pin toggles in state."""
-        cell, moved = self.cell, {**state, pin: 1 - state[pin]}
-        if cell.kind == "flop":
-            if pin == cell.clock and moved[pin] == cell.active:
-                return cell.output_for(moved[cell.data])
-            return state["out"]
-        if moved[cell.clock] == cell.active:
-            return cell.output_for(moved[cell.data])
-        return state["out"]
 
     def when(self, state, skip):
         words = [("" if state[pin] else "!") + pin for pin in self.cell.inputs if pin != skip]
         words.append(("" if state["out"] else "!") + self.cell.output)
         return " & ".join(words)
 
+    def toggled(self, pin, state):
+        """(levels, edges, ready) of state, reached and then left and re-entered by a fast toggle of pin.
+
+        A pin that has not moved since power-up leaves some internal nodes where the supply ramp put them, which
+        moved a DFFHQNx1 D fall energy by 0.04 fJ (8 %) against an edge that follows an earlier toggle. Every passive
+        energy is taken after such a toggle, as it is in a sweep, unless the toggle would move the output.
+        """
+        levels, edges, at = self.reach(state)
+        away = (pin, 1 - state[pin])
+        if self.cell.after(state, away) != state["out"] or self.cell.after(state, away, (pin, state[pin])) != state["out"]:
+            return levels, edges, at  # the toggle would move the output, as a flop's capturing clock edge does
+        for level in (1 - state[pin], state[pin]):
+            edges.append(Edge(pin, at, level == 1, FAST_PS * PS))
+            at += self.settle() + SWEEP_IDLE_PS * PS * self.pace
+        return levels, edges, at
+
     def passive_stimulus(self, pin, state, slew, window=None):
-        """(levels, edges, watch, stop, load in fF) of pin's edge in state."""
-        levels, edges, ready = self.reach(state)
+        """(levels, edges, watch, stop, load in fF) of pin's edge in state.
+
+        An energy window (window None) follows an earlier toggle of the pin; a capacitance window does not.
+        """
+        levels, edges, ready = self.reach(state) if window is not None else self.toggled(pin, state)
         rising = state[pin] == 0
         ramp = self.thresholds.ramp(slew * PS, rising)
         event = Edge(pin, ready + self.thresholds.input_fraction(rising) * ramp, rising, slew * PS)
         watch = edge_span(event, self.thresholds)[0]
         stop = watch + ramp + (self.settle() if window is None else window)
-        return levels, edges + [event], watch, stop, self.header["templates"]["delay_template_7x7"]["indices"][1][0]
+        return levels, edges + [event], watch, stop, self.smallest_load / FF
 
     def passive(self, pin, state, slew, template, tag):
         """Run pin's edge in state, with the output unchanged; returns the point and its window (watch, stop)."""
@@ -527,8 +602,8 @@ class Bench:
         found = {}
         for pin in self.cell.inputs:
             samples = []
-            for state in self.states():
-                follows = self.after(state, pin) != state["out"]
+            for state in self.cell.states():
+                follows = self.cell.after(state, (pin, 1 - state[pin])) != state["out"]
                 window = self.settle() if follows else 40 * PS * self.pace
                 levels, edges, watch, stop, load = self.passive_stimulus(pin, state, CAPACITANCE_SLEW_PS, window)
                 point = self.trial("capacitance.ctl", "q", levels, edges, load * FF, watch, stop, pin=pin)
@@ -544,7 +619,7 @@ class Bench:
 
     def leakage(self):
         found = []
-        for state in self.states():
+        for state in self.cell.states():
             levels, edges, ready = self.reach(state)
             # Floating storage nodes creep for tens of ns after the last edge, so the supply current is read at 200 ns.
             stop = ready + LEAKAGE_SETTLE
@@ -567,32 +642,67 @@ class Bench:
             self.fail(f"{pin} {edge} in {state} at {slew} ps gave {point.values}", point)
         return (-self.vdd * point["charge"] - self.leakage_power * (stop - watch)) / FF
 
+    def passive_sweep(self, pin, state, slews):
+        """Internal energies (fJ) of pin's edges from state and back at each slew, from one transient:
+        {(rise_power or fall_power, slew): fJ}.
+
+        The edges follow one another, each window as long as a single trial's (the ramp and the settling time), and
+        the step limit is a fiftieth of the shortest window. The output must stay where it is throughout.
+        """
+        levels, edges, at = self.toggled(pin, state)
+        rising, windows, names = state[pin] == 0, [], []
+        for slew in slews:
+            for _ in range(2):
+                ramp = self.thresholds.ramp(slew * PS, rising)
+                event = Edge(pin, at + self.thresholds.input_fraction(rising) * ramp, rising, slew * PS)
+                start = edge_span(event, self.thresholds)[0]
+                edges.append(event)
+                windows.append((start, start + ramp + self.settle()))
+                at = windows[-1][1] + SWEEP_IDLE_PS * PS * self.pace
+                names.append(("rise_power" if rising else "fall_power", slew))
+                rising = not rising
+        limit = min(end - start for start, end in windows) / 50
+        point = self.trial("sweep.ctl", "s", levels, edges, self.smallest_load, windows[0][0], windows[-1][1], limit=limit,
+                           windows=[(f"{start:.6g}", f"{end:.6g}") for start, end in windows])
+        moved = max(state["out"] - point["lowest"] / self.vdd, point["highest"] / self.vdd - state["out"])
+        if not all(map(math.isfinite, point.values.values())) or moved > rules.RAIL:
+            self.fail(f"{pin} swept in {state} gave {point.values}", point)
+        return {name: (-self.vdd * point[f"charge{number}"] - self.leakage_power * (end - start)) / FF
+                for number, (name, (start, end)) in enumerate(zip(names, windows))}
+
     def passive_power(self, grid=None, known=None):
         """Passive internal-power groups per pin and side state.
 
-        grid maps a passive group's key to its slew index (default: the kit template's); known maps
-        (key, edge, slew) to fJ already measured on an earlier grid.
+        Where both edges of a pin leave the output where it is, one sweep gives the group's whole table; where only
+        one does (a flop's clock edge that captures a new value), each entry is a trial of its own. grid maps a
+        passive group's key to its slew index (default: the kit template's); known maps (key, edge, slew) to fJ
+        already measured on an earlier grid.
         """
         template = self.header["templates"]["passive_power_template_7x1"]
         grid, known = grid or {}, known or {}
-        groups = {}
+        groups = []
         for pin in self.cell.inputs:
-            for state in self.states():
-                if self.after(state, pin) != state["out"]:
+            edges_of = {}
+            for state in self.cell.states():
+                if self.cell.after(state, (pin, 1 - state[pin])) != state["out"]:
                     continue
                 when = self.when({**state, pin: 0}, pin)
+                edges_of.setdefault(when, {})["rise_power" if state[pin] == 0 else "fall_power"] = state
+            for when, states in edges_of.items():
                 key = passive_key(pin, when)
                 slews = grid.get(key, template["indices"])[0]
-                edge = "rise_power" if state[pin] == 0 else "fall_power"
-                values = []
-                for slew in slews:
-                    found = known.get((key, edge, slew))
-                    values.append(found if found is not None else self.passive_energy(pin, state, slew))
-                group = groups.setdefault(key, {"key": key, "pin": pin, "related_pin": None, "when": when,
-                                                "template": "passive_power_template_7x1", "indices": [list(slews)],
-                                                "tables": {}})
-                group["tables"][edge] = values
-        return list(groups.values())
+                missing = [slew for slew in slews if any(known.get((key, edge, slew)) is None for edge in states)]
+                measured = {}
+                if len(states) == 2 and missing:
+                    measured = self.passive_sweep(pin, states["rise_power"], missing)
+                else:
+                    measured = {(edge, slew): self.passive_energy(pin, state, slew) for edge, state in states.items()
+                                for slew in missing}
+                tables = {edge: [measured[(edge, slew)] if (edge, slew) in measured else known[(key, edge, slew)]
+                                 for slew in slews] for edge in ("rise_power", "fall_power") if edge in states}
+                groups.append({"key": key, "pin": pin, "related_pin": None, "when": when,
+                               "template": "passive_power_template_7x1", "indices": [list(slews)], "tables": tables})
+        return groups
 
     def state_of(self, when, pin, edge):
         """The state {pin: level, 'out': level} in which a passive group's edge of pin is taken."""
@@ -603,11 +713,6 @@ class Bench:
         if set(state) != {*self.cell.inputs, "out"}:
             raise cellmodel.CellError(f"{self.cell.name}: when {when!r} of {pin} does not give every input and the output")
         return state
-
-
-def pulse_data(cell, arc):
-    """The data level (0, 1) that a min_pulse_width arc's when holds."""
-    return 0 if cellmodel.literal(arc.when, cell.name)[1] else 1
 
 
 def arc_key(arc):
@@ -666,6 +771,11 @@ def stored_probe(tables):
     return {0: tables["probe"]["clock_low"], 1: tables["probe"]["clock_high"]}
 
 
+def stored_states(tables):
+    """The side state of each delay table, {(group key, edge): state}, from tables as written to JSON."""
+    return {(group["key"], edge): state for group in tables["timing"] for edge, state in group.get("states", {}).items()}
+
+
 def known_entries(tables):
     """Entries of earlier tables by position, as delay_tables, constraint_tables and passive_power take them."""
     found = {"delay": {}, "constraint": {}, "passive": {}}
@@ -706,35 +816,56 @@ def load_grid(build, cell_name):
     return json.loads(path.read_text()) if path.exists() else {}
 
 
-def run(cell, condition, header, build, known=None):
+BASE = "base"  # probe, leakage, delay arcs, pin capacitance and passive power
+
+
+def parts_of(cell):
+    """The sessions that one cell's characterisation splits into, which can run side by side: the base part, and
+    one part for each setup, hold or pulse-width arc (none of which needs the leakage)."""
+    return [BASE] + [f"arc{number}" for number, arc in enumerate(cell.arcs) if not is_delay(arc)]
+
+
+def is_delay(arc):
+    return arc.timing_type in (*cellmodel.EDGE_TYPES, "combinational")
+
+
+def run(cell, condition, header, build, known=None, part=None):
     """Characterise cell at condition on the cell's grid; returns the tables (also written to build/tables).
 
     known holds tables of the same cell and condition on an earlier grid: their entries, leakage and pin capacitance
-    are kept, and only the new grid points are simulated.
+    are kept, and only the new grid points are simulated. With part (one of parts_of), only that part is measured,
+    in a session of its own, and its partial tables are returned; assemble joins the parts.
     """
     build = Path(build)
     grid = load_grid(build, cell.name)
-    bench = Bench(cell, condition, header, build / "kit", build / "runs" / cell.name / condition.name)
+    folder = build / "runs" / cell.name / condition.name
+    bench = Bench(cell, condition, header, build / "kit", folder / part if part else folder)
     key = cache_key(bench, dataclasses.asdict(cell), grid)
-    cached = build / "cache" / f"{key}.json"
+    cached = build / "cache" / (f"{key}-{part}.json" if part else f"{key}.json")
     if cached.exists():
         tables = json.loads(cached.read_text())
     else:
         entries = known_entries(known) if known else {"delay": {}, "constraint": {}, "passive": {}}
+        base = part in (None, BASE)
+        arcs = [arc for number, arc in enumerate(cell.arcs)
+                if part is None or (base and is_delay(arc)) or part == f"arc{number}"]
         started = time.process_time()
         bench.start()
+        leakage = pins = None
         try:
+            if known:
+                bench.chosen = stored_states(known)
             probe = stored_probe(known) if known else bench.probe()
             bench.refuse(probe)
-            if known:
+            if base and known:
                 leakage = known["leakage"]
                 bench.leakage_power = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
-            else:
+            elif base:
                 leakage = bench.leakage()
             timing, power = [], []
-            for arc in cell.arcs:
+            for arc in arcs:
                 indices = grid.get(arc_key(arc))
-                if arc.timing_type in (*cellmodel.EDGE_TYPES, "combinational"):
+                if is_delay(arc):
                     delay, energy = bench.delay_tables(arc, indices, entries["delay"].get(arc_key(arc)))
                     timing.append(delay)
                     power.append(energy)
@@ -742,8 +873,9 @@ def run(cell, condition, header, build, known=None):
                     timing.append(bench.pulse_tables(arc, indices, entries["constraint"].get(arc_key(arc))))
                 else:
                     timing.append(bench.constraint_tables(arc, indices, entries["constraint"].get(arc_key(arc))))
-            pins = known["pins"] if known else bench.capacitance()
-            power += bench.passive_power(grid, entries["passive"])
+            if base:
+                pins = known["pins"] if known else bench.capacitance()
+                power += bench.passive_power(grid, entries["passive"])
             peak, cpu = bench.session.peak_kilobytes(), bench.session.cpu_seconds()
         except SimulationError as error:
             raise MeasurementError(f"{cell.name} at {condition.name}: {error}") from None
@@ -756,12 +888,39 @@ def run(cell, condition, header, build, known=None):
                   "transients": earlier["transients"] + bench.session.transients,
                   "grown_transients": bench.session.transients if known else 0,
                   "retries": earlier["retries"] + bench.retries, "peak_kilobytes": max(peak, earlier["peak_kilobytes"]),
-                  "probe": {"clock_low": probe[0], "clock_high": probe[1]}, "pins": pins, "timing": timing, "power": power, "leakage": leakage}
+                  "probe": {"clock_low": probe[0], "clock_high": probe[1]}, "side_scans": bench.scans or (known or {}).get("side_scans", {}),
+                  "pins": pins, "timing": timing, "power": power, "leakage": leakage}
         tables["ngspice_seconds"] = round(earlier["ngspice_seconds"] + cpu, 2)
         tables["python_seconds"] = round(earlier["python_seconds"] + seconds, 2)
         cached.parent.mkdir(parents=True, exist_ok=True)
         cached.write_text(json.dumps(tables) + "\n")
-    out = build / "tables" / cell.name / f"{condition.name}.json"
+    if part:
+        return tables
+    return write_tables(build, tables)
+
+
+def write_tables(build, tables):
+    out = Path(build) / "tables" / tables["cell"] / f"{tables['condition']['name']}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(tables, indent=1) + "\n")
     return tables
+
+
+def assemble(cell, parts, build):
+    """The cell's tables from its parts' tables {part: tables}, in the order of its arcs; also written to build/tables.
+
+    Transients, retries and seconds are summed over the parts; the probe is the base part's.
+    """
+    missing = set(parts_of(cell)) - set(parts)
+    if missing:
+        raise MeasurementError(f"{cell.name}: parts {', '.join(sorted(missing))} were not measured")
+    base = parts[BASE]
+    order = {arc_key(arc): number for number, arc in enumerate(cell.arcs)}
+    timing = sorted((group for tables in parts.values() for group in tables["timing"]), key=lambda group: order[group["key"]])
+    tables = {**base, "timing": timing, "parts": {}}
+    for name in ("transients", "retries", "ngspice_seconds", "python_seconds"):
+        tables[name] = round(sum(part[name] for part in parts.values()), 2) if "seconds" in name else sum(part[name] for part in parts.values())
+    tables["peak_kilobytes"] = max(part["peak_kilobytes"] for part in parts.values())
+    tables["parts"] = {name: {"transients": part["transients"], "ngspice_seconds": part["ngspice_seconds"]}
+                       for name, part in parts.items()}
+    return write_tables(build, tables)

@@ -1,4 +1,5 @@
 import bisect
+import concurrent.futures
 import dataclasses
 import hashlib
 import itertools
@@ -210,11 +211,13 @@ def groups_of(tables):
 class Checker:
     """Direct runs against one cell's tables at one condition, in one bench session."""
 
-    def __init__(self, bench, tables):
+    def __init__(self, bench, tables, share=(0, 1)):
         self.bench, self.tables = bench, tables
+        self.share = share  # (k, n): this checker takes the k-th of every n groups of each kind
         self.arcs = {characterise.arc_key(arc): arc for arc in bench.cell.arcs}
         leakage = tables["leakage"]
         bench.leakage_power = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
+        bench.chosen = characterise.stored_states(tables)
         self.transients = {"unseen": 0, "margin": 0, "second": 0}
 
     def arc(self, key):
@@ -223,22 +226,22 @@ class Checker:
         return self.arcs[key]
 
     def search(self, group):
-        """The direct search of a constraint group: (level or data edge, *point, start) to ps."""
+        """The direct search of a constraint group: (level or pin edge, *point, start) to ps."""
         arc = self.arc(group["key"])
         if arc.timing_type == cellmodel.PULSE:
-            data = characterise.pulse_data(self.bench.cell, arc)
-            return lambda level, slew, start: self.bench.pulse_point(level, data, slew, start)
-        kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
-        return lambda rising, data_slew, clock_slew, start: self.bench.constraint_point(kind, rising, data_slew, clock_slew, start)
+            return lambda level, slew, start: self.bench.pulse_point(arc, level, slew, start)
+        return lambda rising, data_slew, clock_slew, start: self.bench.constraint_point(arc, rising, data_slew, clock_slew, start)
 
-    def judge(self, group):
-        """The pass test of a constraint group at one point: (level or data edge, *point) to a test of the value."""
+    def judges(self, group, level, point):
+        """The pass tests of a constraint group at one point, one for each side state that its when allows."""
         arc = self.arc(group["key"])
         if arc.timing_type == cellmodel.PULSE:
-            data = characterise.pulse_data(self.bench.cell, arc)
-            return lambda level, slew: self.bench.pulse_judge(level, data, slew)
-        kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
-        return lambda rising, data_slew, clock_slew: self.bench.judge(kind, rising, data_slew, clock_slew)
+            return [self.bench.pulse_judge(arc, level, *point, number) for number in range(self.bench.sides(arc, level))]
+        return [self.bench.judge(arc, level, *point, number) for number in range(self.bench.sides(arc, level))]
+
+    def mine(self, groups):
+        number, shares = self.share
+        return [group for index, group in enumerate(groups) if index % shares == number]
 
     def counted(self, check, function, *arguments):
         before = self.bench.session.transients
@@ -249,7 +252,7 @@ class Checker:
 
     def unseen(self, every=False):
         bench, found = self.bench, []
-        delay, constraint, passive = groups_of(self.tables)
+        delay, constraint, passive = map(self.mine, groups_of(self.tables))
         for timing, power in delay:
             arc = self.arc(timing["key"])
             for point, rising in itertools.product(unseen_positions(timing["indices"], every), (1, 0)):
@@ -271,18 +274,26 @@ class Checker:
                     value = self.counted("unseen", search, level, *point, written)
                     found.append(Finding("unseen", group["key"], table, point, "constraint", written, value))
         for group in passive:
-            for table, values in group["tables"].items():
+            positions = unseen_positions(group["indices"], every)
+            if len(group["tables"]) == 2:
+                state = bench.state_of(group["when"], group["pin"], "rise_power")
+                measured = self.counted("unseen", bench.passive_sweep, group["pin"], state, [point[0] for point in positions])
+            else:
+                (table, _), = group["tables"].items()
                 state = bench.state_of(group["when"], group["pin"], table)
-                for point in unseen_positions(group["indices"], every):
-                    value = self.counted("unseen", bench.passive_energy, group["pin"], state, point[0])
+                measured = {(table, point[0]): self.counted("unseen", bench.passive_energy, group["pin"], state, point[0])
+                            for point in positions}
+            for table, values in group["tables"].items():
+                for point in positions:
                     found.append(Finding("unseen", group["key"], table, point, "energy",
-                                         interpolate(group["indices"], values, point), value))
+                                         interpolate(group["indices"], values, point), measured[(table, point[0])]))
         return found
 
     def margins(self):
+        """Each written constraint at plus and minus 2 ps in every side state: every state must pass above, and at
+        least one (the most demanding) must fail below."""
         found = []
-        for group in groups_of(self.tables)[1]:
-            judge = self.judge(group)
+        for group in self.mine(groups_of(self.tables)[1]):
             for table, level in (("rise_constraint", 1), ("fall_constraint", 0)):
                 if table not in group["tables"]:
                     continue
@@ -291,17 +302,19 @@ class Checker:
                     written = group["tables"][table][position[0]]
                     if len(position) == 2:
                         written = written[position[1]]
-                    passes = self.counted("margin", judge, level, *point)
-                    above = self.counted("margin", passes, written + MARGIN_PS)
-                    below = self.counted("margin", passes, written - MARGIN_PS)
+                    judges = self.counted("margin", self.judges, group, level, point)
+                    # Both stop at the first state that settles them: one failure above, one failure below.
+                    above = all(self.counted("margin", passes, written + MARGIN_PS) for passes in judges)
+                    below = all(self.counted("margin", passes, written - MARGIN_PS) for passes in judges)
                     found.append(Margin(group["key"], table, point, written, above, below))
         return found
 
     def second(self, folder):
-        """Three entries of every internal-power table against a separate, longer simulation of each."""
+        """Three entries of every arc's internal-power table, and of the passive table of each pin and edge that holds
+        the pin's largest energy, against a separate, longer simulation of each."""
         bench, found = self.bench, []
         delay, _, passive = groups_of(self.tables)
-        for timing, power in delay:
+        for timing, power in self.mine(delay):
             arc = self.arc(timing["key"])
             for table in ("rise_power", "fall_power"):
                 rising = table == "rise_power"
@@ -312,17 +325,31 @@ class Checker:
                                           "rise" if rising else "fall")
                     found.append(Finding("second", power["key"], table, (slew, load), "second",
                                          power["tables"][table][i][j], value))
-        for group in passive:
-            for table, values in group["tables"].items():
-                state = bench.state_of(group["when"], group["pin"], table)
-                for _, i in second_positions([values]):
-                    slew = group["indices"][0][i]
-                    levels, edges, watch, stop, load = bench.passive_stimulus(group["pin"], state, slew)
-                    value = second_energy(bench, folder / f"{len(found):03d}", levels, edges, watch, stop, load,
-                                          "stay" + str(state["out"]))
-                    found.append(Finding("second", group["key"], table, (slew,), "second", values[i], value))
+        for group, table in self.mine(largest_passive(passive)):
+            values = group["tables"][table]
+            state = bench.state_of(group["when"], group["pin"], table)
+            for _, i in second_positions([values]):
+                slew = group["indices"][0][i]
+                levels, edges, watch, stop, load = bench.passive_stimulus(group["pin"], state, slew)
+                value = second_energy(bench, folder / f"{len(found):03d}", levels, edges, watch, stop, load,
+                                      "stay" + str(state["out"]))
+                found.append(Finding("second", group["key"], table, (slew,), "second", values[i], value))
         self.transients["second"] += len(found)
         return found
+
+
+SHARES = 2  # bench sessions of one cell's checks, run side by side in threads
+
+
+def largest_passive(passive):
+    """(group, table) of each pin and edge: the passive table that holds the largest energy in magnitude."""
+    found = {}
+    for group in passive:
+        for table, values in group["tables"].items():
+            key = (group["pin"], table)
+            if key not in found or max(map(abs, values)) > max(map(abs, found[key][0]["tables"][table])):
+                found[key] = (group, table)
+    return list(found.values())
 
 
 def second_positions(values):
@@ -468,21 +495,29 @@ def check_cell(cell, condition, header, build, every=False):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = {"unseen": 0, "margin": 0, "second": 0}
     while True:
-        bench = Bench(cell, condition, header, build / "kit", build / "runs" / cell.name / condition.name / f"check{rounds}")
-        bench.start()
+        # The groups of each kind are shared out over sessions that run side by side, each driven by a thread of
+        # its own while its ngspice runs.
+        folder = build / "runs" / cell.name / condition.name / f"check{rounds}"
+        benches = [Bench(cell, condition, header, build / "kit", folder / f"share{share}") for share in range(SHARES)]
         try:
-            checker = Checker(bench, tables)
-            findings = checker.unseen(every)
-            misses = [finding for finding in findings if not finding.passed]
-            if not misses or rounds == MOST_ROUNDS:
-                margins = checker.margins()
-                findings += checker.second(bench.run_folder / "second")
-            for check, count in checker.transients.items():
-                spent[check] += count
+            for bench in benches:
+                bench.start()
+            checkers = [Checker(bench, tables, (share, SHARES)) for share, bench in enumerate(benches)]
+            with concurrent.futures.ThreadPoolExecutor(SHARES) as pool:
+                findings = [finding for part in pool.map(lambda checker: checker.unseen(every), checkers) for finding in part]
+                misses = [finding for finding in findings if not finding.passed]
+                if not misses or rounds == MOST_ROUNDS:
+                    margins = [margin for part in pool.map(Checker.margins, checkers) for margin in part]
+                    findings += [finding for part in pool.map(lambda checker: checker.second(checker.bench.run_folder / "second"),
+                                                              checkers) for finding in part]
+            for checker in checkers:
+                for check, count in checker.transients.items():
+                    spent[check] += count
         except (SimulationError, MeasurementError) as error:
             raise CheckError(f"{cell.name} at {condition.name}: a direct run failed: {error}") from None
         finally:
-            bench.close()
+            for bench in benches:
+                bench.close()
         if not misses or rounds == MOST_ROUNDS:
             break
         grid = characterise.load_grid(build, cell.name)
@@ -505,6 +540,9 @@ def check_cell(cell, condition, header, build, every=False):
               "verdict": "left_out" if failed else "pass", "rounds": rounds,
               "misses": [miss.text() for miss in failed], "summary": summary(findings, margins),
               "transients": {**spent, "grown": grown_transients}, "ngspice_seconds": round(cpu, 2),
+              "characterisation": {"transients": tables["transients"], "ngspice_seconds": tables["ngspice_seconds"],
+                                   "search": [{"group": group["key"], "table": table, **figures} for group in tables["timing"]
+                                              for table, figures in group.get("search", {}).items()]},
               "seconds": round(time.time() - started, 1)}
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
@@ -545,6 +583,14 @@ def report(results, condition, run):
             figures = result["summary"].get(check)
             if figures:
                 lines.append(f"| {result['cell']} | {figures['points']} | {figures['misses']} | {figures['worst']} |")
+    lines += ["", "## Constraint search in characterisation", "",
+              "Transients of each setup, hold and pulse-width table that the characterisation searched, relaxed runs "
+              "included.", "", "| cell | group | table | points | transients | a point |", "|---|---|---|---|---|---|"]
+    for result in sorted(results, key=lambda each: each["cell"]):
+        for entry in result["characterisation"]["search"]:
+            if entry["points"]:
+                lines.append(f"| {result['cell']} | {entry['group']} | {entry['table']} | {entry['points']} | "
+                             f"{entry['transients']} | {entry['transients'] / entry['points']:.2f} |")
     misses = [(result["cell"], miss) for result in results for miss in result["misses"]]
     lines += ["", "## Misses", ""] + ([f"- {cell}: {miss}" for cell, miss in misses] or ["None."])
     return "\n".join(lines) + "\n"

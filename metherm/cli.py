@@ -14,15 +14,32 @@ from . import conditions, kit
 def _characterise(job):
     from . import characterise
 
-    name, condition_name, build = job
+    name, condition_name, build, part = job
     try:
         cell, = cellmodel.load("cells.toml", [name])
         header = json.loads(Path(build, "kit", "header.json").read_text())
         started = time.time()
-        tables = characterise.run(cell, conditions.parse(condition_name), header, build)
-        return name, condition_name, None, tables, time.time() - started
+        tables = characterise.run(cell, conditions.parse(condition_name), header, build, part=part)
+        return name, condition_name, part, None, tables, time.time() - started
     except Exception as error:  # every failure is reported and fails the run
-        return name, condition_name, f"{type(error).__name__}: {error}", None, 0.0
+        return name, condition_name, part, f"{type(error).__name__}: {error}", None, 0.0
+
+
+def weight(name):
+    """A cell's share of the work: its states times its arcs, so that the longest sessions start first."""
+    cell, = cellmodel.load("cells.toml", [name])
+    return len(cell.states()) * len(cell.arcs)
+
+
+def search_lines(tables):
+    """Transients a point of each constraint and pulse-width table searched in this run, relaxed runs included."""
+    lines = []
+    for group in tables["timing"]:
+        for table, spent in group.get("search", {}).items():
+            if spent["points"]:
+                lines.append(f"{group['key']} {table}: {spent['transients'] / spent['points']:.2f} transients a point "
+                             f"({spent['transients']} over {spent['points']} points)")
+    return lines
 
 
 def cell_jobs(arguments):
@@ -37,19 +54,35 @@ def cell_jobs(arguments):
 
 
 def characterise_command(arguments):
-    jobs, workers = cell_jobs(arguments)
-    failed = []
-    with multiprocessing.Pool(workers) as pool:
-        for name, condition, error, tables, seconds in pool.imap_unordered(_characterise, jobs):
+    from . import characterise
+
+    jobs, _ = cell_jobs(arguments)
+    # Each cell splits into parts that run side by side; the base parts, with every energy, go first, and within each
+    # kind the cells with the most work.
+    parts = [(name, condition, build, part) for name, condition, build in jobs
+             for part in characterise.parts_of(cellmodel.load("cells.toml", [name])[0])]
+    parts.sort(key=lambda job: (job[3] != characterise.BASE, -weight(job[0])))
+    found, failed = {}, []
+    with multiprocessing.Pool(max(1, min(len(parts), arguments.jobs or len(os.sched_getaffinity(0))))) as pool:
+        for name, condition, part, error, tables, seconds in pool.imap_unordered(_characterise, parts):
             if error:
                 failed.append(f"{name} at {condition}: {error}")
-                print(f"FAILED {name} at {condition}: {error}", flush=True)
-            else:
-                print(f"{name} at {condition}: {tables['transients']} transients, {tables['retries']} retried, "
-                      f"{tables['ngspice_seconds']} ngspice core-s, peak {tables['peak_kilobytes'] // 1024} MB, "
-                      f"{seconds:.0f} s", flush=True)
+                print(f"FAILED {name} at {condition} ({part}): {error}", flush=True)
+                continue
+            found.setdefault((name, condition), {})[part] = tables
+            print(f"{name} at {condition} {part}: {tables['transients']} transients, {tables['ngspice_seconds']} ngspice "
+                  f"core-s, {seconds:.0f} s", flush=True)
+    for name, condition, build in jobs:
+        if any(entry.startswith(f"{name} at {condition}:") for entry in failed):
+            continue
+        cell, = cellmodel.load("cells.toml", [name])
+        tables = characterise.assemble(cell, found[(name, condition)], build)
+        print(f"{name} at {condition}: {tables['transients']} transients, {tables['retries']} retried, "
+              f"{tables['ngspice_seconds']} ngspice core-s, peak {tables['peak_kilobytes'] // 1024} MB", flush=True)
+        for line in search_lines(tables):
+            print(f"  {line}", flush=True)
     if failed:
-        print(f"{len(failed)} of {len(jobs)} cell and condition runs failed; their Liberty is not written", file=sys.stderr)
+        print(f"{len(failed)} of {len(parts)} parts failed; the Liberty of their cells is not written", file=sys.stderr)
         return 1
     return 0
 
@@ -108,7 +141,7 @@ def check_command(arguments):
     names = arguments.cells or [cell.name for cell in cellmodel.load("cells.toml")]
     chosen = [conditions.parse(name).name for name in arguments.conditions]
     # The conditions of one cell run in one job, because a table that misses grows the cell's one grid.
-    jobs = [(name, chosen, str(build), arguments.every) for name in names]
+    jobs = sorted(((name, chosen, str(build), arguments.every) for name in names), key=lambda job: -weight(job[0]))
     workers = max(1, min(len(jobs), arguments.jobs or len(os.sched_getaffinity(0))))
     listed = pending.left_out(pending.read(arguments.pending))
     status, results = 0, []

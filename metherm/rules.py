@@ -25,6 +25,25 @@ def held(lowest, highest, final, level):
     return moved < RAIL and settled(final, level)
 
 
+def pushout_excess(final, level, delay, relaxed):
+    """How far the delay is past its limit, as a share of the relaxed delay (at most 0 where captured passes), or None
+    where the output did not settle to level."""
+    if not math.isfinite(relaxed) or relaxed <= 0:
+        raise ValueError(f"relaxed delay {relaxed} is no delay")
+    if not (settled(final, level) and math.isfinite(delay)):
+        return None
+    return delay / relaxed - (1 + PUSHOUT)
+
+
+def hold_excess(lowest, highest, final, level):
+    """How far the output's move toward the other rail is past its limit, as a share of VDD (below 0 where held
+    passes), or None where the output did not end at level."""
+    values = (lowest, highest, final)
+    if not all(map(math.isfinite, values)) or not settled(final, level):
+        return None
+    return (level - lowest if level else highest) - RAIL
+
+
 PASSING = 0.90  # share of VDD a transparent latch's output must follow data by
 
 

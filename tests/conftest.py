@@ -13,9 +13,9 @@ from metherm import kit  # noqa: E402
 
 @pytest.fixture(scope="session")
 def kit_folder(tmp_path_factory):
-    """build/kit for the three cells, prepared afresh for the tests."""
+    """build/kit for the four cells, prepared afresh for the tests."""
     folder = tmp_path_factory.mktemp("kit")
-    kit.prepare(folder, ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"])
+    kit.prepare(folder, ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"])
     return folder
 
 

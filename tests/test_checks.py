@@ -1,10 +1,11 @@
 import dataclasses
 import json
 import math
+import types
 
 import pytest
 
-from metherm import cells, characterise, checks, cli, conditions, pending
+from metherm import cells, characterise, checks, cli, conditions, pending, search
 
 ROOT = characterise.ROOT
 CASES = ROOT / "tests" / "cases"
@@ -218,8 +219,9 @@ def test_growing_from_stored_tables_keeps_their_probe(in_root, kit_folder, heade
                  pins={pin: {"rise_capacitance": 0.5, "fall_capacitance": 0.5} for pin in cell.inputs})
     tables = characterise.run(cell, condition, header, build, known=json.loads(json.dumps(known)))
     assert tables["probe"] == known["probe"] and tables["pins"] == known["pins"]
-    # only the passive tables, which the stored tables lack, were simulated
-    passive = sum(len(group["indices"][0]) * len(group["tables"]) for group in tables["power"][1:])
+    # only the passive tables, which the stored tables lack, were simulated: one sweep for a group with both edges,
+    # one trial an entry otherwise
+    passive = sum(1 if len(group["tables"]) == 2 else len(group["indices"][0]) for group in tables["power"][1:])
     assert tables["grown_transients"] == passive > 0
 
 
@@ -328,12 +330,18 @@ def test_summary_gives_the_worst_of_each_kind_and_counts_misses():
     assert "fall_constraint" in found["margin"]["worst"] and "unseen_energy" not in found
     text = checks.report([{"cell": "DHLx1_ASAP7_75t_R", "verdict": "left_out", "rounds": 2, "summary": found,
                            "transients": {"unseen": 8, "margin": 3, "second": 1, "grown": 14}, "ngspice_seconds": 5.0,
-                           "misses": [findings[1].text()]}], "tt_0p70v_25c", "a test run")
+                           "misses": [findings[1].text()],
+                           "characterisation": {"transients": 900, "ngspice_seconds": 80.0, "search": [
+                               {"group": "D/CLK/setup_falling/", "table": "rise_constraint", "points": 49, "transients": 160},
+                               {"group": "D/CLK/setup_falling/", "table": "fall_constraint", "points": 0, "transients": 0}]}}],
+                         "tt_0p70v_25c", "a test run")
     assert "a test run" in text and "| DHLx1_ASAP7_75t_R | left_out | 2 | 8 | 3 | 1 | 14 | 5.0 |" in text
+    assert "| DHLx1_ASAP7_75t_R | D/CLK/setup_falling/ | rise_constraint | 49 | 160 | 3.27 |" in text
+    assert "fall_constraint | 0" not in text  # a table taken from an earlier grid was not searched
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: below 0.4 fJ the second simulation holds a table to 0.5 fJ, so a "
-                                       "halved table there passes (16 of the 40 internal-power tables at tt_0p70v_25c)")
+                                       "halved table there passes (86 of the 162 internal-power tables at tt_0p70v_25c)")
 def test_halved_table_below_0p4_fj_is_caught():
     assert not finding("second", 0.15, 0.3).passed
 
@@ -344,7 +352,9 @@ def test_a_grown_grid_simulates_only_its_new_entries(in_root, kit_folder, header
     delay_arc, setup_arc = cell.arcs_of("combinational")[0], cell.arcs_of("setup_falling")[0]
     measured = []
     bench.output_edge = lambda arc, rising, slew, load: measured.append((rising, slew, load)) or (slew + load, slew, 1.0)
-    bench.constraint_point = lambda kind, rising, data, clock, previous: measured.append((rising, data, clock)) or data - clock
+    bench.constraint_measure = lambda arc, rising, data, clock, number: measured.append((rising, data, clock)) or (data - clock)
+    bench.demanding = lambda measures, guess, previous, first, spread: (measures[0], search.Found(measures[0], measures[0] - 0.5, 1, None), 0)
+    bench.session = types.SimpleNamespace(transients=0)  # no ngspice: every measurement is replaced above
     tables = {"timing": [], "power": []}
     timing, power = bench.delay_tables(delay_arc, [[5.0, 20.0], [0.72, 2.88]])
     tables["timing"] += [timing, bench.constraint_tables(setup_arc, [[5.0, 20.0], [5.0, 20.0]])]

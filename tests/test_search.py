@@ -63,3 +63,171 @@ def test_hold_rule_reads_the_excursion_toward_the_other_rail():
     assert not rules.held(0.85, 1.02, 1.0, 1) and not rules.held(-0.02, 0.15, 0.0, 0)
     assert not rules.held(0.95, 1.0, 0.85, 1)
     assert not rules.held(math.nan, 1.0, 1.0, 1)
+
+
+# REGULA FALSI
+
+def pushout(boundary, per_ps=0.02, unsettled_below=None):
+    """A rule's pass test and quantity: the quantity falls by per_ps a ps of separation and is 0 at boundary."""
+    seen = []
+
+    def measure(separation):
+        seen.append(separation)
+        if unsettled_below is not None and separation < unsettled_below:
+            return False, None
+        quantity = per_ps * (boundary - separation)
+        return quantity <= 0, quantity
+
+    measure.seen = seen
+    return measure
+
+
+def closes(found, boundary):
+    return (found.low < boundary <= found.value and found.value - found.low <= search.RESOLUTION_PS)
+
+
+def test_falsi_from_the_first_bracket_ends_on_a_half_ps_bracket():
+    found = search.falsi(pushout(12.3))
+    assert closes(found, 12.3)
+    assert found.trials < 12  # bisection from -100 to 200 takes 12 here
+
+
+def test_falsi_from_a_good_guess_takes_two_or_three_trials():
+    for guess in (12.0, 12.5, 12.9, 11.1):
+        found = search.falsi(pushout(12.3), guess=guess, slope=-0.02)
+        assert closes(found, 12.3) and found.trials <= 3, (guess, found)
+
+
+def test_falsi_with_a_wrong_slope_still_closes():
+    for slope in (-0.2, -0.002, None):
+        found = search.falsi(pushout(12.3), guess=20.0, slope=slope)
+        assert closes(found, 12.3), slope
+
+
+def test_falsi_secant_step_landing_in_the_failing_region():
+    boundary = 30.0
+    seen = []
+
+    def measure(separation):
+        # pushout climbs steeply toward small separations, so a secant across the bracket lands short of the zero
+        seen.append(separation)
+        quantity = math.exp((boundary - separation) / 3.0) - 1
+        return quantity <= 0, quantity
+
+    found = search.falsi(measure)
+    assert closes(found, boundary)
+    inside = seen[2:]
+    assert any(separation < boundary for separation in inside)
+
+
+def test_falsi_where_the_failing_side_has_no_quantity():
+    found = search.falsi(pushout(12.3, unsettled_below=11.0), guess=25.0, slope=-0.02)
+    assert closes(found, 12.3)
+    found = search.falsi(pushout(12.3, unsettled_below=12.3))
+    assert closes(found, 12.3)
+
+
+def test_falsi_against_bisection_over_a_table():
+    rows = [5, 10, 20, 40, 80, 160, 320]
+    columns = [5, 10, 20, 40, 80, 160, 320]
+
+    def boundary(i, j):
+        return 20 + 0.06 * rows[i] - 0.03 * columns[j] + 0.0001 * rows[i] * columns[j]
+
+    known, trials, slope = {}, 0, None
+    for i in range(7):
+        for j in (range(7) if i % 2 == 0 else range(6, -1, -1)):
+            guess = search.predict(known, rows, columns, i, j)
+            found = search.falsi(pushout(boundary(i, j)), guess=guess, slope=slope)
+            bisected = search.bisect(lambda separation: separation >= boundary(i, j), -100, 200)
+            assert abs(found.value - bisected) <= search.RESOLUTION_PS and closes(found, boundary(i, j))
+            known[(i, j)], slope, trials = found.value, found.slope, trials + found.trials
+    assert trials / 49 <= 4, trials / 49
+
+
+def test_falsi_garbled_or_missing_measures_fail():
+    for bad in (None, (None, 0.1), (True,), ("yes", -1.0), (True, math.nan)):
+        with pytest.raises(search.BracketError):
+            search.falsi(lambda separation, bad=bad: bad)
+    with pytest.raises(search.BracketError):
+        search.falsi(pushout(0), guess=math.nan)
+    with pytest.raises(search.BracketError, match="not a range"):
+        search.falsi(pushout(0), first=(200, -100))
+
+
+def test_falsi_that_never_brackets_fails_by_count():
+    with pytest.raises(search.BracketError, match="still passing"):
+        search.falsi(lambda separation: (True, -1.0))
+    with pytest.raises(search.BracketError, match="trials"):
+        search.falsi(lambda separation: (False, None), guess=0.0)
+
+
+def test_falsi_bracket_just_inside_and_just_past_the_resolution():
+    # a zero predicted within 0.25 ps of the pass is closed by one trial 0.49 ps below it; one further away takes
+    # a trial past the zero and one to close
+    found = search.falsi(pushout(10.26, per_ps=1.0), guess=10.5, slope=-1.0)
+    assert found.trials == 2 and closes(found, 10.26)
+    found = search.falsi(pushout(10.24, per_ps=1.0), guess=10.5, slope=-1.0)
+    assert found.trials == 3 and closes(found, 10.24)
+
+
+def test_falsi_quantity_of_the_wrong_sign_is_not_used():
+    def measure(separation):
+        return separation >= 12.3, 5.0  # a positive quantity where the rule passes is no guide
+
+    found = search.falsi(measure, guess=20.0, slope=-0.02)
+    assert closes(found, 12.3)
+
+
+def test_prediction_from_neighbours():
+    rows, columns = [1, 2, 4], [10, 20, 40]
+    known = {(0, 0): 1.0, (0, 1): 2.0, (1, 1): 5.0}
+    assert search.predict(known, rows, columns, 1, 0) == pytest.approx(4.0)  # plane through three neighbours
+    assert search.predict(known, rows, columns, 0, 2) == pytest.approx(4.0)  # line in the row, unequal spacing
+    assert search.predict({(0, 0): 3.0, (1, 0): 5.0}, rows, columns, 2, 0) == pytest.approx(9.0)  # line in the column
+    assert search.predict({(0, 2): 7.0}, rows, columns, 0, 1) == 7.0
+    assert search.predict({}, rows, columns, 0, 0) is None
+
+
+def test_rule_quantities_agree_with_the_verdicts_at_their_limits():
+    relaxed = 50.0
+    for delay in (54.99, 55.01):
+        quantity = rules.pushout_excess(1.0, 1, delay, relaxed)
+        assert (quantity <= 0) == rules.captured(1.0, 1, delay, relaxed)
+    assert rules.pushout_excess(0.85, 1, 50.0, relaxed) is None  # not settled
+    assert rules.pushout_excess(1.0, 1, math.nan, relaxed) is None
+    with pytest.raises(ValueError):
+        rules.pushout_excess(1.0, 1, 50.0, 0.0)
+    for lowest in (0.91, 0.89):
+        quantity = rules.hold_excess(lowest, 1.0, 1.0, 1)
+        assert (quantity < 0) == rules.held(lowest, 1.0, 1.0, 1)
+    assert rules.hold_excess(0.0, 0.11, 0.0, 0) == pytest.approx(0.01)  # read toward the other rail, for a low output
+    assert rules.hold_excess(0.95, 1.0, 0.85, 1) is None and rules.hold_excess(math.nan, 1.0, 1.0, 1) is None
+
+
+def test_falsi_from_a_known_failing_separation():
+    # the other side state of a point fails at the value found in the first, so its search starts just above it
+    found = search.falsi(pushout(12.3), guess=12.5, slope=-0.02, failing=12.1)
+    assert found.trials == 1 and closes(found, 12.3) and found.low == 12.1
+    found = search.falsi(pushout(14.0), guess=12.5, slope=-0.02, failing=12.1)
+    assert closes(found, 14.0)
+    with pytest.raises(search.BracketError, match="not below"):
+        search.falsi(pushout(14.0), guess=12.5, failing=12.5)
+
+
+def test_falsi_takes_no_slope_from_a_flat_quantity():
+    # a pulse passes at -0.1 whatever its width, up to noise; a slope read from that noise once sent a search along
+    # this row of widths (DHLx1 at tt_0p55v_m40c) to a width of -18 ps at the fifth slew
+    slews, widths = [5, 10, 20, 40, 80, 160, 320], [26.996, 27.934, 31.996, 45.434, 69.496, 108.56, 172.62]
+    found, last, spread, seen = {}, None, 0.0, []
+    for j, width in enumerate(widths):
+        def measure(at, width=width):
+            seen.append(at)
+            return (at >= width, -0.1 + 1e-6 * math.sin(7 * at) if at >= width else None)
+
+        guess = search.predict(found, [0], slews, 0, j)
+        result = search.falsi(measure, guess, last.slope if last else None, first=search.FIRST_PULSE_PS, spread=spread,
+                              edge=last.edge if last else 0.0)
+        assert closes(result, width) and result.slope is None
+        found[(0, j)], last, spread = result.value, result, 0.0 if guess is None else abs(result.value - guess)
+    assert min(seen) >= search.FIRST_PULSE_PS[0]

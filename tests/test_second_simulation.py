@@ -66,7 +66,7 @@ meas tran final_rise find v(q) at=2.99n
 
 def test_setup_against_a_separation_sweep(latch, kit_folder, tmp_path):
     cell, bench = latch
-    setup = bench.constraint_point("setup", 1, 40.0, 40.0, None)
+    setup = bench.constraint_point(cell.arcs_of("setup_falling")[0], 1, 40.0, 40.0)
     close = 2.0e-9
     separations = [1000.0, setup - 2, setup + 2]
     lines = ["vvdd VDD 0 0.7", "vvss VSS 0 0", "vclk CLK 0 pwl(0 0.7 1.975n 0.7 2.025n 0)", "vd D 0 pwl(0 0 1 0)",

@@ -143,12 +143,14 @@ def test_runt_pulse_meets_where_its_ramps_cross():
 def test_pulse_width_passes_at_its_value_and_fails_just_under(in_root, kit_folder, header, tmp_path):
     cell, = cells.load("cells.toml", ["DFFHQNx1_ASAP7_75t_R"])
     bench = bench_of(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "pulse")
+    arc, = [each for each in cell.arcs_of(cells.PULSE) if each.when == "D"]
     try:
         for level in (1, 0):
-            width = bench.pulse_point(level, 1, 20.0, None)
-            expected, final, lowest, highest = bench.pulse_trial(level, 1, width, 20.0)
+            state, = cell.pulse_states(arc, level)
+            width = bench.pulse_point(arc, level, 20.0)
+            expected, final, lowest, highest = bench.pulse_trial(level, width, 20.0, state)
             assert rules.held(lowest, highest, final, expected)
-            expected, final, lowest, highest = bench.pulse_trial(level, 1, width - search.RESOLUTION_PS, 20.0)
+            expected, final, lowest, highest = bench.pulse_trial(level, width - search.RESOLUTION_PS, 20.0, state)
             assert not rules.held(lowest, highest, final, expected), (level, width, final)
             assert 10 < width < 60, (level, width)
     finally:
@@ -159,8 +161,9 @@ def test_pulse_width_against_a_deck_written_separately(in_root, kit_folder, head
     """DFFHQNx1 high pulse with D high: 2 ps wider than the written width stores the 1 (QN low); 2 ps narrower does not."""
     cell, = cells.load("cells.toml", ["DFFHQNx1_ASAP7_75t_R"])
     bench = bench_of(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "pulse")
+    arc, = [each for each in cell.arcs_of(cells.PULSE) if each.when == "D"]
     try:
-        width = bench.pulse_point(1, 1, 10.0, None)
+        width = bench.pulse_point(arc, 1, 10.0)
     finally:
         bench.close()
     # CLK starts low, D low; a first CLK pulse stores the 0 (QN high), D rises, then the pulse under test (10 ps slews,
@@ -194,17 +197,25 @@ meas tran final find v(qn) at=1200p
 
 def test_pulse_width_arcs_are_described_on_the_clock_with_a_data_level(in_root, tmp_path):
     flop, high, low = cells.load("cells.toml", NAMES)
-    assert flop.pulse_levels == (1, 0) and high.pulse_levels == (1,) and low.pulse_levels == (0,)
-    assert [characterise.pulse_data(flop, arc) for arc in flop.arcs_of(cells.PULSE)] == [1, 0]
+    # the flop's pulse at either level stores D; a latch's pulse out of enable stores nothing
+    assert [[len(flop.pulse_states(arc, level)) for level in (1, 0)] for arc in flop.arcs_of(cells.PULSE)] == [[1, 1], [1, 1]]
+    assert [[len(high.pulse_states(arc, level)) for level in (1, 0)] for arc in high.arcs_of(cells.PULSE)] == [[1, 0], [1, 0]]
+    assert [[len(low.pulse_states(arc, level)) for level in (1, 0)] for arc in low.arcs_of(cells.PULSE)] == [[0, 1], [0, 1]]
+    assert [flop.pulse_states(arc, 1)[0]["D"] for arc in flop.arcs_of(cells.PULSE)] == [1, 0]
     entry = ('[[cell]]\nname = "X"\nkind = "latch"\ninputs = ["CLK", "D"]\noutputs = { Q = "IQ" }\n'
              'latch = { variables = ["IQ", "IQN"], enable = "CLK", data_in = "D" }\n')
     garbled = tmp_path / "cells.toml"
     for arc, message in (('{ pin = "D", related_pin = "CLK", timing_type = "min_pulse_width", when = "D" }', "clock"),
-                         ('{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width", when = "CLK" }', "data level"),
-                         ('{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width" }', "must be a pin")):
+                         ('{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width", when = "CLK" }', "cannot set"),
+                         ('{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width", when = "D & !D" }', "changes what it stores"),
+                         ('{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width", when = "D +" }', "D +")):
         garbled.write_text(entry + f"arcs = [{arc}]\n")
         with pytest.raises(cells.CellError, match=message):
             cells.load(garbled)
+    # with no when, every data level is a side state of the enable pulse
+    garbled.write_text(entry + 'arcs = [{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width" }]\n')
+    latch, = cells.load(garbled)
+    assert len(latch.pulse_states(latch.arcs[0], 1)) == 2
 
 
 def test_pulse_table_positions_of_one_axis():

@@ -1,0 +1,165 @@
+import pytest
+
+from metherm import cells, characterise, conditions, search
+
+CONDITION = conditions.parse("tt_0p70v_25c")
+
+
+def scan_flop(in_root):
+    return cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])[0]
+
+
+def arc_of(cell, pin, timing_type, when):
+    found, = [arc for arc in cell.arcs if (arc.pin, arc.timing_type, arc.when) == (pin, timing_type, when)]
+    return found
+
+
+def sources_of(bench, measure, separation):
+    """The PWL text of each source in the deck of one constraint trial, which is not run."""
+    seen = {}
+
+    def trial(template, tag, levels, edges, load, watch, stop, **fields):
+        seen.update(bench.sources(levels, edges))
+        seen["events"] = min(edge.at for edge in edges[-2:]) - 50e-12  # the constrained and the clock edge
+        raise RuntimeError("stimulus taken")
+
+    bench.trial = trial
+    with pytest.raises(RuntimeError, match="stimulus taken"):
+        measure(separation)
+    return seen
+
+
+def levels_of(text, vdd, after=0.0):
+    """Every level (0 or 1) that a PWL text visits from time after on."""
+    words = text.split()
+    points = [(float(time), round(float(volts) / vdd)) for time, volts in zip(words[::2], words[1::2])]
+    held = [level for time, level in points if time <= after][-1:]
+    return set(held) | {level for time, level in points if time > after}
+
+
+# SCAN WHEN CONDITIONS IN THE DECK
+
+@pytest.mark.parametrize("pin, when, select", [("D", "!SE", 0), ("SI", "SE", 1)])
+def test_the_select_in_the_deck_follows_the_when(in_root, kit_folder, header, tmp_path, pin, when, select):
+    cell = scan_flop(in_root)
+    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
+    bench.relaxed = {}
+    for timing_type in ("setup_rising", "hold_rising"):
+        arc = arc_of(cell, pin, timing_type, when)
+        for rising in (1, 0):
+            for number in range(bench.sides(arc, rising)):
+                for expected in (0, 1):
+                    bench.relaxed[(characterise.arc_key(arc), expected, rising, 20.0)] = 20.0  # no relaxed run is made
+                measure = bench.constraint_measure(arc, rising, 20.0, 20.0, number)
+                sources = sources_of(bench, measure, 10.0)
+                # from before the constrained and the clock edge to the end, SE holds the level of the when
+                assert levels_of(sources["SE"], bench.vdd, sources["events"]) == {select}, sources["SE"]
+                assert levels_of(sources[pin], bench.vdd, sources["events"]) == {0, 1}  # the constrained pin moves
+
+
+def test_a_swapped_select_fails_in_the_bench(in_root, tmp_path):
+    text = (in_root / "cells.toml").read_text()
+    swapped = tmp_path / "cells.toml"
+    swapped.write_text(text.replace('{ pin = "SI", related_pin = "CLK", timing_type = "hold_rising", when = "SE" }',
+                                    '{ pin = "SI", related_pin = "CLK", timing_type = "hold_rising", when = "!SE" }'))
+    with pytest.raises(cells.CellError, match="SI's edge changes nothing"):
+        cells.load(swapped, ["SDFHx1_ASAP7_75t_R"])
+
+
+# ENERGY SWEEP AGAINST SINGLE TRIALS
+
+def test_a_sweep_gives_the_energies_of_single_trials(in_root, kit_folder, header, tmp_path):
+    """SE's edges with CLK low, D high and SI low: each entry of one sweep against a trial of its own."""
+    cell = scan_flop(in_root)
+    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
+    bench.start()
+    try:
+        bench.leakage_power = 250e-12
+        state = {"CLK": 0, "D": 1, "SE": 0, "SI": 0, "out": 0}
+        swept = bench.passive_sweep("SE", state, [10.0, 160.0])
+        single = {("rise_power", slew): bench.passive_energy("SE", state, slew) for slew in (10.0, 160.0)}
+        single.update({("fall_power", slew): bench.passive_energy("SE", {**state, "SE": 1}, slew) for slew in (10.0, 160.0)})
+    finally:
+        bench.close()
+    assert sorted(swept) == sorted(single)
+    for key, value in single.items():
+        assert swept[key] == pytest.approx(value, rel=0.02, abs=0.002), (key, swept, single)
+    # the rise and the fall differ, so a sweep that swapped its windows would fail above
+    assert abs(single[("rise_power", 10.0)] - single[("fall_power", 10.0)]) > 0.01
+
+
+# REGULA FALSI AGAINST BISECTION ON A REAL TABLE
+
+def test_the_faster_search_agrees_with_bisection_on_a_real_table(in_root, kit_folder, header, tmp_path):
+    """DFFHQNx1 setup of a rising D on three data and three clock slews: every entry within 0.5 ps of bisection."""
+    cell, = cells.load("cells.toml", ["DFFHQNx1_ASAP7_75t_R"])
+    arc = arc_of(cell, "D", "setup_rising", "")
+    indices = [[5.0, 40.0, 320.0], [5.0, 40.0, 320.0]]
+    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
+    bench.start()
+    try:
+        group = bench.constraint_tables(arc, indices)
+        table = group["tables"]["rise_constraint"]
+        for i, data_slew in enumerate(indices[0]):
+            for j, clock_slew in enumerate(indices[1]):
+                passes = bench.judge(arc, 1, data_slew, clock_slew)
+                bisected = search.bisect(passes, *search.FIRST_BRACKET_PS)
+                assert abs(table[i][j] - bisected) <= search.RESOLUTION_PS, (data_slew, clock_slew, table[i][j], bisected)
+    finally:
+        bench.close()
+    spent = group["search"]["rise_constraint"]
+    assert spent["points"] == 9 and spent["transients"] / spent["points"] < 9
+
+
+# LEAKAGE TOLERANCE
+
+def test_leakage_at_the_session_tolerance_against_1_pa(in_root, kit_folder, header, tmp_path, monkeypatch):
+    """DHLx1 in each of its six states: leakage with abstol 0.1 nA against the same trials at ngspice's 1 pA."""
+    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
+    found = {}
+    for abstol in (characterise.ACCURACY["leakage"][1], 1e-12):
+        monkeypatch.setitem(characterise.ACCURACY, "leakage", (characterise.ACCURACY["leakage"][0], abstol))
+        bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / f"run{abstol:g}")
+        bench.start()
+        try:
+            found[abstol] = [state["value"] for state in bench.leakage()]
+        finally:
+            bench.close()
+    coarse, fine = found.values()
+    assert len(coarse) == 6 and all(value == pytest.approx(reference, rel=0.01) for value, reference in zip(coarse, fine))
+    assert max(fine) > 1.1 * min(fine)  # the states differ, so a shuffled list would fail above
+
+
+# A RULE THAT IS NOT MONOTONIC NEAR ITS LIMIT
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at slow clock edges DHLx1's D-Q pushout hovers within 1 % of its "
+                                       "10 % limit over about 4 ps of separation, so the search can stop on a pass that "
+                                       "has failures above it (setup_falling fall_constraint at 160/320 ps, "
+                                       "tt_0p55v_m40c: written 47.95 ps, fails at 48.5 to 51 ps)")
+def test_a_written_setup_passes_at_every_separation_above_it(in_root, kit_folder, header, tmp_path):
+    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
+    arc, = cell.arcs_of("setup_falling")
+    written = float(sample_entry(in_root / "samples/tt_0p55v_m40c/DHLx1_ASAP7_75t_R.lib", "setup_falling",
+                                 "fall_constraint", 5, 6))
+    bench = characterise.Bench(cell, conditions.parse("tt_0p55v_m40c"), header, kit_folder, tmp_path / "run")
+    bench.start()
+    try:
+        passes = bench.judge(arc, 0, 160.0, 320.0)
+        failing = [step for step in (0.5, 1.0, 2.0, 3.0) if not passes(written + step)]
+    finally:
+        bench.close()
+    assert not failing, (written, failing)
+
+
+def sample_entry(path, timing_type, table, row, column):
+    """One entry of a committed sample's table, read with liberty-parser."""
+    from liberty.parser import parse_liberty
+
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if str(timing["timing_type"]) == timing_type:
+                values = timing.get_groups(table)[0]["values"]
+                rows = values if isinstance(values, list) else [values]
+                return [float(value) for value in str(rows[row]).strip('"').split(",")][column]
+    raise KeyError(f"{path}: no {timing_type} {table}")

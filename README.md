@@ -14,7 +14,7 @@ Both commands set everything up on a fresh machine that has the tools below. `.c
 | tool | use |
 |---|---|
 | ngspice with OSDI | every simulation; one thread a session (`set num_threads=1`) |
-| `signoff` | the project's sign-off, installed on the machine; `signoff run signoff/metherm.toml` judges the three cells at tt_0p70v_25c and `signoff run signoff/metherm-box.toml` DHLx1 at tt_0p55v_m40c with the planted fault, and only a last line of SIGNOFF PASS is signed off |
+| `signoff` | the project's sign-off, installed on the machine; `signoff run signoff/metherm.toml` judges the four cells at tt_0p70v_25c and `signoff run signoff/metherm-box.toml` DHLx1 at tt_0p55v_m40c with the planted fault, and only a last line of SIGNOFF PASS is signed off |
 | OpenSTA (`sta`), Yosys | read by signoff; later the chains and the mapping test |
 | Python 3.11 | metherm itself, with the packages of requirements.txt in .venv |
 
@@ -28,12 +28,12 @@ Each stage reads the files of the stage before it.
 |---|---|---|
 | kit | `bin/metherm kit` | build/kit: each cell cut from the kit netlist with its PM_ subcircuits, MOS lines renamed to N and W= dropped for OSDI; cells.json with ports and LEF area; header.json from the kit's SEQ RVT TT Liberty header |
 | probe | `bin/metherm probe` | nothing; prints each cell's output swing with the clock held at each level, and fails for a cell whose description disagrees (characterise runs the same probe first) |
-| characterise | `bin/metherm characterise` | build/tables/CELL/COND.json, one ngspice session per cell and condition, cached in build/cache by a hash of the deck, the netlist, the models, the measurement code and the cell's grid |
+| characterise | `bin/metherm characterise` | build/tables/CELL/COND.json, joined from the parts of each cell and condition: a base session (probe, leakage, delay arcs, pin capacitance, passive power) and one session for each setup, hold or pulse-width arc, run side by side and each cached in build/cache by a hash of the deck, the netlist, the models, the measurement code and the cell's grid |
 | check | `bin/metherm check` | build/checks/COND/CELL.json with the verdict of the own checks (below), build/checks/COND/report.md, and build/grid/CELL.json for a table that had to grow |
-| liberty | `bin/metherm liberty` | build/lib/COND/CELL.lib, one whole library per cell that passed its checks on the tables now built |
+| liberty | `bin/metherm liberty` | build/lib/COND/CELL.lib, one whole library per cell that passed its checks on the tables now built, with values to 5 significant digits, a tab a level, and a template group of the cell's own for each grown index grid, so that SDFHx1 with every state and one added point an axis stays under 50 KB (design review V4) |
 | merge | `bin/metherm merge` | build/lib/COND/metherm_COND.lib, which signoff reads |
 
-Cells are described in cells.toml as the kit spells them: inputs, the output with its function, the ff or latch group, and the arcs. The ff and latch groups and the functions are written to Liberty as given, and the stimulus of every deck follows from the same entries. Conditions are named like tt_0p70v_25c (tt_0p55v_m40c for minus 40 C). A temperature outside -40 to 125 C is written with a comment that the tables are a model extrapolation.
+Cells are described in cells.toml as the kit spells them: inputs, the output with its function, the ff or latch group in Liberty's syntax, and the arcs with their when conditions. The groups, functions and when conditions are written to Liberty as given (with sdf_cond beside each when), and the stimulus of every deck follows from the same entries (see Measurement). A cell of a known class needs an entry and no new code. Conditions are named like tt_0p70v_25c (tt_0p55v_m40c for minus 40 C). A temperature outside -40 to 125 C is written with a comment that the tables are a model extrapolation.
 
 Units, thresholds, slew derate, default_max_transition and the table templates are read from the kit header with liberty-parser and written back unchanged; a test parses the written header and compares it field by field. No table or cell value is read from a shipped Liberty file.
 
@@ -41,23 +41,33 @@ Units, thresholds, slew derate, default_max_transition and the table templates a
 
 All points of one cell and condition run in one ngspice session in pipe mode. The session loads decks/cell.sp (the cell, its supplies, one PWL source per input and a load capacitor) once, and each trial is a control block rendered from a template in decks/, which alters the sources and the load, runs one transient, and prints its measures. Inputs are straight ramps whose 10 to 90 % time is the index slew, so no normalized_driver_waveform is written. The session saves only the vectors its measures read and destroys each plot after its point.
 
-No transient depends on the DC operating point with full supplies, which does not converge at -40 C (DHLx1 and DFFHQNx1) nor for DLLx1 at ss_0p63v_100c. Every transient starts with all sources at 0 V. The supply, and every input that starts high, ramps to VDD in 20 ps, and the first edge comes 40 ps later (both scaled with the condition's pace, the square of 0.70 V over VDD, times 1.6 at ss and 0.8 at ff). The priming sequence then stores the state: a clock pulse for a flop, and for a latch a close of the enable that has been open since power-up. Where the output swings after power-up, the event waits 25 ps a femtofarad of load for it. The state reached this way is that of a cell that has just switched. A cell that has sat for 100 ns, which is what the DC operating point gives, differs in stack nodes between transistors that are off. DHLx1 D-Q rise at 5 ps and 0.72 fF is 21.89 ps at the event, and 22.26 ps after 20 ns of idling, against 22.35 ps from the DC operating point. Waiting that long before every event would cost about ten times as much, so the characteriser does not.
+No transient depends on the DC operating point with full supplies, which does not converge at -40 C (DHLx1 and DFFHQNx1) nor for DLLx1 at ss_0p63v_100c. Every transient starts with all sources at 0 V. The supply, and every input that starts high, ramps to VDD in 20 ps, and the first edge comes 40 ps later (both scaled with the condition's pace, the square of 0.70 V over VDD, times 1.6 at ss and 0.8 at ff). The priming sequence then stores the state. Where the output swings after power-up, the event waits 25 ps a femtofarad of load for it. The state reached this way is that of a cell that has just switched. A cell that has sat for 100 ns, which is what the DC operating point gives, differs in stack nodes between transistors that are off. DHLx1 D-Q rise at 5 ps and 0.72 fF is 21.89 ps at the event, and 22.26 ps after 20 ns of idling, against 22.35 ps from the DC operating point. Waiting that long before every event would cost about ten times as much, so the characteriser does not.
 
-Before any trial, the cell probe holds the clock low in one transient and high in another while data rises and falls. The swing is the smaller of the output's moves over data's high phase and over its low phase, as a share of VDD. A latch must follow data by at least 90 % at its enable level and by less than 10 % at the other, and a flop by less than 10 % at both. A cell that disagrees is refused with both swings printed, and nothing of it is characterised.
+Every trial is written as a sequence of input events, and metherm/logic.py, an evaluator of Liberty's Boolean syntax (function, next_state, clear, preset, clear_preset_var1 and 2, enable, data_in and statetable), steps the cell's state through it. From the cell's description it gives:
+
+- the states that the cell can hold with its inputs still, for leakage, pin capacitance and passive power (8 for DFFHQNx1, 6 for each latch, 32 for SDFHx1);
+- the priming sequence of each state, the shortest series of input changes from power-up (found breadth first), as fast edges 60 ps apart, with the settling time of the output after any that moves it;
+- the side states of each arc: those in which the related edge moves the output as the arc says, or the constrained pin's edge changes what the cell stores, under the arc's when; an arc with none, such as D's setup with when "SE", is refused when cells.toml is read;
+- the output level that each trial must end with.
+
+Where a delay arc has more than one side state (SDFHx1 CLK-QN has four for each edge: SE and the unselected data input), each is run at the smallest and at the largest slew and load, and the table is taken in the slowest (the delays of every state are kept with the tables). Where a constraint's when leaves a pin free (SI in D's setup when "!SE") or allows two states (SE's when "(D&!SI)|(!D&SI)"), each point is searched in one state and its value run in each other, and a state where it fails is searched upward from there, so the most demanding value is written. The state that set the last value goes first at the next point.
+
+Before any trial, the cell probe holds the clock low in one transient and high in another while data rises and falls. The swing is the smaller of the output's moves over data's high phase and over its low phase, as a share of VDD. The data input is the first whose toggle changes what the cell stores (D of SDFHx1 with SE and SI low). A latch must follow data by at least 90 % at its enable level and by less than 10 % at the other, and a flop by less than 10 % at both. A cell that disagrees is refused with both swings printed, and nothing of it is characterised.
 
 | template | trial | figures |
 |---|---|---|
 | delay.ctl | a clock or data edge at each slew and load index | cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power |
 | probe.ctl | data rising and falling with the clock held at one level | the output's swing |
-| constraint.ctl | a data edge at a separation from the closing clock edge | setup and hold by bisection |
-| pulse.ctl | one clock pulse of a given width, with data at the level that the pulse must store | min_pulse_width by bisection |
-| energy.ctl | an input edge that leaves the output alone | passive rise_power and fall_power per state |
+| constraint.ctl | a data edge at a separation from the closing clock edge | setup and hold |
+| pulse.ctl | one clock pulse of a given width, with data at the level that the pulse must store | min_pulse_width |
+| sweep.ctl | one input's edges away from a state and back, at each slew in turn, where both leave the output alone | passive rise_power and fall_power per state, one transient a table pair |
+| energy.ctl | one input edge that leaves the output alone, where the other edge does not (a flop's capturing clock edge), and in the own checks | passive rise_power or fall_power per state |
 | capacitance.ctl | an input edge at 20 ps in every state, over 40 ps, or until the output has settled where it follows the pin (a transparent latch's D, a flop's CLK) | rise_capacitance, fall_capacitance (largest over states) |
-| leakage.ctl | each state, held 200 ns | leakage_power per state, cell_leakage_power (mean) |
+| leakage.ctl | each state, held 200 ns, at abstol 0.1 nA (design review V1) | leakage_power per state, cell_leakage_power (mean) |
 
-Internal energy is the supply's energy over the window, less the cell's mean leakage over the window and, for a rising output, the load's energy. The load's charge is its current integrated over the same time points as the supply's, not C times V(final). At a 46 fF load the internal energy is about 0.57 fJ of 23 fJ drawn, and the supply integral at the trial's step limit (a fiftieth of the window, 34 ps there) is 0.15 % short, so C times V(final) left 0.035 fJ of integration error in the difference. The two integrals share that error, so their difference does not carry it.
+Internal energy is the supply's energy over the window, less the cell's mean leakage over the window and, for a rising output, the load's energy. A passive edge is taken after a fast toggle of its pin away from the state and back, unless that toggle would move the output, because a pin that has not moved since power-up leaves internal nodes where the supply ramp put them (design review V2). A sweep agrees with single trials within 0.4 % (tests/test_scan.py). The load's charge is its current integrated over the same time points as the supply's, not C times V(final). At a 46 fF load the internal energy is about 0.57 fJ of 23 fJ drawn, and the supply integral at the trial's step limit (a fiftieth of the window, 34 ps there) is 0.15 % short, so C times V(final) left 0.035 fJ of integration error in the difference. The two integrals share that error, so their difference does not carry it.
 
-Setup and hold are found by bisection on the separation between the 50 % points of the data and clock edges. A table starts from a bracket of -100 to +200 ps, and every later point from its neighbour's value plus and minus 5 ps. A bracket that does not hold is widened by doubling, at most four times. Bisection stops when the bracket is under 0.5 ps, or after ten steps plus one for each widening, and the passing end is written. The reference (relaxed) delay of each point is taken with the data edge 1 ns from the clock edge.
+Setup and hold are searched on the separation between the 50 % points of the data and clock edges. Each rule has a continuous quantity as well as its verdict: the pushout past its 10 % limit, or the output's move toward the other rail past its 10 % limit. The search (metherm/search.py) is regula falsi (Illinois) on that quantity inside a pass and fail bracket, and ends on a bracket of 0.5 ps or less, whose passing end is written. A point starts from the value that its neighbours predict (a plane through three entries already found, or a line along the row), with the previous point's slope, and the table is taken row by row, each row the other way round. Where a rule fails at a cliff, with no quantity on the failing side (a latch that stops capturing, a pulse that stores nothing), the passing side's slope and the quantity at which the neighbour failed are extrapolated, and a one-sided prediction that misses is not used again in that search. The first point of a table starts from -100 to +200 ps, widened by doubling at most four times. The relaxed delay is taken with the data edge 1 ns from the clock edge, once for each slew of the edge that the delay runs from (the clock for a flop, the data for a latch's D-Q), since the other slew moves it by hundredths of a ps. A search that has not closed after 30 trials fails.
 
 | arc | a separation passes when |
 |---|---|
@@ -66,7 +76,7 @@ Setup and hold are found by bisection on the separation between the 50 % points 
 | latch hold (closing edge) | Q stays within 10 % of VDD of its stored value over the whole window, and ends there |
 | min_pulse_width (clock pulse) | the output holds the value that the pulse stores, within 10 % of VDD, over the second half of the settling time after the pulse, and ends there |
 
-min_pulse_width is written on CLK for both pulses of the flop (rise_constraint for a high pulse, fall_constraint for a low one) and for the enable pulse of each latch, in the kit's mpw_constraint_template with when D and when !D. A pulse out of a latch's enable stores nothing, so no width of it fails (design review U4). The cell first holds the other data value, data then moves, and the pulse must store it. For the flop's low pulse, an active edge that stores the old value again comes first. The width runs between the pulse's 50 % points. A pulse narrower than its own ramps is a runt, whose two ramps meet where they cross, so at a 320 ps slew the flop's 92 ps high pulse peaks at 62 % of VDD. The search starts from 0.5 to 200 ps and each later slew from its neighbour's value plus and minus 5 ps, as for setup and hold, and a width below 0.5 ps is never tried.
+min_pulse_width is written on CLK, in the kit's mpw_constraint_template, for every pulse level that changes what the cell stores in some state that its when allows: both pulses of a flop (rise_constraint for a high pulse, fall_constraint for a low one) and the enable pulse of a latch. A pulse out of a latch's enable stores nothing, so no width of it fails (design review U4). The whens name the value that the pulse stores (D and !D, and for SDFHx1 "(SE&SI)|(!SE&D)" and its complement). The cell first holds the other value, and the pulse must store it. The width runs between the pulse's 50 % points. A pulse narrower than its own ramps is a runt, whose two ramps meet where they cross, so at a 320 ps slew the flop's 92 ps high pulse peaks at 62 % of VDD. The search is that of setup and hold, on the output's excursion, from 0.5 to 200 ps for the first slew, and a width below 0.5 ps is never tried.
 
 A trial that fails is never given a default. A missing or non-finite measure, a bracket that does not hold, or an ngspice error stops the cell and condition, prints the deck and the command log, and the run exits non-zero. BSIM-CMG through OSDI now and then collapses ngspice's time step on a slow ramp, and at -40 C also while the supply comes up. Such a transient is run again with the other truncation setting, then with a quarter of the step limit, then with the supply ramp twice and half as long (the inputs that start high with it), and the count of retries is printed.
 
@@ -76,13 +86,13 @@ signoff runs its own ngspice against our delay and slew tables, but compares con
 
 | check | points | bound |
 |---|---|---|
-| unseen points of delay, slew and internal-power tables | diagonal midpoints, and the last interval of each axis at the first interval of the other (8 per 7x7 table); every interval midpoint of a 7x1 passive table; with `--every`, every interval in both axes | delay and slew 5 % or 2 ps, energy 5 % or 0.5 fJ |
-| unseen points of setup and hold tables | the diagonal midpoint at 60/60 ps, and the last interval of each axis at 7.5 ps in the other (with `--every`, every interval in both axes), each searched from the interpolated value plus and minus 5 ps | 2 ps |
+| unseen points of delay, slew and internal-power tables | diagonal midpoints, and the last interval of each axis at the first interval of the other (8 per 7x7 table); every interval midpoint of a 7x1 passive table, a pin's two edges swept in one transient where both leave the output alone; with `--every`, every interval in both axes | delay and slew 5 % or 2 ps, energy 5 % or 0.5 fJ |
+| unseen points of setup and hold tables | the diagonal midpoint at 60/60 ps, and the last interval of each axis at 7.5 ps in the other (with `--every`, every interval in both axes), each searched from the interpolated value in every side state, the most demanding taken | 2 ps |
 | unseen points of pulse-width tables | the middle of the middle interval (60 ps) and of the last (240 ps); with `--every`, every interval | 2 ps |
-| constraints at the grid | four corners and the centre of every setup and hold table, both ends and the centre of every pulse-width table | the written value passes 2 ps above and fails 2 ps below |
-| internal energy against a second simulation | three entries of each internal-power table, those above 0.4 fJ in magnitude first | 5 % with a 0.02 fJ floor at entries above 0.4 fJ, else 5 % or 0.5 fJ |
+| constraints at the grid | four corners and the centre of every setup and hold table, both ends and the centre of every pulse-width table, in every side state | the written value passes 2 ps above in every state, and fails 2 ps below in at least one |
+| internal energy against a second simulation | three entries, those above 0.4 fJ in magnitude first, of each arc's internal-power table and of the passive table of each pin and edge that holds the pin's largest energy | 5 % with a 0.02 fJ floor at entries above 0.4 fJ, else 5 % or 0.5 fJ |
 
-An unseen point is compared with the table's bilinear interpolation on its own index values, as OpenSTA reads it. The second simulation (decks/second_energy.sp) runs alone in batch mode, from the same ramped start as the bench, with a step limit a tenth of the bench's or 2 ps, whichever is larger. It integrates the supply charge over a window 2 ns longer than the bench's (scaled with the condition's pace), takes the state's own quiescent current at the end of that window in place of the cell's mean leakage, and takes C times VDD times V(final) off a rising output. It also requires the output to make the edge that the table names. The 0.02 fJ floor is there because most flop energies lie below 0.5 fJ, where 5 % or 0.5 fJ would pass a halved table or one with rise and fall swapped. A table whose entries all lie below 0.4 fJ is still held to 0.5 fJ, so a halved one passes. 16 of the 40 internal-power tables of the three cells at tt_0p70v_25c are of that kind, and tests/test_checks.py keeps the case as a listed miss (xfail).
+An unseen point is compared with the table's bilinear interpolation on its own index values, as OpenSTA reads it. The second simulation (decks/second_energy.sp) runs alone in batch mode, from the same ramped start as the bench, with a step limit a tenth of the bench's or 2 ps, whichever is larger. It integrates the supply charge over a window 2 ns longer than the bench's (scaled with the condition's pace), takes the state's own quiescent current at the end of that window in place of the cell's mean leakage, and takes C times VDD times V(final) off a rising output. It also requires the output to make the edge that the table names. The 0.02 fJ floor is there because most flop energies lie below 0.5 fJ, where 5 % or 0.5 fJ would pass a halved table or one with rise and fall swapped. A table whose entries all lie below 0.4 fJ is still held to 0.5 fJ, so a halved one passes. 86 of the 162 internal-power tables of the four cells at tt_0p70v_25c are of that kind (run of 2026-12-21), and tests/test_checks.py keeps the case as a listed miss (xfail). The second simulation covers every arc's table, but of the passive tables only the one of each pin and edge that holds the pin's largest energy (before SDFHx1 it covered every passive table; its 128 passive tables would add about 400 batch runs to CI). The unseen points cover every passive table, each pin's two edges swept in one transient.
 
 A table that misses at an unseen point gains the point's slew and load as index values on the grid of its arc (build/grid/CELL.json, shared by every condition of the cell). The kit's points stay, only the new entries are simulated, and the checks run again. After two such rounds a cell that still misses, or that misses the plus-and-minus 2 ps runs or the second simulation, is left out. `bin/metherm liberty` then writes no file for it, and `bin/metherm check` fails until signoff/pending lists it as `metherm:liberty:CELL/CONDITION/present` with its measured error. An accuracy check never stands on that list as a row of its own. `bin/metherm pending`, which prints the list at the end of `make check`, fails when a row names one (signoff's arcs or reference, unseen points, held-out conditions, whole paths, kit median). The one exception is a row of signoff's own arcs or reference check whose reason starts with `tool:`, where signoff itself cannot run the check and an own check stands in and fails CI when missed.
 
@@ -95,59 +105,66 @@ signoff's arcs check cannot run at tt_0p55v_m40c. Its decks start from the DC op
 | DFFHQNx1_ASAP7_75t_R | flop, rising CLK | CLK-QN rising_edge; D setup_rising, hold_rising; CLK min_pulse_width high and low, when D and !D |
 | DHLx1_ASAP7_75t_R | latch, transparent while CLK is high | D-Q combinational; CLK-Q rising_edge; D setup_falling, hold_falling; CLK min_pulse_width high, when D and !D |
 | DLLx1_ASAP7_75t_R | latch, transparent while CLK is low | D-Q combinational; CLK-Q falling_edge; D setup_rising, hold_rising; CLK min_pulse_width low, when D and !D |
+| SDFHx1_ASAP7_75t_R | scan flop, rising CLK, next_state "(SE&SI)\|(!SE&D)" | CLK-QN rising_edge (slowest of four side states); D setup_rising, hold_rising when "!SE"; SI setup_rising, hold_rising when "SE"; SE setup_rising, hold_rising, both edges, when "(D&!SI)\|(!D&SI)"; CLK min_pulse_width high and low, when "(SE&SI)\|(!SE&D)" and its complement; 32 leakage states and a passive group for each pin and state |
 
 Everything else of the specification that is not built yet stands in signoff/pending, which CI prints.
 
 ## Results
 
-The figures below come from the runs of 2026-12-20 of the code in this commit, with up to eight sessions side by side on an 8-core machine, followed by `make signoff`. The CI sample is the three cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
+The figures below come from the runs of 2026-12-21 of the code in this commit (`make samples report` with up to eight sessions side by side on an 8-core machine, then `make signoff`). The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
 
-| cell | condition | transients | constraint trials (a point) | pulse trials (a point) | retried | ngspice core-s | peak memory | Liberty file |
-|---|---|---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 2229 | 1764 (9.0) | 243 (8.7) | 1 | 564 | 30 MB | 14,750 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 2050 | 1656 (8.4) | 122 (8.7) | 2 | 191 | 27 MB | 16,617 bytes |
-| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 2017 | 1623 (8.3) | 122 (8.7) | 3 | 228 | 26 MB | 16,537 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 2275 | 1867 (9.5) | 136 (9.7) | 83 | 242 | 29 MB | 16,658 bytes |
+### The CI sample, cell by cell
 
-The own checks took 252, 198, 198 and 214 transients for the unseen points, 85, 62, 62 and 63 for the plus-and-minus 2 ps runs, and 48, 36, 36 and 36 second simulations, with 162, 49, 56 and 78 ngspice core-seconds, in the order of the table. Together the CI sample costs about 1,226 core-seconds of characterisation and 345 of checks, about 13 minutes on two cores before the tests and signoff.
+| cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1020 (1) | 326 | 201, 94 | 12,755 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1031 (0) | 140 | 172, 46 | 14,672 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1028 (1) | 159 | 172, 45 | 14,586 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 3858 (357) | 1924 | 1019, 655 | 40,159 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1130 (35) | 165 | 191, 56 | 14,695 bytes |
+| total | | 8067 | 2714 | 1755, 896 | |
 
-At tt_0p70v_25c signoff ended in SIGNOFF PASS (86 of 86 arcs items). At tt_0p55v_m40c it ended in SIGNOFF OPEN: the liberty, logic, rebuilt and fault checks passed, the planted fault was caught in 10 s, and its arcs check could not run (see Own checks).
+Worked on two cores: 2,714 core-seconds of characterisation and 896 of checks come to about 1,800 s, the tests (about 190 s on one core) share the cores with them, and signoff takes about 80 s for each configuration. The core-seconds vary by about a fifth with the load on the machine (an earlier run of the same code took 3,253 and 1,045). CI_TIME SDFHx1 costs more than the other three cells together: 32 states, six constraint groups with two side states each, and a trial of 0.4 to 0.6 core-s against DHLx1's 0.12. Most of its retries are "Timestep too small" at about 7 ps, while the supply comes up with SE high; the retry with the other truncation setting then runs.
+
+### Transients a constraint point
+
+Regula falsi replaced bisection from the neighbouring point plus and minus 5 ps. Relaxed runs are included; for a group with two side states, so is the run of each point's value in the other state.
+
+| table kind | before (bisection, run of 2026-12-20) | now |
+|---|---|---|
+| flop setup and hold (DFFHQNx1) | 9.0 | 3.39 to 3.55 |
+| latch hold (DHLx1, DLLx1) | 8.3 to 8.4 | 3.02 to 3.49 |
+| latch setup (DHLx1, DLLx1) | 8.3 to 8.4 | 3.53 to 4.43 |
+| DHLx1 at tt_0p55v_m40c, setup and hold | 9.5 | 3.37 to 5.10 |
+| pulse width (7 points a table) | 8.7 to 9.7 | 6.00 to 8.00 |
+| SDFHx1 setup and hold, two side states | | 4.27 to 7.16 |
+| SDFHx1 pulse width, four side states | | 9.43 to 11.86 |
+
+Twelve of the sixteen setup and hold tables of the three older cells and the box stay at or under 4 a point. Latch setup fails at a cliff, so its search has only the passing side to extrapolate from, and a pulse either stores or not (design review V3); those tables, and every SDFHx1 table, stand in signoff/pending.
+
+### Accuracy
+
+At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yosys read the merged library with SDFHx1's when conditions), logic 4 of 4, reference 1 of 1 and arcs 123 of 123 items, 41 of them SDFHx1's. At tt_0p55v_m40c it ended in SIGNOFF OPEN: liberty, logic, rebuilt and the planted fault passed (caught in 18 s), and its arcs check could not run (see Own checks).
 
 | figure | tt_0p70v_25c | tt_0p55v_m40c |
 |---|---|---|
-| worst delay item against signoff's ngspice | 2.22 % (0.66 ps), DHLx1 D-Q rise | not run by signoff |
-| worst slew item against signoff's ngspice | 0.74 % (0.14 ps), DLLx1 D-Q fall between grid points | not run by signoff |
-| median delay and slew error against the kit's tables | 3.59 % (bound 25 %, plain netlists) | the kit ships no table there |
-| median constraint difference from the kit's tables | 15.8 %, not judged by signoff (the kit's Liberty does not state its constraint criterion) | |
-| unseen delay and slew, worst | 0.93 ps (1.01 %, bound 4.6 ps), DFFHQNx1 CLK-QN cell_fall at 240 ps and 1.08 fF | 1.00 ps (0.94 %, bound 5.3 ps), D-Q cell_rise at 240 ps and 1.08 fF |
-| unseen setup, hold and pulse width, worst | 1.25 ps (bound 2 ps), min_pulse_width at 240 ps of each cell | 1.88 ps (bound 2 ps), hold_falling rise_constraint at 7.5/240 ps |
-| unseen internal energy, worst | 0.0033 fJ (0.63 %), DLLx1 D-Q rise_power at 240 ps and 1.08 fF | 0.0013 fJ (0.62 %), CLK passive rise_power at 60 ps |
-| constraints at plus and minus 2 ps | all 84 points pass above and fail below | all 26 points |
-| internal energy against the second simulation, worst | 1.35 % (0.0068 fJ, bound 0.025 fJ), DFFHQNx1 D fall_power when !CLK & !QN at 5 ps | 0.72 % (0.0029 fJ, bound 0.020 fJ), D-Q fall_power at 5 ps and 1.44 fF |
+| worst delay item against signoff's ngspice | 2.22 % (0.66 ps), DHLx1 D-Q rise; SDFHx1 0.84 % (0.72 ps), CLK-QN rise between grid points, against the slowest side state | not run by signoff |
+| worst slew item against signoff's ngspice | 0.74 % (0.14 ps), DLLx1 D-Q fall between grid points; SDFHx1 0.63 % (2.6 ps), CLK-QN rise at 160 ps and 46.08 fF | not run by signoff |
+| median delay and slew error against the kit's tables | 3.74 % over 1176 entries (bound 25 %, plain netlists), SDFHx1 furthest at 4.34 % | the kit ships no table there |
+| median constraint difference from the kit's tables | 16.0 %, not judged by signoff (the kit's Liberty does not state its constraint criterion) | |
+| unseen delay and slew, worst | 0.96 ps (1.01 %, bound 4.76 ps), SDFHx1 CLK-QN cell_fall at 240 ps and 1.08 fF | 1.00 ps (0.94 %, bound 5.33 ps), D-Q cell_rise at 240 ps and 1.08 fF |
+| unseen setup, hold and pulse width, worst | 1.5 ps (bound 2 ps), DHLx1 min_pulse_width when !D at 240 ps and SDFHx1 min_pulse_width at 60 ps | 2.0 ps (bound 2 ps), min_pulse_width when !D at 240 ps |
+| unseen internal energy, worst | 0.0041 fJ (0.43 %), SDFHx1 SE passive fall_power at 240 ps | 0.0013 fJ (0.39 %), CLK passive fall_power at 60 ps |
+| constraints at plus and minus 2 ps | all 158 points (72 of SDFHx1, in every side state) pass above and fail below | all 26 points |
+| internal energy against the second simulation, worst | 1.34 % (0.0064 fJ, bound 0.024 fJ), DFFHQNx1 D passive fall_power at 5 ps | 0.72 % (0.0029 fJ, bound 0.020 fJ), D-Q fall_power at 5 ps and 1.44 fF |
 
-The own checks are in reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md (`make report`). No table missed, so no index point was added. `taskset -c 0,1 bash .ci/run` on a fresh clone took 1131 s.
+The own checks are in reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md (`make report`), with the transients of every searched table. No table missed, so no index point was added.
 
-Four cell and condition runs beyond the CI sample, each in a build folder of its own (a grid grown at one condition is every condition's), all passed their own checks:
+The cell probe (`bin/metherm probe`, two transients a cell and condition) passed all four cells at tt_0p70v_25c, tt_0p55v_m40c, tt_0p70v_m40c, ss_0p63v_100c and ss_0p50v_m40c: Q swings of 100.00 % with the enable level and 0.00 % with the other for both latches, and at most 0.01 % for DFFHQNx1 and 1.51 % for SDFHx1 (ss_0p50v_m40c, CLK high) at either level.
 
-| cell | condition | transients (of them grown) | retried | ngspice core-s | checks (transients, core-s) | worst unseen constraint |
-|---|---|---|---|---|---|---|
-| DHLx1_ASAP7_75t_R | tt_0p70v_m40c | 2067 | 7 | 209 | 296, 56 | 1.25 ps, min_pulse_width at 240 ps |
-| DLLx1_ASAP7_75t_R | ss_0p63v_100c | 2062 | 0 | 228 | 296, 74 | 1.56 ps, min_pulse_width at 240 ps |
-| DLLx1_ASAP7_75t_R | ss_0p50v_m40c | 3587 | 760 | 561 | 351, 113 | 1.88 ps, hold_rising fall_constraint at 240/7.5 ps |
-| DFFHQNx1_ASAP7_75t_R | ss_0p50v_m40c | 3511 (437) | 691 | 1044 | 702, 491 | 1.88 ps, setup_rising rise_constraint at 30/60 ps |
+### Against the samples of the run before
 
-At ss_0p50v_m40c both cells missed at unseen points of setup_rising and min_pulse_width tables in their first round of checks. The added index values (7.5 and 240 ps in setup_rising, 60 and 240 ps in min_pulse_width) were then simulated and the second round passed. For DLLx1 the miss sizes of that first round were not kept, because the round stopped on a fault of the growth path (the probe's swings did not survive the tables' JSON), which is now fixed and tested. At that corner about a fifth of the transients were run again, for a step that collapsed while the supply came up (all 760 of DLLx1's, and 70 of 71 in DFFHQNx1's growth session, the only DFFHQNx1 log kept).
-
-| pin capacitance, fF (rise, fall) | DFFHQNx1 | DHLx1 | DLLx1 | DHLx1 at tt_0p55v_m40c |
-|---|---|---|---|---|
-| CLK | 0.4690, 0.4699 | 0.4680, 0.4680 | 0.4700, 0.4701 | 0.4406, 0.4398 |
-| D | 0.5416, 0.5419 | 0.5343, 0.5342 | 0.5406, 0.5402 | 0.4768, 0.4764 |
-
-The latches' D capacitance rose from 0.5036 (DHLx1) and 0.5071 fF (DLLx1), once the transparent states were run. signoff's charge over swing gives at most 0.5511 and 0.5572 fF and the kit 0.557 and 0.564 fF. signoff's decks start from the DC operating point, and the same transparent state of DHLx1 run from the DC operating point with the earlier code gave 0.552 fF, so the gap of about 3 % is the state of the stack nodes (design review U5). How the kit's figures were taken is not stated in its Liberty.
-
-The cell probe (`bin/metherm probe`, two transients a cell and condition) gave Q swings of 100.00 % with the enable level and 0.00 % with the other for both latches, and at most 0.01 % at either level for DFFHQNx1 (QN), at each of tt_0p70v_25c, tt_0p55v_m40c, tt_0p70v_m40c, ss_0p63v_100c and ss_0p50v_m40c. With DHLx1 given DLLx1's enable, it refuses DHLx1 at tt_0p55v_m40c with 0.00 % of VDD with CLK low, where the enable needs at least 90 %.
-
-Against the run before, which started every transient from the DC operating point, the largest changes at tt_0p70v_25c are 0.76 ps in a delay (DLLx1 D-Q cell_rise at 80 ps and 0.72 fF, 36.69 to 35.93 ps), 0.22 ps in a slew, 0.012 fJ in an internal energy, 14 pW (9 %) in a leakage state, and 3.40 ps in a constraint. Five entries of DLLx1 setup_rising rise_constraint, at clock slews of 160 and 320 ps, moved by more than the 2 ps that the constraint checks hold (25.43 to 22.03 ps at 5/320 ps), and every other constraint entry moved by at most 1.84 ps. The cause is the state history of design review U5, and the five entries stand in signoff/pending. The pin capacitances changed as described above, and min_pulse_width is new.
+The three older cells moved onto the evaluator's stimulus, the new search and the energy sweeps. Against the committed samples of 2026-12-20, the largest changes at tt_0p70v_25c are 0.16 ps in a delay (DFFHQNx1 CLK-QN cell_rise, 245.20 to 245.04 ps), 0.54 ps in a slew, 1.53 ps in a constraint (DLLx1 setup_rising rise_constraint at 20/320 ps, 21.09 to 22.63 ps), 0.036 fJ in an internal energy (DFFHQNx1 D passive rise_power when CLK & QN at 10 ps, which now follows an earlier toggle of D, design review V2), 4.5 pW (3 %) in a leakage state and 0.0032 fF in a pin capacitance, all within the bounds that the own checks hold. At tt_0p55v_m40c one entry moved further: DHLx1 setup_falling fall_constraint at 160/320 ps went from 51.60 to 47.95 ps. There the D-Q pushout stays within 1 % of its limit over about 4 ps of separation, and it passes at 48 ps, fails from 48.5 to 51 ps and passes again from 51.6 ps, so the least passing separation has failures above it. The case stays in tests/test_scan.py as a listed miss and stands in signoff/pending.
 
 ## Repository
 

@@ -124,7 +124,7 @@ The figures below come from the runs of 2026-12-21 of the code in this commit (`
 | DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1130 (35) | 165 | 191, 56 | 14,695 bytes |
 | total | | 8067 | 2714 | 1755, 896 | |
 
-Worked on two cores: 2,714 core-seconds of characterisation and 896 of checks come to about 1,800 s, the tests (about 190 s on one core) share the cores with them, and signoff takes about 80 s for each configuration. The core-seconds vary by about a fifth with the load on the machine (an earlier run of the same code took 3,253 and 1,045). CI_TIME SDFHx1 costs more than the other three cells together: 32 states, six constraint groups with two side states each, and a trial of 0.4 to 0.6 core-s against DHLx1's 0.12. Most of its retries are "Timestep too small" at about 7 ps, while the supply comes up with SE high; the retry with the other truncation setting then runs.
+Worked on two cores: 2,714 core-seconds of characterisation and 896 of checks come to about 1,800 s, the tests (about 190 s on one core) share the cores with them, and signoff takes about 80 s for each configuration. The core-seconds vary by about a fifth with the load on the machine (an earlier run of the same code took 3,253 and 1,045). `taskset -c 0,1 bash .ci/run` on a fresh clone of this code took 2,522 s (42 minutes), with the tests at 370 s on the shared cores. SDFHx1 costs more than the other three cells together: 32 states, six constraint groups with two side states each, and a trial of 0.4 to 0.6 core-s against DHLx1's 0.12. Most of its retries are "Timestep too small" at about 7 ps, while the supply comes up with SE high; the retry with the other truncation setting then runs.
 
 ### Transients a constraint point
 
@@ -161,6 +161,18 @@ At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yos
 The own checks are in reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md (`make report`), with the transients of every searched table. No table missed, so no index point was added.
 
 The cell probe (`bin/metherm probe`, two transients a cell and condition) passed all four cells at tt_0p70v_25c, tt_0p55v_m40c, tt_0p70v_m40c, ss_0p63v_100c and ss_0p50v_m40c: Q swings of 100.00 % with the enable level and 0.00 % with the other for both latches, and at most 0.01 % for DFFHQNx1 and 1.51 % for SDFHx1 (ss_0p50v_m40c, CLK high) at either level.
+
+### Beyond the CI sample
+
+The three cells that the CI box does not hold were run at tt_0p55v_m40c, cold and at low supply, in a build folder of their own (a grid grown at one condition is every condition's), with six sessions side by side. All passed their own checks.
+
+| cell | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | worst unseen constraint |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 1185 (45) | 471 | 632 (249), 301 | 1 | 2.0 ps (bound 2 ps), min_pulse_width when !D at 240 ps |
+| DLLx1_ASAP7_75t_R | 1192 (88) | 208 | 201 (0), 62 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
+| SDFHx1_ASAP7_75t_R | 4212 (577) | 2295 | 2244 (268), 1732 | 1 | 2.0 ps, min_pulse_width at 240 ps |
+
+DFFHQNx1 missed at unseen points of its setup and hold tables in the first round of checks, and SDFHx1 at unseen points of both pulse-width tables and of SI's setup; the added index values were simulated and the second round passed. The miss sizes of the first round are not printed by the check. The worst unseen delay or slew was 1.3 ps (0.97 %, DLLx1 CLK-Q cell_rise at 240 ps and 1.08 fF), the worst unseen energy 0.0075 fJ (1.29 %, SDFHx1 CLK-QN rise_power) and the worst second simulation 1.01 %.
 
 ### Against the samples of the run before
 

@@ -379,3 +379,31 @@ def test_a_cell_left_out_must_be_listed_and_a_passing_one_must_not():
     assert "list it" in pending.listing_problems({**missed, "cell": "DLLx1_ASAP7_75t_R"}, listed, "pending")[0]
     assert "remove" in pending.listing_problems({**missed, "verdict": "pass"}, listed, "pending")[0]
     assert pending.listing_problems({**missed, "cell": "DLLx1_ASAP7_75t_R", "verdict": "pass"}, listed, "pending") == []
+
+
+def test_margins_need_every_state_above_and_one_state_below(in_root, kit_folder, header, tmp_path):
+    cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
+    tables = {"timing": [{"key": "D/CLK/setup_rising/!SE", "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                          "when": "!SE", "indices": [[5.0, 10.0], [5.0, 10.0]],
+                          "tables": {"rise_constraint": [[20.0, 20.0], [20.0, 20.0]]}}], "power": [],
+              "leakage": [{"when": "", "value": 100.0}]}
+    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    bench.session = types.SimpleNamespace(transients=0)  # no ngspice: the pass tests are replaced below
+    checker = checks.Checker(bench, tables)
+    # the written 20 ps: passes 2 ps above in every state, and must fail 2 ps below in at least one
+    cases = (((19.0, 19.5), True), ((17.5, 19.0), True), ((19.0, 17.5), True), ((17.5, 17.9), False),
+             ((19.0, 22.5), False), ((22.5, 19.0), False))
+    for boundaries, passed in cases:
+        checker.judges = lambda group, level, point, boundaries=boundaries: [
+            (lambda separation, boundary=boundary: separation >= boundary) for boundary in boundaries]
+        found = checker.margins()
+        assert {margin.passed for margin in found} == {passed}, boundaries
+
+
+def test_the_second_simulation_takes_each_pins_largest_passive_table_in_either_order():
+    small = {"pin": "D", "tables": {"rise_power": [0.1, 0.2], "fall_power": [0.9, 0.1]}}
+    large = {"pin": "D", "tables": {"rise_power": [0.5, -0.7], "fall_power": [0.3, 0.2]}}
+    other = {"pin": "CLK", "tables": {"fall_power": [0.05, 0.06]}}
+    for order in ([small, large, other], [other, large, small]):
+        chosen = {(group["pin"], table): group for group, table in checks.largest_passive(order)}
+        assert chosen == {("D", "rise_power"): large, ("D", "fall_power"): small, ("CLK", "fall_power"): other}

@@ -163,3 +163,36 @@ def sample_entry(path, timing_type, table, row, column):
                 rows = values if isinstance(values, list) else [values]
                 return [float(value) for value in str(rows[row]).strip('"').split(",")][column]
     raise KeyError(f"{path}: no {timing_type} {table}")
+
+
+# PICKING THE WORST SIDE STATE
+
+def threshold_measure(boundary, where):
+    def measure(separation):
+        return separation >= boundary, (boundary - separation) * 0.02
+
+    measure.where = where
+    return measure
+
+
+def test_the_most_demanding_side_state_is_written_in_either_order(in_root, kit_folder, header, tmp_path):
+    cell = scan_flop(in_root)
+    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")  # no session: no trial is run
+    for boundaries in ((12.3, 15.1), (15.1, 12.3)):
+        measures = [threshold_measure(boundary, f"state {number}") for number, boundary in enumerate(boundaries)]
+        value, _, leader = bench.demanding(measures, 13.0, None, search.FIRST_BRACKET_PS)
+        assert 15.1 <= value <= 15.1 + search.RESOLUTION_PS and leader == boundaries.index(15.1)
+        assert 15.1 <= bench.direct(measures, 13.0, search.FIRST_BRACKET_PS) <= 15.1 + search.RESOLUTION_PS
+
+
+def test_the_slowest_side_state_is_chosen_in_either_order(in_root, kit_folder, header, tmp_path, monkeypatch):
+    cell = scan_flop(in_root)
+    arc, = cell.arcs_of("rising_edge")
+    states = cell.edge_states(arc, 1)
+    for slowest in (0, len(states) - 1):
+        bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / f"run{slowest}")
+        delays = {str(state): 30.0 + number for number, state in enumerate(states)}
+        delays[str(states[slowest])] = 50.0
+        monkeypatch.setattr(bench, "output_edge", lambda arc, rising, slew, load, state=None: (delays[str(state)], 1.0, 1.0))
+        assert bench.edge_state(arc, 1) == states[slowest]
+        assert len(bench.scans["QN/CLK/rising_edge//rise"]) == len(states)

@@ -244,7 +244,8 @@ runs that added the scan flop and moved every cell onto stimulus from its own de
      - medium
      - Every passive energy is taken after a fast toggle of its pin away and back, unless that toggle would move the
        output. A pin whose two edges both leave the output gets its whole table from one transient (a sweep of its
-       edges at every slew, each window as long as a single trial's), which agrees with single trials within 0.4 %.
+       edges at every slew, each window as long as a single trial's). A sweep of DFFHQNx1's D agreed with single
+       trials within 0.4 %.
      - ``tests/test_scan.py::test_a_sweep_gives_the_energies_of_single_trials``; the second simulation, which starts
        from the same toggle.
    * - V3

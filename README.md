@@ -65,7 +65,7 @@ Before any trial, the cell probe holds the clock low in one transient and high i
 | capacitance.ctl | an input edge at 20 ps in every state, over 40 ps, or until the output has settled where it follows the pin (a transparent latch's D, a flop's CLK) | rise_capacitance, fall_capacitance (largest over states) |
 | leakage.ctl | each state, held 200 ns, at abstol 0.1 nA (design review V1) | leakage_power per state, cell_leakage_power (mean) |
 
-Internal energy is the supply's energy over the window, less the cell's mean leakage over the window and, for a rising output, the load's energy. A passive edge is taken after a fast toggle of its pin away from the state and back, unless that toggle would move the output, because a pin that has not moved since power-up leaves internal nodes where the supply ramp put them (design review V2). A sweep agrees with single trials within 0.4 % (tests/test_scan.py). The load's charge is its current integrated over the same time points as the supply's, not C times V(final). At a 46 fF load the internal energy is about 0.57 fJ of 23 fJ drawn, and the supply integral at the trial's step limit (a fiftieth of the window, 34 ps there) is 0.15 % short, so C times V(final) left 0.035 fJ of integration error in the difference. The two integrals share that error, so their difference does not carry it.
+Internal energy is the supply's energy over the window, less the cell's mean leakage over the window and, for a rising output, the load's energy. A passive edge is taken after a fast toggle of its pin away from the state and back, unless that toggle would move the output, because a pin that has not moved since power-up leaves internal nodes where the supply ramp put them (design review V2). A sweep of DFFHQNx1's D agreed with single trials within 0.4 %, and tests/test_scan.py holds a sweep of SDFHx1's SE to single trials within 2 % or 0.002 fJ. The load's charge is its current integrated over the same time points as the supply's, not C times V(final). At a 46 fF load the internal energy is about 0.57 fJ of 23 fJ drawn, and the supply integral at the trial's step limit (a fiftieth of the window, 34 ps there) is 0.15 % short, so C times V(final) left 0.035 fJ of integration error in the difference. The two integrals share that error, so their difference does not carry it.
 
 Setup and hold are searched on the separation between the 50 % points of the data and clock edges. Each rule has a continuous quantity as well as its verdict: the pushout past its 10 % limit, or the output's move toward the other rail past its 10 % limit. The search (metherm/search.py) is regula falsi (Illinois) on that quantity inside a pass and fail bracket, and ends on a bracket of 0.5 ps or less, whose passing end is written. A point starts from the value that its neighbours predict (a plane through three entries already found, or a line along the row), with the previous point's slope, and the table is taken row by row, each row the other way round. Where a rule fails at a cliff, with no quantity on the failing side (a latch that stops capturing, a pulse that stores nothing), the passing side's slope and the quantity at which the neighbour failed are extrapolated, and a one-sided prediction that misses is not used again in that search. The first point of a table starts from -100 to +200 ps, widened by doubling at most four times. The relaxed delay is taken with the data edge 1 ns from the clock edge, once for each slew of the edge that the delay runs from (the clock for a flop, the data for a latch's D-Q), since the other slew moves it by hundredths of a ps. A search that has not closed after 30 trials fails.
 
@@ -111,7 +111,7 @@ Everything else of the specification that is not built yet stands in signoff/pen
 
 ## Results
 
-The figures below come from the runs of 2026-12-21 of the code in this commit (`make samples report` with up to eight sessions side by side on an 8-core machine, then `make signoff`). The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
+The figures below come from the runs of 2026-12-21 of the code in this commit (`make samples report` with up to eight sessions side by side on an 8-core machine, then signoff on the libraries it wrote, which the fresh-clone CI rebuilt byte for byte). The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
 
 ### The CI sample, cell by cell
 

@@ -6,7 +6,7 @@ below is a failing case they worked through, with the fix that the plan took and
 Findings whose part is not built yet are marked open, and their rule stands in the part's row of ``signoff/pending``.
 A second set of cases (S1 to S5) came later from a reading of the plan alone, with nothing simulated. A third set
 (T1 to T5) came from a review of the revised plan, with short runs at tt 0.70 V 25 C. A fourth set (U1 to U6) came
-from the runs that made the cold end of the grid start without the DC operating point, and a fifth (V1 to V6) from the
+from the runs that made the cold end of the grid start without the DC operating point, and a fifth (V1 to V7) from the
 runs that added the scan flop and moved every cell onto stimulus from its own description.
 
 .. list-table::
@@ -281,3 +281,13 @@ runs that added the scan flop and moved every cell onto stimulus from its own de
      - Each side state is run at the smallest slew and load and at the largest, and the table is taken in the state
        with the larger sum of the two delays. The delays of every state are kept with the tables.
      - signoff's arcs check of SDFHx1 at tt_0p70v_25c (README).
+   * - V7
+     - At slow clock edges a latch's D-Q pushout can stay within 1 % of its 10 % limit over several ps of separation,
+       and cross it more than once. DHLx1 setup_falling of a falling D at 160/320 ps and tt_0p55v_m40c passes at
+       48 ps, fails from 48.5 to 51 ps and passes from 51.6 ps, so the search wrote 47.95 ps, a value with failures
+       above it, where bisection had written 51.60 ps.
+     - medium
+     - None yet. A written value must pass at every separation above it; a search that confirms a passing end whose
+       quantity lies this close to the limit, and continues upward where the confirmation fails, is the fix to build.
+     - ``tests/test_scan.py::test_a_written_setup_passes_at_every_separation_above_it``, a listed miss (xfail); the
+       entry stands in ``signoff/pending``.

@@ -231,8 +231,8 @@ runs that added the scan flop and moved every cell onto stimulus from its own de
        deck written apart from the bench.
    * - V1
      - At ngspice's default abstol of 1 pA, the 200 ns leakage transients of SDFHx1 stopped with "Timestep too small"
-       while the supply came up, or crawled for minutes at around 150 ns, where a floating node creeps. A replay of the
-       same commands crawled at a different transient each time.
+       while the supply came up, or crawled for minutes at around 150 ns, where a floating node creeps. Two replays of
+       the same commands differed: one crawled at an earlier transient, the other ran through in 2.5 minutes.
      - high
      - Leakage trials take abstol 0.1 nA, as every other trial does. Over the 14 states of DFFHQNx1 and DHLx1 at
        tt_0p70v_25c the leakage moved by at most 0.25 % against 1 pA.

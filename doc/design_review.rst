@@ -7,7 +7,8 @@ Findings whose part is not built yet are marked open, and their rule stands in t
 A second set of cases (S1 to S5) came later from a reading of the plan alone, with nothing simulated. A third set
 (T1 to T5) came from a review of the revised plan, with short runs at tt 0.70 V 25 C. A fourth set (U1 to U6) came
 from the runs that made the cold end of the grid start without the DC operating point, and a fifth (V1 to V7) from the
-runs that added the scan flop and moved every cell onto stimulus from its own description.
+runs that added the scan flop and moved every cell onto stimulus from its own description. W2 comes from the review of
+the leakage and constraint-history changes, and X1 to X5 from the runs that took leakage from the idle operating point.
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +235,9 @@ runs that added the scan flop and moved every cell onto stimulus from its own de
        while the supply came up, or crawled for minutes at around 150 ns, where a floating node creeps. Two replays of
        the same commands differed: one crawled at an earlier transient, the other ran through in 2.5 minutes.
      - high
-     - Leakage trials take abstol 0.1 nA, as every other trial does. Over the 14 states of DFFHQNx1 and DHLx1 at
-       tt_0p70v_25c the leakage moved by at most 0.25 % against 1 pA.
-     - ``tests/test_scan.py::test_leakage_at_the_session_tolerance_against_1_pa`` (DHLx1, six states, 1 %).
+     - Leakage trials took abstol 0.1 nA, as every other trial does. The leakage transients are gone since X2; the
+       priming transient of each state runs at the coarse trials' tolerances.
+     - Superseded by X2.
    * - V2
      - An input that has not moved since power-up leaves internal nodes where the supply ramp put them. A DFFHQNx1 D
        fall energy was 0.508 fJ with D high since power-up and 0.466 fJ after an earlier toggle of D, which is 8 %,
@@ -291,3 +292,59 @@ runs that added the scan flop and moved every cell onto stimulus from its own de
        quantity lies this close to the limit, and continues upward where the confirmation fails, is the fix to build.
      - ``tests/test_scan.py::test_a_written_setup_passes_at_every_separation_above_it``, a listed miss (xfail); the
        entry stands in ``signoff/pending``.
+   * - W2
+     - The seeded operating point becomes necessary at every condition, yet a nodeset on a latch output fixes nothing
+       about its storage net, nothing checks which state it reaches, and it was shown only for DHLx1 at two
+       conditions.
+     - high
+     - Nodesets from every node at the end of priming (wrnodev). cells.toml names the storage nets of each cell with
+       their level as a function of inputs and variables, and the solution must hold them and the output within 10 %
+       of VDD of those rails. A state that holds with no setting fails the cell and condition with ngspice's message.
+     - ``tests/test_idle.py``: a seed at the wrong rail, a storage net described at the wrong rail, a missing and a
+       garbled node file. The operating points of every cell at tt_0p70v_m40c, ss_0p50v_m40c and ss_0p70v_m40c are in
+       ``reports/idle_operating_points.md``; at ss_0p70v_m40c they do not converge (X5).
+   * - X1
+     - signoff/pending held the arcs check of the box as a ``tool:`` row, saying signoff's decks cannot start at
+       tt_0p55v_m40c. They can: signoff takes ngspice options from the configuration, and with itl1=2000 its arcs check
+       ran all 30 items on the committed DHLx1 sample. The row had been written without trying the key.
+     - high
+     - signoff/metherm-box.toml sets ``options = "itl1=2000"`` under ``[spice]``, and the row is gone.
+     - ``signoff run signoff/metherm-box.toml`` in CI, whole.
+   * - X2
+     - Leakage was the supply current at the end of a 200 ns transient. In DHLx1 at tt_0p55v_m40c with CLK high and
+       D low that current is still falling long after (26 pW at 100 ns, 17.2 pW at 200 ns, 10.7 pW at 1 us), so the
+       Liberty said 18.96 pW where signoff's operating point gives 9.64 pW.
+     - high
+     - Leakage is taken at the idle operating point of each state, and the 200 ns transient is gone.
+     - ``tests/test_idle.py::test_box_leakage_against_a_deck_written_apart_from_the_bench`` (5 %); signoff's leakage
+       items of the box.
+   * - X3
+     - With the kit's parasitic resistors, down to 0.03 ohm, the currents of a DC solution do not close: DHLx1 at
+       tt_0p55v_m40c gave 21.19 pA out of the sources at VDD and 17.66 pA back into those at 0 V. Which one is right
+       cannot be told from the solution.
+     - high
+     - The operating point is taken on a copy of the netlist whose resistors are at least 1 ohm, where the two agree
+       within 0.3 %. Leakage is VDD times the current back, which moved by under 0.1 % over floors from 1 ohm to
+       10 kohm while the current out took values 8 % apart, and the current out must agree with it within 10 %.
+     - ``tests/test_idle.py``: the closure just inside and just past 10 % in both orders, the current back against a
+       hand sum, and the resistor floor.
+   * - X4
+     - Seeded from the priming's voltages alone, Newton through BSIM-CMG jumps between states at -40 C. DFFHQNx1 with
+       CLK high, D low and QN high at tt_0p70v_m40c converged with QN at 0 V from every seed tried (all nodes, rail
+       nodes only, five storage nodes), while a transient held QN at 0.70 V for 1 ms.
+     - high
+     - A first operating point ties the output and the storage nets to their rails through 10 kohm, and its ties may
+       carry no more than the leakage current. A second one, seeded from the first's solution, ties nothing and stands
+       where it converges in the state; otherwise the tied one stands. Eight settings of iteration limit, tolerances
+       and seeding are tried.
+     - ``tests/test_idle.py::test_a_storage_net_described_at_the_wrong_rail_fails_the_cell`` (the ties fight);
+       ``tests/test_idle.py::test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check``.
+   * - X5
+     - At ss_0p70v_m40c no setting gives an operating point for DHLx1 (CLK & D & Q), DLLx1 (!CLK & D & Q), DFFHQNx1
+       (!CLK & D & !QN) and SDFHx1: ngspice reports a singular matrix and gmin and source stepping fail, tied or not.
+       A shunt of 1e13 ohm from every node to ground (rshunt) let the tied point of DHLx1 converge, but the free one
+       from its solution did not, and the shunts carry 7.4 pA of the 39 pA drawn.
+     - medium
+     - None yet. The cells fail at that condition with ngspice's message, and the grid does not rely on the operating
+       point there; the row stands in ``signoff/pending``.
+     - ``reports/idle_operating_points.md``.

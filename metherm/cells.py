@@ -46,6 +46,7 @@ class Cell:
     variables: list  # the ff or latch state pair, e.g. IQN IQNN
     group: dict  # clocked_on and next_state, or enable and data_in, with clear and preset where the cell has them
     arcs: list
+    storage: dict = dataclasses.field(default_factory=dict)  # internal net: its level, a function of inputs and variables
     ports: list = dataclasses.field(default_factory=list)
     area: float = 0.0
 
@@ -100,6 +101,11 @@ class Cell:
             if all(each[pin] == state[pin] for pin in self.inputs) and self.machine.output(each) == state["out"]:
                 return each
         raise CellError(f"{self.name} cannot hold {state}")
+
+    def storage_levels(self, state):
+        """{storage net: level} in state {pin: level, 'out': level}."""
+        held = self.held(state)
+        return {net: logic.parse(function).value(held) for net, function in self.storage.items()}
 
     def after(self, state, *events):
         """The output level after the events [(pin, level)] from state."""
@@ -234,9 +240,20 @@ def _cell(entry, source):
             raise CellError(f"{source}: cell {name}: timing_type {timing_type!r} is not characterised yet")
         if timing_type in (*EDGE_TYPES, "combinational") and arcs[-1].timing_sense not in SENSES:
             raise CellError(f"{source}: cell {name}: arc {arc} needs a timing_sense")
+    storage = entry.get("storage", {})
+    if not isinstance(storage, dict) or not all(isinstance(value, str) for value in storage.values()):
+        raise CellError(f"{source}: cell {name}: storage must map each internal net to its level as a function")
     cell = Cell(name, kind, list(entry.get("inputs", [])), output, function, list(group["variables"]),
-                {word: group[word] for word in (*needed, *OPTIONAL) if word in group}, arcs)
+                {word: group[word] for word in (*needed, *OPTIONAL) if word in group}, arcs, dict(storage))
     cell.machine  # the evaluator refuses a name that is neither an input nor a variable
+    for net, text in storage.items():
+        try:
+            strangers = logic.parse(text).names - {*cell.inputs, *cell.variables}
+        except logic.LogicError as error:
+            raise CellError(f"{source}: cell {name}: storage net {net}: {error}") from None
+        if strangers:
+            raise CellError(f"{source}: cell {name}: storage net {net} names {', '.join(sorted(strangers))}, which is "
+                            f"neither an input nor a variable")
     if cell.clock not in cell.inputs:
         raise CellError(f"{source}: cell {name}: {cell.clock} is used by [{key}] but is not among its inputs")
     for arc in cell.arcs_of(PULSE):

@@ -3,6 +3,7 @@ import hashlib
 import itertools
 import json
 import math
+import re
 import time
 from pathlib import Path
 
@@ -20,7 +21,21 @@ FAST_PS = 10.0  # slew of the edges that only set a state up
 RELAXED_PS = 1000.0  # separation at which a constraint's reference delay is taken
 CAPACITANCE_SLEW_PS = 20.0
 SWEEP_IDLE_PS = 100.0  # between one energy window and the next edge
-LEAKAGE_SETTLE = 200e-9
+# Operating point of a held state: ngspice's options on each try. Operating points take the Sparse solver (decks/idle.sp),
+# because with KLU, which the transients take, a state of every cell at ss 0.70 V -40 C stopped on a singular matrix
+# whatever the seeds and limits. At -40 C the default limit of 100 iterations is not enough even from seeds (DHLx1 at
+# tt 0.55 V), and Newton through BSIM-CMG can stall short of the default node tolerance of 1 uV. Whether it converges
+# also turns on which nodes are seeded, so each setting is tried with every node seeded and with the nodes that a source
+# fixes left out. The closure of the supply currents (CLOSURE) holds the looser tolerances to account.
+IDLE_TRIES = tuple((options, bare) for options in ("itl1=2000", "itl1=2000 vntol=1e-5 abstol=1e-9",
+                                                   "itl1=2000 vntol=1e-4 abstol=1e-9",
+                                                   "itl1=20000 gminsteps=100 srcsteps=100 vntol=1e-4 abstol=1e-9")
+                   for bare in (False, True))  # (options, whether the seeds leave out the nodes that sources fix)
+HOLDER = 10e3  # ohm from each storage net to its rail in the first operating point of a held state
+# Leakage is VDD times the current back into the sources at 0 V. The current out of those at VDD must agree with it
+# within this share. It is the noisier of the two: for DLLx1 at ss 0.50 V -40 C it took three values from 11.91 to
+# 12.82 pA as the resistor floor went from 1 ohm to 10 kohm, while the current back moved by under 0.1 %.
+CLOSURE = 0.10
 # Start-up: the supply, and every input that starts high, ramp up from 0 V, so no transient needs the DC operating
 # point with full supplies, which does not converge at -40 C and for DLLx1 at ss_0p63v_100c. Times are at tt and
 # 0.70 V and scale with the condition's pace.
@@ -30,10 +45,8 @@ POWER_SETTLE_PS = 40.0
 PROCESS_PACE = {"tt": 1.0, "ff": 0.8, "ss": 1.6}
 # Tolerances by kind of trial. Delay, slew, energy and capacitance are fine; a constraint trial is coarse, since only its
 # pass or fail is read. At ngspice's default abstol of 1 pA, BSIM-CMG through OSDI takes about 20 Newton iterations a
-# time point; 0.1 nA cuts that sevenfold. Leakage trials take 0.1 nA as well, although the currents are a few hundred
-# pA: the current of a settled state moved by 0.25 % at most against 1 pA over the 14 states of DFFHQNx1 and DHLx1, and
-# at 1 pA the 200 ns transients of SDFHx1 crawled for minutes or stopped with "Timestep too small".
-ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10), "leakage": (1.0, 1e-10)}  # (trtol, abstol)
+# time point; 0.1 nA cuts that sevenfold.
+ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10)}  # (trtol, abstol)
 # BSIM-CMG through OSDI now and then drives ngspice's time step to nothing on a slow ramp ("Timestep too small"), and
 # at -40 C also while the supply comes up, where a singular matrix comes first. Such a transient is run again with the
 # other truncation setting, then with a quarter of the step limit as well, then with the supply ramp twice and half as
@@ -85,10 +98,17 @@ class Bench:
         self.powered = self.rise + POWER_SETTLE_PS * PS * self.pace  # earliest edge of a trial
         self.templates = environment()
         self.netlist = Path(kit_folder, f"{cell.name}.sp").resolve()
+        self.dc_netlist = Path(kit_folder, f"{cell.name}.dc.sp").resolve()
         ports = self.ports = json.loads(Path(kit_folder, "cells.json").read_text())[cell.name]["ports"]
         strangers = set(ports) - {"VDD", "VSS", *cell.inputs, cell.output}
         if strangers:
             raise cellmodel.CellError(f"{cell.name}: kit ports {sorted(strangers)} are not described in cells.toml")
+        text = self.netlist.read_text()
+        self.tied = kit.tied_nodes(text, cell.name, "xdut", ["VDD", "VSS", *cell.inputs])
+        nets = set(re.findall(r"\S+", text.lower()))
+        unknown = sorted(net for net in cell.storage if net.lower() not in nets)
+        if unknown:
+            raise cellmodel.CellError(f"{cell.name}: storage nets {', '.join(unknown)} are not in {self.netlist}")
         self.deck_text = self.templates.get_template("cell.sp").render(
             cell=cell.name, condition=condition.name, models=kit.path(kit.MODELS[condition.process]),
             netlist=self.netlist, temp=condition.temp, vdd=self.vdd, trtol=ACCURACY["fine"][0], abstol=ACCURACY["fine"][1],
@@ -98,6 +118,9 @@ class Bench:
         self.retries = 0
         self.tolerances = ACCURACY["fine"]
         self.leakage_power = None  # W, mean over states; set by leakage(), which runs first
+        self.idle_points = {}  # node voltages of each state's idle operating point, by when
+        self.operating_points = []  # how each one was reached, and its figures
+        self.idle_runs = 0  # operating points run, retries included
         self.chosen = {}  # (arc key, edge): the side state that its delay table is taken in
         self.scans = {}  # delays of each side state where there was a choice
         self.relaxed = {}  # relaxed delays of constraint points, by arc, output level, edge and slew
@@ -618,20 +641,112 @@ class Bench:
         return found
 
     def leakage(self):
+        """Leakage (pW) of every state, from the supply currents at its idle operating point."""
         found = []
         for state in self.cell.states():
-            levels, edges, ready = self.reach(state)
-            # Floating storage nodes creep for tens of ns after the last edge, so the supply current is read at 200 ns.
-            stop = ready + LEAKAGE_SETTLE
-            point = self.trial("leakage.ctl", "l", levels, edges, self.header["templates"]["delay_template_7x7"]["indices"][1][0] * FF,
-                               stop - LEAKAGE_SETTLE / 10, stop, accuracy="leakage")
-            try:
-                value = leakage_picowatts(point["current"], point["final"] / self.vdd, state["out"], self.vdd)
-            except ValueError as error:
-                self.fail(f"leakage in {state}: {error}", point)
-            found.append({"when": self.when(state, None), "value": value})
+            found.append({"when": self.when(state, None), "value": self.idle(state)})
         self.leakage_power = sum(state["value"] for state in found) / len(found) * 1e-12
         return found
+
+    # IDLE OPERATING POINTS
+
+    def idle(self, state, seeds=None):
+        """Leakage (pW) of state at its idle operating point, which is kept in self.idle_points.
+
+        A priming transient stores the state, and every node voltage at its end seeds an operating point with the
+        inputs held (seeds, a node file, replaces the priming). The first operating point also ties the output and the
+        storage nets to the rails that the evaluator gives for the state, through HOLDER ohm each. Its holders may
+        carry no more than the leakage itself, because a state that the cell does not hold makes them fight its
+        drivers with microamperes. A second operating point, seeded with the first's solution and taken with the
+        options that the first converged with, ties nothing, and it stands where it converges with the output and the storage nets within 10 % of VDD of those rails. Where it
+        does not, the tied one stands: Newton's steps through BSIM-CMG at -40 C jumped to the other state from every
+        seed tried (DFFHQNx1 with CLK high, D low and QN high at tt 0.70 V), while a transient held QN at 0.70 V for
+        1 ms.
+        """
+        when = self.when(state, None)
+        name = "idle_" + "_".join(word.strip().replace("!", "n") for word in when.split("&"))
+        if seeds is None:
+            levels, edges, ready = self.reach(state)
+            seeds = self.run_folder / f"{name}.prime"
+            self.trial("prime.ctl", "p", levels, edges, self.smallest_load, ready - self.settle(), ready,
+                       accuracy="coarse", nodes=seeds.name)
+        expected = {self.cell.output: state["out"], **self.cell.storage_levels(state)}
+        found, failures = {}, []
+        for kind, start, tied in (("tied", seeds, expected), ("free", None, None)):
+            # The free point is tried with the options that the tied one converged with, seeded both ways.
+            tries = list(enumerate(IDLE_TRIES, 1)) if kind == "tied" else \
+                [(number, setting) for number, setting in enumerate(IDLE_TRIES, 1) if setting[0] == found["tied"][5]]
+            for attempt, (options, bare) in tries:
+                try:
+                    currents, levels, volts, solution = self.operating_point(
+                        f"{name}_{kind}", state, start or found["tied"][1], options, bare, tied)
+                except ValueError as error:
+                    self.fail(f"the {kind} operating point of {when}: {error}")
+                except SimulationError as error:
+                    failures.append(str(error))
+                    continue
+                try:
+                    leakage = idle_leakage({key: value for key, value in currents.items() if key in levels}, levels, self.vdd)
+                except ValueError as error:
+                    failures.append(f"{error}; deck {self.run_folder / name}_{kind}.sp")
+                    continue
+                shares = {net: value / self.vdd for net, value in zip(expected, volts)}
+                problems = state_problems(shares, expected) + holder_problems(currents, leakage[2])
+                if problems:
+                    failures.append(f"it holds another state ({'; '.join(problems)}); deck {self.run_folder / name}_{kind}.sp")
+                    continue
+                found[kind] = (volts, solution, attempt, shares, leakage, options)
+                break
+            if "tied" not in found:
+                self.fail(f"the operating point of {when} does not hold its state with any of {len(IDLE_TRIES)} "
+                          f"settings; with the first: {failures[0]}; with the last ({IDLE_TRIES[-1][0]}): "
+                          f"{failures[-1]}; seeds {seeds}")
+        kind = "free" if "free" in found else "tied"
+        _, solution, attempt, shares, (value, delivered, returned), _ = found[kind]
+        try:
+            self.idle_points[when] = read_nodes(solution)
+        except ValueError as error:
+            self.fail(f"the operating point of {when}: {error}")
+        self.operating_points.append({"when": when, "kind": kind, "attempt": attempt, "delivered_pA": delivered / 1e-12,
+                                      "returned_pA": returned / 1e-12, "shares": shares})
+        return value
+
+    def operating_point(self, name, state, seeds, options, bare, held=None):
+        """(currents, levels, volts, solution file) of one operating point of state with the inputs held, seeded from
+        the node file seeds (with bare, not the nodes that resistors join to a source); held maps nets to the rails
+        that they are tied to through HOLDER ohm, or is None.
+
+        currents holds each source's and holder's current in ngspice's sign (into the source, or from the net into
+        the rail), levels the sources' rails (0 or 1), and volts the output and each storage net in the cell's order.
+        A missing or garbled node file raises ValueError, and ngspice's failure SimulationError.
+        """
+        nodes = read_nodes(seeds)
+        tied = {"vdd", "vss", *(pin.lower() for pin in self.cell.inputs), *self.tied} if bare else set()
+        (self.run_folder / f"{name}.nodeset").write_text(
+            "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in nodes.items() if node not in tied))
+        levels = {"vvdd": 1, "vvss": 0, **{f"v{pin.lower()}": state[pin] for pin in self.cell.inputs}}
+        holders = [(f"xdut.{net.lower()}" if net != self.cell.output else net.lower(), level)
+                   for net, level in (held or {}).items()]
+        vectors = {source: f"i({source})" for source in levels}
+        vectors.update({f"rhold{number}": f"@rhold{number}[i]" for number in range(1, len(holders) + 1)})
+        nets = [self.cell.output, *self.cell.storage]
+        vectors.update({f"net{number}": f"v({net.lower() if net == self.cell.output else 'xdut.' + net.lower()})"
+                        for number, net in enumerate(nets)})
+        deck = self.run_folder / f"{name}.sp"
+        deck.write_text(self.templates.get_template("idle.sp").render(
+            cell=self.cell.name, condition=self.condition.name, state=self.when(state, None),
+            models=kit.path(kit.MODELS[self.condition.process]), netlist=self.dc_netlist, seeds=f"{name}.nodeset",
+            temp=self.condition.temp, options=options, vdd=self.vdd, ports=self.ports, holder=HOLDER,
+            holders=[(net, "VDD" if level else "VSS") for net, level in holders],
+            inputs={pin: f"{state[pin] * self.vdd:.6g}" for pin in self.cell.inputs}))
+        solution = self.run_folder / f"{name}.op"
+        solution.unlink(missing_ok=True)
+        text = self.templates.get_template("idle.ctl").render(deck=deck.name, vectors=vectors, tag="o", solution=solution.name)
+        self.idle_runs += 1
+        output = self.session.send([line for line in text.split("\n") if line.strip()])
+        found = measures(output, [f"o_{key}" for key in vectors])
+        return ({source: found[f"o_{source}"] for source in vectors if not source.startswith("net")}, levels,
+                [found[f"o_net{number}"] for number in range(len(nets))], solution)
 
     def passive_energy(self, pin, state, slew):
         """Internal energy (fJ) of pin's edge in state, which must leave the output where it is."""
@@ -723,15 +838,57 @@ def passive_key(pin, when):
     return "/".join((pin, "", "passive", when))
 
 
-def leakage_picowatts(current, final, level, vdd):
-    """Leakage power, pW, from the supply source's current (negative while it delivers) after the state has settled."""
-    if not math.isfinite(current) or not math.isfinite(final):
-        raise ValueError(f"the current ({current}) or the output ({final} of VDD) was not measured")
-    if current > 0:
-        raise ValueError(f"the supply takes current back ({current:.3g} A), so the state has not settled")
-    if not rules.settled(final, level):
-        raise ValueError(f"the output sits at {final:.3f} of VDD, not at its rail {level}")
-    return -current * vdd / 1e-12
+def read_nodes(path):
+    """{node: volts} from a node file that ngspice's wrnodev wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"node file {path} is missing")
+    nodes = {}
+    for line in path.read_text().split("\n"):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        try:
+            nodes[match[1]] = float(match[2])
+        except (TypeError, ValueError):
+            raise ValueError(f"node file {path}: cannot read {line.strip()!r}") from None
+        if not math.isfinite(nodes[match[1]]):
+            raise ValueError(f"node file {path}: {line.strip()!r} is no voltage")
+    if not nodes:
+        raise ValueError(f"node file {path} holds no node")
+    return nodes
+
+
+def idle_leakage(currents, levels, vdd):
+    """(leakage in pW, current out of the sources at VDD, current back into those at 0 V, both in A) at an operating
+    point, from each source's current (ngspice's sign: negative while it delivers) and level {source: 0 or 1}.
+
+    The leakage is VDD times the current back, and the current out must agree with it within CLOSURE.
+    """
+    if set(currents) != set(levels) or not all(isinstance(value, float) and math.isfinite(value) for value in currents.values()):
+        raise ValueError(f"the currents {currents} do not give every source {sorted(levels)} a number")
+    delivered = -sum(current for source, current in currents.items() if levels[source])
+    returned = sum(current for source, current in currents.items() if not levels[source])
+    if delivered <= 0 or returned <= 0:
+        raise ValueError(f"{delivered:.4g} A leave the sources at VDD and {returned:.4g} A return, so no leakage flows")
+    if abs(delivered - returned) > CLOSURE * returned:
+        raise ValueError(f"{delivered:.4g} A leave the sources at VDD but {returned:.4g} A return, which is more than "
+                         f"{100 * CLOSURE:.0f} % apart")
+    return vdd * returned / 1e-12, delivered, returned
+
+
+def holder_problems(currents, leakage):
+    """Holders (rhold...) that carry more than the leakage current (A): they fight the cell's drivers."""
+    return [f"{name} carries {abs(current):.3g} A, more than the {leakage:.3g} A of leakage"
+            for name, current in currents.items() if name.startswith("rhold") and abs(current) > leakage]
+
+
+def state_problems(shares, expected):
+    """Nets that are not within 10 % of VDD of the rail that the state needs; shares and expected by net."""
+    if set(shares) != set(expected):
+        raise ValueError(f"the nets measured {sorted(shares)} are not those of the state {sorted(expected)}")
+    return [f"{net} at {100 * shares[net]:.1f} % of VDD where it must be at {expected[net]}"
+            for net in expected if not rules.settled(shares[net], expected[net])]
 
 
 def pin_capacitance(samples):
@@ -758,7 +915,7 @@ def cache_key(bench, cell_entry, grid=None):
     digest = hashlib.sha256(bench.deck_text.encode())
     digest.update(json.dumps(grid or {}, sort_keys=True).encode())
     for path in (kit.path(kit.MODELS[bench.condition.process]), kit.path(kit.OSDI),
-                 bench.netlist):
+                 bench.netlist, bench.dc_netlist):
         digest.update(hashlib.sha256(path.read_bytes()).digest())
     digest.update(json.dumps(cell_entry, sort_keys=True, default=str).encode())
     digest.update(json.dumps(bench.header, sort_keys=True).encode())
@@ -889,7 +1046,10 @@ def run(cell, condition, header, build, known=None, part=None):
                   "grown_transients": bench.session.transients if known else 0,
                   "retries": earlier["retries"] + bench.retries, "peak_kilobytes": max(peak, earlier["peak_kilobytes"]),
                   "probe": {"clock_low": probe[0], "clock_high": probe[1]}, "side_scans": bench.scans or (known or {}).get("side_scans", {}),
-                  "pins": pins, "timing": timing, "power": power, "leakage": leakage}
+                  "pins": pins, "timing": timing, "power": power, "leakage": leakage,
+                  "operating_points": bench.operating_points or (known or {}).get("operating_points", []),
+                  "idle_runs": earlier.get("idle_runs", 0) + bench.idle_runs,
+                  "idle": bench.idle_points or (known or {}).get("idle", {})}
         tables["ngspice_seconds"] = round(earlier["ngspice_seconds"] + cpu, 2)
         tables["python_seconds"] = round(earlier["python_seconds"] + seconds, 2)
         cached.parent.mkdir(parents=True, exist_ok=True)

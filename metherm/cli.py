@@ -121,6 +121,58 @@ def probe_command(arguments):
     return min(status, 1)
 
 
+def _idle(job):
+    from . import characterise
+
+    name, condition_name, build = job
+    try:
+        cell, = cellmodel.load("cells.toml", [name])
+        header = json.loads(Path(build, "kit", "header.json").read_text())
+        bench = characterise.Bench(cell, conditions.parse(condition_name), header, Path(build, "kit"),
+                                   Path(build, "idle", name, condition_name))
+        bench.start()
+        try:
+            leakage = bench.leakage()
+            cost = f"{bench.session.transients} transients, {bench.idle_runs} operating points, " \
+                   f"{bench.session.cpu_seconds():.1f} ngspice core-s"
+        finally:
+            bench.close()
+        return name, condition_name, idle_rows(cell, bench.operating_points, leakage), cost, None
+    except Exception as error:  # every failure is reported and fails the run
+        return name, condition_name, None, None, f"{type(error).__name__}: {error}"
+
+
+def idle_rows(cell, operating_points, leakage):
+    """Markdown rows of each state's idle operating point: whether the free or the tied solution stands and the try
+    it converged on, the output and storage nets in percent of VDD, the currents out of and back into the sources,
+    and the leakage."""
+    rows = []
+    for point, state in zip(operating_points, leakage):
+        nets = ", ".join(f"{net} {100 * share:.1f}" for net, share in point["shares"].items())
+        rows.append(f"| {state['when']} | {point['kind']}, {point['attempt']} | {nets} | {point['delivered_pA']:.4g} | "
+                    f"{point['returned_pA']:.4g} | {state['value']:.4g} |")
+    return rows
+
+
+def idle_command(arguments):
+    from . import characterise
+
+    jobs, workers = cell_jobs(arguments)
+    status = 0
+    print(f"# Idle operating points\n\nWritten by `bin/metherm idle`. Run of {datetime.date.today().isoformat()}: `bin/metherm idle --conditions {' '.join(arguments.conditions)}` "
+          f"with {workers} workers, measurement code hash {characterise.method_hash()[:12]}.\n", flush=True)
+    with multiprocessing.Pool(workers) as pool:
+        for name, condition, rows, cost, error in pool.imap_unordered(_idle, jobs):
+            if error:
+                print(f"FAILED idle operating points of {name} at {condition}: {error}\n", flush=True)
+                status = 1
+                continue
+            print(f"### {name} at {condition}\n\n{cost}\n\n| state | solution, try | output and storage nets, % of VDD | out of VDD, pA "
+                  f"| back to 0 V, pA | leakage, pW |\n|---|---|---|---|---|---|", flush=True)
+            print("\n".join(rows) + "\n", flush=True)
+    return status
+
+
 def _check(job):
     from . import checks
 
@@ -245,7 +297,8 @@ def main(argv=None):
     pending_parser = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
     pending_parser.set_defaults(function=pending_command)
     pending_parser.add_argument("file", nargs="?", default="signoff/pending")
-    for name, function in (("kit", kit_command), ("probe", probe_command), ("characterise", characterise_command),
+    for name, function in (("kit", kit_command), ("probe", probe_command), ("idle", idle_command),
+                           ("characterise", characterise_command),
                            ("check", check_command),
                            ("liberty", liberty_command), ("merge", merge_command)):
         command = commands.add_parser(name)
@@ -255,7 +308,7 @@ def main(argv=None):
             command.add_argument("--conditions", nargs="+", required=True)
         else:
             command.add_argument("--kit", default="asap7")
-        if name in ("probe", "characterise", "check"):
+        if name in ("probe", "idle", "characterise", "check"):
             command.add_argument("--jobs", type=int, default=0)
         if name == "check":
             command.add_argument("--every", action="store_true", help="every interval in both axes (release run)")

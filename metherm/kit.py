@@ -14,6 +14,11 @@ LEF = "$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 THRESHOLDS = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper") for edge in ("rise", "fall"))
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+# The operating point of a held state is taken on a copy of the netlist whose parasitic resistors are at least this
+# (ohm). The kit's go down to 0.03 ohm, and against leakage paths of 1e-11 S that spread leaves the currents of the DC
+# solution a few pA from closing: DHLx1 at tt 0.55 V -40 C gave 21.19 pA out of the sources at VDD against 17.66 pA back
+# into those at 0 V. With 1 ohm the two agree within 0.3 %, and a leakage current of 100 nA would drop 0.1 uV across it.
+DC_RESISTANCE_FLOOR = 1.0
 
 
 class KitError(Exception):
@@ -73,6 +78,18 @@ def for_osdi(card):
     return "N" + card
 
 
+def for_dc(card):
+    """A resistor card with its value raised to DC_RESISTANCE_FLOOR; other cards as they are."""
+    match = re.match(r"([Rr]\S*\s+\S+\s+\S+\s+)(\S+)(.*)", card)
+    if not match:
+        return card
+    try:
+        value = float(match[2])
+    except ValueError:
+        raise KitError(f"resistor card {card!r} has no plain value") from None
+    return card if value >= DC_RESISTANCE_FLOOR else f"{match[1]}{DC_RESISTANCE_FLOOR:g}{match[3]}"
+
+
 def cut(text, cell):
     """The cell's .subckt and every subcircuit that it calls, prepared for ngspice."""
     parts = subcircuits(text)
@@ -92,6 +109,50 @@ def cut(text, cell):
                 wanted.append(words[-1].lower())
     cards = [for_osdi(card) for name in reversed(order) for card in parts[name]]
     return "\n".join(cards) + "\n"
+
+
+def tied_nodes(text, cell, instance, driven):
+    """Nodes of the cell, named as ngspice names them under instance (xdut.n_m0_g, xdut.x_pm_cell%clk.25), that
+    resistors alone join to one of the driven ports (the supplies and the inputs)."""
+    parts = subcircuits(text)
+    if cell.lower() not in parts:
+        raise KitError(f"cell {cell} is not in the kit netlist")
+    parent = {}
+
+    def find(node):
+        while parent.setdefault(node, node) != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def walk(name, prefix, mapping):
+        cards = parts[name]
+
+        def flat(node):
+            node = node.lower()
+            return mapping[node] if node in mapping else f"{prefix}.{node}"
+
+        for card in cards[1:-1]:
+            words = [word for word in card.split() if "=" not in word and not word.startswith("$")]
+            if card[0] in "Rr":
+                parent[find(flat(words[1]))] = find(flat(words[2]))
+            elif card[0] in "Xx":
+                called = words[-1].lower()
+                if called not in parts:
+                    raise KitError(f"{cell} calls subcircuit {called}, which the kit netlist does not define")
+                ports_of = [word.lower() for word in parts[called][0].split()[2:]]
+                nodes = [flat(word) for word in words[1:-1]]
+                if len(nodes) != len(ports_of):
+                    raise KitError(f"{card.split()[0]} gives {len(nodes)} nodes to {called}, which has {len(ports_of)}")
+                walk(called, f"{prefix}.{words[0].lower()}", dict(zip(ports_of, nodes)))
+            else:
+                for word in words[1:]:
+                    find(flat(word))
+
+    top = [word.lower() for word in parts[cell.lower()][0].split()[2:]]
+    walk(cell.lower(), instance.lower(), {port: port for port in top})
+    roots = {find(port.lower()) for port in driven}
+    return {node for node in parent if find(node) in roots and node not in {port.lower() for port in top}}
 
 
 def ports(text, cell):
@@ -192,7 +253,10 @@ def prepare(folder, cells):
         fcntl.flock(lock, fcntl.LOCK_EX)
         views = json.loads(listing.read_text()) if listing.exists() else {}
         for cell in cells:
-            replace(folder / f"{cell}.sp", f"* {cell} cut from the kit netlist for ngspice with OSDI\n" + cut(text, cell))
+            netlist = cut(text, cell)
+            replace(folder / f"{cell}.sp", f"* {cell} cut from the kit netlist for ngspice with OSDI\n" + netlist)
+            replace(folder / f"{cell}.dc.sp", f"* {cell} for operating points, parasitic resistors at least "
+                    f"{DC_RESISTANCE_FLOOR:g} ohm\n" + "\n".join(map(for_dc, netlist.split("\n"))))
             views[cell] = {"ports": ports(text, cell), "area": area(lef, cell)}
         replace(listing, json.dumps(views, indent=1) + "\n")
         header = read_header(path(HEADER_LIBERTY))

@@ -57,17 +57,6 @@ def test_pin_capacitance_refuses_a_missing_edge_or_a_bad_value():
         characterise.pin_capacitance([("rise_capacitance", math.nan), ("fall_capacitance", 0.46)])
 
 
-def test_leakage_from_the_supply_current():
-    assert characterise.leakage_picowatts(-2e-10, 0.0, 0, 0.7) == pytest.approx(140.0)  # 0.2 nA at 0.7 V
-    assert characterise.leakage_picowatts(-2e-10, 0.95, 1, 0.7) == pytest.approx(140.0)
-    with pytest.raises(ValueError, match="takes current back"):
-        characterise.leakage_picowatts(1e-12, 0.0, 0, 0.7)
-    with pytest.raises(ValueError, match="not at its rail"):
-        characterise.leakage_picowatts(-2e-10, 0.11, 0, 0.7)
-    with pytest.raises(ValueError, match="not measured"):
-        characterise.leakage_picowatts(math.nan, 0.0, 0, 0.7)
-
-
 def test_ngspice_error_fails_the_session(tmp_path):
     with Session(tmp_path / "run", "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.end\n") as session:
         with pytest.raises(SimulationError, match="no such command"):
@@ -94,13 +83,13 @@ def test_collapsed_transient_is_rerun_then_fails(kit_folder, header, in_root, tm
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
     bench.session = Collapsing(2)
-    point = bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine")
-    assert point["current"] == 1e-12 and bench.retries == 2
+    point = bench.trial("capacitance.ctl", "q", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine", pin="D")
+    assert point["charge"] == 1e-12 and bench.retries == 2
     options = [commands[0] for commands in bench.session.sent if commands[0].startswith("option")]
     assert options[0] == "option trtol=1.0 abstol=1e-10"
     # the fifth attempt brings the supply up over twice the time, and the inputs that start high with it
     bench.session = Collapsing(4)
-    bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine")
+    bench.trial("capacitance.ctl", "q", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine", pin="D")
     ramps = [[command for command in commands if command.startswith(("alter @vvdd", "alter @vclk"))]
              for commands in bench.session.sent if any(command.startswith("tran ") for command in commands)]
     rise, doubled = f"{bench.rise:.15g}", f"{round(bench.rise / 1e-12 * 2, 3) * 1e-12:.15g}"
@@ -108,15 +97,15 @@ def test_collapsed_transient_is_rerun_then_fails(kit_folder, header, in_root, tm
     assert ramps[4] == [f"alter @vvdd[pwl] = [ 0 0 {doubled} 0.7 ]", f"alter @vclk[pwl] = [ 0 0 {doubled} 0.7 ]"]
     bench.session = Collapsing(len(characterise.RETRIES) + 1)
     with pytest.raises(SimulationError, match="Timestep too small"):
-        bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine")
+        bench.trial("capacitance.ctl", "q", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine", pin="D")
 
 
 def test_singular_matrix_is_rerun_and_other_errors_are_not(kit_folder, header, in_root, tmp_path):
     cell, = cells.load("cells.toml", ["DLLx1_ASAP7_75t_R"])
     bench = characterise.Bench(cell, conditions.parse("ss_0p50v_m40c"), header, kit_folder, tmp_path / "run")
     bench.session = Collapsing(1, "Warning: singular matrix:  check node n.xdut.nm13#t")
-    assert bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9)["current"] == 1e-12
+    assert bench.trial("capacitance.ctl", "q", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, pin="D")["charge"] == 1e-12
     assert bench.retries == 1
     bench.session = Collapsing(1, "Unable to open deck.sp")
     with pytest.raises(SimulationError, match="Unable to open"):
-        bench.trial("leakage.ctl", "l", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9)
+        bench.trial("capacitance.ctl", "q", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, pin="D")

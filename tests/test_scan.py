@@ -111,25 +111,6 @@ def test_the_faster_search_agrees_with_bisection_on_a_real_table(in_root, kit_fo
     assert spent["points"] == 9 and spent["transients"] / spent["points"] < 9
 
 
-# LEAKAGE TOLERANCE
-
-def test_leakage_at_the_session_tolerance_against_1_pa(in_root, kit_folder, header, tmp_path, monkeypatch):
-    """DHLx1 in each of its six states: leakage with abstol 0.1 nA against the same trials at ngspice's 1 pA."""
-    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
-    found = {}
-    for abstol in (characterise.ACCURACY["leakage"][1], 1e-12):
-        monkeypatch.setitem(characterise.ACCURACY, "leakage", (characterise.ACCURACY["leakage"][0], abstol))
-        bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / f"run{abstol:g}")
-        bench.start()
-        try:
-            found[abstol] = [state["value"] for state in bench.leakage()]
-        finally:
-            bench.close()
-    coarse, fine = found.values()
-    assert len(coarse) == 6 and all(value == pytest.approx(reference, rel=0.01) for value, reference in zip(coarse, fine))
-    assert max(fine) > 1.1 * min(fine)  # the states differ, so a shuffled list would fail above
-
-
 # A RULE THAT IS NOT MONOTONIC NEAR ITS LIMIT
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at slow clock edges DHLx1's D-Q pushout hovers within 1 % of its "

@@ -1,0 +1,3 @@
+{% include "_stimulus.ctl" %}
+wrnodev {{ nodes }}
+destroy all

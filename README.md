@@ -14,7 +14,7 @@ Both commands set everything up on a fresh machine that has the tools below. `.c
 | tool | use |
 |---|---|
 | ngspice with OSDI | every simulation; one thread a session (`set num_threads=1`) |
-| `signoff` | the project's sign-off, installed on the machine; `signoff run signoff/metherm.toml` judges the four cells at tt_0p70v_25c and `signoff run signoff/metherm-box.toml` DHLx1 at tt_0p55v_m40c with the planted fault, and only a last line of SIGNOFF PASS is signed off |
+| `signoff` | the project's sign-off, installed on the machine; `signoff run signoff/metherm.toml` judges the four cells at tt_0p70v_25c and `signoff run signoff/metherm-box.toml` DHLx1 at tt_0p55v_m40c with the planted fault (its decks take ngspice's DC iteration limit from the `[spice] options` of that file), and only a last line of SIGNOFF PASS is signed off |
 | OpenSTA (`sta`), Yosys | read by signoff; later the chains and the mapping test |
 | Python 3.11 | metherm itself, with the packages of requirements.txt in .venv |
 
@@ -28,6 +28,7 @@ Each stage reads the files of the stage before it.
 |---|---|---|
 | kit | `bin/metherm kit` | build/kit: each cell cut from the kit netlist with its PM_ subcircuits, MOS lines renamed to N and W= dropped for OSDI; cells.json with ports and LEF area; header.json from the kit's SEQ RVT TT Liberty header |
 | probe | `bin/metherm probe` | nothing; prints each cell's output swing with the clock held at each level, and fails for a cell whose description disagrees (characterise runs the same probe first) |
+| idle | `bin/metherm idle` | build/idle; prints each state's idle operating point as a Markdown table: the solution that stands, the output and storage nets, the supply currents and the leakage (characterise takes the same points) |
 | characterise | `bin/metherm characterise` | build/tables/CELL/COND.json, joined from the parts of each cell and condition: a base session (probe, leakage, delay arcs, pin capacitance, passive power) and one session for each setup, hold or pulse-width arc, run side by side and each cached in build/cache by a hash of the deck, the netlist, the models, the measurement code and the cell's grid |
 | check | `bin/metherm check` | build/checks/COND/CELL.json with the verdict of the own checks (below), build/checks/COND/report.md, and build/grid/CELL.json for a table that had to grow |
 | liberty | `bin/metherm liberty` | build/lib/COND/CELL.lib, one whole library per cell that passed its checks on the tables now built, with values to 5 significant digits, a tab a level, and a template group of the cell's own for each grown index grid, so that SDFHx1 with every state and one added point an axis stays under 50 KB (design review V4) |
@@ -63,7 +64,7 @@ Before any trial, the cell probe holds the clock low in one transient and high i
 | sweep.ctl | one input's edges away from a state and back, at each slew in turn, where both leave the output alone | passive rise_power and fall_power per state, one transient a table pair |
 | energy.ctl | one input edge that leaves the output alone, where the other edge does not (a flop's capturing clock edge), and in the own checks | passive rise_power or fall_power per state |
 | capacitance.ctl | an input edge at 20 ps in every state, over 40 ps, or until the output has settled where it follows the pin (a transparent latch's D, a flop's CLK) | rise_capacitance, fall_capacitance (largest over states) |
-| leakage.ctl | each state, held 200 ns, at abstol 0.1 nA (design review V1) | leakage_power per state, cell_leakage_power (mean) |
+| prime.ctl, idle.sp, idle.ctl | each state primed by a transient, then two operating points with the inputs held (see Leakage) | leakage_power per state, cell_leakage_power (mean) |
 
 Internal energy is the supply's energy over the window, less the cell's mean leakage over the window and, for a rising output, the load's energy. A passive edge is taken after a fast toggle of its pin away from the state and back, unless that toggle would move the output, because a pin that has not moved since power-up leaves internal nodes where the supply ramp put them (design review V2). A sweep of DFFHQNx1's D agreed with single trials within 0.4 %, and tests/test_scan.py holds a sweep of SDFHx1's SE to single trials within 2 % or 0.002 fJ. The load's charge is its current integrated over the same time points as the supply's, not C times V(final). At a 46 fF load the internal energy is about 0.57 fJ of 23 fJ drawn, and the supply integral at the trial's step limit (a fiftieth of the window, 34 ps there) is 0.15 % short, so C times V(final) left 0.035 fJ of integration error in the difference. The two integrals share that error, so their difference does not carry it.
 
@@ -79,6 +80,20 @@ Setup and hold are searched on the separation between the 50 % points of the dat
 min_pulse_width is written on CLK, in the kit's mpw_constraint_template, for every pulse level that changes what the cell stores in some state that its when allows: both pulses of a flop (rise_constraint for a high pulse, fall_constraint for a low one) and the enable pulse of a latch. A pulse out of a latch's enable stores nothing, so no width of it fails (design review U4). The whens name the value that the pulse stores (D and !D, and for SDFHx1 "(SE&SI)|(!SE&D)" and its complement). The cell first holds the other value, and the pulse must store it. The width runs between the pulse's 50 % points. A pulse narrower than its own ramps is a runt, whose two ramps meet where they cross, so at a 320 ps slew the flop's 92 ps high pulse peaks at 62 % of VDD. The search is that of setup and hold, on the output's excursion, from 0.5 to 200 ps for the first slew, and a width below 0.5 ps is never tried.
 
 A trial that fails is never given a default. A missing or non-finite measure, a bracket that does not hold, or an ngspice error stops the cell and condition, prints the deck and the command log, and the run exits non-zero. BSIM-CMG through OSDI now and then collapses ngspice's time step on a slow ramp, and at -40 C also while the supply comes up. Such a transient is run again with the other truncation setting, then with a quarter of the step limit, then with the supply ramp twice and half as long (the inputs that start high with it), and the count of retries is printed.
+
+## Leakage
+
+Leakage is taken at the idle operating point of each state, the DC solution that a cell reaches after sitting in it. A transient is no substitute at -40 C: in DHLx1 at tt_0p55v_m40c with CLK high and D low the supply current is still falling after 1 us, and the 200 ns window of the run before wrote 18.96 pW where the operating point gives 9.83 pW.
+
+- The priming transient stores the state, as for any trial, and ngspice's wrnodev writes every node voltage at its end.
+- A first operating point, with the inputs held, is seeded with those voltages (nodesets) and ties the output and the storage nets of cells.toml to the rails that the evaluator gives for the state, through 10 kohm each. Its ties may carry no more than the leakage current, since a state that the cell does not hold makes them fight its drivers with microamperes.
+- A second operating point, seeded with the first one's solution and taken with the options that the first converged with, ties nothing. It stands where it converges with the output and every storage net within 10 % of VDD of their rails. Where it does not, the tied one stands, and `bin/metherm idle` says which.
+- Leakage is VDD times the current back into the sources at 0 V (VSS and the inputs held low). The current out of those at VDD must agree with it within 10 %.
+- The solution of every state is kept with the tables (`idle`), for trials that start from the idle state.
+
+Each operating point is taken on build/kit/CELL.dc.sp, a copy of the netlist whose parasitic resistors are raised to at least 1 ohm. The kit's go down to 0.03 ohm, and with them the currents of a DC solution fail to close by pA: DHLx1 at tt_0p55v_m40c gave 21.19 pA out of the sources at VDD against 17.66 pA back. With 1 ohm the two agree within 0.3 %, and the drop across such a resistor is under a microvolt.
+
+Newton through BSIM-CMG at -40 C is fragile. From the priming's voltages alone, DFFHQNx1 with CLK high, D low and QN high at tt_0p70v_m40c converged with QN at 0 V from every seed tried, while a transient held QN at 0.70 V for 1 ms, so the tied point comes first. Operating points take ngspice's Sparse solver, because with KLU, which the transients take, a state of every cell at ss_0p70v_m40c stopped on a singular matrix, tied or not. Each point is tried with ngspice's DC iteration limit (itl1) at 2000, then with looser node and current tolerances (vntol 1e-5 and abstol 1e-9, then vntol 1e-4), then with 20000 iterations and 100 gmin and source steps, and each setting with every node seeded and with the nodes that resistors join to a source left out. A state that holds with none of the eight fails the cell and condition with ngspice's message.
 
 ## Own checks
 
@@ -96,7 +111,7 @@ An unseen point is compared with the table's bilinear interpolation on its own i
 
 A table that misses at an unseen point gains the point's slew and load as index values on the grid of its arc (build/grid/CELL.json, shared by every condition of the cell). The kit's points stay, only the new entries are simulated, and the checks run again. After two such rounds a cell that still misses, or that misses the plus-and-minus 2 ps runs or the second simulation, is left out. `bin/metherm liberty` then writes no file for it, and `bin/metherm check` fails until signoff/pending lists it as `metherm:liberty:CELL/CONDITION/present` with its measured error. An accuracy check never stands on that list as a row of its own. `bin/metherm pending`, which prints the list at the end of `make check`, fails when a row names one (signoff's arcs or reference, unseen points, held-out conditions, whole paths, kit median). The one exception is a row of signoff's own arcs or reference check whose reason starts with `tool:`, where signoff itself cannot run the check and an own check stands in and fails CI when missed.
 
-signoff's arcs check cannot run at tt_0p55v_m40c. Its decks start from the DC operating point with the full supply, which does not converge for DHLx1 at -40 C, the failure that made our own sessions ramp the supply. The arcs item of signoff/metherm-box.toml therefore stands in signoff/pending as a `tool:` row, so that configuration ends in SIGNOFF OPEN, not PASS. The own checks at tt_0p55v_m40c stand in for it, together with a deck written apart from the bench for D-Q rise and fall and CLK-Q rise of DHLx1 at 20 ps and 5.76 fF (tests/test_startup.py, 5 % or 2 ps). In a copy of signoff's first arcs deck for DHLx1 there, a shunt of 1e13 ohm from every node to ground (ngspice's rshunt) let the operating point converge, and 1e14 ohm did not. Such a shunt draws 0.055 pA a node at 0.55 V, where the cell leaks about 26 pA in all, and it moves the stack nodes whose state shifts the latch's delays (design review U5), so it was not configured.
+signoff's arcs decks start from the DC operating point with the full supply. At tt_0p55v_m40c that needs more than ngspice's default of 100 Newton iterations, so signoff/metherm-box.toml sets `options = "itl1=2000"` under `[spice]`, and its arcs check runs every item there. Before, the arcs item stood in signoff/pending as a `tool:` row, and that row did not hold: the key had not been tried.
 
 ## Cells
 

@@ -3,7 +3,7 @@
 .include "{{ netlist }}"
 .include "{{ seeds }}"
 .temp {{ temp }}
-.option sparse reltol=1e-3 {{ options }}
+.option sparse {{ options }}
 
 vvdd VDD 0 {{ vdd }}
 vvss VSS 0 0

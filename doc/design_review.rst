@@ -302,7 +302,7 @@ the leakage and constraint-history changes, and X1 to X5 from the runs that took
        of VDD of those rails. A state that holds with no setting fails the cell and condition with ngspice's message.
      - ``tests/test_idle.py``: a seed at the wrong rail, a storage net described at the wrong rail, a missing and a
        garbled node file. The operating points of every cell at tt_0p70v_m40c, ss_0p50v_m40c and ss_0p70v_m40c are in
-       ``reports/idle_operating_points.md``; at ss_0p70v_m40c they do not converge (X5).
+       ``reports/idle_operating_points.md``, where every state holds its state.
    * - X1
      - signoff/pending held the arcs check of the box as a ``tool:`` row, saying signoff's decks cannot start at
        tt_0p55v_m40c. They can: signoff takes ngspice options from the configuration, and with itl1=2000 its arcs check
@@ -335,16 +335,17 @@ the leakage and constraint-history changes, and X1 to X5 from the runs that took
      - high
      - A first operating point ties the output and the storage nets to their rails through 10 kohm, and its ties may
        carry no more than the leakage current. A second one, seeded from the first's solution, ties nothing and stands
-       where it converges in the state; otherwise the tied one stands. Eight settings of iteration limit, tolerances
+       where it converges in the state; otherwise the tied one stands. Ten settings of iteration limit, tolerances
        and seeding are tried.
      - ``tests/test_idle.py::test_a_storage_net_described_at_the_wrong_rail_fails_the_cell`` (the ties fight);
        ``tests/test_idle.py::test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check``.
    * - X5
-     - At ss_0p70v_m40c no setting gives an operating point for DHLx1 (CLK & D & Q), DLLx1 (!CLK & D & Q), DFFHQNx1
-       (!CLK & D & !QN) and SDFHx1: ngspice reports a singular matrix and gmin and source stepping fail, tied or not.
+     - At ss_0p70v_m40c no setting gave an operating point for DHLx1 (CLK & D & Q), DLLx1 (!CLK & D & Q), DFFHQNx1
+       (!CLK & D & !QN) and SDFHx1, tied or not: KLU stopped on a singular matrix and gmin and source stepping failed.
        A shunt of 1e13 ohm from every node to ground (rshunt) let the tied point of DHLx1 converge, but the free one
-       from its solution did not, and the shunts carry 7.4 pA of the 39 pA drawn.
-     - medium
-     - None yet. The cells fail at that condition with ngspice's message, and the grid does not rely on the operating
-       point there; the row stands in ``signoff/pending``.
-     - ``reports/idle_operating_points.md``.
+       from its solution did not, and the shunts carried 7.4 pA of the 39 pA drawn.
+     - high
+     - Operating points take ngspice's Sparse solver, with which the same decks converge. A setting at reltol 1e-2
+       was added for SDFHx1 with CLK, D and SI high and QN high at tt_0p70v_m40c, which converged with no other.
+     - ``reports/idle_operating_points.md``: every state of the four cells at tt_0p70v_m40c, ss_0p50v_m40c,
+       ss_0p70v_m40c, tt_0p55v_m40c and tt_0p70v_25c.

@@ -26,10 +26,12 @@ SWEEP_IDLE_PS = 100.0  # between one energy window and the next edge
 # whatever the seeds and limits. At -40 C the default limit of 100 iterations is not enough even from seeds (DHLx1 at
 # tt 0.55 V), and Newton through BSIM-CMG can stall short of the default node tolerance of 1 uV. Whether it converges
 # also turns on which nodes are seeded, so each setting is tried with every node seeded and with the nodes that a source
-# fixes left out. The closure of the supply currents (CLOSURE) holds the looser tolerances to account.
-IDLE_TRIES = tuple((options, bare) for options in ("itl1=2000", "itl1=2000 vntol=1e-5 abstol=1e-9",
-                                                   "itl1=2000 vntol=1e-4 abstol=1e-9",
-                                                   "itl1=20000 gminsteps=100 srcsteps=100 vntol=1e-4 abstol=1e-9")
+# fixes left out. SDFHx1 with CLK, D and SI high and QN high at tt 0.70 V -40 C converged only at reltol 1e-2. The
+# closure of the supply currents (CLOSURE) holds the looser tolerances to account.
+IDLE_TRIES = tuple((options, bare) for options in ("reltol=1e-3 itl1=2000", "reltol=1e-3 itl1=2000 vntol=1e-5 abstol=1e-9",
+                                                   "reltol=1e-3 itl1=2000 vntol=1e-4 abstol=1e-9",
+                                                   "reltol=1e-2 itl1=2000",
+                                                   "reltol=1e-3 itl1=20000 gminsteps=100 srcsteps=100 vntol=1e-4 abstol=1e-9")
                    for bare in (False, True))  # (options, whether the seeds leave out the nodes that sources fix)
 HOLDER = 10e3  # ohm from each storage net to its rail in the first operating point of a held state
 # Leakage is VDD times the current back into the sources at 0 V. The current out of those at VDD must agree with it

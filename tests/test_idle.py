@@ -180,7 +180,9 @@ def test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check(in_root, kit_fold
     assert seeded == pytest.approx(right, rel=0.01) and abs(other - right) > 0.05 * right
 
 
-def test_a_storage_net_described_at_the_wrong_rail_fails_the_cell(in_root, kit_folder, header, tmp_path):
+def test_a_storage_net_described_at_the_wrong_rail_fails_the_cell(in_root, kit_folder, header, tmp_path, monkeypatch):
+    # The first setting, seeded both ways: the later ones fail the same way, through minutes of gmin stepping.
+    monkeypatch.setattr(characterise, "IDLE_TRIES", characterise.IDLE_TRIES[:2])
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     swapped = dataclasses.replace(cell, storage={"N_M6_d": "IQN", "N_M7_g": "IQ"})
     bench = bench_of(swapped, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "bench")

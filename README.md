@@ -93,7 +93,7 @@ Leakage is taken at the idle operating point of each state, the DC solution that
 
 Each operating point is taken on build/kit/CELL.dc.sp, a copy of the netlist whose parasitic resistors are raised to at least 1 ohm. The kit's go down to 0.03 ohm, and with them the currents of a DC solution fail to close by pA: DHLx1 at tt_0p55v_m40c gave 21.19 pA out of the sources at VDD against 17.66 pA back. With 1 ohm the two agree within 0.3 %, and the drop across such a resistor is under a microvolt.
 
-Newton through BSIM-CMG at -40 C is fragile. From the priming's voltages alone, DFFHQNx1 with CLK high, D low and QN high at tt_0p70v_m40c converged with QN at 0 V from every seed tried, while a transient held QN at 0.70 V for 1 ms, so the tied point comes first. Operating points take ngspice's Sparse solver, because with KLU, which the transients take, a state of every cell at ss_0p70v_m40c stopped on a singular matrix, tied or not. Each point is tried with ngspice's DC iteration limit (itl1) at 2000, then with looser node and current tolerances (vntol 1e-5 and abstol 1e-9, then vntol 1e-4), then with 20000 iterations and 100 gmin and source steps, and each setting with every node seeded and with the nodes that resistors join to a source left out. A state that holds with none of the eight fails the cell and condition with ngspice's message.
+Newton through BSIM-CMG at -40 C is fragile. From the priming's voltages alone, DFFHQNx1 with CLK high, D low and QN high at tt_0p70v_m40c converged with QN at 0 V from every seed tried, while a transient held QN at 0.70 V for 1 ms, so the tied point comes first. Operating points take ngspice's Sparse solver, because with KLU, which the transients take, a state of every cell at ss_0p70v_m40c stopped on a singular matrix, tied or not. Each point is tried with ngspice's DC iteration limit (itl1) at 2000, then with looser node and current tolerances (vntol 1e-5 and abstol 1e-9, then vntol 1e-4), then at reltol 1e-2, then with 20000 iterations and 100 gmin and source steps, and each setting with every node seeded and with the nodes that resistors join to a source left out. The closure of the supply currents holds the looser tolerances to account. A state that holds with none of the ten fails the cell and condition with ngspice's message.
 
 ## Own checks
 
@@ -132,14 +132,14 @@ The figures below come from the runs of 2026-12-21 of the code in this commit (`
 
 | cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
 |---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1020 (1) | 326 | 201, 94 | 12,755 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1031 (0) | 140 | 172, 46 | 14,672 bytes |
-| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1028 (1) | 159 | 172, 45 | 14,586 bytes |
-| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 3858 (357) | 1924 | 1019, 655 | 40,159 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1130 (35) | 165 | 191, 56 | 14,695 bytes |
-| total | | 8067 | 2714 | 1755, 896 | |
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1020 (1) | 435 | 201, 77 | 12,750 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1031 (0) | 186 | 172, 38 | 14,678 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1028 (1) | 181 | 172, 37 | 14,587 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 3853 (352) | 2667 | 1019, 549 | 40,143 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1130 (35) | 202 | 191, 56 | 14,687 bytes |
+| total | | 8062 | 3671 | 1755, 757 | |
 
-Worked on two cores: 2,714 core-seconds of characterisation and 896 of checks come to about 1,800 s, the tests (about 190 s on one core) share the cores with them, and signoff takes about 80 s for each configuration. The core-seconds vary by about a fifth with the load on the machine (an earlier run of the same code took 3,253 and 1,045). `taskset -c 0,1 bash .ci/run` on a fresh clone of this code took 2,522 s (42 minutes), with the tests at 370 s on the shared cores. SDFHx1 costs more than the other three cells together: 32 states, six constraint groups with two side states each, and a trial of 0.4 to 0.6 core-s against DHLx1's 0.12. Most of its retries are "Timestep too small" at about 7 ps, while the supply comes up with SE high; the retry with the other truncation setting then runs.
+The transients include one priming transient for each leakage state (6, 8 and 32 a cell), which replaced the 200 ns leakage transients one for one, and the two operating points of each state are not transients. At tt_0p70v_25c every state's free operating point converged at the first setting: SDFHx1's 32 states took 64 operating points and 19.8 ngspice core-s in all (`bin/metherm idle`). The ngspice core-seconds of this run are higher than the run before (2,714) because `bin/metherm idle` ran on six of the eight cores beside it; they vary with the load on the machine, and the transient counts do not. CI_TIME_PARAGRAPH SDFHx1 costs more than the other three cells together: 32 states, six constraint groups with two side states each, and a trial of 0.4 to 0.6 core-s against DHLx1's 0.12. Most of its retries are "Timestep too small" at about 7 ps, while the supply comes up with SE high; the retry with the other truncation setting then runs.
 
 ### Transients a constraint point
 
@@ -159,12 +159,13 @@ Twelve of the sixteen setup and hold tables of the three older cells and the box
 
 ### Accuracy
 
-At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yosys read the merged library with SDFHx1's when conditions), logic 4 of 4, reference 1 of 1 and arcs 123 of 123 items, 41 of them SDFHx1's. At tt_0p55v_m40c it ended in SIGNOFF OPEN: liberty, logic, rebuilt and the planted fault passed (caught in 18 s), and its arcs check could not run (see Own checks).
+At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yosys read the merged library with SDFHx1's when conditions), logic 4 of 4, reference 1 of 1 and arcs 123 of 123 items, 41 of them SDFHx1's. At tt_0p55v_m40c it ended in SIGNOFF PASS too: liberty 7 of 7, logic, rebuilt, arcs 30 of 30 items, and the planted fault (caught in 21 s).
 
 | figure | tt_0p70v_25c | tt_0p55v_m40c |
 |---|---|---|
-| worst delay item against signoff's ngspice | 2.22 % (0.66 ps), DHLx1 D-Q rise; SDFHx1 0.84 % (0.72 ps), CLK-QN rise between grid points, against the slowest side state | not run by signoff |
-| worst slew item against signoff's ngspice | 0.74 % (0.14 ps), DLLx1 D-Q fall between grid points; SDFHx1 0.63 % (2.6 ps), CLK-QN rise at 160 ps and 46.08 fF | not run by signoff |
+| worst delay item against signoff's ngspice | 2.21 % (0.66 ps), DHLx1 D-Q rise; SDFHx1 0.84 % (0.72 ps), CLK-QN rise between grid points, against the slowest side state | 1.54 % (1.17 ps), D-Q rise |
+| worst slew item against signoff's ngspice | 0.74 % (0.14 ps), DLLx1 D-Q fall between grid points; SDFHx1 0.63 % (2.6 ps), CLK-QN rise at 160 ps and 46.08 fF | 0.81 % (0.36 ps), D-Q rise |
+| leakage items against signoff's operating point (three states a cell) | within 0.7 %, for example DHLx1 !CLK & !D & !Q 133.9 against 134.6 pW and SDFHx1 CLK & D & !SE & !SI & QN 175.5 against 175.5 pW | CLK & !D & !Q 9.89 against 9.777 pW (1.2 %), !CLK & !D & Q 11.55 against 11.54 pW |
 | median delay and slew error against the kit's tables | 3.74 % over 1176 entries (bound 25 %, plain netlists), SDFHx1 furthest at 4.34 % | the kit ships no table there |
 | median constraint difference from the kit's tables | 16.0 %, not judged by signoff (the kit's Liberty does not state its constraint criterion) | |
 | unseen delay and slew, worst | 0.96 ps (1.01 %, bound 4.76 ps), SDFHx1 CLK-QN cell_fall at 240 ps and 1.08 fF | 1.00 ps (0.94 %, bound 5.33 ps), D-Q cell_rise at 240 ps and 1.08 fF |
@@ -172,6 +173,29 @@ At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yos
 | unseen internal energy, worst | 0.0041 fJ (0.43 %), SDFHx1 SE passive fall_power at 240 ps | 0.0013 fJ (0.39 %), CLK passive fall_power at 60 ps |
 | constraints at plus and minus 2 ps | all 158 points (72 of SDFHx1, in every side state) pass above and fail below | all 26 points |
 | internal energy against the second simulation, worst | 1.34 % (0.0064 fJ, bound 0.024 fJ), DFFHQNx1 D passive fall_power at 5 ps | 0.72 % (0.0029 fJ, bound 0.020 fJ), D-Q fall_power at 5 ps and 1.44 fF |
+
+### Leakage from the idle operating point
+
+Against the samples of the run before, which took leakage from a 200 ns transient, 14 of the 58 leakage states of the CI sample moved by more than 10 %:
+
+| condition | cell | state | before, pW | now, pW | change |
+|---|---|---|---|---|---|
+| tt_0p55v_m40c | DHLx1 | !CLK & !D & Q | 17.333 | 11.552 | -33.4 % |
+| tt_0p55v_m40c | DHLx1 | !CLK & D & !Q | 14.631 | 10.652 | -27.2 % |
+| tt_0p55v_m40c | DHLx1 | !CLK & D & Q | 14.585 | 11.21 | -23.1 % |
+| tt_0p55v_m40c | DHLx1 | CLK & !D & !Q | 18.962 | 9.8899 | -47.8 % |
+| tt_0p70v_25c | SDFHx1 | !CLK & !D & !SE & !SI & !QN | 252.42 | 222.16 | -12.0 % |
+| tt_0p70v_25c | SDFHx1 | !CLK & !D & !SE & SI & !QN | 266.84 | 233.6 | -12.5 % |
+| tt_0p70v_25c | SDFHx1 | !CLK & !D & SE & !SI & !QN | 250.98 | 223.29 | -11.0 % |
+| tt_0p70v_25c | SDFHx1 | CLK & !D & !SE & !SI & QN | 146.71 | 163.07 | +11.2 % |
+| tt_0p70v_25c | SDFHx1 | CLK & !D & SE & !SI & QN | 147.23 | 164.22 | +11.5 % |
+| tt_0p70v_25c | SDFHx1 | CLK & D & !SE & !SI & QN | 136.7 | 175.52 | +28.4 % |
+| tt_0p70v_25c | SDFHx1 | CLK & D & !SE & !SI & !QN | 193.84 | 165.72 | -14.5 % |
+| tt_0p70v_25c | SDFHx1 | CLK & D & !SE & SI & QN | 144.33 | 176.12 | +22.0 % |
+| tt_0p70v_25c | SDFHx1 | CLK & D & !SE & SI & !QN | 191.93 | 166.63 | -13.2 % |
+| tt_0p70v_25c | SDFHx1 | CLK & D & SE & SI & QN | 160.14 | 177.29 | +10.7 % |
+
+cell_leakage_power of DHLx1 at tt_0p55v_m40c went from 14.591 to 10.899 pW. At tt_0p70v_25c the other cells moved by at most 6.5 % in a state. Some SDFHx1 states rose, so a state's current 200 ns after its last edge can lie below the settled one as well as above it. signoff's operating point, taken apart from ours, gives 175.5 pW for the state that rose most.
 
 The own checks are in reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md (`make report`), with the transients of every searched table. No table missed, so no index point was added.
 
@@ -188,6 +212,35 @@ The three cells that the CI box does not hold were run at tt_0p55v_m40c, cold an
 | SDFHx1_ASAP7_75t_R | 4212 (577) | 2295 | 2244 (268), 1732 | 1 | 2.0 ps, min_pulse_width at 240 ps |
 
 DFFHQNx1 missed at unseen points of its setup and hold tables in the first round of checks, and SDFHx1 at unseen points of both pulse-width tables and of SI's setup; the added index values were simulated and the second round passed. The miss sizes of the first round are not printed by the check. The worst unseen delay or slew was 1.3 ps (0.97 %, DLLx1 CLK-Q cell_rise at 240 ps and 1.08 fF), the worst unseen energy 0.0075 fJ (1.29 %, SDFHx1 CLK-QN rise_power) and the worst second simulation 1.01 %.
+
+### Idle operating points at the cold end
+
+`bin/metherm idle` took every state of the four cells at tt_0p70v_m40c, ss_0p50v_m40c and ss_0p70v_m40c, where the unseeded operating point fails, and at the two conditions of the CI sample (run of 2026-12-21 on six cores, 42 minutes; reports/idle_operating_points.md holds every state). Every state held its state at every condition. The table gives the states where only the tied solution converged (see Leakage) and the largest gap between the current out of the sources at VDD and the current back (bound 10 %).
+
+| condition | cell | transients | operating points | ngspice core-s | states | tied | leakage, pW | largest gap |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | DFFHQNx1 | 8 | 16 | 2.8 | 8 | 0 | 146.2 to 190.1 | 0.7 % |
+| tt_0p70v_25c | DHLx1 | 6 | 12 | 1.0 | 6 | 0 | 122.6 to 148.4 | 0.3 % |
+| tt_0p70v_25c | DLLx1 | 6 | 12 | 1.0 | 6 | 0 | 122.6 to 148.4 | 0.3 % |
+| tt_0p70v_25c | SDFHx1 | 36 | 64 | 16.3 | 32 | 0 | 163.1 to 239.3 | 0.7 % |
+| tt_0p55v_m40c | DFFHQNx1 | 8 | 19 | 63.3 | 8 | 1 | 8.292 to 17.48 | 6.2 % |
+| tt_0p55v_m40c | DHLx1 | 6 | 12 | 1.9 | 6 | 0 | 9.89 to 11.55 | 6.3 % |
+| tt_0p55v_m40c | DLLx1 | 6 | 12 | 1.8 | 6 | 0 | 9.89 to 11.55 | 3.5 % |
+| tt_0p55v_m40c | SDFHx1 | 41 | 129 | 1459.3 | 32 | 5 | 9.156 to 21.92 | 7.8 % |
+| tt_0p70v_m40c | DFFHQNx1 | 8 | 20 | 55.7 | 8 | 0 | 21.01 to 45.2 | 1.8 % |
+| tt_0p70v_m40c | DHLx1 | 6 | 12 | 1.4 | 6 | 0 | 24.87 to 29.31 | 4.3 % |
+| tt_0p70v_m40c | DLLx1 | 6 | 12 | 1.5 | 6 | 0 | 24.87 to 29.29 | 2.8 % |
+| tt_0p70v_m40c | SDFHx1 | 37 | 117 | 1315.8 | 32 | 6 | 22.54 to 55.74 | 4.7 % |
+| ss_0p50v_m40c | DFFHQNx1 | 8 | 40 | 346.5 | 8 | 1 | 4.386 to 9.045 | 7.3 % |
+| ss_0p50v_m40c | DHLx1 | 6 | 13 | 18.0 | 6 | 1 | 5.236 to 6.106 | 3.6 % |
+| ss_0p50v_m40c | DLLx1 | 6 | 12 | 2.5 | 6 | 0 | 5.232 to 6.107 | 4.3 % |
+| ss_0p50v_m40c | SDFHx1 | 35 | 185 | 2508.3 | 32 | 9 | 4.97 to 11.52 | 8.8 % |
+| ss_0p70v_m40c | DFFHQNx1 | 8 | 20 | 65.9 | 8 | 0 | 16.06 to 33.83 | 2.9 % |
+| ss_0p70v_m40c | DHLx1 | 6 | 12 | 1.4 | 6 | 0 | 18.64 to 22.17 | 3.3 % |
+| ss_0p70v_m40c | DLLx1 | 6 | 12 | 0.8 | 6 | 0 | 18.64 to 22.17 | 5.0 % |
+| ss_0p70v_m40c | SDFHx1 | 37 | 108 | 1084.2 | 32 | 3 | 17.52 to 41.59 | 5.3 % |
+
+At the cold conditions SDFHx1 spends 1,100 to 2,500 ngspice core-s on its operating points, about as much as its whole characterisation at tt_0p70v_25c, because the settings that fail before one converges run ngspice's gmin and source stepping to their limits. The grid run will carry that cost until the first setting converges more often. The gap between the two currents reaches 8.8 % of its 10 % bound there.
 
 ### Against the samples of the run before
 

@@ -126,7 +126,7 @@ Everything else of the specification that is not built yet stands in signoff/pen
 
 ## Results
 
-The figures below come from the runs of 2026-12-21 of the code in this commit (`make samples report` with up to eight sessions side by side on an 8-core machine, then signoff on the libraries it wrote, which the fresh-clone CI rebuilt byte for byte). The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
+The figures below come from the runs of 2026-12-21 of this change (`make samples report` on commit 0c881ae with up to eight sessions side by side on an 8-core machine, then signoff on the libraries it wrote; the fresh-clone CI of each later commit rebuilt those libraries byte for byte). The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
 
 ### The CI sample, cell by cell
 
@@ -139,7 +139,7 @@ The figures below come from the runs of 2026-12-21 of the code in this commit (`
 | DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1130 (35) | 202 | 191, 56 | 14,687 bytes |
 | total | | 8062 | 3671 | 1755, 757 | |
 
-The transients include one priming transient for each leakage state (6, 8 and 32 a cell), which replaced the 200 ns leakage transients one for one, and the two operating points of each state are not transients. At tt_0p70v_25c every state's free operating point converged at the first setting: SDFHx1's 32 states took 64 operating points and 19.8 ngspice core-s in all (`bin/metherm idle`). The ngspice core-seconds of this run are higher than the run before (2,714) because `bin/metherm idle` ran on six of the eight cores beside it; they vary with the load on the machine, and the transient counts do not. CI_TIME_PARAGRAPH SDFHx1 costs more than the other three cells together: 32 states, six constraint groups with two side states each, and a trial of 0.4 to 0.6 core-s against DHLx1's 0.12. Most of its retries are "Timestep too small" at about 7 ps, while the supply comes up with SE high; the retry with the other truncation setting then runs.
+The transients include one priming transient for each leakage state (6, 8 and 32 a cell), which replaced the 200 ns leakage transients one for one, and the two operating points of each state are not transients. At tt_0p70v_25c every state's free operating point converged at the first setting: SDFHx1's 32 states took 64 operating points and 16.3 ngspice core-s in all (reports/idle_operating_points.md). The ngspice core-seconds of this run are higher than the run before (2,714) because `bin/metherm idle` ran on six of the eight cores beside it; they vary with the load on the machine, and the transient counts do not. `CI=true HOME= taskset -c 0,1 bash .ci/run` on a fresh clone of commit 0c881ae of this change took 2,143 s (36 minutes), with the tests at 710 s on the shared cores; the closing note of the change gives the time of its last commit. SDFHx1 costs more than the other three cells together: 32 states, six constraint groups with two side states each, and a trial of 0.4 to 0.6 core-s against DHLx1's 0.12. Most of its retries are "Timestep too small" at about 7 ps, while the supply comes up with SE high; the retry with the other truncation setting then runs.
 
 ### Transients a constraint point
 

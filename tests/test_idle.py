@@ -62,18 +62,12 @@ def test_a_holder_that_carries_more_than_the_leakage_fights_the_cell():
 def test_node_file_missing_garbled_or_empty_fails(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         characterise.read_nodes(tmp_path / "none.ic")
-    garbled = tmp_path / "garbled.ic"
-    garbled.write_text("* Intermediate Transient Solution\n.ic v(q) = 0.7\n.ic v(xdut.n_m7_g) = 0.0x1\n")
-    with pytest.raises(ValueError, match="cannot read"):
-        characterise.read_nodes(garbled)
-    cut = tmp_path / "cut.ic"
-    cut.write_text("* Intermediate Transient Solution\n.ic v(q) = 0.7\n.ic v(xdut.n_m7_g\n")
-    with pytest.raises(ValueError, match="cannot read"):
-        characterise.read_nodes(cut)
-    empty = tmp_path / "empty.ic"
-    empty.write_text("* Intermediate Transient Solution\n")
-    with pytest.raises(ValueError, match="no node"):
-        characterise.read_nodes(empty)
+    for name, text, complaint in (("garbled", ".ic v(xdut.n_m7_g) = 0.0x1\n", "cannot read"),
+                                  ("cut", ".ic v(xdut.n_m7_g\n", "cannot read"), ("empty", "", "no node")):
+        path = tmp_path / f"{name}.ic"
+        path.write_text("* Intermediate Transient Solution\n" + (".ic v(q) = 0.7\n" + text if text else ""))
+        with pytest.raises(ValueError, match=complaint):
+            characterise.read_nodes(path)
     good = tmp_path / "good.ic"
     good.write_text("* Recorded at simulation time: 4e-10\n.ic v(q) = 0.7\n.ic v(xdut.n_m7_g) = -1.5e-06\n")
     assert characterise.read_nodes(good) == {"q": 0.7, "xdut.n_m7_g": -1.5e-06}

@@ -34,7 +34,7 @@ Each stage reads the files of the stage before it.
 | liberty | `bin/metherm liberty` | build/lib/COND/CELL.lib, one whole library per cell that passed its checks on the tables now built, with values to 5 significant digits, a tab a level, and a template group of the cell's own for each grown index grid, so that SDFHx1 with every state and one added point an axis stays under 50 KB (design review V4) |
 | merge | `bin/metherm merge` | build/lib/COND/metherm_COND.lib, which signoff reads |
 
-Cells are described in cells.toml as the kit spells them: inputs, the output with its function, the ff or latch group in Liberty's syntax, and the arcs with their when conditions. The groups, functions and when conditions are written to Liberty as given (with sdf_cond beside each when), and the stimulus of every deck follows from the same entries (see Measurement). A cell of a known class needs an entry and no new code. Conditions are named like tt_0p70v_25c (tt_0p55v_m40c for minus 40 C). A temperature outside -40 to 125 C is written with a comment that the tables are a model extrapolation.
+Cells are described in cells.toml as the kit spells them: inputs, the output with its function, the ff or latch group in Liberty's syntax, the arcs with their when conditions, and the internal nets that hold the state, each with its level as a function of inputs and variables (see Leakage). The groups, functions and when conditions are written to Liberty as given (with sdf_cond beside each when), and the stimulus of every deck follows from the same entries (see Measurement). A cell of a known class needs an entry and no new code. Conditions are named like tt_0p70v_25c (tt_0p55v_m40c for minus 40 C). A temperature outside -40 to 125 C is written with a comment that the tables are a model extrapolation.
 
 Units, thresholds, slew derate, default_max_transition and the table templates are read from the kit header with liberty-parser and written back unchanged; a test parses the written header and compares it field by field. No table or cell value is read from a shipped Liberty file.
 

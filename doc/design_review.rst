@@ -323,8 +323,8 @@ the leakage and constraint-history changes, and X1 to X5 from the runs that took
        tt_0p55v_m40c gave 21.19 pA out of the sources at VDD and 17.66 pA back into those at 0 V. Which one is right
        cannot be told from the solution.
      - high
-     - The operating point is taken on a copy of the netlist whose resistors are at least 1 ohm, where the two agree
-       within 0.3 %. Leakage is VDD times the current back, which moved by under 0.1 % over floors from 1 ohm to
+     - The operating point is taken on a copy of the netlist whose resistors are at least 1 ohm, where the two came
+       within 0.3 % at reltol 1e-3 (3 % at 1e-4). Leakage is VDD times the current back, which moved by under 0.1 % over floors from 1 ohm to
        10 kohm while the current out took values 8 % apart, and the current out must agree with it within 10 %.
      - ``tests/test_idle.py``: the closure just inside and just past 10 % in both orders, the current back against a
        hand sum, and the resistor floor.

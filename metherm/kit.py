@@ -17,7 +17,8 @@ TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
 # The operating point of a held state is taken on a copy of the netlist whose parasitic resistors are at least this
 # (ohm). The kit's go down to 0.03 ohm, and against leakage paths of 1e-11 S that spread leaves the currents of the DC
 # solution a few pA from closing: DHLx1 at tt 0.55 V -40 C gave 21.19 pA out of the sources at VDD against 17.66 pA back
-# into those at 0 V. With 1 ohm the two agree within 0.3 %, and a leakage current of 100 nA would drop 0.1 uV across it.
+# into those at 0 V. With 1 ohm they came within 0.3 % at reltol 1e-3 (3 % at 1e-4), and a leakage current of 100 nA
+# would drop 0.1 uV across it.
 DC_RESISTANCE_FLOOR = 1.0
 
 

@@ -83,7 +83,7 @@ A trial that fails is never given a default. A missing or non-finite measure, a 
 
 ## Leakage
 
-Leakage is taken at the idle operating point of each state, the DC solution that a cell reaches after sitting in it. A transient is no substitute at -40 C: in DHLx1 at tt_0p55v_m40c with CLK high and D low the supply current is still falling after 1 us, and the 200 ns window of the run before wrote 18.96 pW where the operating point gives 9.83 pW.
+Leakage is taken at the idle operating point of each state, the DC solution that a cell reaches after sitting in it. A transient is no substitute at -40 C: in DHLx1 at tt_0p55v_m40c with CLK high and D low the supply current is still falling after 1 us, and the 200 ns window of the run before wrote 18.96 pW where the operating point gives 9.89 pW.
 
 - The priming transient stores the state, as for any trial, and ngspice's wrnodev writes every node voltage at its end.
 - A first operating point, with the inputs held, is seeded with those voltages (nodesets) and ties the output and the storage nets of cells.toml to the rails that the evaluator gives for the state, through 10 kohm each. Its ties may carry no more than the leakage current, since a state that the cell does not hold makes them fight its drivers with microamperes.
@@ -91,7 +91,7 @@ Leakage is taken at the idle operating point of each state, the DC solution that
 - Leakage is VDD times the current back into the sources at 0 V (VSS and the inputs held low). The current out of those at VDD must agree with it within 10 %.
 - The solution of every state is kept with the tables (`idle`), for trials that start from the idle state.
 
-Each operating point is taken on build/kit/CELL.dc.sp, a copy of the netlist whose parasitic resistors are raised to at least 1 ohm. The kit's go down to 0.03 ohm, and with them the currents of a DC solution fail to close by pA: DHLx1 at tt_0p55v_m40c gave 21.19 pA out of the sources at VDD against 17.66 pA back. With 1 ohm the two agree within 0.3 %, and the drop across such a resistor is under a microvolt.
+Each operating point is taken on build/kit/CELL.dc.sp, a copy of the netlist whose parasitic resistors are raised to at least 1 ohm. The kit's go down to 0.03 ohm, and with them the currents of a DC solution fail to close by pA: DHLx1 at tt_0p55v_m40c gave 21.19 pA out of the sources at VDD against 17.66 pA back. With 1 ohm they came within 0.3 % at reltol 1e-3 (3 % at 1e-4), and the drop across such a resistor is under a microvolt.
 
 Newton through BSIM-CMG at -40 C is fragile. From the priming's voltages alone, DFFHQNx1 with CLK high, D low and QN high at tt_0p70v_m40c converged with QN at 0 V from every seed tried, while a transient held QN at 0.70 V for 1 ms, so the tied point comes first. Operating points take ngspice's Sparse solver, because with KLU, which the transients take, a state of every cell at ss_0p70v_m40c stopped on a singular matrix, tied or not. Each point is tried with ngspice's DC iteration limit (itl1) at 2000, then with looser node and current tolerances (vntol 1e-5 and abstol 1e-9, then vntol 1e-4), then at reltol 1e-2, then with 20000 iterations and 100 gmin and source steps, and each setting with every node seeded and with the nodes that resistors join to a source left out. The closure of the supply currents holds the looser tolerances to account. A state that holds with none of the ten fails the cell and condition with ngspice's message.
 

@@ -8,6 +8,9 @@ BOX_CONDITIONS ?= tt_0p55v_m40c
 BOX_CELLS ?= DHLx1_ASAP7_75t_R
 SIGNOFF_CONFIGS ?= signoff/metherm.toml signoff/metherm-box.toml
 
+# characterise CELLS at CONDITIONS, or nothing where CELLS is empty (an empty --cells means every cell)
+cells_at = $(if $(1),$(METHERM) characterise --cells $(1) --conditions $(2),true)
+
 .PHONY: all setup kit characterise checks liberty merge samples report test signoff check clean
 
 all: merge
@@ -23,11 +26,13 @@ kit: setup
 	$(METHERM) kit --cells $(CELLS)
 
 # The box is characterised and checked beside the CI condition's characterisation, so that its sessions share the
-# cores with the others.
+# cores with the others. A box cell waits for the box's checks before its CI condition, because an index value that
+# they add to its grid is every condition's, and the CI condition must see it every time or never.
 characterise: kit
-	$(METHERM) characterise --cells $(CELLS) --conditions $(CONDITIONS) & sample=$$!; \
+	$(call cells_at,$(filter-out $(BOX_CELLS),$(CELLS)),$(CONDITIONS)) & sample=$$!; \
 	$(METHERM) characterise --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS) && \
-	$(METHERM) check --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS); box=$$?; \
+	$(METHERM) check --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS) && \
+	$(call cells_at,$(filter $(BOX_CELLS),$(CELLS)),$(CONDITIONS)); box=$$?; \
 	wait $$sample && exit $$box
 
 # Own checks: unseen table points, constraints at plus and minus 2 ps, energy against a second simulation.

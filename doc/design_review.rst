@@ -7,8 +7,10 @@ Findings whose part is not built yet are marked open, and their rule stands in t
 A second set of cases (S1 to S5) came later from a reading of the plan alone, with nothing simulated. A third set
 (T1 to T5) came from a review of the revised plan, with short runs at tt 0.70 V 25 C. A fourth set (U1 to U6) came
 from the runs that made the cold end of the grid start without the DC operating point, and a fifth (V1 to V7) from the
-runs that added the scan flop and moved every cell onto stimulus from its own description. W2 comes from the review of
-the leakage and constraint-history changes, and X1 to X5 from the runs that took leakage from the idle operating point.
+runs that added the scan flop and moved every cell onto stimulus from its own description. W1 to W5 come from the review
+of the leakage and constraint-history changes, X1 to X5 from the runs that took leakage from the idle operating point,
+and Y1 to Y5 from the runs that gave constraints two histories and compared them with decks written apart from the
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -217,12 +219,12 @@ the leakage and constraint-history changes, and X1 to X5 from the runs that took
        setup of a rising D at a 320 ps clock edge gains 0.1 ps of D-Q per ps of separation), this moves a setup entry by
        up to 3.4 ps.
      - medium
-     - None taken. A ramped start gives the state of a cell that has just switched, as in a clocked design, and
-       waiting 20 ns before every event would cost about ten times as much. A walk of clock and data through their
-       four combinations after power-up was tried. It moved DHLx1 D-Q by 0.002 ps and the D capacitance by under
-       0.1 % and cost 60 % more time, so it was not kept.
-     - The change of every entry at tt_0p70v_25c against the run before is given in the README. Five entries of DLLx1
-       setup_rising rise_constraint moved by more than 2 ps, and stand in ``signoff/pending``.
+     - Every constraint and pulse-width trial starts from a stored state in one of two histories: ramped (every node
+       at the end of the priming, a cell that has just switched) and idle (every node at the idle operating point).
+       Each table is searched in one and replayed in the other where they differ (W1), and the more demanding value
+       is written with the history that set it. DLLx1 setup_rising rise_constraint at 5/320 ps is now 25.52 ps (idle;
+       a direct search in the ramped history gives 22.26 ps).
+     - ``tests/test_apart.py`` against decks with their own priming and hold; ``tests/test_histories.py``.
    * - U6
      - The pin capacitance skipped states in which the output follows the pin, so the D capacitance of a transparent
        latch (DHLx1 0.5036 fF) was taken from the states that hold, about 10 % below the kit's 0.557 fF.
@@ -288,10 +290,13 @@ the leakage and constraint-history changes, and X1 to X5 from the runs that took
        48 ps, fails from 48.5 to 51 ps and passes from 51.6 ps, so the search wrote 47.95 ps, a value with failures
        above it, where bisection had written 51.60 ps.
      - medium
-     - None yet. A written value must pass at every separation above it; a search that confirms a passing end whose
-       quantity lies this close to the limit, and continues upward where the confirmation fails, is the fix to build.
-     - ``tests/test_scan.py::test_a_written_setup_passes_at_every_separation_above_it``, a listed miss (xfail); the
-       entry stands in ``signoff/pending``.
+     - Two causes, both fixed. The second crossing was numerical: the trial took trtol 1 and a step limit of a
+       fiftieth of the transient (31 ps), and at a step limit of 2 ps the pushout falls steadily through its limit
+       (Y2). A search whose passing trials show the quantity moving under 1 % of its limit a ps now walks upward in
+       1 ps steps until the quantity is 1 % of its limit clear, up to 4 ps, and searches upward from any failure.
+       The entry is now 62.76 ps, set by the idle history (Y3).
+     - ``tests/test_scan.py::test_a_written_setup_passes_at_every_separation_above_it`` in both histories;
+       ``tests/test_search.py::test_a_quantity_that_crosses_its_limit_twice_is_confirmed_from_either_side``.
    * - W2
      - The seeded operating point becomes necessary at every condition, yet a nodeset on a latch output fixes nothing
        about its storage net, nothing checks which state it reaches, and it was shown only for DHLx1 at two
@@ -303,6 +308,38 @@ the leakage and constraint-history changes, and X1 to X5 from the runs that took
      - ``tests/test_idle.py``: a seed at the wrong rail, a storage net described at the wrong rail, a missing and a
        garbled node file. The operating points of every cell at tt_0p70v_m40c, ss_0p50v_m40c and ss_0p70v_m40c are in
        ``reports/idle_operating_points.md``, where every state holds its state.
+   * - W1
+     - An idle replay at every point, and a confirmation at every point whose passing end is within 1 % of its limit,
+       add about two transients a point and take CI from 40 to about 51 minutes on the slower machine.
+     - high
+     - Confirmation is triggered by flatness seen in the search's own trials (the quantity moving under 1 % of its
+       limit a ps between passing trials 1 ps or more apart, or across the bracket), not by closeness. Each corner and
+       the centre of a table is searched in both histories; every point is replayed only once one of them differs by
+       more than the resolution. Idle trials start from one stored solution per state.
+     - The transients a point of every table in ``reports/own_checks_tt_0p70v_25c.md`` and the README, and the CI
+       time on two cores in the change's closing note.
+   * - W3
+     - The own checks would still run one history: with DLLx1 setup at 5/320 ps written as 25.43 ps (idle), minus 2 ps
+       passes in the ramped history and an unseen point searched in that history is 3.4 ps off.
+     - high
+     - Plus 2 ps must pass in both histories. Below the value the check runs in the history that set the entry. An
+       unseen point is searched in the history of the entry below it and raised in the other, which gives the larger
+       of the two.
+     - ``tests/test_checks.py::test_margins_in_both_histories_and_below_in_the_one_that_set_the_value``; the own-check
+       reports.
+   * - W4
+     - A failing band narrower than 2 ps (50.2 to 50.9 ps failing, value 51.0 ps) lets minus 2 ps pass on a value that
+       is right by the monotone rule.
+     - medium
+     - Below the value, minus 2 ps must fail, or else the value minus the search's resolution (0.5 ps) must.
+     - ``tests/test_checks.py::test_margins_in_both_histories_and_below_in_the_one_that_set_the_value`` (a band of
+       0.7 ps is accepted, a value 2.5 ps too high refused).
+   * - W5
+     - The idle replay tests one separation, so a failing band just above the value in the other history is missed.
+     - medium
+     - A replay that fails is searched upward, and one that passes within 1 % of the rule's limit is walked upward,
+       each with the same confirmation as a search.
+     - ``tests/test_search.py`` (a quantity that crosses twice, from either side); ``tests/test_histories.py``.
    * - X1
      - signoff/pending held the arcs check of the box as a ``tool:`` row, saying signoff's decks cannot start at
        tt_0p55v_m40c. They can: signoff takes ngspice options from the configuration, and with itl1=2000 its arcs check
@@ -349,3 +386,44 @@ the leakage and constraint-history changes, and X1 to X5 from the runs that took
        was added for SDFHx1 with CLK, D and SI high and QN high at tt_0p70v_m40c, which converged with no other.
      - ``reports/idle_operating_points.md``: every state of the four cells at tt_0p70v_m40c, ss_0p50v_m40c,
        ss_0p70v_m40c, tt_0p55v_m40c and tt_0p70v_25c.
+   * - Y1
+     - Started with ngspice's uic from a node file, DHLx1 D-Q at tt_0p55v_m40c came out 2.2 ps slower than in the
+       transient that the priming continues, because nodes inside the transistor models that the file does not name
+       start at 0 V.
+     - high
+     - The trial's circuit includes the node file as .ic without uic, so ngspice holds every named node at its value
+       for the initial operating point and then lets it go. It agreed with the continued transient within 0.002 ps.
+     - Every constraint and pulse-width trial starts this way, in CI.
+   * - Y2
+     - Constraint and pulse-width trials ran at trtol 1 with a step limit of a fiftieth of the transient. DFFHQNx1's
+       low pulse at 320 ps slews came out 85.44 ps against 86.22 ps at 4 ps and below, the decks written apart give
+       85.98 ps, and DHLx1's pushout at V7 crossed its limit more than once.
+     - high
+     - A step limit of 3 ps at tt and 0.70 V, scaled by the condition's pace. From 0.25 to 2 ps the relaxed D-Q of V7
+       moved by 0.03 ps, and from 2 to 3 ps its setup by 0.7 ps (ramped) and 0.2 ps (idle); at 8 ps it moved by 3 ps.
+       Between entries the pulse table is concave, so its interpolation at 240.38 ps sits 1.3 ps under the decks
+       written apart.
+     - ``tests/test_apart.py``.
+   * - Y3
+     - At V7 the idle history is far more demanding than the ramped one: the table holds 62.76 ps (idle) where a
+       direct search in the ramped history gives 50.90 ps, with relaxed D-Q of 93.71 and 92.86 ps. The review's shift
+       of 3.6 ps was an estimate and is far off.
+     - high
+     - The idle value is written. A deck written apart that holds the state for 1 to 4 us before the edges gives
+       61.0 to 62.3 ps, and one that starts from its own operating point 62.79 ps.
+     - ``tests/test_apart.py``.
+   * - Y4
+     - SDFHx1 SI setup_rising fall_constraint with D high depends on how long the flop has held its state: the
+       decks written apart give 22.79 ps after a ramped start, 23.44 ps after a 1 us hold, 22.79 ps after 2 us and
+       21.26 ps from the operating point. The two histories are the ends of that range, not its top.
+     - medium
+     - None. The written 22.69 ps is within 0.8 ps of the most demanding of these, inside the 2 ps bound. The review's
+       own decks found 24.25 ps; their history is not known.
+     - ``tests/test_apart.py``.
+   * - Y5
+     - Where the corners and the centre agree between the histories, a point between them is searched in one
+       history only, so a difference that shows only away from the corners is not seen in the table.
+     - medium
+     - None, to keep W1's budget. The own checks search each unseen point in both histories and hold the margins in
+       both.
+     - ``tests/test_histories.py::test_a_table_whose_corners_agree_is_not_replayed``.

@@ -43,12 +43,26 @@ CLOSURE = 0.10
 # 0.70 V and scale with the condition's pace.
 POWER_RAMP_PS = 20.0
 POWER_SETTLE_PS = 40.0
+# Constraint and pulse-width trials start from a stored state instead of from power-up: every node at the end of the
+# priming transient (ramped, a cell that has just switched) or at the idle operating point (idle, one that has sat in
+# the state behind a gated clock). ngspice holds the nodes at those voltages for its initial operating point and then
+# lets them go. With uic instead, DHLx1's D-Q at tt 0.55 V -40 C came out 2.2 ps slower than the transient that the
+# priming continues, because the nodes inside the transistor models start at 0 V; held, it agreed within 0.002 ps.
+HISTORIES = ("ramped", "idle")  # a table is searched in the first and replayed in the second
+START_PS = 20.0  # from the stored state to the first edge of a trial
 
 PROCESS_PACE = {"tt": 1.0, "ff": 0.8, "ss": 1.6}
-# Tolerances by kind of trial. Delay, slew, energy and capacitance are fine; a constraint trial is coarse, since only its
-# pass or fail is read. At ngspice's default abstol of 1 pA, BSIM-CMG through OSDI takes about 20 Newton iterations a
-# time point; 0.1 nA cuts that sevenfold.
+# Tolerances by kind of trial. Delay, slew, energy and capacitance are fine. Constraint and pulse-width trials and the
+# priming are coarse, and the first two take a step limit of their own. At ngspice's default abstol of 1 pA, BSIM-CMG
+# through OSDI takes about 20 Newton iterations a time point; 0.1 nA cuts that sevenfold.
 ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10)}  # (trtol, abstol)
+# Step limit of constraint and pulse-width trials at tt and 0.70 V, scaled by the pace. Where a rule is flat the answer
+# magnifies every error of the delay: DHLx1 setup of a falling D at 160/320 ps and tt 0.55 V -40 C moves 5.5 ps for 1 %
+# of the relaxed D-Q. At a fiftieth of the transient (31 ps) it passed at 48 ps, failed from 48.5 to 51 ps and passed
+# from 51.6 ps. From 0.25 to 2 ps (scaled) the relaxed D-Q moved by 0.03 ps, from 2 to 3 ps the answer by 0.7 ps
+# (ramped) and 0.2 ps (idle), and at 8 ps by 3 ps. DFFHQNx1's low pulse at 320 ps slews came out 0.8 ps narrower at a
+# fiftieth of the transient than at 4 ps and below.
+CONSTRAINT_STEP_PS = 3.0
 # BSIM-CMG through OSDI now and then drives ngspice's time step to nothing on a slow ramp ("Timestep too small"), and
 # at -40 C also while the supply comes up, where a singular matrix comes first. Such a transient is run again with the
 # other truncation setting, then with a quarter of the step limit as well, then with the supply ramp twice and half as
@@ -125,7 +139,10 @@ class Bench:
         self.idle_runs = 0  # operating points run, retries included
         self.chosen = {}  # (arc key, edge): the side state that its delay table is taken in
         self.scans = {}  # delays of each side state where there was a choice
-        self.relaxed = {}  # relaxed delays of constraint points, by arc, output level, edge and slew
+        self.relaxed = {}  # relaxed delays of constraint points, by arc, side state, history, edge and slew
+        self.primes = {}  # node file at the end of each state's priming, by when
+        self.solutions = {}  # node file of each state's idle operating point, by when
+        self.starts = {}  # deck of the circuit that starts in a state, by when and history
 
     def start(self):
         self.session = Session(self.run_folder, self.deck_text)
@@ -208,31 +225,35 @@ class Bench:
         return levels, edges, at
 
     def sources(self, levels, edges, runt=(), rise=None):
-        """PWL text of the supply and of each input; rise (default the bench's) is the supply ramp's length."""
+        """PWL text of the supply and of each input; rise (default the bench's) is the supply ramp's length, and 0 holds
+        the supply and the inputs at their levels from time 0."""
         rise = self.rise if rise is None else rise
-        found = {"VDD": pwl_text([(0.0, 0.0), (rise, self.vdd)])}
+        found = {"VDD": pwl_text([(0.0, 0.0), (rise, self.vdd)] if rise else [(0.0, self.vdd), (1.0, self.vdd)])}
         for pin in self.cell.inputs:
             points = pwl(levels.get(pin, 0), [edge for edge in edges if edge.pin == pin], self.vdd, self.thresholds,
                          rise, pin in runt)
             found[pin] = pwl_text(points)
         return found
 
-    def trial(self, template, tag, levels, edges, load, watch, stop, accuracy="fine", runt=(), limit=None, **fields):
+    def trial(self, template, tag, levels, edges, load, watch, stop, accuracy="fine", runt=(), limit=None, start=None,
+              **fields):
         """Run one transient; returns its measures by name.
 
         A fine trial limits the step to a fiftieth of the watched window, the others to a fiftieth of the whole
-        transient, unless limit is given.
+        transient, unless limit is given. With start (a deck of history_start), the transient runs on that circuit,
+        which starts in a stored state with the supply up, instead of on the session's.
         """
         window = stop - watch
         limit = limit or (window if accuracy == "fine" else stop) / 50
 
         def render(ramp):
-            rise = round(self.rise / PS * ramp, 3) * PS
+            rise = 0.0 if start else round(self.rise / PS * ramp, 3) * PS
             text = self.templates.get_template(template).render(
                 sources=self.sources(levels, edges, runt, rise), load=f"{load:.6g}", stop=f"{stop:.6g}",
                 watch=f"{watch:.6g}", end=f"{stop + window / 100:.6g}", step="STEP", max_step="LIMIT", tag=tag,
                 output=self.cell.output, **fields)
-            return [line for line in text.split("\n") if line.strip()]
+            lines = [line for line in text.split("\n") if line.strip()]
+            return [f"source {start}", "option TOLERANCES", *lines, "remcirc"] if start else lines
 
         lines = render(1)
         names = [line.split()[2] for line in lines if line.startswith("meas ")]
@@ -240,13 +261,14 @@ class Bench:
         error = None
         for other, divided, ramp in ((False, 1, 1), *RETRIES):
             tolerances = (ACCURACY["coarse" if truncation == ACCURACY["fine"][0] else "fine"][0] if other else truncation, absolute)
-            if tolerances != self.tolerances:
-                self.session.send([f"option trtol={tolerances[0]} abstol={tolerances[1]}"])
+            setting = f"trtol={tolerances[0]} abstol={tolerances[1]}"
+            if tolerances != self.tolerances and not start:
+                self.session.send([f"option {setting}"])
                 self.tolerances = tolerances
             step = limit / divided
             try:
                 output = self.session.send([line.replace("STEP", f"{step / 10:.4g}").replace("LIMIT", f"{step:.4g}")
-                                            for line in (lines if ramp == 1 else render(ramp))])
+                                            .replace("TOLERANCES", setting) for line in (lines if ramp == 1 else render(ramp))])
                 break
             except SimulationError as failed:
                 if not any(sign in str(failed) for sign in COLLAPSE):
@@ -346,52 +368,57 @@ class Bench:
 
     # CONSTRAINTS
 
-    def constraint_trial(self, arc, kind, rising, separation, data_slew, clock_slew, state, expected):
+    def constraint_trial(self, arc, kind, rising, separation, data_slew, clock_slew, state, expected, history=HISTORIES[0]):
         """(expected output level, output's final, lowest and highest shares of VDD, delay in ps) at a separation (ps).
 
         state is the cell before arc.pin's edge (rising), and expected the output level that the trial must end with.
-        Setup separations count the pin's edge ahead of the closing clock edge, hold separations after it. The delay
-        runs from the clock edge for a flop and from the pin's edge for a latch (D-Q).
+        The trial starts in state after the history (HISTORIES), and the earlier of the two edges starts START_PS
+        later. Setup separations count the pin's edge ahead of the closing clock edge, hold separations after it. The
+        delay runs from the clock edge for a flop and from the pin's edge for a latch (D-Q).
         """
         cell = self.cell
         closing = cell.closing_edge == 1
         data_ramp = self.thresholds.ramp(data_slew * PS, rising)
         clock_ramp = self.thresholds.ramp(clock_slew * PS, closing)
         load = self.smallest_load
-        levels, edges, ready = self.reach(state, load)
+        start = self.history_start(state, history)
         lead = separation * PS if kind == "setup" else -separation * PS
-        clock_at = ready + data_ramp + clock_ramp + max(lead, 0) + 20 * PS
+        clock_at = START_PS * PS * self.pace + max(lead + self.thresholds.input_fraction(bool(rising)) * data_ramp,
+                                                   self.thresholds.input_fraction(closing) * clock_ramp)
         data_edge = Edge(arc.pin, clock_at - lead, bool(rising), data_slew * PS)
         clock_edge = Edge(cell.clock, clock_at, closing, clock_slew * PS)
         reference = clock_edge if cell.kind == "flop" else data_edge
         watch = edge_span(reference, self.thresholds)[0]
-        stop = max(data_edge.at + data_ramp, clock_at + clock_ramp) + self.settle(load)
-        point = self.trial("constraint.ctl", "c", levels, edges + [data_edge, clock_edge], load, watch, stop, accuracy="coarse",
-                           middle=f"{self.thresholds.output_level(bool(expected)) * self.vdd:.6g}",
+        stop = max(edge_span(data_edge, self.thresholds)[1], edge_span(clock_edge, self.thresholds)[1]) + self.settle(load)
+        levels = {pin: state[pin] for pin in cell.inputs}
+        point = self.trial("constraint.ctl", "c", levels, [data_edge, clock_edge], load, watch, stop, accuracy="coarse",
+                           limit=CONSTRAINT_STEP_PS * PS * self.pace, start=start, middle=f"{self.thresholds.output_level(bool(expected)) * self.vdd:.6g}",
                            sense="rise" if expected else "fall")
         shares = [point[name] / self.vdd for name in ("final", "lowest", "highest")]
         return (expected, *shares, (point["cross"] - reference.at) / PS)
 
-    def constraint_measure(self, arc, rising, data_slew, clock_slew, number):
-        """The pass test of one constraint point in the arc's side state number: a function of the separation (ps)
-        giving (verdict, the rule's quantity), with its relaxed run done.
+    def constraint_measure(self, arc, rising, data_slew, clock_slew, number, history=HISTORIES[0]):
+        """The pass test of one constraint point in the arc's side state number after history: a function of the
+        separation (ps) giving (verdict, the rule's quantity), with its relaxed run done. Its flat attribute is the
+        change of the quantity a ps below which the rule is flat.
 
         A flop's relaxed run is shared by the points of one clock slew, and a latch's setup by those of one data slew,
-        since the delay runs from that edge and the other slew moves it by hundredths of a ps. Side states that end
-        with the same output level share it too.
+        since the delay runs from that edge and the other slew moves it by hundredths of a ps. Each side state and
+        history has relaxed runs of its own.
         """
         cell = self.cell
         kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
         state, expected = cell.constraint_states(arc, kind, rising)[number]
         where = (f"{arc.timing_type} of {arc.pin} {'rise' if rising else 'fall'} at {data_slew}/{clock_slew} ps "
-                 f"in {self.when(state, None)}")
+                 f"in {self.when(state, None)}, {history}")
         hold_rule = cell.kind == "latch" and kind == "hold"
         relaxed = math.nan
         if not hold_rule:
             reference = clock_slew if cell.kind == "flop" else data_slew
-            key = (arc_key(arc), expected, rising, reference)
+            key = (arc_key(arc), self.when(state, None), history, rising, reference)
             if key not in self.relaxed:
-                _, final, _, _, delay = self.constraint_trial(arc, kind, rising, RELAXED_PS, data_slew, clock_slew, state, expected)
+                _, final, _, _, delay = self.constraint_trial(arc, kind, rising, RELAXED_PS, data_slew, clock_slew, state,
+                                                              expected, history)
                 if not (rules.settled(final, expected) and delay > 0):
                     self.fail(f"{where}: the relaxed run does not work (final {final:.3f} of VDD, delay {delay} ps)")
                 self.relaxed[key] = delay
@@ -399,17 +426,17 @@ class Bench:
 
         def measure(separation):
             _, final, lowest, highest, delay = self.constraint_trial(arc, kind, rising, separation, data_slew, clock_slew,
-                                                                     state, expected)
+                                                                     state, expected, history)
             if hold_rule:
                 return rules.held(lowest, highest, final, expected), rules.hold_excess(lowest, highest, final, expected)
             return rules.captured(final, expected, delay, relaxed), rules.pushout_excess(final, expected, delay, relaxed)
 
-        measure.where = where
+        measure.where, measure.flat = where, rules.HOLD_FLAT if hold_rule else rules.PUSHOUT_FLAT
         return measure
 
-    def judge(self, arc, rising, data_slew, clock_slew, number=0):
-        """The pass test of one constraint point in side state number: a function of the separation (ps)."""
-        measure = self.constraint_measure(arc, rising, data_slew, clock_slew, number)
+    def judge(self, arc, rising, data_slew, clock_slew, number=0, history=HISTORIES[0]):
+        """The pass test of one constraint point in side state number after history: a function of the separation (ps)."""
+        measure = self.constraint_measure(arc, rising, data_slew, clock_slew, number, history)
 
         def passes(separation):
             return measure(separation)[0]
@@ -428,107 +455,200 @@ class Bench:
         """The least separation that passes in every side state: (value, the first state's search, the state that set
         the value).
 
-        The first state is searched by regula falsi from guess, with the slope and edge of the previous point's search.
-        The value found is then run in each other state, and where it fails there, that state is searched upward
-        from it.
+        The first state is searched by regula falsi from guess, with the slope and edge of the previous point's search,
+        and confirmed upward where its trials show the rule flat. The value found is then run in each other state
+        (raised).
         """
-        leader = 0
         slope, edge = (previous.slope, previous.edge) if previous else (None, 0.0)
         try:
             found = search.falsi(measures[0], guess, slope, first=first, spread=spread, edge=edge)
-            value = found.value
-            for number, measure in enumerate(measures[1:], 1):
-                if not measure(value)[0]:
-                    other = search.falsi(measure, value + search.NEAR * search.RESOLUTION_PS, found.slope, first=first,
-                                         failing=value, edge=found.edge)
-                    value, leader = other.value, number
+            found = search.confirmed(measures[0], found, measures[0].flat, first)
         except search.BracketError as error:
             self.fail(f"{measures[0].where}: {error}")
-        return value, found, leader
+        value, leader = self.raised(measures[1:], found.value, found, first)
+        return value, found, 0 if leader is None else leader + 1
 
-    def direct(self, measures, start, first):
-        """The least separation that passes in every side state, searched from start (or the first bracket) as a
-        table point is: the direct search of the own checks."""
-        return self.demanding(measures, start, None, first)[0]
+    def raised(self, measures, value, found, first):
+        """(value, number of the measure that raised it or None): value run in each measure, and searched upward from
+        it where it fails there, with the slope and edge of the search found (or none). A replay that passes within 1 %
+        of the rule's limit (flat) is walked upward as a flat passing end is."""
+        found = found or search.Found(value, value - search.RESOLUTION_PS, 0, None)
+        leader = None
+        for number, measure in enumerate(measures):
+            try:
+                verdict, quantity = search.measured(measure, value)
+                if verdict and (quantity is None or quantity <= -measure.flat):
+                    continue
+                if verdict:
+                    replay = search.Found(value, value - search.RESOLUTION_PS, 1, found.slope, found.edge, [(value, verdict, quantity)])
+                    other = search.confirmed(measure, replay, measure.flat, first, walked=True)
+                else:
+                    other = search.falsi(measure, value + search.NEAR * search.RESOLUTION_PS, found.slope, first=first,
+                                         failing=value, edge=found.edge)
+                    other = search.confirmed(measure, other, measure.flat, first)
+            except search.BracketError as error:
+                self.fail(f"{measure.where}: {error}")
+            if other.value > value:
+                value, leader = other.value, number
+        return value, leader
 
-    def constraint_point(self, arc, rising, data_slew, clock_slew, start=None):
-        """The direct search of one constraint point over its side states (the own checks)."""
-        measures = [self.constraint_measure(arc, rising, data_slew, clock_slew, number)
-                    for number in range(self.sides(arc, rising))]
-        return self.direct(measures, start, search.FIRST_BRACKET_PS)
+    def direct(self, searches, start, first):
+        """The least separation that passes in every side state and history: the direct search of the own checks.
+
+        searches holds the measures of each history. The first is searched from start (or the first bracket) as a
+        table point is, and its value is raised in the others, which gives the larger of the searches in each.
+        """
+        value, found, _ = self.demanding(searches[0], start, None, first)
+        for measures in searches[1:]:
+            value = max(value, self.raised(measures, value, found, first)[0])
+        return value
+
+    def constraint_point(self, arc, rising, data_slew, clock_slew, start=None, histories=HISTORIES):
+        """The direct search of one constraint point over its side states and histories, in the order of histories
+        (the own checks)."""
+        return self.direct([[self.constraint_measure(arc, rising, data_slew, clock_slew, number, history)
+                             for number in range(self.sides(arc, rising))] for history in histories],
+                           start, search.FIRST_BRACKET_PS)
+
+    def searched_table(self, positions, measures_of, guess_of, first, corners, known=None):
+        """({position: value}, {position: history}, whether every point was replayed) of one table.
+
+        measures_of(position, history) gives the measures of a point's side states, and guess_of(found so far,
+        position) the value that its neighbours predict. Each point is searched in the history that set the value
+        before it in positions, from the first, and each of corners in the other as well. Once the two differ at a
+        corner by more than the resolution, every other point is replayed in the other history (raised), those
+        searched before it included. The larger value is written, with the history that set it. known maps positions
+        to (value, history) measured on an earlier grid, and the new points of such a table are replayed.
+        """
+        known = known or {}
+        found = {position: value for position, (value, _) in known.items()}
+        histories = {position: history for position, (_, history) in known.items()}
+        last = dict.fromkeys(HISTORIES)  # each history's last search, whose slope and edge the next one starts from
+        orders = {}  # by history: the state that set the last value goes first
+
+        def searched(position, history, guess, spread=0.0):
+            measures = measures_of(position, history)
+            order = orders.setdefault(history, list(range(len(measures))))
+            value, last[history], leader = self.demanding([measures[number] for number in order], guess, last[history],
+                                                          first, spread)
+            order.insert(0, order.pop(leader))
+            return value
+
+        def other(history):
+            return HISTORIES[1 - HISTORIES.index(history)]
+
+        def replay(position):
+            history = other(histories[position])
+            value, leader = self.raised(measures_of(position, history), found[position], last[histories[position]], first)
+            if leader is not None:
+                found[position], histories[position] = value, history
+
+        replayed, unreplayed = bool(known), []
+        leading, spread = HISTORIES[0], 0.0
+        for position in positions:
+            if position in found:
+                leading = histories[position]
+                continue
+            guess = guess_of(found, position)
+            found[position], histories[position] = searched(position, leading, guess, spread), leading
+            spread = 0.0 if guess is None else abs(found[position] - guess)
+            if position in corners:
+                value = searched(position, other(leading), found[position])
+                if abs(value - found[position]) > search.RESOLUTION_PS and not replayed:
+                    replayed = True
+                    for earlier in unreplayed:
+                        replay(earlier)
+                if value > found[position]:
+                    found[position], histories[position] = value, other(leading)
+            elif replayed:
+                replay(position)
+            else:
+                unreplayed.append(position)
+            leading = histories[position]
+        return found, histories, replayed
 
     def constraint_tables(self, arc, indices=None, known=None):
-        """Setup or hold group on indices (default: the kit template's); known maps (edge, data slew, clock slew) to ps.
+        """Setup or hold group on indices (default: the kit template's); known maps (edge, data slew, clock slew) to
+        (ps, history).
 
         Points are taken row by row, each row the other way round, each from the value that its neighbours predict.
-        The transients of each table, relaxed runs included, are kept with the group.
+        The transients of each table, relaxed runs included, and the history that set each entry are kept with the
+        group.
         """
         kind, edge = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
         if edge != self.cell.closing_edge:
             raise cellmodel.CellError(f"{self.cell.name}: {arc.timing_type} disagrees with the closing edge of its clock")
         data_slews, clock_slews = indices or self.header["templates"]["constraint_template_7x7"]["indices"]
         known = known or {}
-        tables, spent = {}, {}
+        rows, columns = len(data_slews), len(clock_slews)
+        positions = [(i, j) for i in range(rows) for j in (range(columns) if i % 2 == 0 else reversed(range(columns)))]
+        corners = [(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1), ((rows - 1) // 2, (columns - 1) // 2)]
+        tables, histories, spent = {}, {}, {}
         for rising in (1, 0):
             edge = "rise" if rising else "fall"
             before = self.session.transients
-            found, last, searched, spread = {}, None, 0, 0.0
-            order = list(range(self.sides(arc, rising)))  # the state that set the last value goes first
-            for i, data_slew in enumerate(data_slews):
-                columns = list(enumerate(clock_slews))
-                for j, clock_slew in (columns if i % 2 == 0 else columns[::-1]):
-                    value = known.get((edge, data_slew, clock_slew))
-                    if value is None:
-                        measures = [self.constraint_measure(arc, rising, data_slew, clock_slew, number) for number in order]
-                        guess = search.predict(found, data_slews, clock_slews, i, j)
-                        value, last, leader = self.demanding(measures, guess, last, search.FIRST_BRACKET_PS, spread)
-                        order.insert(0, order.pop(leader))
-                        spread = 0.0 if guess is None else abs(value - guess)
-                        searched += 1
-                    found[(i, j)] = value
-            tables[f"{edge}_constraint"] = [[found[(i, j)] for j in range(len(clock_slews))] for i in range(len(data_slews))]
-            spent[f"{edge}_constraint"] = {"points": searched, "transients": self.session.transients - before}
+
+            def measures_of(position, history):
+                i, j = position
+                return [self.constraint_measure(arc, rising, data_slews[i], clock_slews[j], number, history)
+                        for number in range(self.sides(arc, rising))]
+
+            def guess_of(found, position):
+                return search.predict(found, data_slews, clock_slews, *position)
+
+            earlier = {(i, j): known[(edge, data_slew, clock_slew)] for i, data_slew in enumerate(data_slews)
+                       for j, clock_slew in enumerate(clock_slews) if (edge, data_slew, clock_slew) in known}
+            found, set_by, replayed = self.searched_table(positions, measures_of, guess_of, search.FIRST_BRACKET_PS,
+                                                          list(dict.fromkeys(corners)), earlier)
+            tables[f"{edge}_constraint"] = [[found[(i, j)] for j in range(columns)] for i in range(rows)]
+            histories[f"{edge}_constraint"] = [[set_by[(i, j)] for j in range(columns)] for i in range(rows)]
+            spent[f"{edge}_constraint"] = {"points": len(positions) - len(earlier), "replayed": replayed,
+                                           "transients": self.session.transients - before}
         return {"key": arc_key(arc), "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                 "when": arc.when, "template": "constraint_template_7x7", "indices": [list(data_slews), list(clock_slews)],
-                "tables": tables, "search": spent}
+                "tables": tables, "histories": histories, "search": spent}
 
     # PULSE WIDTH
 
-    def pulse_trial(self, level, width, slew, state):
+    def pulse_trial(self, level, width, slew, state, history=HISTORIES[0]):
         """(expected output level, output's final, lowest and highest shares of VDD over the hold window) after one
-        clock pulse at level (1 high) of width ps, between its threshold crossings, from state.
+        clock pulse at level (1 high) of width ps, between its threshold crossings, from state after history.
 
         The pulse must change the output, and the output must hold the new value over the second half of the
         settling time after the pulse.
         """
         cell, clock = self.cell, self.cell.clock
         load = self.smallest_load
-        levels, edges, ready = self.reach(state, load)
+        start = self.history_start(state, history)
         ramp = self.thresholds.ramp(slew * PS, level == 1)
-        opening = Edge(clock, ready + self.thresholds.input_fraction(level == 1) * ramp, level == 1, slew * PS)
+        opening = Edge(clock, START_PS * PS * self.pace + self.thresholds.input_fraction(level == 1) * ramp, level == 1,
+                       slew * PS)
         closing = Edge(clock, opening.at + width * PS, level == 0, slew * PS)
         end = edge_span(closing, self.thresholds)[1]
         stop = end + self.settle(load)
         expected = cell.after(state, (clock, level), (clock, 1 - level))
-        point = self.trial("pulse.ctl", "w", levels, edges + [opening, closing], load, stop - self.settle(load) / 2, stop,
-                           accuracy="coarse", runt=(clock,))
+        levels = {pin: state[pin] for pin in cell.inputs}
+        point = self.trial("pulse.ctl", "w", levels, [opening, closing], load, stop - self.settle(load) / 2, stop,
+                           accuracy="coarse", limit=CONSTRAINT_STEP_PS * PS * self.pace, runt=(clock,), start=start)
         return (expected, *(point[name] / self.vdd for name in ("final", "lowest", "highest")))
 
-    def pulse_measure(self, arc, level, slew, number):
-        """The pass test of one pulse-width point in side state number: width (ps) to (verdict, the rule's quantity)."""
+    def pulse_measure(self, arc, level, slew, number, history=HISTORIES[0]):
+        """The pass test of one pulse-width point in side state number after history: width (ps) to (verdict, the
+        rule's quantity)."""
         state = self.cell.pulse_states(arc, level)[number]
 
         def measure(width):
             if width < search.FIRST_PULSE_PS[0]:
                 raise search.BracketError(f"the pulse passes at {width + search.RESOLUTION_PS:.4g} ps; no narrower one is tried")
-            expected, final, lowest, highest = self.pulse_trial(level, width, slew, state)
+            expected, final, lowest, highest = self.pulse_trial(level, width, slew, state, history)
             return rules.held(lowest, highest, final, expected), rules.hold_excess(lowest, highest, final, expected)
 
-        measure.where = f"{'high' if level else 'low'} pulse of {self.cell.clock} at {slew} ps in {self.when(state, None)}"
+        measure.where = f"{'high' if level else 'low'} pulse of {self.cell.clock} at {slew} ps in {self.when(state, None)}, {history}"
+        measure.flat = rules.HOLD_FLAT
         return measure
 
-    def pulse_judge(self, arc, level, slew, number=0):
-        measure = self.pulse_measure(arc, level, slew, number)
+    def pulse_judge(self, arc, level, slew, number=0, history=HISTORIES[0]):
+        measure = self.pulse_measure(arc, level, slew, number, history)
 
         def passes(width):
             return measure(width)[0]
@@ -536,45 +656,49 @@ class Bench:
         passes.where = measure.where
         return passes
 
-    def pulse_point(self, arc, level, slew, start=None):
-        """The direct search of one pulse-width point over its side states (the own checks)."""
-        measures = [self.pulse_measure(arc, level, slew, number) for number in range(self.sides(arc, level))]
-        return self.direct(measures, start, search.FIRST_PULSE_PS)
+    def pulse_point(self, arc, level, slew, start=None, histories=HISTORIES):
+        """The direct search of one pulse-width point over its side states and histories, in the order of histories
+        (the own checks)."""
+        return self.direct([[self.pulse_measure(arc, level, slew, number, history) for number in range(self.sides(arc, level))]
+                            for history in histories], start, search.FIRST_PULSE_PS)
 
     def pulse_tables(self, arc, indices=None, known=None):
-        """min_pulse_width group of the clock on indices (default: the kit template's); known maps (edge, slew) to ps.
+        """min_pulse_width group of the clock on indices (default: the kit template's); known maps (edge, slew) to
+        (ps, history).
 
         A pulse level that stores nothing in any state the when allows (a latch's pulse out of enable) has no table.
         """
         slews, = indices or self.header["templates"]["mpw_constraint_template_7x7"]["indices"]
         known = known or {}
-        tables, spent = {}, {}
+        tables, histories, spent = {}, {}, {}
         for level in (1, 0):
             if not self.sides(arc, level):
                 continue
             edge = "rise" if level else "fall"
             before = self.session.transients
-            found, last, searched, spread = {}, None, 0, 0.0
-            order = list(range(self.sides(arc, level)))
-            for j, slew in enumerate(slews):
-                value = known.get((edge, slew))
-                if value is None:
-                    measures = [self.pulse_measure(arc, level, slew, number) for number in order]
-                    guess = search.predict(found, [0], slews, 0, j)
-                    if guess is not None:
-                        guess = max(guess, search.FIRST_PULSE_PS[0] + search.RESOLUTION_PS)
-                    value, last, leader = self.demanding(measures, guess, last, search.FIRST_PULSE_PS, spread)
-                    order.insert(0, order.pop(leader))
-                    spread = 0.0 if guess is None else abs(value - guess)
-                    searched += 1
-                found[(0, j)] = value
-            tables[f"{edge}_constraint"] = [found[(0, j)] for j in range(len(slews))]
-            spent[f"{edge}_constraint"] = {"points": searched, "transients": self.session.transients - before}
+
+            def measures_of(position, history):
+                return [self.pulse_measure(arc, level, slews[position[0]], number, history)
+                        for number in range(self.sides(arc, level))]
+
+            def guess_of(found, position):
+                guess = search.predict({(0, j): value for (j,), value in found.items()}, [0], slews, 0, position[0])
+                return None if guess is None else max(guess, search.FIRST_PULSE_PS[0] + search.RESOLUTION_PS)
+
+            positions = [(j,) for j in range(len(slews))]
+            earlier = {(j,): known[(edge, slew)] for j, slew in enumerate(slews) if (edge, slew) in known}
+            corners = list(dict.fromkeys([(0,), (len(slews) - 1,), ((len(slews) - 1) // 2,)]))
+            found, set_by, replayed = self.searched_table(positions, measures_of, guess_of, search.FIRST_PULSE_PS,
+                                                          corners, earlier)
+            tables[f"{edge}_constraint"] = [found[(j,)] for j in range(len(slews))]
+            histories[f"{edge}_constraint"] = [set_by[(j,)] for j in range(len(slews))]
+            spent[f"{edge}_constraint"] = {"points": len(positions) - len(earlier), "replayed": replayed,
+                                           "transients": self.session.transients - before}
         if not tables:
             raise cellmodel.CellError(f"{self.cell.name}: no pulse of {self.cell.clock} changes what it stores when {arc.when}")
         return {"key": arc_key(arc), "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                 "when": arc.when, "template": "mpw_constraint_template_7x7", "indices": [list(slews)], "tables": tables,
-                "search": spent}
+                "histories": histories, "search": spent}
 
     # PIN CAPACITANCE, LEAKAGE AND PASSIVE ENERGY
 
@@ -650,6 +774,45 @@ class Bench:
         self.leakage_power = sum(state["value"] for state in found) / len(found) * 1e-12
         return found
 
+    # STORED STATES
+
+    def state_name(self, state):
+        return "_".join(word.strip().replace("!", "n") for word in self.when(state, None).split("&"))
+
+    def primed(self, state):
+        """Node file of every node at the end of the priming transient that stores state, run once per state."""
+        when = self.when(state, None)
+        if when not in self.primes:
+            levels, edges, ready = self.reach(state)
+            path = self.run_folder / f"{self.state_name(state)}.prime"
+            self.trial("prime.ctl", "p", levels, edges, self.smallest_load, ready - self.settle(), ready,
+                       accuracy="coarse", nodes=path.name)
+            self.primes[when] = path
+        return self.primes[when]
+
+    def history_start(self, state, history):
+        """Name of the deck, in the run folder, of a circuit that starts in state with every node held for its initial
+        operating point at the end of the priming (ramped) or at the idle operating point (idle)."""
+        when = self.when(state, None)
+        if (when, history) not in self.starts:
+            if history == "ramped":
+                nodes = self.primed(state)
+            elif history == "idle":
+                if when not in self.solutions:
+                    self.idle(state)
+                nodes = self.solutions[when]
+            else:
+                raise ValueError(f"no history {history!r}")
+            deck = self.run_folder / f"{self.state_name(state)}_{history}.sp"
+            deck.write_text(self.templates.get_template("start.sp").render(
+                cell=self.cell.name, condition=self.condition.name, history=history, state=when,
+                models=kit.path(kit.MODELS[self.condition.process]), netlist=self.netlist, nodes=nodes.name,
+                temp=self.condition.temp, trtol=ACCURACY["fine"][0], abstol=ACCURACY["fine"][1], vdd=self.vdd,
+                inputs={pin: f"{state[pin] * self.vdd:.6g}" for pin in self.cell.inputs}, ports=self.ports,
+                output=self.cell.output))
+            self.starts[(when, history)] = deck.name
+        return self.starts[(when, history)]
+
     # IDLE OPERATING POINTS
 
     def idle(self, state, seeds=None):
@@ -666,12 +829,8 @@ class Bench:
         1 ms.
         """
         when = self.when(state, None)
-        name = "idle_" + "_".join(word.strip().replace("!", "n") for word in when.split("&"))
-        if seeds is None:
-            levels, edges, ready = self.reach(state)
-            seeds = self.run_folder / f"{name}.prime"
-            self.trial("prime.ctl", "p", levels, edges, self.smallest_load, ready - self.settle(), ready,
-                       accuracy="coarse", nodes=seeds.name)
+        name = "idle_" + self.state_name(state)
+        seeds = self.primed(state) if seeds is None else seeds
         expected = {self.cell.output: state["out"], **self.cell.storage_levels(state)}
         found, failures = {}, []
         for kind, start, tied in (("tied", seeds, expected), ("free", None, None)):
@@ -709,6 +868,7 @@ class Bench:
             self.idle_points[when] = read_nodes(solution)
         except ValueError as error:
             self.fail(f"the operating point of {when}: {error}")
+        self.solutions[when] = solution
         self.operating_points.append({"when": when, "kind": kind, "attempt": attempt, "delivered_pA": delivered / 1e-12,
                                       "returned_pA": returned / 1e-12, "shares": shares})
         return value
@@ -936,15 +1096,16 @@ def stored_states(tables):
 
 
 def known_entries(tables):
-    """Entries of earlier tables by position, as delay_tables, constraint_tables and passive_power take them."""
+    """Entries of earlier tables by position, as delay_tables, constraint_tables, pulse_tables and passive_power take
+    them."""
     found = {"delay": {}, "constraint": {}, "passive": {}}
     power = {group["key"]: group for group in tables["power"]}
     for group in tables["timing"]:
         if len(group["indices"]) == 1:
             entries = found["constraint"].setdefault(group["key"], {})
             for name, values in group["tables"].items():
-                for slew, value in zip(group["indices"][0], values):
-                    entries[(name.split("_")[0], slew)] = value
+                for slew, value, history in zip(group["indices"][0], values, group["histories"][name]):
+                    entries[(name.split("_")[0], slew)] = (value, history)
             continue
         rows, columns = group["indices"]
         entries = found["delay" if group["key"] in power else "constraint"].setdefault(group["key"], {})
@@ -956,7 +1117,8 @@ def known_entries(tables):
                                                     power[group["key"]]["tables"][f"{edge}_power"][i][j])
             else:
                 for edge in ("rise", "fall"):
-                    entries[(edge, row, column)] = group["tables"][f"{edge}_constraint"][i][j]
+                    entries[(edge, row, column)] = (group["tables"][f"{edge}_constraint"][i][j],
+                                                    group["histories"][f"{edge}_constraint"][i][j])
     for group in tables["power"]:
         if group["template"].startswith("passive"):
             for edge, values in group["tables"].items():

@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 from . import cells as cellmodel
-from . import characterise, kit
+from . import characterise, kit, search
 from .characterise import FF, Bench, MeasurementError
 from .ngspice import SimulationError, measures, spiceinit
 
@@ -27,7 +27,7 @@ ENERGY_FJ = 0.5
 SECOND_ABOVE_FJ = 0.4
 SECOND_FLOOR_FJ = 0.02
 SECOND_POINTS = 3
-MARGIN_PS = 2.0  # a written constraint must pass 2 ps above and fail 2 ps below
+MARGIN_PS = 2.0  # a written constraint must pass 2 ps above and fail 2 ps below (or one resolution below)
 MOST_ROUNDS = 2  # rounds of adding index points to a table that misses
 
 CHECK_FILES = ["metherm/checks.py", "decks/second_energy.sp"]
@@ -63,6 +63,11 @@ def interpolate(indices, values, point):
     (i, t), (j, u) = _interval(indices[0], point[0]), _interval(indices[1], point[1])
     return ((1 - t) * (1 - u) * values[i][j] + t * (1 - u) * values[i + 1][j]
             + (1 - t) * u * values[i][j + 1] + t * u * values[i + 1][j + 1])
+
+
+def entry_below(index, value):
+    """The index of the grid entry at or below value (the last but one past the end), as interpolate takes it."""
+    return _interval(index, value)[0]
 
 
 def midpoints(index):
@@ -167,7 +172,9 @@ class Finding:
 
 @dataclasses.dataclass
 class Margin:
-    """A written constraint run directly 2 ps above (must pass) and 2 ps below (must fail)."""
+    """A written constraint run directly 2 ps above in both histories (must pass), and below in the history that set
+    it: 2 ps below must fail, or else, where a failing band narrower than 2 ps lets it pass, one search resolution
+    below must (near, run only then)."""
 
     group: str
     table: str
@@ -175,17 +182,22 @@ class Margin:
     written: float
     above: bool
     below: bool
+    near: bool | None = None
+    history: str = characterise.HISTORIES[0]
 
     @property
     def passed(self):
-        if not (isinstance(self.above, bool) and isinstance(self.below, bool)):
-            raise ValueError(f"{self.group} {self.table} at {self.point}: undecided ({self.above}, {self.below})")
-        return self.above and not self.below
+        decided = isinstance(self.above, bool) and isinstance(self.below, bool)
+        if not decided or (self.below and not isinstance(self.near, bool)):
+            raise ValueError(f"{self.group} {self.table} at {self.point}: undecided ({self.above}, {self.below}, {self.near})")
+        return self.above and not (self.below and self.near)
 
     def text(self):
+        below = f"{'passes' if self.below else 'fails'} at -{MARGIN_PS:g} ps"
+        if self.below:
+            below += f" and {'passes' if self.near else 'fails'} at -{search.RESOLUTION_PS:g} ps"
         return (f"{self.group} {self.table} at {', '.join(f'{value:g}' for value in self.point)}: {self.written:.4g} ps "
-                f"{'passes' if self.above else 'fails'} at +{MARGIN_PS:g} ps, {'passes' if self.below else 'fails'} "
-                f"at -{MARGIN_PS:g} ps")
+                f"{'passes' if self.above else 'fails'} at +{MARGIN_PS:g} ps in both histories, {below} ({self.history})")
 
 
 def worst(findings):
@@ -225,19 +237,29 @@ class Checker:
             raise CheckError(f"{self.bench.cell.name}: tables name group {key!r}, which cells.toml does not describe")
         return self.arcs[key]
 
-    def search(self, group):
-        """The direct search of a constraint group: (level or pin edge, *point, start) to ps."""
+    def search(self, group, table):
+        """The direct search of a constraint group's table: (level or pin edge, *point, start) to ps. It runs first in
+        the history that set the entry below and left of the point, and raises that value in the other."""
         arc = self.arc(group["key"])
-        if arc.timing_type == cellmodel.PULSE:
-            return lambda level, slew, start: self.bench.pulse_point(arc, level, slew, start)
-        return lambda rising, data_slew, clock_slew, start: self.bench.constraint_point(arc, rising, data_slew, clock_slew, start)
 
-    def judges(self, group, level, point):
-        """The pass tests of a constraint group at one point, one for each side state that its when allows."""
+        def histories(point):
+            entry = group["histories"][table]
+            for index, value in zip(group["indices"], point):
+                entry = entry[entry_below(index, value)]
+            return sorted(characterise.HISTORIES, key=lambda history: history != entry)
+
+        if arc.timing_type == cellmodel.PULSE:
+            return lambda level, slew, start: self.bench.pulse_point(arc, level, slew, start, histories((slew,)))
+        return lambda rising, data_slew, clock_slew, start: self.bench.constraint_point(
+            arc, rising, data_slew, clock_slew, start, histories((data_slew, clock_slew)))
+
+    def judges(self, group, level, point, history):
+        """The pass tests of a constraint group at one point after history, one for each side state that its when
+        allows."""
         arc = self.arc(group["key"])
         if arc.timing_type == cellmodel.PULSE:
-            return [self.bench.pulse_judge(arc, level, *point, number) for number in range(self.bench.sides(arc, level))]
-        return [self.bench.judge(arc, level, *point, number) for number in range(self.bench.sides(arc, level))]
+            return [self.bench.pulse_judge(arc, level, *point, number, history) for number in range(self.bench.sides(arc, level))]
+        return [self.bench.judge(arc, level, *point, number, history) for number in range(self.bench.sides(arc, level))]
 
     def mine(self, groups):
         number, shares = self.share
@@ -264,14 +286,14 @@ class Checker:
                     written = interpolate(source["indices"], source["tables"][table], point)
                     found.append(Finding("unseen", timing["key"], table, point, kind, written, value))
         for group in constraint:
-            search = self.search(group)
             for table, level in (("rise_constraint", 1), ("fall_constraint", 0)):
                 if table not in group["tables"]:
                     continue
+                searched = self.search(group, table)
                 positions = unseen_positions(group["indices"], True) if every else constraint_positions(group["indices"])
                 for point in positions:
                     written = interpolate(group["indices"], group["tables"][table], point)
-                    value = self.counted("unseen", search, level, *point, written)
+                    value = self.counted("unseen", searched, level, *point, written)
                     found.append(Finding("unseen", group["key"], table, point, "constraint", written, value))
         for group in passive:
             positions = unseen_positions(group["indices"], every)
@@ -290,8 +312,9 @@ class Checker:
         return found
 
     def margins(self):
-        """Each written constraint at plus and minus 2 ps in every side state: every state must pass above, and at
-        least one (the most demanding) must fail below."""
+        """Each written constraint 2 ps above in every side state and history, where every one must pass, and below in
+        the history that set it, where at least one state (the most demanding) must fail at minus 2 ps or, failing
+        that, at one search resolution below."""
         found = []
         for group in self.mine(groups_of(self.tables)[1]):
             for table, level in (("rise_constraint", 1), ("fall_constraint", 0)):
@@ -299,14 +322,20 @@ class Checker:
                     continue
                 for position in margin_positions(group["indices"]):
                     point = tuple(index[at] for index, at in zip(group["indices"], position))
-                    written = group["tables"][table][position[0]]
+                    written, history = group["tables"][table][position[0]], group["histories"][table][position[0]]
                     if len(position) == 2:
-                        written = written[position[1]]
-                    judges = self.counted("margin", self.judges, group, level, point)
-                    # Both stop at the first state that settles them: one failure above, one failure below.
-                    above = all(self.counted("margin", passes, written + MARGIN_PS) for passes in judges)
-                    below = all(self.counted("margin", passes, written - MARGIN_PS) for passes in judges)
-                    found.append(Margin(group["key"], table, point, written, above, below))
+                        written, history = written[position[1]], history[position[1]]
+                    if history not in characterise.HISTORIES:
+                        raise CheckError(f"{group['key']} {table} at {point}: history {history!r} is none of ours")
+                    # Each stops at the first state that settles it: one failure above, one failure below.
+                    above = True
+                    for each in characterise.HISTORIES:
+                        judges = self.counted("margin", self.judges, group, level, point, each)
+                        above = above and all(self.counted("margin", passes, written + MARGIN_PS) for passes in judges)
+                    setting = self.counted("margin", self.judges, group, level, point, history)
+                    below = all(self.counted("margin", passes, written - MARGIN_PS) for passes in setting)
+                    near = all(self.counted("margin", passes, written - search.RESOLUTION_PS) for passes in setting) if below else None
+                    found.append(Margin(group["key"], table, point, written, above, below, near, history))
         return found
 
     def second(self, folder):
@@ -469,8 +498,11 @@ def summary(findings, margins):
                             "worst": top.text(), "worst_ratio": round(top.ratio, 4)}
     if margins:
         failed = [margin for margin in margins if not margin.passed]
-        found["margin"] = {"points": len(margins), "misses": len(failed),
-                           "worst": failed[0].text() if failed else "every point passes at +2 ps and fails at -2 ps"}
+        near = [margin for margin in margins if margin.passed and margin.below]
+        passing = "every point passes at +2 ps in both histories and fails at -2 ps" if not near else (
+            f"every point passes at +2 ps in both histories; {len(near)} pass at -2 ps and fail at "
+            f"-{search.RESOLUTION_PS:g} ps, as {near[0].text()}")
+        found["margin"] = {"points": len(margins), "misses": len(failed), "worst": failed[0].text() if failed else passing}
     return found
 
 
@@ -585,12 +617,15 @@ def report(results, condition, run):
                 lines.append(f"| {result['cell']} | {figures['points']} | {figures['misses']} | {figures['worst']} |")
     lines += ["", "## Constraint search in characterisation", "",
               "Transients of each setup, hold and pulse-width table that the characterisation searched, relaxed runs "
-              "included.", "", "| cell | group | table | points | transients | a point |", "|---|---|---|---|---|---|"]
+              "and the corners' second history included. Replayed tables differed between the histories at a corner, "
+              "so every point was run in both.", "",
+              "| cell | group | table | points | replayed | transients | a point |", "|---|---|---|---|---|---|---|"]
     for result in sorted(results, key=lambda each: each["cell"]):
         for entry in result["characterisation"]["search"]:
             if entry["points"]:
                 lines.append(f"| {result['cell']} | {entry['group']} | {entry['table']} | {entry['points']} | "
-                             f"{entry['transients']} | {entry['transients'] / entry['points']:.2f} |")
+                             f"{'yes' if entry['replayed'] else 'no'} | {entry['transients']} | "
+                             f"{entry['transients'] / entry['points']:.2f} |")
     misses = [(result["cell"], miss) for result in results for miss in result["misses"]]
     lines += ["", "## Misses", ""] + ([f"- {cell}: {miss}" for cell, miss in misses] or ["None."])
     return "\n".join(lines) + "\n"

@@ -2,6 +2,11 @@ import math
 
 PUSHOUT = 0.10  # delay may be this much above its relaxed value
 RAIL = 0.10  # share of VDD an output may sit from its rail, or move while it holds
+# A rule's quantity is flat where it moves by less than 1 % of its limit a ps: the delay limit is 1.1 times relaxed, the
+# excursion limit 10 % of VDD.
+FLAT = 0.01
+PUSHOUT_FLAT = FLAT * (1 + PUSHOUT)
+HOLD_FLAT = FLAT * RAIL
 
 
 def settled(final, level):

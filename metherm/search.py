@@ -64,6 +64,20 @@ STEP_CAP_PS = 10.0  # furthest a predicted step may go from the last trial befor
 QUANTITY_NOISE = 1e-3  # a smaller change of a rule's quantity gives no slope (a pulse passes at -0.1 whatever its width)
 
 
+def measured(measure, separation):
+    """(verdict, quantity) of measure at separation, checked: a verdict that is no bool or a quantity that is no
+    number raises BracketError, and a quantity of the wrong sign for its verdict is dropped (None)."""
+    found = measure(separation)
+    if not (isinstance(found, tuple) and len(found) == 2 and isinstance(found[0], bool)):
+        raise BracketError(f"the pass test gave {found!r} at {separation:.4g} ps")
+    verdict, quantity = found
+    if quantity is not None and not (isinstance(quantity, (int, float)) and math.isfinite(quantity)):
+        raise BracketError(f"the rule's quantity {quantity!r} at {separation:.4g} ps is not a number")
+    if quantity is not None and (quantity <= 0) != verdict:
+        quantity = None
+    return verdict, quantity
+
+
 @dataclasses.dataclass
 class Found:
     value: float  # the passing end, ps
@@ -99,14 +113,7 @@ def falsi(measure, guess=None, slope=None, first=FIRST_BRACKET_PS, spread=0.0, f
             raise BracketError(f"no bracket of {resolution} ps after {most_trials} trials (last at {separation:.4g} ps)")
         if not math.isfinite(separation):
             raise BracketError(f"separation {separation} is not a number")
-        found = measure(separation)
-        if not (isinstance(found, tuple) and len(found) == 2 and isinstance(found[0], bool)):
-            raise BracketError(f"the pass test gave {found!r} at {separation:.4g} ps")
-        verdict, quantity = found
-        if quantity is not None and not (isinstance(quantity, (int, float)) and math.isfinite(quantity)):
-            raise BracketError(f"the rule's quantity {quantity!r} at {separation:.4g} ps is not a number")
-        if quantity is not None and (quantity <= 0) != verdict:
-            quantity = None
+        verdict, quantity = measured(measure, separation)
         trials.append((separation, verdict, quantity))
         side = ends[verdict]
         if side is None or (verdict and separation < side[0]) or (not verdict and separation > side[0]):
@@ -219,3 +226,64 @@ def predict(known, rows, columns, i, j):
         if near in known:
             return known[near]
     return None
+
+
+# CONFIRMATION ABOVE A FLAT PASSING END
+
+FLAT_SPAN_PS = 1.0  # passing trials at least this far apart show whether the quantity is flat; also the confirming step
+MOST_CONFIRMATIONS = 4  # steps of one walk above a flat passing end
+MOST_WALKS = 4  # walks of one point, each after a failure found by the last
+
+
+def is_flat(trials, value, change):
+    """Whether a search's trials [(separation, verdict, quantity)] show the rule's quantity flat above value, its passing
+    end: moving by less than change a ps between value and the nearest passing trial at least FLAT_SPAN_PS above it,
+    or, where there is none, between the highest failing trial and value. A quantity that rises above value is flat."""
+    if not (isinstance(change, (int, float)) and change > 0):
+        raise ValueError(f"flatness of {change!r} a ps is no bound")
+    passing = sorted((at, quantity) for at, verdict, quantity in trials if verdict and quantity is not None and at >= value)
+    if not passing or passing[0][0] != value:
+        return False
+    above = [each for each in passing if each[0] - value >= FLAT_SPAN_PS]
+    if above:
+        at, quantity = above[0]
+        return (passing[0][1] - quantity) / (at - value) < change
+    failing = [(at, quantity) for at, verdict, quantity in trials if not verdict and quantity is not None and at < value]
+    if failing:
+        at, quantity = max(failing)
+        return (quantity - passing[0][1]) / (value - at) < change
+    return False
+
+
+def walk(measure, value, change, most=MOST_CONFIRMATIONS):
+    """Trials above a passing value in steps of FLAT_SPAN_PS until one passes with the quantity at least change below
+    its limit, or most of them have passed: (the first failing separation or None, the trials)."""
+    trials, at = [], value
+    for _ in range(most):
+        at += FLAT_SPAN_PS
+        verdict, quantity = measured(measure, at)
+        trials.append((at, verdict, quantity))
+        if not verdict:
+            return at, trials
+        if quantity is not None and quantity <= -change:
+            break
+    return None, trials
+
+
+def confirmed(measure, found, change, first=FIRST_BRACKET_PS, resolution=RESOLUTION_PS, walked=False):
+    """found, or the search upward from the least failure above it, where its trials show the quantity flat at the
+    passing end (or at once, with walked). Each failure found by a walk starts a search from there, whose end is
+    judged again; the trials of every search and walk are kept in the history."""
+    history = list(found.history)
+    for _ in range(MOST_WALKS):
+        if not (walked or is_flat(history, found.value, change)):
+            return dataclasses.replace(found, history=history, trials=len(history))
+        walked = False
+        failure, trials = walk(measure, found.value, change)
+        history += trials
+        if failure is None:
+            return dataclasses.replace(found, history=history, trials=len(history))
+        found = falsi(measure, failure + NEAR * resolution, found.slope, first=first, failing=failure, edge=found.edge,
+                      resolution=resolution)
+        history += found.history
+    raise BracketError(f"failures above each passing end after {MOST_WALKS} walks (last at {found.value:.4g} ps)")

@@ -129,8 +129,11 @@ def test_missing_or_garbled_values_fail():
 
 def test_margin_passes_above_and_fails_below():
     assert checks.Margin("k", "rise_constraint", (5, 5), 10.0, True, False).passed
-    assert not checks.Margin("k", "rise_constraint", (5, 5), 10.0, True, True).passed
+    assert checks.Margin("k", "rise_constraint", (5, 5), 10.0, True, True, False).passed  # a band under 2 ps wide
+    assert not checks.Margin("k", "rise_constraint", (5, 5), 10.0, True, True, True).passed
     assert not checks.Margin("k", "rise_constraint", (5, 5), 10.0, False, False).passed
+    with pytest.raises(ValueError, match="undecided"):
+        checks.Margin("k", "rise_constraint", (5, 5), 10.0, True, True).passed  # passing 2 ps below, near not run
 
 
 # ENERGY ARITHMETIC
@@ -322,7 +325,7 @@ def test_summary_gives_the_worst_of_each_kind_and_counts_misses():
     findings = [finding("delay", 101.0, 100.0), finding("delay", 106.0, 100.0), finding("constraint", 1.0, 0.0),
                 checks.Finding("second", "Q/D", "rise_power", (20.0, 5.76), "second", 0.5, 0.51)]
     margins = [checks.Margin("k", "rise_constraint", (5, 5), 10.0, True, False),
-               checks.Margin("k", "fall_constraint", (5, 5), 12.0, True, True)]
+               checks.Margin("k", "fall_constraint", (5, 5), 12.0, True, True, True)]
     found = checks.summary(findings, margins)
     assert found["unseen_delay"]["misses"] == 1 and "106" in found["unseen_delay"]["worst"]
     assert found["unseen_constraint"] == {**found["unseen_constraint"], "points": 1, "misses": 0}
@@ -332,11 +335,13 @@ def test_summary_gives_the_worst_of_each_kind_and_counts_misses():
                            "transients": {"unseen": 8, "margin": 3, "second": 1, "grown": 14}, "ngspice_seconds": 5.0,
                            "misses": [findings[1].text()],
                            "characterisation": {"transients": 900, "ngspice_seconds": 80.0, "search": [
-                               {"group": "D/CLK/setup_falling/", "table": "rise_constraint", "points": 49, "transients": 160},
-                               {"group": "D/CLK/setup_falling/", "table": "fall_constraint", "points": 0, "transients": 0}]}}],
+                               {"group": "D/CLK/setup_falling/", "table": "rise_constraint", "points": 49, "replayed": True,
+                                "transients": 160},
+                               {"group": "D/CLK/setup_falling/", "table": "fall_constraint", "points": 0, "replayed": False,
+                                "transients": 0}]}}],
                          "tt_0p70v_25c", "a test run")
     assert "a test run" in text and "| DHLx1_ASAP7_75t_R | left_out | 2 | 8 | 3 | 1 | 14 | 5.0 |" in text
-    assert "| DHLx1_ASAP7_75t_R | D/CLK/setup_falling/ | rise_constraint | 49 | 160 | 3.27 |" in text
+    assert "| DHLx1_ASAP7_75t_R | D/CLK/setup_falling/ | rise_constraint | 49 | yes | 160 | 3.27 |" in text
     assert "fall_constraint | 0" not in text  # a table taken from an earlier grid was not searched
 
 
@@ -352,8 +357,10 @@ def test_a_grown_grid_simulates_only_its_new_entries(in_root, kit_folder, header
     delay_arc, setup_arc = cell.arcs_of("combinational")[0], cell.arcs_of("setup_falling")[0]
     measured = []
     bench.output_edge = lambda arc, rising, slew, load: measured.append((rising, slew, load)) or (slew + load, slew, 1.0)
-    bench.constraint_measure = lambda arc, rising, data, clock, number: measured.append((rising, data, clock)) or (data - clock)
-    bench.demanding = lambda measures, guess, previous, first, spread: (measures[0], search.Found(measures[0], measures[0] - 0.5, 1, None), 0)
+    bench.constraint_measure = lambda arc, rising, data, clock, number, history: (
+        history == characterise.HISTORIES[0] and measured.append((rising, data, clock))) or (data - clock)
+    bench.demanding = lambda measures, guess, previous, first, spread=0.0: (measures[0], search.Found(measures[0], measures[0] - 0.5, 1, None), 0)
+    bench.raised = lambda measures, value, found, first: (value, None)
     bench.session = types.SimpleNamespace(transients=0)  # no ngspice: every measurement is replaced above
     tables = {"timing": [], "power": []}
     timing, power = bench.delay_tables(delay_arc, [[5.0, 20.0], [0.72, 2.88]])
@@ -370,6 +377,7 @@ def test_a_grown_grid_simulates_only_its_new_entries(in_root, kit_folder, header
     assert [value for row in timing["tables"]["cell_rise"] for value in row] == pytest.approx([5.72, 7.88, 10.72, 12.88,
                                                                                                20.72, 22.88])
     assert grown["tables"]["fall_constraint"] == [[0.0, -5.0, -15.0], [15.0, 10.0, 0.0]]
+    assert grown["histories"]["fall_constraint"] == [[characterise.HISTORIES[0]] * 3] * 2
 
 
 def test_a_cell_left_out_must_be_listed_and_a_passing_one_must_not():
@@ -381,23 +389,56 @@ def test_a_cell_left_out_must_be_listed_and_a_passing_one_must_not():
     assert pending.listing_problems({**missed, "cell": "DLLx1_ASAP7_75t_R", "verdict": "pass"}, listed, "pending") == []
 
 
-def test_margins_need_every_state_above_and_one_state_below(in_root, kit_folder, header, tmp_path):
-    cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
+def margin_checker(bench, history):
     tables = {"timing": [{"key": "D/CLK/setup_rising/!SE", "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
                           "when": "!SE", "indices": [[5.0, 10.0], [5.0, 10.0]],
-                          "tables": {"rise_constraint": [[20.0, 20.0], [20.0, 20.0]]}}], "power": [],
+                          "tables": {"rise_constraint": [[20.0, 20.0], [20.0, 20.0]]},
+                          "histories": {"rise_constraint": [[history] * 2] * 2}}], "power": [],
               "leakage": [{"when": "", "value": 100.0}]}
+    bench.session = types.SimpleNamespace(transients=0)  # no ngspice: the pass tests are replaced
+    return checks.Checker(bench, tables)
+
+
+def test_margins_need_every_state_above_and_one_state_below(in_root, kit_folder, header, tmp_path):
+    cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
     bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
-    bench.session = types.SimpleNamespace(transients=0)  # no ngspice: the pass tests are replaced below
-    checker = checks.Checker(bench, tables)
+    checker = margin_checker(bench, characterise.HISTORIES[0])
     # the written 20 ps: passes 2 ps above in every state, and must fail 2 ps below in at least one
     cases = (((19.0, 19.5), True), ((17.5, 19.0), True), ((19.0, 17.5), True), ((17.5, 17.9), False),
              ((19.0, 22.5), False), ((22.5, 19.0), False))
     for boundaries, passed in cases:
-        checker.judges = lambda group, level, point, boundaries=boundaries: [
+        checker.judges = lambda group, level, point, history, boundaries=boundaries: [
             (lambda separation, boundary=boundary: separation >= boundary) for boundary in boundaries]
         found = checker.margins()
         assert {margin.passed for margin in found} == {passed}, boundaries
+
+
+def band(low, high, boundary):
+    """A pass test that passes from boundary up, except in the failing band [low, high]."""
+    return lambda separation: separation >= boundary and not low <= separation <= high
+
+
+def test_margins_in_both_histories_and_below_in_the_one_that_set_the_value(in_root, kit_folder, header, tmp_path):
+    cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
+    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    ramped, idle = characterise.HISTORIES
+    cases = (
+        # a right 20 ps with a failing band of 0.7 ps below it: 2 ps below passes, one resolution below fails
+        (idle, {idle: band(19.2, 19.9, 10.0), ramped: band(0, 0, 15.0)}, True),
+        # a value 2.5 ps too high, the pass test's own boundary at 17.5 ps
+        (idle, {idle: band(0, 0, 17.5), ramped: band(0, 0, 15.0)}, False),
+        # right in the history that set it, failing 2 ps above in the other
+        (ramped, {ramped: band(0, 0, 19.8), idle: band(0, 0, 22.5)}, False),
+        (idle, {idle: band(0, 0, 19.8), ramped: band(0, 0, 22.5)}, False),
+        # right in the history that set it, and far lower in the other, which is not looked at below
+        (ramped, {ramped: band(0, 0, 19.8), idle: band(0, 0, 5.0)}, True),
+        (idle, {idle: band(0, 0, 19.8), ramped: band(0, 0, 5.0)}, True),
+    )
+    for setting, tests, passed in cases:
+        checker = margin_checker(bench, setting)
+        checker.judges = lambda group, level, point, history, tests=tests: [tests[history]]
+        found = checker.margins()
+        assert {margin.passed for margin in found} == {passed}, (setting, passed)
 
 
 def test_the_second_simulation_takes_each_pins_largest_passive_table_in_either_order():
@@ -407,3 +448,12 @@ def test_the_second_simulation_takes_each_pins_largest_passive_table_in_either_o
     for order in ([small, large, other], [other, large, small]):
         chosen = {(group["pin"], table): group for group, table in checks.largest_passive(order)}
         assert chosen == {("D", "rise_power"): large, ("D", "fall_power"): small, ("CLK", "fall_power"): other}
+
+
+def test_summary_names_a_margin_that_fails_only_one_resolution_below():
+    margins = [checks.Margin("k", "rise_constraint", (5, 5), 10.0, True, False),
+               checks.Margin("k", "fall_constraint", (5, 5), 12.0, True, True, False, characterise.HISTORIES[1])]
+    found = checks.summary([], margins)["margin"]
+    assert found["misses"] == 0 and "1 pass at -2 ps and fail at -0.5 ps" in found["worst"] and "(idle)" in found["worst"]
+    found = checks.summary([], margins[:1])["margin"]
+    assert found["worst"] == "every point passes at +2 ps in both histories and fails at -2 ps"

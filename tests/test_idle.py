@@ -162,7 +162,7 @@ def test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check(in_root, kit_fold
     try:
         other = bench.idle({"CLK": 0, "D": 0, "out": 1})
         right = bench.idle(state)
-        wrong = bench.run_folder / "idle_nCLK_nD_Q.prime"
+        wrong = bench.run_folder / "nCLK_nD_Q.prime"
         assert characterise.read_nodes(wrong)["xdut.n_m7_g"] < 0.07
         _, _, volts, _ = bench.operating_point("wrong", state, wrong, characterise.IDLE_TRIES[0][0], False)
         problems = characterise.state_problems({net: value / bench.vdd for net, value in zip(["Q", "N_M6_d", "N_M7_g"], volts)},

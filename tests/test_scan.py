@@ -1,6 +1,6 @@
 import pytest
 
-from metherm import cells, characterise, conditions, search
+from metherm import cells, characterise, conditions, rules, search
 
 CONDITION = conditions.parse("tt_0p70v_25c")
 
@@ -18,12 +18,13 @@ def sources_of(bench, measure, separation):
     """The PWL text of each source in the deck of one constraint trial, which is not run."""
     seen = {}
 
-    def trial(template, tag, levels, edges, load, watch, stop, **fields):
-        seen.update(bench.sources(levels, edges))
+    def trial(template, tag, levels, edges, load, watch, stop, start=None, **fields):
+        seen.update(bench.sources(levels, edges, rise=0.0 if start else None))
         seen["events"] = min(edge.at for edge in edges[-2:]) - 50e-12  # the constrained and the clock edge
         raise RuntimeError("stimulus taken")
 
     bench.trial = trial
+    bench.history_start = lambda state, history: "start.sp"  # no priming is run
     with pytest.raises(RuntimeError, match="stimulus taken"):
         measure(separation)
     return seen
@@ -48,8 +49,9 @@ def test_the_select_in_the_deck_follows_the_when(in_root, kit_folder, header, tm
         arc = arc_of(cell, pin, timing_type, when)
         for rising in (1, 0):
             for number in range(bench.sides(arc, rising)):
-                for expected in (0, 1):
-                    bench.relaxed[(characterise.arc_key(arc), expected, rising, 20.0)] = 20.0  # no relaxed run is made
+                state, _ = cell.constraint_states(arc, cells.CONSTRAINT_TYPES[timing_type][0], rising)[number]
+                key = (characterise.arc_key(arc), bench.when(state, None), characterise.HISTORIES[0], rising, 20.0)
+                bench.relaxed[key] = 20.0  # no relaxed run is made
                 measure = bench.constraint_measure(arc, rising, 20.0, 20.0, number)
                 sources = sources_of(bench, measure, 10.0)
                 # from before the constrained and the clock edge to the end, SE holds the level of the when
@@ -91,33 +93,43 @@ def test_a_sweep_gives_the_energies_of_single_trials(in_root, kit_folder, header
 # REGULA FALSI AGAINST BISECTION ON A REAL TABLE
 
 def test_the_faster_search_agrees_with_bisection_on_a_real_table(in_root, kit_folder, header, tmp_path):
-    """DFFHQNx1 setup of a rising D on three data and three clock slews: every entry within 0.5 ps of bisection."""
+    """DFFHQNx1 setup of a rising D on three data and three clock slews: every entry within 0.5 ps of bisection in the
+    history that set it."""
     cell, = cells.load("cells.toml", ["DFFHQNx1_ASAP7_75t_R"])
     arc = arc_of(cell, "D", "setup_rising", "")
     indices = [[5.0, 40.0, 320.0], [5.0, 40.0, 320.0]]
     bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
     bench.start()
+    trial, ramped = bench.trial, []
+
+    def counted(template, tag, *arguments, start=None, **fields):
+        ramped.append(bool(start) and start.endswith(f"_{characterise.HISTORIES[0]}.sp"))
+        return trial(template, tag, *arguments, start=start, **fields)
+
+    bench.trial = counted
     try:
         group = bench.constraint_tables(arc, indices)
+        searched = sum(ramped)
         table = group["tables"]["rise_constraint"]
         for i, data_slew in enumerate(indices[0]):
             for j, clock_slew in enumerate(indices[1]):
-                passes = bench.judge(arc, 1, data_slew, clock_slew)
+                passes = bench.judge(arc, 1, data_slew, clock_slew, history=group["histories"]["rise_constraint"][i][j])
                 bisected = search.bisect(passes, *search.FIRST_BRACKET_PS)
                 assert abs(table[i][j] - bisected) <= search.RESOLUTION_PS, (data_slew, clock_slew, table[i][j], bisected)
     finally:
         bench.close()
+    # The histories differ at the corners, so every point is run in both; the ramped history's trials of the two
+    # tables alone stay under the 9 a point of bisection in one history.
     spent = group["search"]["rise_constraint"]
-    assert spent["points"] == 9 and spent["transients"] / spent["points"] < 9
+    assert spent["points"] == 9 and spent["replayed"]
+    assert searched / (2 * spent["points"]) < 9, searched
 
 
 # A RULE THAT IS NOT MONOTONIC NEAR ITS LIMIT
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at slow clock edges DHLx1's D-Q pushout hovers within 1 % of its "
-                                       "10 % limit over about 4 ps of separation, so the search can stop on a pass that "
-                                       "has failures above it (setup_falling fall_constraint at 160/320 ps, "
-                                       "tt_0p55v_m40c: written 47.95 ps, fails at 48.5 to 51 ps)")
 def test_a_written_setup_passes_at_every_separation_above_it(in_root, kit_folder, header, tmp_path):
+    """DHLx1 setup_falling fall_constraint at 160/320 ps and tt_0p55v_m40c, where the D-Q pushout moves 0.18 ps a ps:
+    the written value passes up to 4 ps above it in both histories."""
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     arc, = cell.arcs_of("setup_falling")
     written = float(sample_entry(in_root / "samples/tt_0p55v_m40c/DHLx1_ASAP7_75t_R.lib", "setup_falling",
@@ -125,8 +137,10 @@ def test_a_written_setup_passes_at_every_separation_above_it(in_root, kit_folder
     bench = characterise.Bench(cell, conditions.parse("tt_0p55v_m40c"), header, kit_folder, tmp_path / "run")
     bench.start()
     try:
-        passes = bench.judge(arc, 0, 160.0, 320.0)
-        failing = [step for step in (0.5, 1.0, 2.0, 3.0) if not passes(written + step)]
+        failing = []
+        for history in characterise.HISTORIES:
+            passes = bench.judge(arc, 0, 160.0, 320.0, history=history)
+            failing += [(history, step) for step in (0.5, 1.0, 2.0, 3.0, 4.0) if not passes(written + step)]
     finally:
         bench.close()
     assert not failing, (written, failing)
@@ -152,7 +166,7 @@ def threshold_measure(boundary, where):
     def measure(separation):
         return separation >= boundary, (boundary - separation) * 0.02
 
-    measure.where = where
+    measure.where, measure.flat = where, rules.PUSHOUT_FLAT
     return measure
 
 
@@ -163,7 +177,11 @@ def test_the_most_demanding_side_state_is_written_in_either_order(in_root, kit_f
         measures = [threshold_measure(boundary, f"state {number}") for number, boundary in enumerate(boundaries)]
         value, _, leader = bench.demanding(measures, 13.0, None, search.FIRST_BRACKET_PS)
         assert 15.1 <= value <= 15.1 + search.RESOLUTION_PS and leader == boundaries.index(15.1)
-        assert 15.1 <= bench.direct(measures, 13.0, search.FIRST_BRACKET_PS) <= 15.1 + search.RESOLUTION_PS
+        assert 15.1 <= bench.direct([measures], 13.0, search.FIRST_BRACKET_PS) <= 15.1 + search.RESOLUTION_PS
+        # the same states in a second history, one of them more demanding there
+        other = [threshold_measure(boundary + 2.0 * number, f"state {number} idle") for number, boundary in enumerate(boundaries)]
+        expected = max(boundaries[0], boundaries[1] + 2.0)
+        assert expected <= bench.direct([measures, other], 13.0, search.FIRST_BRACKET_PS) <= expected + search.RESOLUTION_PS
 
 
 def test_the_slowest_side_state_is_chosen_in_either_order(in_root, kit_folder, header, tmp_path, monkeypatch):

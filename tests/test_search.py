@@ -231,3 +231,73 @@ def test_falsi_takes_no_slope_from_a_flat_quantity():
         assert closes(result, width) and result.slope is None
         found[(0, j)], last, spread = result.value, result, 0.0 if guess is None else abs(result.value - guess)
     assert min(seen) >= search.FIRST_PULSE_PS[0]
+
+
+# CONFIRMATION ABOVE A FLAT PASSING END
+
+def profile(points):
+    """A rule's pass test whose quantity runs straight between the (separation, quantity) points."""
+    seen = []
+
+    def measure(separation):
+        seen.append(separation)
+        for (left, low), (right, high) in zip(points, points[1:]):
+            if left <= separation <= right:
+                quantity = low + (high - low) * (separation - left) / (right - left)
+                return quantity <= 0, quantity
+        raise AssertionError(f"{separation} is off the profile")
+
+    measure.seen, measure.flat = seen, rules.PUSHOUT_FLAT
+    return measure
+
+
+# Passes at 48.1 to 48.3 ps, fails from 48.4 to 51.5 ps and passes from 51.6 ps on, moving under 1 % of its limit a ps
+# throughout, as DHLx1's D-Q pushout did at 160/320 ps and tt_0p55v_m40c under the coarse step.
+TWICE = [(-100.0, 2.0), (40.0, 0.02), (47.9, 0.001), (48.2, -0.0005), (48.5, 0.0005), (51.5, 0.0005), (51.6, -0.0002),
+         (60.0, -0.02), (300.0, -0.1)]
+
+
+@pytest.mark.parametrize("guess", [None, 40.0, 48.2, 60.0])
+def test_a_quantity_that_crosses_its_limit_twice_is_confirmed_from_either_side(guess):
+    measure = profile(TWICE)
+    found = search.falsi(measure, guess, -0.002 if guess else None)
+    found = search.confirmed(measure, found, measure.flat)
+    assert 51.5 < found.value <= 51.6 + search.RESOLUTION_PS, (guess, found.value, measure.seen)
+    assert found.trials == len(measure.seen)
+
+
+def test_a_steep_passing_end_is_not_confirmed():
+    measure = pushout(12.3)
+    measure.flat = rules.PUSHOUT_FLAT
+    found = search.falsi(measure, 20.0, -0.02)
+    assert search.confirmed(measure, found, measure.flat).trials == found.trials
+
+
+def test_flatness_at_its_limit_in_either_order():
+    change = rules.PUSHOUT_FLAT
+    for moved, flat in ((0.99 * change, True), (1.01 * change, False)):
+        above = [(10.0, True, -0.001), (11.0, True, -0.001 - moved)]  # passing trials 1 ps apart
+        assert search.is_flat(above, 10.0, change) == flat
+        assert search.is_flat(above[::-1], 10.0, change) == flat
+        bracket = [(9.5, False, 0.5 * moved - 0.001), (10.0, True, -0.001)]  # only the bracket
+        assert search.is_flat(bracket, 10.0, change) == flat
+    # passing trials under 1 ps apart show nothing; a quantity that rises above the passing end is flat
+    assert not search.is_flat([(10.0, True, -0.001), (10.9, True, -0.001)], 10.0, change)
+    assert search.is_flat([(10.0, True, -0.02), (12.0, True, -0.01)], 10.0, change)
+    assert not search.is_flat([(10.0, True, None), (12.0, True, -0.5)], 10.0, change)
+    with pytest.raises(ValueError):
+        search.is_flat([], 10.0, 0.0)
+
+
+def test_a_walk_stops_at_a_failure_or_when_clear_of_the_limit():
+    measure = profile(TWICE)
+    failure, trials = search.walk(measure, 48.2, measure.flat)
+    assert failure == 49.2 and len(trials) == 1
+    failure, trials = search.walk(measure, 51.6, measure.flat)
+    assert failure is None and len(trials) == search.MOST_CONFIRMATIONS
+    failure, trials = search.walk(pushout(12.3), 12.3, rules.PUSHOUT_FLAT)
+    assert failure is None and len(trials) == 1
+    with pytest.raises(search.BracketError):
+        search.walk(lambda separation: (True, math.nan), 10.0, rules.PUSHOUT_FLAT)
+    with pytest.raises(search.BracketError):
+        search.walk(lambda separation: None, 10.0, rules.PUSHOUT_FLAT)

@@ -148,10 +148,13 @@ def test_pulse_width_passes_at_its_value_and_fails_just_under(in_root, kit_folde
         for level in (1, 0):
             state, = cell.pulse_states(arc, level)
             width = bench.pulse_point(arc, level, 20.0)
-            expected, final, lowest, highest = bench.pulse_trial(level, width, 20.0, state)
-            assert rules.held(lowest, highest, final, expected)
-            expected, final, lowest, highest = bench.pulse_trial(level, width - search.RESOLUTION_PS, 20.0, state)
-            assert not rules.held(lowest, highest, final, expected), (level, width, final)
+            narrower = []
+            for history in characterise.HISTORIES:
+                expected, final, lowest, highest = bench.pulse_trial(level, width, 20.0, state, history)
+                assert rules.held(lowest, highest, final, expected), (level, width, history)
+                expected, final, lowest, highest = bench.pulse_trial(level, width - search.RESOLUTION_PS, 20.0, state, history)
+                narrower.append(rules.held(lowest, highest, final, expected))
+            assert not all(narrower), (level, width)  # the history that set the width fails just under it
             assert 10 < width < 60, (level, width)
     finally:
         bench.close()
@@ -225,11 +228,13 @@ def test_pulse_table_positions_of_one_axis():
 
 
 def test_known_entries_of_a_pulse_table_are_kept_by_edge_and_slew():
+    ramped, idle = characterise.HISTORIES
     group = {"key": "CLK/CLK/min_pulse_width/D", "indices": [[5.0, 10.0]],
-             "tables": {"rise_constraint": [30.0, 31.0], "fall_constraint": [20.0, 22.0]}}
+             "tables": {"rise_constraint": [30.0, 31.0], "fall_constraint": [20.0, 22.0]},
+             "histories": {"rise_constraint": [ramped, idle], "fall_constraint": [idle, ramped]}}
     found = characterise.known_entries({"timing": [group], "power": []})
-    assert found["constraint"][group["key"]] == {("rise", 5.0): 30.0, ("rise", 10.0): 31.0,
-                                                 ("fall", 5.0): 20.0, ("fall", 10.0): 22.0}
+    assert found["constraint"][group["key"]] == {("rise", 5.0): (30.0, ramped), ("rise", 10.0): (31.0, idle),
+                                                 ("fall", 5.0): (20.0, idle), ("fall", 10.0): (22.0, ramped)}
 
 
 # PIN CAPACITANCE WHERE THE OUTPUT FOLLOWS THE PIN

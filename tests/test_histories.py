@@ -1,0 +1,81 @@
+import pytest
+
+from metherm import cells, characterise, conditions, rules, search
+
+RAMPED, IDLE = characterise.HISTORIES
+SLEWS = [5.0, 40.0, 320.0]
+POSITIONS = [(i, j) for i in range(3) for j in (range(3) if i % 2 == 0 else reversed(range(3)))]
+CORNERS = [(0, 0), (0, 2), (2, 0), (2, 2), (1, 1)]
+
+
+def threshold(boundary, where, seen):
+    """A pass test whose quantity falls 0.02 a ps and crosses its limit at boundary."""
+    def measure(separation):
+        seen.append((where, separation))
+        quantity = 0.02 * (boundary - separation)
+        return quantity <= 0, quantity
+
+    measure.where, measure.flat = where, rules.PUSHOUT_FLAT
+    return measure
+
+
+@pytest.fixture()
+def bench(in_root, kit_folder, header, tmp_path):
+    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
+    return characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")  # no session
+
+
+def searched(bench, boundaries):
+    """The table search over synthetic points; boundaries[history][position] is a list over side states."""
+    seen = []
+
+    def measures_of(position, history):
+        return [threshold(boundary, (history, position, number), seen)
+                for number, boundary in enumerate(boundaries[history][position])]
+
+    def guess_of(found, position):
+        return search.predict(found, SLEWS, SLEWS, *position)
+
+    found, histories, replayed = bench.searched_table(POSITIONS, measures_of, guess_of, search.FIRST_BRACKET_PS, CORNERS)
+    return found, histories, replayed, seen
+
+
+def test_each_point_takes_the_larger_history_where_the_corners_differ(bench):
+    ramped = {(i, j): [10.0 + 4 * i + 2 * j] for i, j in POSITIONS}
+    # idle is the larger at three points (a corner among them) and the smaller at the rest
+    larger = {(0, 0), (0, 1), (1, 2)}
+    idle = {position: [value[0] + (3.0 if position in larger else -3.0)] for position, value in ramped.items()}
+    found, histories, replayed, _ = searched(bench, {RAMPED: ramped, IDLE: idle})
+    assert replayed
+    for position in POSITIONS:
+        expected = max(ramped[position][0], idle[position][0])
+        assert expected <= found[position] <= expected + search.RESOLUTION_PS, position
+        assert histories[position] == (IDLE if position in larger else RAMPED), position
+
+
+def test_the_larger_side_state_and_history_in_either_order(bench):
+    for states in ((0.0, 1.5), (1.5, 0.0)):
+        ramped = {position: [20.0 + states[0], 20.0 + states[1]] for position in POSITIONS}
+        idle = {position: [24.0 + states[1], 24.0 + states[0]] for position in POSITIONS}
+        found, histories, replayed, _ = searched(bench, {RAMPED: ramped, IDLE: idle})
+        assert replayed and set(histories.values()) == {IDLE}
+        assert all(25.5 <= value <= 25.5 + search.RESOLUTION_PS for value in found.values()), found
+
+
+def test_a_table_whose_corners_agree_is_not_replayed(bench):
+    ramped = {(i, j): [10.0 + 4 * i + 2 * j] for i, j in POSITIONS}
+    idle = {position: [value[0] - 0.2] for position, value in ramped.items()}
+    idle[(0, 1)] = [ramped[(0, 1)][0] + 3.0]  # a difference away from the corners is not looked for
+    found, histories, replayed, seen = searched(bench, {RAMPED: ramped, IDLE: idle})
+    assert not replayed
+    assert {where[1] for where, _ in seen if where[0] == IDLE} == set(CORNERS)
+    assert histories[(0, 1)] == RAMPED and found[(0, 1)] < idle[(0, 1)][0]
+
+
+def test_a_garbled_replay_fails_the_point(bench):
+    def garbled(separation):
+        return None, 0.1
+
+    garbled.where, garbled.flat = "garbled", rules.PUSHOUT_FLAT
+    with pytest.raises(characterise.MeasurementError, match="pass test gave"):
+        bench.raised([garbled], 20.0, None, search.FIRST_BRACKET_PS)

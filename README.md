@@ -42,7 +42,7 @@ Units, thresholds, slew derate, default_max_transition and the table templates a
 
 All points of one cell and condition run in one ngspice session in pipe mode. The session loads decks/cell.sp (the cell, its supplies, one PWL source per input and a load capacitor) once, and each trial is a control block rendered from a template in decks/, which alters the sources and the load, runs one transient, and prints its measures. Inputs are straight ramps whose 10 to 90 % time is the index slew, so no normalized_driver_waveform is written. The session saves only the vectors its measures read and destroys each plot after its point.
 
-No transient depends on the DC operating point with full supplies, which does not converge at -40 C (DHLx1 and DFFHQNx1) nor for DLLx1 at ss_0p63v_100c. Every transient starts with all sources at 0 V. The supply, and every input that starts high, ramps to VDD in 20 ps, and the first edge comes 40 ps later (both scaled with the condition's pace, the square of 0.70 V over VDD, times 1.6 at ss and 0.8 at ff). The priming sequence then stores the state. Where the output swings after power-up, the event waits 25 ps a femtofarad of load for it. The state reached this way is that of a cell that has just switched. A cell that has sat for 100 ns, which is what the DC operating point gives, differs in stack nodes between transistors that are off. DHLx1 D-Q rise at 5 ps and 0.72 fF is 21.89 ps at the event, and 22.26 ps after 20 ns of idling, against 22.35 ps from the DC operating point. Waiting that long before every event would cost about ten times as much, so the characteriser does not.
+No transient depends on an unseeded DC operating point with full supplies, which does not converge at -40 C (DHLx1 and DFFHQNx1) nor for DLLx1 at ss_0p63v_100c. Every transient of the session's own circuit starts with all sources at 0 V. The supply, and every input that starts high, ramps to VDD in 20 ps, and the first edge comes 40 ps later (both scaled with the condition's pace, the square of 0.70 V over VDD, times 1.6 at ss and 0.8 at ff). The priming sequence then stores the state. Where the output swings after power-up, the event waits 25 ps a femtofarad of load for it. The state reached this way is that of a cell that has just switched. A cell that has sat for microseconds differs in stack nodes between transistors that are off. DHLx1 D-Q rise at 5 ps and 0.72 fF is 21.89 ps at the event, and 22.26 ps after 20 ns of idling, against 22.35 ps from the DC operating point. Delay, slew, energy and capacitance trials take the ramped start. Constraint and pulse-width trials take both histories (see below).
 
 Every trial is written as a sequence of input events, and metherm/logic.py, an evaluator of Liberty's Boolean syntax (function, next_state, clear, preset, clear_preset_var1 and 2, enable, data_in and statetable), steps the cell's state through it. From the cell's description it gives:
 
@@ -65,10 +65,24 @@ Before any trial, the cell probe holds the clock low in one transient and high i
 | energy.ctl | one input edge that leaves the output alone, where the other edge does not (a flop's capturing clock edge), and in the own checks | passive rise_power or fall_power per state |
 | capacitance.ctl | an input edge at 20 ps in every state, over 40 ps, or until the output has settled where it follows the pin (a transparent latch's D, a flop's CLK) | rise_capacitance, fall_capacitance (largest over states) |
 | prime.ctl, idle.sp, idle.ctl | each state primed by a transient, then two operating points with the inputs held (see Leakage) | leakage_power per state, cell_leakage_power (mean) |
+| start.sp | the circuit of a constraint or pulse-width trial, every node held at a stored state for its initial operating point | the ramped and idle histories |
 
 Internal energy is the supply's energy over the window, less the cell's mean leakage over the window and, for a rising output, the load's energy. A passive edge is taken after a fast toggle of its pin away from the state and back, unless that toggle would move the output, because a pin that has not moved since power-up leaves internal nodes where the supply ramp put them (design review V2). A sweep of DFFHQNx1's D agreed with single trials within 0.4 %, and tests/test_scan.py holds a sweep of SDFHx1's SE to single trials within 2 % or 0.002 fJ. The load's charge is its current integrated over the same time points as the supply's, not C times V(final). At a 46 fF load the internal energy is about 0.57 fJ of 23 fJ drawn, and the supply integral at the trial's step limit (a fiftieth of the window, 34 ps there) is 0.15 % short, so C times V(final) left 0.035 fJ of integration error in the difference. The two integrals share that error, so their difference does not carry it.
 
 Setup and hold are searched on the separation between the 50 % points of the data and clock edges. Each rule has a continuous quantity as well as its verdict: the pushout past its 10 % limit, or the output's move toward the other rail past its 10 % limit. The search (metherm/search.py) is regula falsi (Illinois) on that quantity inside a pass and fail bracket, and ends on a bracket of 0.5 ps or less, whose passing end is written. A point starts from the value that its neighbours predict (a plane through three entries already found, or a line along the row), with the previous point's slope, and the table is taken row by row, each row the other way round. Where a rule fails at a cliff, with no quantity on the failing side (a latch that stops capturing, a pulse that stores nothing), the passing side's slope and the quantity at which the neighbour failed are extrapolated, and a one-sided prediction that misses is not used again in that search. The first point of a table starts from -100 to +200 ps, widened by doubling at most four times. The relaxed delay is taken with the data edge 1 ns from the clock edge, once for each slew of the edge that the delay runs from (the clock for a flop, the data for a latch's D-Q), since the other slew moves it by hundredths of a ps. A search that has not closed after 30 trials fails.
+
+A constraint depends on how long the cell has held its state, so every constraint and pulse-width trial starts from a stored state in one of two histories:
+
+| history | every node of the circuit at the start | stands for |
+|---|---|---|
+| ramped | at the end of the state's priming transient (written by ngspice's wrnodev) | a cell that has just switched, as in a clocked design |
+| idle | at the state's idle operating point, the one that leakage is taken at | a cell that has sat in the state, as behind a gated clock, and signoff's own decks |
+
+The trial's circuit is sourced in the session with the node file as .ic lines and without uic, so ngspice holds every node at its value for the initial operating point and then lets it go. The first edge follows 20 ps later (scaled with the pace). Started with uic, DHLx1's D-Q at tt_0p55v_m40c came out 2.2 ps slower than in the transient that the priming continues, because nodes inside the transistor models that the file does not name start at 0 V; held, it agreed within 0.002 ps (design review Y1). Each side state and history has relaxed runs of its own.
+
+A table is searched in the ramped history, point by point in the order above, and each corner and the centre is searched in the idle one as well. Once the two differ at one of them by more than the resolution (0.5 ps), every point is replayed: searched in the history that set the value before it and run in the other, where a failure is searched upward. The larger value is written, and the history that set it is kept with the entry (`histories` in build/tables). The idle history can be far more demanding: DHLx1 setup of a falling D at 160/320 ps and tt_0p55v_m40c is 62.76 ps idle against about 51 ps ramped (design review Y3).
+
+A written value must pass at every separation above it. Where a rule is flat, its quantity moving by less than 1 % of its limit a ps, it can cross the limit more than once. So where the search's own passing trials (1 ps or more apart, or else the bracket's two ends) show it flat, the search walks upward in 1 ps steps until the quantity is 1 % of its limit clear, or for 4 ps, and searches upward again from any failure. A replay that passes within 1 % of the limit is walked the same way. Constraint and pulse-width trials take a step limit of 3 ps (scaled with the pace), because a flat rule magnifies every error of the delay: at DHLx1's point above, 1 % of the relaxed D-Q moves the answer by 5.5 ps, and at a fiftieth of the transient the pushout crossed its limit three times between 48 and 52 ps (design review V7, Y2).
 
 | arc | a separation passes when |
 |---|---|
@@ -102,9 +116,9 @@ signoff runs its own ngspice against our delay and slew tables, but compares con
 | check | points | bound |
 |---|---|---|
 | unseen points of delay, slew and internal-power tables | diagonal midpoints, and the last interval of each axis at the first interval of the other (8 per 7x7 table); every interval midpoint of a 7x1 passive table, a pin's two edges swept in one transient where both leave the output alone; with `--every`, every interval in both axes | delay and slew 5 % or 2 ps, energy 5 % or 0.5 fJ |
-| unseen points of setup and hold tables | the diagonal midpoint at 60/60 ps, and the last interval of each axis at 7.5 ps in the other (with `--every`, every interval in both axes), each searched from the interpolated value in every side state, the most demanding taken | 2 ps |
-| unseen points of pulse-width tables | the middle of the middle interval (60 ps) and of the last (240 ps); with `--every`, every interval | 2 ps |
-| constraints at the grid | four corners and the centre of every setup and hold table, both ends and the centre of every pulse-width table, in every side state | the written value passes 2 ps above in every state, and fails 2 ps below in at least one |
+| unseen points of setup and hold tables | the diagonal midpoint at 60/60 ps, and the last interval of each axis at 7.5 ps in the other (with `--every`, every interval in both axes), each searched from the interpolated value in every side state, in the history of the entry below it, and raised in the other history, the most demanding taken | 2 ps |
+| unseen points of pulse-width tables | the middle of the middle interval (60 ps) and of the last (240 ps), as setup and hold; with `--every`, every interval | 2 ps |
+| constraints at the grid | four corners and the centre of every setup and hold table, both ends and the centre of every pulse-width table, in every side state | the written value passes 2 ps above in every state and both histories; in the history that set it, it fails 2 ps below in at least one state or, where a failing band narrower than 2 ps lets that pass, one resolution (0.5 ps) below |
 | internal energy against a second simulation | three entries, those above 0.4 fJ in magnitude first, of each arc's internal-power table and of the passive table of each pin and edge that holds the pin's largest energy | 5 % with a 0.02 fJ floor at entries above 0.4 fJ, else 5 % or 0.5 fJ |
 
 An unseen point is compared with the table's bilinear interpolation on its own index values, as OpenSTA reads it. The second simulation (decks/second_energy.sp) runs alone in batch mode, from the same ramped start as the bench, with a step limit a tenth of the bench's or 2 ps, whichever is larger. It integrates the supply charge over a window 2 ns longer than the bench's (scaled with the condition's pace), takes the state's own quiescent current at the end of that window in place of the cell's mean leakage, and takes C times VDD times V(final) off a rising output. It also requires the output to make the edge that the table names. The 0.02 fJ floor is there because most flop energies lie below 0.5 fJ, where 5 % or 0.5 fJ would pass a halved table or one with rise and fall swapped. A table whose entries all lie below 0.4 fJ is still held to 0.5 fJ, so a halved one passes. 86 of the 162 internal-power tables of the four cells at tt_0p70v_25c are of that kind (run of 2026-12-21), and tests/test_checks.py keeps the case as a listed miss (xfail). The second simulation covers every arc's table, but of the passive tables only the one of each pin and edge that holds the pin's largest energy (before SDFHx1 it covered every passive table; its 128 passive tables would add about 400 batch runs to CI). The unseen points cover every passive table, each pin's two edges swept in one transient.
@@ -126,40 +140,40 @@ Everything else of the specification that is not built yet stands in signoff/pen
 
 ## Results
 
-The figures below come from the runs of 2026-12-21 of this change (`make samples report` on commit 0c881ae with up to eight sessions side by side on an 8-core machine, then signoff on the libraries it wrote; the fresh-clone CI of each later commit rebuilt those libraries byte for byte). The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
+The figures below come from the runs of 2026-12-21 of the change that gave constraints two histories (`make samples report` on its code with up to eight sessions side by side on an 8-core machine, then signoff on the libraries written). The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
 
 ### The CI sample, cell by cell
 
 | cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
 |---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1020 (1) | 435 | 201, 77 | 12,750 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1031 (0) | 186 | 172, 38 | 14,678 bytes |
-| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1028 (1) | 181 | 172, 37 | 14,587 bytes |
-| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 3853 (352) | 2667 | 1019, 549 | 40,143 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1130 (35) | 202 | 191, 56 | 14,687 bytes |
-| total | | 8062 | 3671 | 1755, 757 | |
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1362 (0) | 365 | 280, 98 | 12,744 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1362 (0) | 227 | 235, 51 | 14,682 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1213 (0) | 205 | 234, 51 | 14,572 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 5610 (9) | 2219 | 1481, 712 | 40,142 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1489 (0) | 275 | 253, 54 | 14,684 bytes |
+| total | | 11036 | 3292 | 2483, 966 | |
 
-The transients include one priming transient for each leakage state (6, 8 and 32 a cell), which replaced the 200 ns leakage transients one for one, and the two operating points of each state are not transients. At tt_0p70v_25c every state's free operating point converged at the first setting: SDFHx1's 32 states took 64 operating points and 16.3 ngspice core-s in all (reports/idle_operating_points.md). The ngspice core-seconds of this run are higher than the run before (2,714) because `bin/metherm idle` ran on six of the eight cores beside it; they vary with the load on the machine, and the transient counts do not. `CI=true HOME= taskset -c 0,1 bash .ci/run` on a fresh clone of commit 0c881ae of this change took 2,143 s (36 minutes), with the tests at 710 s on the shared cores; the closing note of the change gives the time of its last commit. SDFHx1 costs more than the other three cells together: 32 states, six constraint groups with two side states each, and a trial of 0.4 to 0.6 core-s against DHLx1's 0.12. Most of its retries are "Timestep too small" at about 7 ps, while the supply comes up with SE high; the retry with the other truncation setting then runs.
+The run before (3f1af7b) took 8062 transients and 3671 core-s to characterise, and 1755 transients and 757 core-s to check. Trials that start from a stored state skip the power-up and the priming, so a constraint trial of SDFHx1 costs about half of its old 0.4 to 0.6 core-s even at the finer step, and nearly all the old retries, taken while the supply came up, are gone. The transients include one priming transient for each stored state, and the operating points are not transients. The core-seconds vary with the load on the machine, and the transient counts do not. The CI time on two cores is in the closing note of each change.
 
 ### Transients a constraint point
 
-Regula falsi replaced bisection from the neighbouring point plus and minus 5 ps. Relaxed runs are included; for a group with two side states, so is the run of each point's value in the other state.
+Relaxed runs, the run of each value in the other side states, the second history at the corners and, in a replayed table, at every point, and the walks above flat passing ends are all included.
 
-| table kind | before (bisection, run of 2026-12-20) | now |
+| table kind | one history (runs of 2026-12-21 before this change) | two histories |
 |---|---|---|
-| flop setup and hold (DFFHQNx1) | 9.0 | 3.39 to 3.55 |
-| latch hold (DHLx1, DLLx1) | 8.3 to 8.4 | 3.02 to 3.49 |
-| latch setup (DHLx1, DLLx1) | 8.3 to 8.4 | 3.53 to 4.43 |
-| DHLx1 at tt_0p55v_m40c, setup and hold | 9.5 | 3.37 to 5.10 |
-| pulse width (7 points a table) | 8.7 to 9.7 | 6.00 to 8.00 |
-| SDFHx1 setup and hold, two side states | | 4.27 to 7.16 |
-| SDFHx1 pulse width, four side states | | 9.43 to 11.86 |
+| flop setup and hold (DFFHQNx1) | 3.39 to 3.55 | 4.80 to 5.04 |
+| latch hold (DHLx1, DLLx1) | 3.02 to 3.49 | 3.39 to 4.63 |
+| latch setup (DHLx1, DLLx1) | 3.53 to 4.43 | 3.98 to 6.45 |
+| DHLx1 at tt_0p55v_m40c, setup and hold | 3.37 to 5.10 | 4.71 to 7.80 |
+| pulse width (7 points a table) | 6.00 to 8.00 | 7.71 to 10.57 |
+| SDFHx1 setup and hold, two side states | 4.27 to 7.16 | 7.18 to 11.24 |
+| SDFHx1 pulse width, four side states | 9.43 to 11.86 | 12.71 to 19.71 |
 
-Twelve of the sixteen setup and hold tables of the three older cells and the box stay at or under 4 a point. Latch setup fails at a cliff, so its search has only the passing side to extrapolate from, and a pulse either stores or not (design review V3); those tables, and every SDFHx1 table, stand in signoff/pending.
+31 of the 42 tables differed between the histories at a corner by more than 0.5 ps, so every point of them was run in both; 13 of SDFHx1's 16 were among them. The budget of 4 a point is not met, and signoff/pending says so.
 
 ### Accuracy
 
-At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yosys read the merged library with SDFHx1's when conditions), logic 4 of 4, reference 1 of 1 and arcs 123 of 123 items, 41 of them SDFHx1's. At tt_0p55v_m40c it ended in SIGNOFF PASS too: liberty 7 of 7, logic, rebuilt, arcs 30 of 30 items, and the planted fault (caught in 21 s).
+At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yosys read the merged library with SDFHx1's when conditions), logic 4 of 4, reference 1 of 1 and arcs 123 of 123 items, 41 of them SDFHx1's. At tt_0p55v_m40c it ended in SIGNOFF PASS too: liberty 7 of 7, logic, rebuilt, arcs 30 of 30 items, and the planted fault (caught in 24 s).
 
 | figure | tt_0p70v_25c | tt_0p55v_m40c |
 |---|---|---|
@@ -169,10 +183,11 @@ At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yos
 | median delay and slew error against the kit's tables | 3.74 % over 1176 entries (bound 25 %, plain netlists), SDFHx1 furthest at 4.34 % | the kit ships no table there |
 | median constraint difference from the kit's tables | 16.0 %, not judged by signoff (the kit's Liberty does not state its constraint criterion) | |
 | unseen delay and slew, worst | 0.96 ps (1.01 %, bound 4.76 ps), SDFHx1 CLK-QN cell_fall at 240 ps and 1.08 fF | 1.00 ps (0.94 %, bound 5.33 ps), D-Q cell_rise at 240 ps and 1.08 fF |
-| unseen setup, hold and pulse width, worst | 1.5 ps (bound 2 ps), DHLx1 min_pulse_width when !D at 240 ps and SDFHx1 min_pulse_width at 60 ps | 2.0 ps (bound 2 ps), min_pulse_width when !D at 240 ps |
+| unseen setup, hold and pulse width, worst (the larger of the two histories) | 1.5 ps (bound 2 ps), DFFHQNx1 min_pulse_width when D, low pulse, and SDFHx1 min_pulse_width when "(SE&SI)\|(!SE&D)", high pulse, both at 240 ps | 2.0 ps (bound 2 ps), min_pulse_width when D at 240 ps |
 | unseen internal energy, worst | 0.0041 fJ (0.43 %), SDFHx1 SE passive fall_power at 240 ps | 0.0013 fJ (0.39 %), CLK passive fall_power at 60 ps |
-| constraints at plus and minus 2 ps | all 158 points (72 of SDFHx1, in every side state) pass above and fail below | all 26 points |
+| constraints at plus and minus 2 ps | all 156 points (72 of SDFHx1, in every side state) pass 2 ps above in both histories and fail 2 ps below in the history that set them | all 26 points |
 | internal energy against the second simulation, worst | 1.34 % (0.0064 fJ, bound 0.024 fJ), DFFHQNx1 D passive fall_power at 5 ps | 0.72 % (0.0029 fJ, bound 0.020 fJ), D-Q fall_power at 5 ps and 1.44 fF |
+| the cases of the review against decks written apart (tests/test_apart.py) | SDFHx1 SI setup at 40/5, 80/10 and 70.92/7.40 ps: 22.69, 29.17 and 28.12 ps against 22.79, 29.83 and 28.77 ps; DLLx1 setup at 5/320 ps: 25.52 against 25.74 ps; DFFHQNx1 low pulse at 160, 320 and 240.38 ps: 63.52, 85.92 and 74.77 ps against 63.64, 85.98 and 76.06 ps | DHLx1 setup of a falling D at 160/320 ps: 62.76 against 62.79 ps |
 
 ### Leakage from the idle operating point
 
@@ -203,15 +218,15 @@ The cell probe (`bin/metherm probe`, two transients a cell and condition) passed
 
 ### Beyond the CI sample
 
-The three cells that the CI box does not hold were run at tt_0p55v_m40c, cold and at low supply, in a build folder of their own (a grid grown at one condition is every condition's), with six sessions side by side. All passed their own checks.
+With two histories, DFFHQNx1 and DLLx1 were run at tt_0p55v_m40c and DHLx1 at ss_0p50v_m40c, cold and at low supply, each in a build folder of its own (a grid grown at one condition is every condition's), with up to seven sessions side by side (runs of 2026-12-21). All passed their own checks. SDFHx1 was not run beyond the CI sample with this change; its operating points at the cold conditions cost 1,100 to 2,500 core-s, and every constraint session now needs those of its own states.
 
-| cell | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | worst unseen constraint |
-|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | 1185 (45) | 471 | 632 (249), 301 | 1 | 2.0 ps (bound 2 ps), min_pulse_width when !D at 240 ps |
-| DLLx1_ASAP7_75t_R | 1192 (88) | 208 | 201 (0), 62 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
-| SDFHx1_ASAP7_75t_R | 4212 (577) | 2295 | 2244 (268), 1732 | 1 | 2.0 ps, min_pulse_width at 240 ps |
+| cell | condition | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | worst unseen constraint |
+|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | tt_0p55v_m40c | 1654 (0) | 665 | 671 (209), 402 | 1 | 1.18 ps (bound 2 ps), min_pulse_width when D, high pulse, at 60 ps |
+| DLLx1_ASAP7_75t_R | tt_0p55v_m40c | 1460 (0) | 237 | 253 (0), 64 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
+| DHLx1_ASAP7_75t_R | ss_0p50v_m40c | 1606 (24) | 352 | 260 (0), 114 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
 
-DFFHQNx1 missed at unseen points of its setup and hold tables in the first round of checks, and SDFHx1 at unseen points of both pulse-width tables and of SI's setup; the added index values were simulated and the second round passed. The miss sizes of the first round are not printed by the check. The worst unseen delay or slew was 1.3 ps (0.97 %, DLLx1 CLK-Q cell_rise at 240 ps and 1.08 fF), the worst unseen energy 0.0075 fJ (1.29 %, SDFHx1 CLK-QN rise_power) and the worst second simulation 1.01 %.
+DFFHQNx1 missed at unseen points of its pulse-width tables and of D's setup in the first round of checks; the added index values were simulated in both histories and the second round passed. The miss sizes of the first round are not printed by the check. Every constraint table of DLLx1 and DHLx1 there but one was replayed in both histories. At every point of the three, 2 ps above passed in both histories and 2 ps below failed in the history that set the entry.
 
 ### Idle operating points at the cold end
 
@@ -244,7 +259,17 @@ At the cold conditions SDFHx1 spends 1,100 to 2,500 ngspice core-s on its operat
 
 ### Against the samples of the run before
 
-The three older cells moved onto the evaluator's stimulus, the new search and the energy sweeps. Against the committed samples of 2026-12-20, the largest changes at tt_0p70v_25c are 0.16 ps in a delay (DFFHQNx1 CLK-QN cell_rise, 245.20 to 245.04 ps), 0.54 ps in a slew, 1.53 ps in a constraint (DLLx1 setup_rising rise_constraint at 20/320 ps, 21.09 to 22.63 ps), 0.036 fJ in an internal energy (DFFHQNx1 D passive rise_power when CLK & QN at 10 ps, which now follows an earlier toggle of D, design review V2), 4.5 pW (3 %) in a leakage state and 0.0032 fF in a pin capacitance, all within the bounds that the own checks hold. At tt_0p55v_m40c one entry moved further: DHLx1 setup_falling fall_constraint at 160/320 ps went from 51.60 to 47.95 ps. There the D-Q pushout stays within 1 % of its limit over about 4 ps of separation, and it passes at 48 ps, fails from 48.5 to 51 ps and passes again from 51.6 ps, so the least passing separation has failures above it. The case stays in tests/test_scan.py as a listed miss and stands in signoff/pending.
+Against the committed samples of 3f1af7b, 276 constraint and pulse-width entries moved by more than 1 ps, 241 of them up. The idle history set 152 of them and the ramped one 124. Delay, slew, energy, leakage and capacitance entries did not move, since their trials did not change.
+
+| cell, condition | entries moved by more than 1 ps | largest move |
+|---|---|---|
+| DFFHQNx1, tt_0p70v_25c | 43 | hold_rising fall_constraint at 320/320 ps, 40.26 to 43.04 ps (ramped) |
+| DHLx1, tt_0p70v_25c | 33 | min_pulse_width when D at 320 ps, 71.66 to 73.84 ps (idle) |
+| DLLx1, tt_0p70v_25c | 38 | setup_rising rise_constraint at 10/320 ps, 22.50 to 25.04 ps (idle) |
+| SDFHx1, tt_0p70v_25c | 90 | SE hold_rising fall_constraint at 320/320 ps, 25.81 to 28.69 ps (ramped) |
+| DHLx1, tt_0p55v_m40c | 72 | setup_falling fall_constraint at 160/320 ps, 47.95 to 62.76 ps (idle) |
+
+At tt_0p55v_m40c the idle history raised the latch's setup of a falling D by 4 to 15 ps at slow clock edges. A latch that has sat with CLK high has its stack nodes near the rails (n_m10_d at 0.023 V after a 16 us hold in the decks written apart, against 0.210 V just after the priming), and its D-Q is slower: by 0.9 % in the relaxed run (93.62 against 92.87 ps in those decks) and by 2.9 % near the limit (104.25 against 101.31 ps at a 56 ps separation). The pushout curve there gains only 0.2 ps of D-Q a ps of separation, so the difference becomes 12 ps of setup.
 
 ## Repository
 

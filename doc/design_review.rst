@@ -222,8 +222,8 @@ bench.
      - Every constraint and pulse-width trial starts from a stored state in one of two histories: ramped (every node
        at the end of the priming, a cell that has just switched) and idle (every node at the idle operating point).
        Each table is searched in one and replayed in the other where they differ (W1), and the more demanding value
-       is written with the history that set it. DLLx1 setup_rising rise_constraint at 5/320 ps is now 25.52 ps (idle;
-       a direct search in the ramped history gives 22.26 ps).
+       is written with the history that set it. DLLx1 setup_rising rise_constraint at 5/320 ps is now 25.43 ps (idle;
+       a direct search in the ramped history gives 22.05 ps).
      - ``tests/test_apart.py`` against decks with their own priming and hold; ``tests/test_histories.py``.
    * - U6
      - The pin capacitance skipped states in which the output follows the pin, so the D capacitance of a transparent
@@ -294,7 +294,7 @@ bench.
        fiftieth of the transient (31 ps), and at a step limit of 2 ps the pushout falls steadily through its limit
        (Y2). A search whose passing trials show the quantity moving under 1 % of its limit a ps now walks upward in
        1 ps steps until the quantity is 1 % of its limit clear, up to 4 ps, and searches upward from any failure.
-       The entry is now 62.76 ps, set by the idle history (Y3).
+       The entry is now 63.72 ps, set by the idle history (Y3).
      - ``tests/test_scan.py::test_a_written_setup_passes_at_every_separation_above_it`` in both histories;
        ``tests/test_search.py::test_a_quantity_that_crosses_its_limit_twice_is_confirmed_from_either_side``.
    * - W2
@@ -399,25 +399,27 @@ bench.
        low pulse at 320 ps slews came out 85.44 ps against 86.22 ps at 4 ps and below, the decks written apart give
        85.98 ps, and DHLx1's pushout at V7 crossed its limit more than once.
      - high
-     - A step limit of 3 ps at tt and 0.70 V, scaled by the condition's pace. From 0.25 to 2 ps the relaxed D-Q of V7
-       moved by 0.03 ps, and from 2 to 3 ps its setup by 0.7 ps (ramped) and 0.2 ps (idle); at 8 ps it moved by 3 ps.
+     - A step limit of 4 ps at tt and 0.70 V, scaled by the condition's pace; at 3 ps CI took 48.6 minutes on two
+       cores. From 0.25 to 2 ps the relaxed D-Q of V7 moved by 0.03 ps; its setup
+       rose by 0.7 ps from 2 to 3 ps and by up to 1.2 ps from 3 to 4 ps, and at 8 ps it moved by 3 ps.
        Between entries the pulse table is concave, so its interpolation at 240.38 ps sits 1.3 ps under the decks
        written apart.
      - ``tests/test_apart.py``.
    * - Y3
-     - At V7 the idle history is far more demanding than the ramped one: the table holds 62.76 ps (idle) where a
-       direct search in the ramped history gives 50.90 ps, with relaxed D-Q of 93.71 and 92.86 ps. The review's shift
+     - At V7 the idle history is far more demanding than the ramped one: the table holds 63.72 ps (idle) where a
+       direct search in the ramped history gives 51.85 ps, with relaxed D-Q of 93.62 and 92.79 ps. The review's shift
        of 3.6 ps was an estimate and is far off.
      - high
-     - The idle value is written. A deck written apart that holds the state for 1 to 4 us before the edges gives
-       61.0 to 62.3 ps, and one that starts from its own operating point 62.79 ps.
+     - The idle value is written. A deck written apart that holds the state before the edges gives 60.98 ps after
+       1 us, 62.30 ps after 4 us and 62.79 ps after 16 and 32 us.
      - ``tests/test_apart.py``.
    * - Y4
      - SDFHx1 SI setup_rising fall_constraint with D high depends on how long the flop has held its state: the
        decks written apart give 22.79 ps after a ramped start, 23.44 ps after a 1 us hold, 22.79 ps after 2 us and
-       21.26 ps from the operating point. The two histories are the ends of that range, not its top.
+       21.26 ps after 16 us (21.24 ps from the bench's operating point). The two histories are the ends of that
+       range, not its top.
      - medium
-     - None. The written 22.69 ps is within 0.8 ps of the most demanding of these, inside the 2 ps bound. The review's
+     - None. The written 22.16 ps is within 1.3 ps of the most demanding of these, inside the 2 ps bound. The review's
        own decks found 24.25 ps; their history is not known.
      - ``tests/test_apart.py``.
    * - Y5

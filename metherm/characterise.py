@@ -59,10 +59,10 @@ ACCURACY = {"fine": (0.15, 1e-10), "coarse": (1.0, 1e-10)}  # (trtol, abstol)
 # Step limit of constraint and pulse-width trials at tt and 0.70 V, scaled by the pace. Where a rule is flat the answer
 # magnifies every error of the delay: DHLx1 setup of a falling D at 160/320 ps and tt 0.55 V -40 C moves 5.5 ps for 1 %
 # of the relaxed D-Q. At a fiftieth of the transient (31 ps) it passed at 48 ps, failed from 48.5 to 51 ps and passed
-# from 51.6 ps. From 0.25 to 2 ps (scaled) the relaxed D-Q moved by 0.03 ps, from 2 to 3 ps the answer by 0.7 ps
-# (ramped) and 0.2 ps (idle), and at 8 ps by 3 ps. DFFHQNx1's low pulse at 320 ps slews came out 0.8 ps narrower at a
-# fiftieth of the transient than at 4 ps and below.
-CONSTRAINT_STEP_PS = 3.0
+# from 51.6 ps. From 0.25 to 2 ps (scaled) the relaxed D-Q moved by 0.03 ps. The answer moved by up to 0.7 ps from 2 to 3 ps
+# and rose by up to 1.2 ps from 3 to 4 ps, and by 3 ps at 8 ps; at 3 ps CI took 48.6 minutes on two cores. DFFHQNx1's low
+# pulse at 320 ps slews came out 0.8 ps narrower at a fiftieth of the transient than at 4 ps and below.
+CONSTRAINT_STEP_PS = 4.0
 # BSIM-CMG through OSDI now and then drives ngspice's time step to nothing on a slow ramp ("Timestep too small"), and
 # at -40 C also while the supply comes up, where a singular matrix comes first. Such a transient is run again with the
 # other truncation setting, then with a quarter of the step limit as well, then with the supply ramp twice and half as
@@ -516,8 +516,8 @@ class Bench:
         measures_of(position, history) gives the measures of a point's side states, and guess_of(found so far,
         position) the value that its neighbours predict. Each point is searched in the history that set the value
         before it in positions, from the first, and each of corners in the other as well. Once the two differ at a
-        corner by more than the resolution, every other point is replayed in the other history (raised), those
-        searched before it included. The larger value is written, with the history that set it. known maps positions
+        corner by more than the resolution, every point is replayed in the other history (raised), those searched
+        before it included, and the corners after it are only replayed. The larger value is written, with the history that set it. known maps positions
         to (value, history) measured on an earlier grid, and the new points of such a table are replayed.
         """
         known = known or {}
@@ -552,7 +552,7 @@ class Bench:
             guess = guess_of(found, position)
             found[position], histories[position] = searched(position, leading, guess, spread), leading
             spread = 0.0 if guess is None else abs(found[position] - guess)
-            if position in corners:
+            if position in corners and not replayed:
                 value = searched(position, other(leading), found[position])
                 if abs(value - found[position]) > search.RESOLUTION_PS and not replayed:
                     replayed = True

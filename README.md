@@ -80,9 +80,9 @@ A constraint depends on how long the cell has held its state, so every constrain
 
 The trial's circuit is sourced in the session with the node file as .ic lines and without uic, so ngspice holds every node at its value for the initial operating point and then lets it go. The first edge follows 20 ps later (scaled with the pace). Started with uic, DHLx1's D-Q at tt_0p55v_m40c came out 2.2 ps slower than in the transient that the priming continues, because nodes inside the transistor models that the file does not name start at 0 V; held, it agreed within 0.002 ps (design review Y1). Each side state and history has relaxed runs of its own.
 
-A table is searched in the ramped history, point by point in the order above, and each corner and the centre is searched in the idle one as well. Once the two differ at one of them by more than the resolution (0.5 ps), every point is replayed: searched in the history that set the value before it and run in the other, where a failure is searched upward. The larger value is written, and the history that set it is kept with the entry (`histories` in build/tables). The idle history can be far more demanding: DHLx1 setup of a falling D at 160/320 ps and tt_0p55v_m40c is 62.76 ps idle against about 51 ps ramped (design review Y3).
+Each point of a table is searched in the history that set the value before it (the ramped one at the first point), in the order above, and each corner and the centre in the other history as well. Once the two differ at one of them by more than the resolution (0.5 ps), every point is also run in the other history, those searched before included, and a failure there is searched upward. The larger value is written, and the history that set it is kept with the entry (`histories` in build/tables). The idle history can be far more demanding: DHLx1 setup of a falling D at 160/320 ps and tt_0p55v_m40c is 63.72 ps idle against about 52 ps ramped (design review Y3).
 
-A written value must pass at every separation above it. Where a rule is flat, its quantity moving by less than 1 % of its limit a ps, it can cross the limit more than once. So where the search's own passing trials (1 ps or more apart, or else the bracket's two ends) show it flat, the search walks upward in 1 ps steps until the quantity is 1 % of its limit clear, or for 4 ps, and searches upward again from any failure. A replay that passes within 1 % of the limit is walked the same way. Constraint and pulse-width trials take a step limit of 3 ps (scaled with the pace), because a flat rule magnifies every error of the delay: at DHLx1's point above, 1 % of the relaxed D-Q moves the answer by 5.5 ps, and at a fiftieth of the transient the pushout crossed its limit three times between 48 and 52 ps (design review V7, Y2).
+A written value must pass at every separation above it. Where a rule is flat, its quantity moving by less than 1 % of its limit a ps, it can cross the limit more than once. So where the search's own passing trials (1 ps or more apart, or else the bracket's two ends) show it flat, the search walks upward in 1 ps steps until the quantity is 1 % of its limit clear, or for 4 ps, and searches upward again from any failure. A replay that passes within 1 % of the limit is walked the same way. Constraint and pulse-width trials take a step limit of 4 ps (scaled with the pace), because a flat rule magnifies every error of the delay: at DHLx1's point above, 1 % of the relaxed D-Q moves the answer by 5.5 ps, and at a fiftieth of the transient the pushout crossed its limit three times between 48 and 52 ps (design review V7, Y2).
 
 | arc | a separation passes when |
 |---|---|
@@ -146,14 +146,16 @@ The figures below come from the runs of 2026-12-21 of the change that gave const
 
 | cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
 |---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1362 (0) | 365 | 280, 98 | 12,744 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1362 (0) | 227 | 235, 51 | 14,682 bytes |
-| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1213 (0) | 205 | 234, 51 | 14,572 bytes |
-| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 5610 (9) | 2219 | 1481, 712 | 40,142 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1489 (0) | 275 | 253, 54 | 14,684 bytes |
-| total | | 11036 | 3292 | 2483, 966 | |
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1331 (0) | 338 | 280, 136 | 12,744 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1417 (0) | 195 | 236, 73 | 15,146 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1216 (0) | 188 | 231, 73 | 14,571 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 5391 (9) | 1966 | 1472, 888 | 40,144 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1580 (0) | 247 | 501, 92 | 15,162 bytes |
+| total | | 10935 | 2934 | 2720, 1262 | |
 
-The run before (3f1af7b) took 8062 transients and 3671 core-s to characterise, and 1755 transients and 757 core-s to check. Trials that start from a stored state skip the power-up and the priming, so a constraint trial of SDFHx1 costs about half of its old 0.4 to 0.6 core-s even at the finer step, and nearly all the old retries, taken while the supply came up, are gone. The transients include one priming transient for each stored state, and the operating points are not transients. The core-seconds vary with the load on the machine, and the transient counts do not. The CI time on two cores is in the closing note of each change.
+The box's checks missed at the unseen point of hold_falling at 7.5/240 ps in their first round, so D/CLK/hold_falling/ gained 7.5 ps on its data axis and 240 ps on its clock axis. The 119 transients of the added entries are counted in both of its columns, and DHLx1 at tt_0p70v_25c, characterised after the box's checks, takes the grown grid too.
+
+The run before (3f1af7b) took 8062 transients and 3671 core-s to characterise, and 1755 transients and 757 core-s to check. Trials that start from a stored state skip the power-up and the priming, so a constraint trial of SDFHx1 costs about 0.3 core-s against its old 0.4 to 0.6 even at the finer step, and nearly all the old retries, taken while the supply came up, are gone. The transients include one priming transient for each stored state, and the operating points are not transients. The core-seconds vary with the load on the machine, and the transient counts do not. The CI time on two cores is in the closing note of each change.
 
 ### Transients a constraint point
 
@@ -161,13 +163,13 @@ Relaxed runs, the run of each value in the other side states, the second history
 
 | table kind | one history (runs of 2026-12-21 before this change) | two histories |
 |---|---|---|
-| flop setup and hold (DFFHQNx1) | 3.39 to 3.55 | 4.80 to 5.04 |
-| latch hold (DHLx1, DLLx1) | 3.02 to 3.49 | 3.39 to 4.63 |
-| latch setup (DHLx1, DLLx1) | 3.53 to 4.43 | 3.98 to 6.45 |
-| DHLx1 at tt_0p55v_m40c, setup and hold | 3.37 to 5.10 | 4.71 to 7.80 |
-| pulse width (7 points a table) | 6.00 to 8.00 | 7.71 to 10.57 |
-| SDFHx1 setup and hold, two side states | 4.27 to 7.16 | 7.18 to 11.24 |
-| SDFHx1 pulse width, four side states | 9.43 to 11.86 | 12.71 to 19.71 |
+| flop setup and hold (DFFHQNx1) | 3.39 to 3.55 | 4.73 to 4.92 |
+| latch hold (DHLx1, DLLx1) | 3.02 to 3.49 | 3.47 to 4.33 |
+| latch setup (DHLx1, DLLx1) | 3.53 to 4.43 | 3.94 to 6.37 |
+| DHLx1 at tt_0p55v_m40c, setup and hold | 3.37 to 5.10 | 4.57 to 7.47 |
+| pulse width (7 points a table) | 6.00 to 8.00 | 7.57 to 10.86 |
+| SDFHx1 setup and hold, two side states | 4.27 to 7.16 | 6.96 to 10.57 |
+| SDFHx1 pulse width, four side states | 9.43 to 11.86 | 13.00 to 18.57 |
 
 31 of the 42 tables differed between the histories at a corner by more than 0.5 ps, so every point of them was run in both; 13 of SDFHx1's 16 were among them. The budget of 4 a point is not met, and signoff/pending says so.
 
@@ -183,11 +185,11 @@ At tt_0p70v_25c signoff ended in SIGNOFF PASS: liberty 16 of 16 (OpenSTA and Yos
 | median delay and slew error against the kit's tables | 3.74 % over 1176 entries (bound 25 %, plain netlists), SDFHx1 furthest at 4.34 % | the kit ships no table there |
 | median constraint difference from the kit's tables | 16.0 %, not judged by signoff (the kit's Liberty does not state its constraint criterion) | |
 | unseen delay and slew, worst | 0.96 ps (1.01 %, bound 4.76 ps), SDFHx1 CLK-QN cell_fall at 240 ps and 1.08 fF | 1.00 ps (0.94 %, bound 5.33 ps), D-Q cell_rise at 240 ps and 1.08 fF |
-| unseen setup, hold and pulse width, worst (the larger of the two histories) | 1.5 ps (bound 2 ps), DFFHQNx1 min_pulse_width when D, low pulse, and SDFHx1 min_pulse_width when "(SE&SI)\|(!SE&D)", high pulse, both at 240 ps | 2.0 ps (bound 2 ps), min_pulse_width when D at 240 ps |
+| unseen setup, hold and pulse width, worst (the larger of the two histories) | 1.5 ps (bound 2 ps), DFFHQNx1 min_pulse_width when D, low pulse, and DLLx1 min_pulse_width when D, both at 240 ps | 2.0 ps (bound 2 ps), min_pulse_width when D at 240 ps, in the second round |
 | unseen internal energy, worst | 0.0041 fJ (0.43 %), SDFHx1 SE passive fall_power at 240 ps | 0.0013 fJ (0.39 %), CLK passive fall_power at 60 ps |
 | constraints at plus and minus 2 ps | all 156 points (72 of SDFHx1, in every side state) pass 2 ps above in both histories and fail 2 ps below in the history that set them | all 26 points |
 | internal energy against the second simulation, worst | 1.34 % (0.0064 fJ, bound 0.024 fJ), DFFHQNx1 D passive fall_power at 5 ps | 0.72 % (0.0029 fJ, bound 0.020 fJ), D-Q fall_power at 5 ps and 1.44 fF |
-| the cases of the review against decks written apart (tests/test_apart.py) | SDFHx1 SI setup at 40/5, 80/10 and 70.92/7.40 ps: 22.69, 29.17 and 28.12 ps against 22.79, 29.83 and 28.77 ps; DLLx1 setup at 5/320 ps: 25.52 against 25.74 ps; DFFHQNx1 low pulse at 160, 320 and 240.38 ps: 63.52, 85.92 and 74.77 ps against 63.64, 85.98 and 76.06 ps | DHLx1 setup of a falling D at 160/320 ps: 62.76 against 62.79 ps |
+| the cases of the review against decks written apart (tests/test_apart.py) | SDFHx1 SI setup at 40/5, 80/10 and 70.92/7.40 ps: 22.16, 29.08 and 28.07 ps against 22.79, 29.83 and 28.77 ps; DLLx1 setup at 5/320 ps: 25.43 against 25.74 ps; DFFHQNx1 low pulse at 160, 320 and 240.38 ps: 63.52, 85.92 and 74.77 ps against 63.64, 85.98 and 76.06 ps | DHLx1 setup of a falling D at 160/320 ps: 63.72 against 62.79 ps |
 
 ### Leakage from the idle operating point
 
@@ -218,15 +220,15 @@ The cell probe (`bin/metherm probe`, two transients a cell and condition) passed
 
 ### Beyond the CI sample
 
-With two histories, DFFHQNx1 and DLLx1 were run at tt_0p55v_m40c and DHLx1 at ss_0p50v_m40c, cold and at low supply, each in a build folder of its own (a grid grown at one condition is every condition's), with up to seven sessions side by side (runs of 2026-12-21). All passed their own checks. SDFHx1 was not run beyond the CI sample with this change; its operating points at the cold conditions cost 1,100 to 2,500 core-s, and every constraint session now needs those of its own states.
+With two histories, DFFHQNx1 and DLLx1 were run at tt_0p55v_m40c and DHLx1 at ss_0p50v_m40c, cold and at low supply, in build folders of their own (a grid grown at one condition is every condition's), with up to four sessions side by side beside the run of the CI sample (runs of 2026-12-21). All passed their own checks. SDFHx1 was not run beyond the CI sample with this change; its operating points at the cold conditions cost 1,100 to 2,500 core-s, and every constraint session now needs those of its own states.
 
 | cell | condition | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | worst unseen constraint |
 |---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | tt_0p55v_m40c | 1654 (0) | 665 | 671 (209), 402 | 1 | 1.18 ps (bound 2 ps), min_pulse_width when D, high pulse, at 60 ps |
-| DLLx1_ASAP7_75t_R | tt_0p55v_m40c | 1460 (0) | 237 | 253 (0), 64 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
-| DHLx1_ASAP7_75t_R | ss_0p50v_m40c | 1606 (24) | 352 | 260 (0), 114 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
+| DFFHQNx1_ASAP7_75t_R | tt_0p55v_m40c | 1539 (0) | 530 | 649 (177), 446 | 1 | 2.0 ps (bound 2 ps), min_pulse_width when !D, high pulse, at 240 ps |
+| DLLx1_ASAP7_75t_R | tt_0p55v_m40c | 1412 (0) | 206 | 256 (0), 72 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
+| DHLx1_ASAP7_75t_R | ss_0p50v_m40c | 1665 (24) | 306 | 583 (181), 224 | 1 | 2.0 ps, min_pulse_width when D at 240 ps |
 
-DFFHQNx1 missed at unseen points of its pulse-width tables and of D's setup in the first round of checks; the added index values were simulated in both histories and the second round passed. The miss sizes of the first round are not printed by the check. Every constraint table of DLLx1 and DHLx1 there but one was replayed in both histories. At every point of the three, 2 ps above passed in both histories and 2 ps below failed in the history that set the entry.
+DFFHQNx1 missed at unseen points of its pulse-width table when D and of D's setup in the first round of checks, and DHLx1 at ss_0p50v_m40c at an unseen point of its setup; the added index values were simulated in both histories and the second round passed. The miss sizes of the first round are not printed by the check. Every margin point passed, 2 ps above in both histories and 2 ps below in the history that set it.
 
 ### Idle operating points at the cold end
 
@@ -259,15 +261,15 @@ At the cold conditions SDFHx1 spends 1,100 to 2,500 ngspice core-s on its operat
 
 ### Against the samples of the run before
 
-Against the committed samples of 3f1af7b, 276 constraint and pulse-width entries moved by more than 1 ps, 241 of them up. The idle history set 152 of them and the ramped one 124. Delay, slew, energy, leakage and capacitance entries did not move, since their trials did not change.
+Against the committed samples of 3f1af7b, 274 constraint and pulse-width entries at index values that both hold moved by more than 1 ps, 235 of them up. The idle history set 164 of them and the ramped one 110. Delay, slew, energy, leakage and capacitance entries did not move, since their trials did not change.
 
 | cell, condition | entries moved by more than 1 ps | largest move |
 |---|---|---|
-| DFFHQNx1, tt_0p70v_25c | 43 | hold_rising fall_constraint at 320/320 ps, 40.26 to 43.04 ps (ramped) |
-| DHLx1, tt_0p70v_25c | 33 | min_pulse_width when D at 320 ps, 71.66 to 73.84 ps (idle) |
-| DLLx1, tt_0p70v_25c | 38 | setup_rising rise_constraint at 10/320 ps, 22.50 to 25.04 ps (idle) |
-| SDFHx1, tt_0p70v_25c | 90 | SE hold_rising fall_constraint at 320/320 ps, 25.81 to 28.69 ps (ramped) |
-| DHLx1, tt_0p55v_m40c | 72 | setup_falling fall_constraint at 160/320 ps, 47.95 to 62.76 ps (idle) |
+| DFFHQNx1, tt_0p70v_25c | 44 | hold_rising fall_constraint at 320/320 ps, 40.26 to 42.28 ps (ramped) |
+| DHLx1, tt_0p70v_25c | 33 | min_pulse_width when D at 320 ps, 71.66 to 73.82 ps (idle) |
+| DLLx1, tt_0p70v_25c | 38 | setup_rising rise_constraint at 10/320 ps, 22.50 to 24.98 ps (idle) |
+| SDFHx1, tt_0p70v_25c | 85 | SE setup_rising rise_constraint at 320/20 ps, 72.19 to 74.49 ps (ramped) |
+| DHLx1, tt_0p55v_m40c | 74 | setup_falling fall_constraint at 160/320 ps, 47.95 to 63.72 ps (idle) |
 
 At tt_0p55v_m40c the idle history raised the latch's setup of a falling D by 4 to 15 ps at slow clock edges. A latch that has sat with CLK high has its stack nodes near the rails (n_m10_d at 0.023 V after a 16 us hold in the decks written apart, against 0.210 V just after the priming), and its D-Q is slower: by 0.9 % in the relaxed run (93.62 against 92.87 ps in those decks) and by 2.9 % near the limit (104.25 against 101.31 ps at a 56 ps separation). The pushout curve there gains only 0.2 ps of D-Q a ps of separation, so the difference becomes 12 ps of setup.
 

@@ -1,15 +1,17 @@
 PYTHON_VENV := .venv
 PYTHON := $(PYTHON_VENV)/bin/python
 METHERM := bin/metherm
-CONDITIONS ?= tt_0p70v_25c
+# The CI sample: every cell at the [ci] conditions of conditions.toml, and the box cells at its box conditions (low
+# supply and cold, on the inverted side of the crossover). One cell at one condition: make CELLS=DHLx1_ASAP7_75t_R
+# CONDITIONS=tt_0p60v_m40c BOX_CELLS= (an empty BOX_CELLS leaves the box out).
+CONDITIONS ?= $(shell python3 -m metherm.conditions ci)
 CELLS ?= DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R
-# The CI box: low supply and cold, on the inverted side of the crossover, for one cell
-BOX_CONDITIONS ?= tt_0p55v_m40c
+BOX_CONDITIONS ?= $(shell python3 -m metherm.conditions box)
 BOX_CELLS ?= DHLx1_ASAP7_75t_R
 SIGNOFF_CONFIGS ?= signoff/metherm.toml signoff/metherm-box.toml
 
-# characterise CELLS at CONDITIONS, or nothing where CELLS is empty (an empty --cells means every cell)
-cells_at = $(if $(1),$(METHERM) characterise --cells $(1) --conditions $(2),true)
+# metherm COMMAND for CELLS at CONDITIONS, or nothing where CELLS is empty (an empty --cells means every cell)
+at = $(if $(2),$(METHERM) $(1) --cells $(2) --conditions $(3),true)
 
 .PHONY: all setup kit characterise checks liberty merge samples report test signoff check clean
 
@@ -29,22 +31,23 @@ kit: setup
 # cores with the others. A box cell waits for the box's checks before its CI condition, because an index value that
 # they add to its grid is every condition's, and the CI condition must see it every time or never.
 characterise: kit
-	$(call cells_at,$(filter-out $(BOX_CELLS),$(CELLS)),$(CONDITIONS)) & sample=$$!; \
-	$(METHERM) characterise --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS) && \
-	$(METHERM) check --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS) && \
-	$(call cells_at,$(filter $(BOX_CELLS),$(CELLS)),$(CONDITIONS)); box=$$?; \
+	$(call at,characterise,$(filter-out $(BOX_CELLS),$(CELLS)),$(CONDITIONS)) & sample=$$!; \
+	$(call at,characterise,$(BOX_CELLS),$(BOX_CONDITIONS)) && \
+	$(call at,check,$(BOX_CELLS),$(BOX_CONDITIONS)) && \
+	$(call at,characterise,$(filter $(BOX_CELLS),$(CELLS)),$(CONDITIONS)); box=$$?; \
 	wait $$sample && exit $$box
 
 # Own checks: unseen table points, constraints at plus and minus 2 ps, energy against a second simulation.
 checks: characterise
-	$(METHERM) check --cells $(CELLS) --conditions $(CONDITIONS)
+	$(call at,check,$(CELLS),$(CONDITIONS))
 
 liberty: checks
-	$(METHERM) liberty --cells $(CELLS) --conditions $(CONDITIONS)
-	$(METHERM) liberty --cells $(BOX_CELLS) --conditions $(BOX_CONDITIONS)
+	$(call at,liberty,$(CELLS),$(CONDITIONS))
+	$(call at,liberty,$(BOX_CELLS),$(BOX_CONDITIONS))
 
 merge: liberty
-	$(METHERM) merge --conditions $(CONDITIONS) $(BOX_CONDITIONS)
+	$(call at,merge,$(CELLS),$(CONDITIONS))
+	$(call at,merge,$(BOX_CELLS),$(BOX_CONDITIONS))
 
 # Committed samples are copies of the per-cell files of the CI conditions.
 samples: merge

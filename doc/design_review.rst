@@ -9,8 +9,8 @@ A second set of cases (S1 to S5) came later from a reading of the plan alone, wi
 from the runs that made the cold end of the grid start without the DC operating point, and a fifth (V1 to V7) from the
 runs that added the scan flop and moved every cell onto stimulus from its own description. W1 to W5 come from the review
 of the leakage and constraint-history changes, X1 to X5 from the runs that took leakage from the idle operating point,
-and Y1 to Y5 from the runs that gave constraints two histories and compared them with decks written apart from the
-bench.
+Y1 to Y5 from the runs that gave constraints two histories and compared them with decks written apart from the
+bench, and Z1 to Z5 from trying the tree with bad input and stopped runs.
 
 .. list-table::
    :header-rows: 1
@@ -429,3 +429,44 @@ bench.
      - None, to keep W1's budget. The own checks search each unseen point in both histories and hold the margins in
        both.
      - ``tests/test_histories.py::test_a_table_whose_corners_agree_is_not_replayed``.
+   * - Z1
+     - Ctrl-C on ``make``: the characterisation that the recipe starts in the background ignores SIGINT, while its
+       ngspice sessions take it, pause the transient and print measures of the partial waveform. The search took
+       them for failed trials and cached the table; after a rerun 40 of 49 entries of DHLx1 setup_falling
+       rise_constraint differed from a clean run by up to 0.34 ps. SIGTERM to ``make`` left both characterisations
+       running.
+     - high
+     - An interrupted transient is an error of its session. The command turns SIGINT and SIGTERM into the end of its
+       pool, each worker and each session dies with the process that started it, and a part is cached only when it
+       has finished, by a rename. A run of DHLx1 at tt_0p55v_m40c stopped by SIGINT after two parts had finished,
+       then run again, gave tables equal to those of a clean run on the same grid.
+     - ``tests/test_bad_input.py`` (SIGINT and SIGTERM to ``make`` and to ``bin/metherm``; an interrupted trial in
+       a constraint search).
+   * - Z2
+     - A cell left out by its checks kept its Liberty of an earlier run in build/lib, and ``merge`` took it, with
+       exit 0. A full disk left a truncated per-cell file.
+     - high
+     - ``bin/metherm liberty`` removes the cell's file before it decides; ``merge`` reads the cells it names only;
+       every file that a later stage reads is written under a temporary name and renamed.
+     - ``tests/test_bad_input.py``.
+   * - Z3
+     - A cache entry of valid JSON with changed numbers reached the Liberty: the own checks never read leakage or pin
+       capacitance. A truncated or empty entry ended in a traceback.
+     - medium
+     - Each entry carries a checksum of its content; an entry that does not match it, or is of another cell or
+       condition, is named and simulated again.
+     - ``tests/test_bad_input.py``.
+   * - Z4
+     - cells.toml with ``arcs`` left out or misspelt gave a Liberty with no timing group, and an arc listed twice two
+       identical groups, each with exit 0: unknown keys were ignored.
+     - high
+     - cells.toml is read against a schema, which refuses an unknown key, a cell without arcs or without an arc to its
+       output, an arc listed twice and a cell described twice.
+     - ``tests/test_bad_input.py``.
+   * - Z5
+     - A supply of 0 V ended in ZeroDivisionError and one of 5 V in a message about edges, after the kit was
+       prepared; conditions.toml was not read by the code.
+     - medium
+     - A condition is refused before any run where its supply lies outside the grid's supplies in conditions.toml or
+       its process is not among the grid's; the Makefile takes the CI sample from the same file.
+     - ``tests/test_bad_input.py``.

@@ -210,14 +210,59 @@ def _inputs(state, skip):
 
 
 OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
+# The schema of cells.toml: the keys of a [[cell]] entry and of an arc, and the only top-level key.
+CELL_KEYS = {"name": str, "kind": str, "inputs": list, "outputs": dict, "ff": dict, "latch": dict, "storage": dict,
+             "arcs": list}
+ARC_KEYS = {field.name for field in dataclasses.fields(Arc)}
+
+
+def _schema(entry, source):
+    """Refuse an entry whose keys or their types are not those of the schema, naming the file, cell and key."""
+    if not isinstance(entry, dict):
+        raise CellError(f"{source}: a [[cell]] entry must be a table")
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise CellError(f"{source}: a [[cell]] entry has no name")
+    for key, value in entry.items():
+        if key not in CELL_KEYS:
+            raise CellError(f"{source}: cell {name}: key {key!r} is not one that metherm reads "
+                            f"({', '.join(CELL_KEYS)})")
+        if not isinstance(value, CELL_KEYS[key]):
+            raise CellError(f"{source}: cell {name}: key {key!r} must be a {CELL_KEYS[key].__name__}")
+    if not all(isinstance(pin, str) for pin in entry.get("inputs", [])):
+        raise CellError(f"{source}: cell {name}: inputs must be pin names")
+    if len(set(entry.get("inputs", []))) != len(entry.get("inputs", [])):
+        raise CellError(f"{source}: cell {name}: an input is listed twice")
+    arcs = entry.get("arcs", [])
+    if not arcs:
+        raise CellError(f"{source}: cell {name} has no timing arcs: a {entry.get('kind', 'sequential cell')} needs "
+                        f"at least its arc to the output (key 'arcs')")
+    seen = set()
+    for arc in arcs:
+        if not isinstance(arc, dict):
+            raise CellError(f"{source}: cell {name}: arc {arc!r} must be a table")
+        strangers = sorted(set(arc) - ARC_KEYS)
+        if strangers:
+            raise CellError(f"{source}: cell {name}: arc {arc}: key {strangers[0]!r} is not one that metherm reads "
+                            f"({', '.join(sorted(ARC_KEYS))})")
+        if not all(isinstance(value, str) for value in arc.values()):
+            raise CellError(f"{source}: cell {name}: arc {arc}: every value must be a string")
+        group = tuple(arc.get(key, "") for key in ("pin", "related_pin", "timing_type", "when"))
+        if group in seen:
+            raise CellError(f"{source}: cell {name}: the {arc.get('timing_type')} arc from {arc.get('related_pin')} to "
+                            f"{arc.get('pin')}{' when ' + arc['when'] if arc.get('when') else ''} is listed twice")
+        seen.add(group)
 
 
 def _cell(entry, source):
-    name = entry.get("name", "")
+    _schema(entry, source)
+    name = entry["name"]
     kind = entry.get("kind")
     if kind not in KINDS:
         raise CellError(f"{source}: cell {name!r} has kind {kind!r}; metherm knows {', '.join(KINDS)}")
     key = "ff" if kind == "flop" else "latch"
+    if ("latch" if kind == "flop" else "ff") in entry:
+        raise CellError(f"{source}: cell {name}: a {kind} takes [{key}], not [{'latch' if kind == 'flop' else 'ff'}]")
     group = entry.get(key)
     needed = ("clocked_on", "next_state") if kind == "flop" else ("enable", "data_in")
     if not isinstance(group, dict) or any(word not in group for word in needed) or len(group.get("variables", [])) != 2:
@@ -276,16 +321,29 @@ def _cell(entry, source):
     literal(function, f"{name} {output} function")
     if literal(function, name)[0] not in cell.variables:
         raise CellError(f"{source}: cell {name}: function {function!r} names neither of {cell.variables}")
+    if not any(arc.pin == output for arc in cell.arcs):
+        raise CellError(f"{source}: cell {name} has no arc to its output {output}")
     return cell
 
 
 def load(path="cells.toml", names=None):
     source = Path(path)
     try:
-        entries = tomllib.loads(source.read_text()).get("cell", [])
+        data = tomllib.loads(source.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CellError(f"{source}: {error}") from None
-    cells = {entry.get("name"): _cell(entry, source) for entry in entries}
+    strangers = sorted(set(data) - {"cell"})
+    if strangers:
+        raise CellError(f"{source}: key {strangers[0]!r} is not one that metherm reads (only [[cell]] entries)")
+    entries = data.get("cell", [])
+    if not isinstance(entries, list):
+        raise CellError(f"{source}: cells are [[cell]] entries")
+    cells = {}
+    for entry in entries:
+        cell = _cell(entry, source)
+        if cell.name in cells:
+            raise CellError(f"{source}: cell {cell.name} is described twice")
+        cells[cell.name] = cell
     if names is None:
         return list(cells.values())
     missing = [name for name in names if name not in cells]

@@ -4,13 +4,14 @@ import itertools
 import json
 import math
 import re
+import sys
 import time
 from pathlib import Path
 
 import jinja2
 
 from . import cells as cellmodel
-from . import kit, logic, rules, search
+from . import kit, logic, rules, search, store
 from .ngspice import Session, SimulationError, measures
 from .stimulus import PS, Edge, Thresholds, edge_span, pwl, pwl_text
 
@@ -115,7 +116,7 @@ class Bench:
         self.templates = environment()
         self.netlist = Path(kit_folder, f"{cell.name}.sp").resolve()
         self.dc_netlist = Path(kit_folder, f"{cell.name}.dc.sp").resolve()
-        ports = self.ports = json.loads(Path(kit_folder, "cells.json").read_text())[cell.name]["ports"]
+        ports = self.ports = store.read_json(Path(kit_folder, "cells.json"))[cell.name]["ports"]
         strangers = set(ports) - {"VDD", "VSS", *cell.inputs, cell.output}
         if strangers:
             raise cellmodel.CellError(f"{cell.name}: kit ports {sorted(strangers)} are not described in cells.toml")
@@ -1134,7 +1135,7 @@ def grid_path(build, cell_name):
 def load_grid(build, cell_name):
     """{group key: indices} of a cell's grown tables; groups not named keep the kit template's indices."""
     path = grid_path(build, cell_name)
-    return json.loads(path.read_text()) if path.exists() else {}
+    return store.read_json(path) if path.exists() else {}
 
 
 BASE = "base"  # probe, leakage, delay arcs, pin capacitance and passive power
@@ -1163,9 +1164,8 @@ def run(cell, condition, header, build, known=None, part=None):
     bench = Bench(cell, condition, header, build / "kit", folder / part if part else folder)
     key = cache_key(bench, dataclasses.asdict(cell), grid)
     cached = build / "cache" / (f"{key}-{part}.json" if part else f"{key}.json")
-    if cached.exists():
-        tables = json.loads(cached.read_text())
-    else:
+    tables = read_cache(cached, cell, condition)
+    if tables is None:
         entries = known_entries(known) if known else {"delay": {}, "constraint": {}, "passive": {}}
         base = part in (None, BASE)
         arcs = [arc for number, arc in enumerate(cell.arcs)
@@ -1217,16 +1217,35 @@ def run(cell, condition, header, build, known=None, part=None):
         tables["ngspice_seconds"] = round(earlier["ngspice_seconds"] + cpu, 2)
         tables["python_seconds"] = round(earlier["python_seconds"] + seconds, 2)
         cached.parent.mkdir(parents=True, exist_ok=True)
-        cached.write_text(json.dumps(tables) + "\n")
+        store.write_checked(cached, tables)
     if part:
         return tables
     return write_tables(build, tables)
 
 
+CACHED = ("cell", "condition", "transients", "retries", "peak_kilobytes", "ngspice_seconds", "python_seconds", "probe",
+          "timing", "power")  # keys that every cache entry holds
+
+
+def read_cache(path, cell, condition):
+    """The tables of a cache entry, or None where there is none. An entry that is empty, garbled, changed since it was
+    written or of another cell or condition is reported with its path and simulated again."""
+    if not path.exists():
+        return None
+    try:
+        tables = store.read_checked(path, CACHED)
+        if tables["cell"] != cell.name or tables["condition"].get("name") != condition.name:
+            raise store.StoreError(f"{path}: the entry is of {tables['cell']} at {tables['condition'].get('name')}")
+    except store.StoreError as error:
+        print(f"metherm: {error}; not trusted, simulated again", file=sys.stderr, flush=True)
+        return None
+    return tables
+
+
 def write_tables(build, tables):
     out = Path(build) / "tables" / tables["cell"] / f"{tables['condition']['name']}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(tables, indent=1) + "\n")
+    store.write_text(out, json.dumps(tables, indent=1) + "\n")
     return tables
 
 

@@ -8,11 +8,12 @@ import math
 import os
 import resource
 import subprocess
+import sys
 import time
 from pathlib import Path
 
 from . import cells as cellmodel
-from . import characterise, kit, search
+from . import characterise, kit, search, stopping, store
 from .characterise import FF, Bench, MeasurementError
 from .ngspice import SimulationError, measures, spiceinit
 
@@ -424,10 +425,11 @@ def run_second(folder, text):
     spiceinit(folder)
     (folder / "second.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, HOME=str(folder)))
+                          env=dict(os.environ, HOME=str(folder)), preexec_fn=stopping.session)
     (folder / "second.log").write_text(done.stdout + done.stderr)
     lines = (done.stdout + done.stderr).splitlines()
-    trouble = [line for line in lines if "too small" in line or "singular" in line.lower() or "aborted" in line]
+    trouble = [line for line in lines if "too small" in line or "singular" in line.lower() or "aborted" in line
+               or "interrupted" in line]
     if done.returncode != 0 or trouble:
         raise SimulationError(f"second simulation in {folder} failed: {(trouble or lines[-3:] or ['no output'])[0]}")
     found = measures(lines, ["charge", "quiescent", "start", "final"])
@@ -516,12 +518,16 @@ def check_cell(cell, condition, header, build, every=False):
     source = build / "tables" / cell.name / f"{condition.name}.json"
     if not source.exists():
         raise CheckError(f"no tables for {cell.name} at {condition.name}: run metherm characterise first")
-    tables = json.loads(source.read_text())
+    tables = store.read_json(source)
     out = result_path(build, condition.name, cell.name)
     method = checks_hash() + (" every" if every else "")
     if out.exists():
-        earlier = json.loads(out.read_text())
-        if earlier.get("method") == method and earlier.get("tables") == tables_hash(tables):
+        try:
+            earlier = store.read_json(out)
+        except store.StoreError as error:
+            print(f"metherm: {error}; checked again", file=sys.stderr, flush=True)
+            earlier = {}
+        if isinstance(earlier, dict) and earlier.get("method") == method and earlier.get("tables") == tables_hash(tables):
             return earlier
     started, rounds, grown_transients = time.time(), 0, 0
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -558,8 +564,8 @@ def check_cell(cell, condition, header, build, every=False):
         grown = grow(grid, misses)
         path = characterise.grid_path(build, cell.name)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({name: grid[name] for name in sorted(grown | set(characterise.load_grid(build, cell.name)))},
-                                   indent=1) + "\n")
+        store.write_text(path, json.dumps({name: grid[name] for name in sorted(grown | set(characterise.load_grid(build, cell.name)))},
+                                          indent=1) + "\n")
         rounds += 1
         print(f"{cell.name} at {condition.name}: round {rounds} adds index points to {', '.join(sorted(grown))}", flush=True)
         tables = characterise.run(cell, condition, header, build, known=tables)
@@ -577,7 +583,7 @@ def check_cell(cell, condition, header, build, every=False):
                                               for table, figures in group.get("search", {}).items()]},
               "seconds": round(time.time() - started, 1)}
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(result, indent=1) + "\n")
+    store.write_text(out, json.dumps(result, indent=1) + "\n")
     return result
 
 
@@ -587,8 +593,8 @@ def passed(build, condition_name, cell_name):
     source = Path(build) / "tables" / cell_name / f"{condition_name}.json"
     if not out.exists() or not source.exists():
         raise CheckError(f"{cell_name} at {condition_name} has no check result: run metherm check first")
-    result = json.loads(out.read_text())
-    if result.get("tables") != tables_hash(json.loads(source.read_text())):
+    result = store.read_json(out)
+    if result.get("tables") != tables_hash(store.read_json(source)):
         raise CheckError(f"the check result of {cell_name} at {condition_name} is for other tables: run metherm check again")
     if result["verdict"] not in ("pass", "left_out"):
         raise CheckError(f"{out}: verdict {result['verdict']!r} is neither pass nor left_out")

@@ -1,6 +1,5 @@
 import argparse
 import datetime
-import json
 import multiprocessing
 import os
 import sys
@@ -8,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import cells as cellmodel
-from . import conditions, kit
+from . import conditions, kit, stopping, store
 
 
 def _characterise(job):
@@ -17,10 +16,12 @@ def _characterise(job):
     name, condition_name, build, part = job
     try:
         cell, = cellmodel.load("cells.toml", [name])
-        header = json.loads(Path(build, "kit", "header.json").read_text())
+        header = store.read_json(Path(build, "kit", "header.json"))
         started = time.time()
         tables = characterise.run(cell, conditions.parse(condition_name), header, build, part=part)
         return name, condition_name, part, None, tables, time.time() - started
+    except OSError:  # a file-system error stops the whole run
+        raise
     except Exception as error:  # every failure is reported and fails the run
         return name, condition_name, part, f"{type(error).__name__}: {error}", None, 0.0
 
@@ -63,7 +64,8 @@ def characterise_command(arguments):
              for part in characterise.parts_of(cellmodel.load("cells.toml", [name])[0])]
     parts.sort(key=lambda job: (job[3] != characterise.BASE, -weight(job[0])))
     found, failed = {}, []
-    with multiprocessing.Pool(max(1, min(len(parts), arguments.jobs or len(os.sched_getaffinity(0))))) as pool:
+    with multiprocessing.Pool(max(1, min(len(parts), arguments.jobs or len(os.sched_getaffinity(0)))),
+                              initializer=stopping.worker) as pool:
         for name, condition, part, error, tables, seconds in pool.imap_unordered(_characterise, parts):
             if error:
                 failed.append(f"{name} at {condition}: {error}")
@@ -93,7 +95,7 @@ def _probe(job):
     name, condition_name, build = job
     try:
         cell, = cellmodel.load("cells.toml", [name])
-        header = json.loads(Path(build, "kit", "header.json").read_text())
+        header = store.read_json(Path(build, "kit", "header.json"))
         condition = conditions.parse(condition_name)
         bench = characterise.Bench(cell, condition, header, Path(build, "kit"), Path(build, "probe", name, condition_name))
         bench.start()
@@ -114,7 +116,7 @@ def _probe(job):
 def probe_command(arguments):
     jobs, workers = cell_jobs(arguments)
     status = 0
-    with multiprocessing.Pool(workers) as pool:
+    with multiprocessing.Pool(workers, initializer=stopping.worker) as pool:
         for text, code in pool.imap_unordered(_probe, jobs):
             print(text, flush=True)
             status = max(status, code)
@@ -127,7 +129,7 @@ def _idle(job):
     name, condition_name, build = job
     try:
         cell, = cellmodel.load("cells.toml", [name])
-        header = json.loads(Path(build, "kit", "header.json").read_text())
+        header = store.read_json(Path(build, "kit", "header.json"))
         bench = characterise.Bench(cell, conditions.parse(condition_name), header, Path(build, "kit"),
                                    Path(build, "idle", name, condition_name))
         bench.start()
@@ -161,7 +163,7 @@ def idle_command(arguments):
     status = 0
     print(f"# Idle operating points\n\nWritten by `bin/metherm idle`. Run of {datetime.date.today().isoformat()}: `bin/metherm idle --conditions {' '.join(arguments.conditions)}` "
           f"with {workers} workers, measurement code hash {characterise.method_hash()[:12]}.\n", flush=True)
-    with multiprocessing.Pool(workers) as pool:
+    with multiprocessing.Pool(workers, initializer=stopping.worker) as pool:
         for name, condition, rows, cost, error in pool.imap_unordered(_idle, jobs):
             if error:
                 print(f"FAILED idle operating points of {name} at {condition}: {error}\n", flush=True)
@@ -179,9 +181,11 @@ def _check(job):
     name, condition_names, build, every = job
     try:
         cell, = cellmodel.load("cells.toml", [name])
-        header = json.loads(Path(build, "kit", "header.json").read_text())
+        header = store.read_json(Path(build, "kit", "header.json"))
         return name, None, [checks.check_cell(cell, conditions.parse(condition), header, build, every)
                             for condition in condition_names]
+    except OSError:  # a file-system error stops the whole run
+        raise
     except Exception as error:  # every failure is reported and fails the run
         return name, f"{type(error).__name__}: {error}", None
 
@@ -197,7 +201,7 @@ def check_command(arguments):
     workers = max(1, min(len(jobs), arguments.jobs or len(os.sched_getaffinity(0))))
     listed = pending.left_out(pending.read(arguments.pending))
     status, results = 0, []
-    with multiprocessing.Pool(workers) as pool:
+    with multiprocessing.Pool(workers, initializer=stopping.worker) as pool:
         for name, error, found in pool.imap_unordered(_check, jobs):
             if error:
                 print(f"FAILED checks of {name}: {error}", flush=True)
@@ -219,7 +223,7 @@ def check_command(arguments):
         report.parent.mkdir(parents=True, exist_ok=True)
         run = (f"run of {datetime.date.today().isoformat()} with {workers} workers, code hash {checks.checks_hash()[:12]} "
                f"of the measurement and check code")
-        report.write_text(checks.report([result for result in results if result["condition"] == condition], condition, run))
+        store.write_text(report, checks.report([result for result in results if result["condition"] == condition], condition, run))
         print(f"{report}")
     return status
 
@@ -243,11 +247,14 @@ def liberty_command(arguments):
     from . import checks, liberty
 
     build = Path(arguments.build)
-    header = json.loads(Path(build, "kit", "header.json").read_text())
+    header = store.read_json(build / "kit" / "header.json")
     written = 0
     for condition_name in arguments.conditions:
         condition = conditions.parse(condition_name)
         for cell in cellmodel.load("cells.toml", arguments.cells or None):
+            # A file of an earlier run goes first, so that a cell left out now is absent from the merge.
+            out = build / "lib" / condition.name / f"{cell.name}.lib"
+            out.unlink(missing_ok=True)
             if not (build / "tables" / cell.name / f"{condition.name}.json").exists():
                 print(f"no tables for {cell.name} at {condition.name}: run metherm characterise first", file=sys.stderr)
                 return 1
@@ -258,26 +265,34 @@ def liberty_command(arguments):
             except checks.CheckError as error:
                 print(f"metherm: {error}", file=sys.stderr)
                 return 1
-            out = build / "lib" / condition.name / f"{cell.name}.lib"
             out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(liberty.write_cell(build, header, condition, cell))
+            store.write_text(out, liberty.write_cell(build, header, condition, cell))
             print(f"{out}: {out.stat().st_size} bytes")
             written += 1
     return 0 if written else 1
 
 
 def merge_command(arguments):
+    """Merge the per-cell files of the named cells (default every cell of cells.toml); a cell without one, left out by
+    its checks, is named and not merged."""
     from . import liberty
 
     build = Path(arguments.build)
+    names = [cell.name for cell in cellmodel.load("cells.toml", arguments.cells or None)]
     for condition_name in arguments.conditions:
-        folder = build / "lib" / condition_name
-        parts = sorted(path for path in folder.glob("*.lib") if not path.name.startswith("metherm_"))
+        condition = conditions.parse(condition_name)
+        folder = build / "lib" / condition.name
+        out = folder / f"metherm_{condition.name}.lib"
+        out.unlink(missing_ok=True)
+        parts = [folder / f"{name}.lib" for name in sorted(names)]
+        absent = [path.stem for path in parts if not path.exists()]
+        parts = [path for path in parts if path.exists()]
+        if absent:
+            print(f"{folder}: no Liberty of {', '.join(absent)}, which is not merged")
         if not parts:
             print(f"{folder}: no per-cell Liberty to merge", file=sys.stderr)
             return 1
-        out = folder / f"metherm_{condition_name}.lib"
-        out.write_text(liberty.merge([path.read_text() for path in parts], f"metherm_{condition_name}"))
+        store.write_text(out, liberty.merge([path.read_text() for path in parts], f"metherm_{condition.name}"))
         print(f"{out}: {len(parts)} cells, {out.stat().st_size} bytes")
     return 0
 
@@ -316,9 +331,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (cellmodel.CellError, conditions.ConditionError, kit.KitError) as error:
+    except stopping.Interrupted as interrupted:
+        # The pools have ended on the way here, and each ngspice session with its worker.
+        print(f"metherm: stopped by {interrupted}; every session it started has ended, and nothing unfinished is cached",
+              file=sys.stderr, flush=True)
+        stopping.pass_on(interrupted)
+        return 128 + interrupted.signal_number
+    except (cellmodel.CellError, conditions.ConditionError, kit.KitError, store.StoreError) as error:
         print(f"metherm: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"metherm: {error.filename}: {error.strerror}" if error.filename else f"metherm: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

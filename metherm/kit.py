@@ -4,6 +4,8 @@ import os
 import re
 from pathlib import Path
 
+from . import store
+
 KITS = {"asap7"}
 NETLIST = "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"
 MODELS = {process: f"$PDK_ROOT/asap7/models/ngspice/7nm_{process.upper()}.pm" for process in ("tt", "ss", "ff")}
@@ -235,9 +237,7 @@ def replace(target, text):
     """Write text to target unless it holds it already, by a rename, so that a reader never sees half a file."""
     if target.exists() and target.read_text() == text:
         return
-    draft = target.with_name(f".{target.name}.{os.getpid()}")
-    draft.write_text(text)
-    os.replace(draft, target)
+    store.write_text(target, text)
 
 
 def prepare(folder, cells):

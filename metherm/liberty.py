@@ -1,6 +1,7 @@
-import json
 import re
 from pathlib import Path
+
+from . import store
 
 DIGITS = 5
 INDENT = "\t"  # a tab a level keeps the scan flop with every state under 50 KB
@@ -258,7 +259,7 @@ def merge(texts, name):
 def write_cell(build, header, condition, cell):
     build = Path(build)
     source = build / "tables" / cell.name / f"{condition.name}.json"
-    tables = json.loads(source.read_text())
-    areas = {name: view["area"] for name, view in json.loads((build / "kit" / "cells.json").read_text()).items()}
+    tables = store.read_json(source)
+    areas = {name: view["area"] for name, view in store.read_json(build / "kit" / "cells.json").items()}
     return library(header, condition, [(cell, tables)], areas)
 

@@ -4,12 +4,14 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import kit, stopping
 
 MARK = "@@metherm-done"
-ERRORS = re.compile(r"Timestep too small|simulation\(s\) aborted|no such command|^\s*Error(?!: measure)|^\s*Fatal|"
-                    r"Unable to open|is not a valid .* line|^Undefined parameter|Too (few|many) parameters|singular matrix",
-                    re.I)
+# An interrupted transient (SIGINT reaches ngspice with a Ctrl-C) pauses with a partial waveform, on which the measures
+# still print values; it is an error of the session, never a trial's verdict.
+ERRORS = re.compile(r"Timestep too small|simulation\(s\) aborted|simulation interrupted|pause requested|no such command|"
+                    r"^\s*Error(?!: measure)|^\s*Fatal|Unable to open|is not a valid .* line|^Undefined parameter|"
+                    r"Too (few|many) parameters|singular matrix", re.I)
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)\b|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!)", re.I)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
@@ -68,7 +70,7 @@ class Session:
         environment = dict(os.environ, HOME=str(self.folder))
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "deck.sp"], cwd=self.folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True, bufsize=1)
+                                        text=True, bufsize=1, preexec_fn=stopping.session)
         self.send([])
 
     def send(self, commands):

@@ -66,7 +66,8 @@ def test_unknown_or_garbled_cells_fail(in_root, tmp_path):
         cells.load("cells.toml", ["NOSUCHx1_ASAP7_75t_R"])
     garbled = tmp_path / "cells.toml"
     garbled.write_text('[[cell]]\nname = "X"\nkind = "flop"\ninputs = ["CLK", "D"]\noutputs = { Q = "IQ" }\n'
-                       'ff = { variables = ["IQ", "IQN"], clocked_on = "CLK & D", next_state = "D" }\n')
+                       'ff = { variables = ["IQ", "IQN"], clocked_on = "CLK & D", next_state = "D" }\n'
+                       'arcs = [{ pin = "Q", related_pin = "CLK", timing_type = "rising_edge", timing_sense = "non_unate" }]\n')
     with pytest.raises(cells.CellError, match="must be a pin"):
         cells.load(garbled)[0].clock
     garbled.write_text("[[cell]\n")

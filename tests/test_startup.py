@@ -207,18 +207,19 @@ def test_pulse_width_arcs_are_described_on_the_clock_with_a_data_level(in_root, 
     assert [flop.pulse_states(arc, 1)[0]["D"] for arc in flop.arcs_of(cells.PULSE)] == [1, 0]
     entry = ('[[cell]]\nname = "X"\nkind = "latch"\ninputs = ["CLK", "D"]\noutputs = { Q = "IQ" }\n'
              'latch = { variables = ["IQ", "IQN"], enable = "CLK", data_in = "D" }\n')
+    output_arc = '{ pin = "Q", related_pin = "D", timing_type = "combinational", timing_sense = "positive_unate" }, '
     garbled = tmp_path / "cells.toml"
     for arc, message in (('{ pin = "D", related_pin = "CLK", timing_type = "min_pulse_width", when = "D" }', "clock"),
                          ('{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width", when = "CLK" }', "cannot set"),
                          ('{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width", when = "D & !D" }', "changes what it stores"),
                          ('{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width", when = "D +" }', "D +")):
-        garbled.write_text(entry + f"arcs = [{arc}]\n")
+        garbled.write_text(entry + f"arcs = [{output_arc}{arc}]\n")
         with pytest.raises(cells.CellError, match=message):
             cells.load(garbled)
     # with no when, every data level is a side state of the enable pulse
-    garbled.write_text(entry + 'arcs = [{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width" }]\n')
+    garbled.write_text(entry + f'arcs = [{output_arc}{{ pin = "CLK", related_pin = "CLK", timing_type = "min_pulse_width" }}]\n')
     latch, = cells.load(garbled)
-    assert len(latch.pulse_states(latch.arcs[0], 1)) == 2
+    assert len(latch.pulse_states(latch.arcs[1], 1)) == 2
 
 
 def test_pulse_table_positions_of_one_axis():

@@ -20,6 +20,36 @@ Both commands set everything up on a fresh machine that has the tools below. `.c
 
 The kit is found through `$PDK_ROOT/asap7` (netlist, models, bsimcmg.osdi) and `$FLOW_HOME/platforms/asap7` (LEF and the Liberty header).
 
+## Running
+
+Before the first `make`:
+
+- `PDK_ROOT` must name the folder that holds asap7, and `FLOW_HOME` the flow folder that holds platforms/asap7;
+- `python3` must be 3.11 or later;
+- the first `make` creates .venv and installs requirements.txt from the Python package index, so pip must reach it (or a mirror that pip is set up for).
+
+The CI sample is read from conditions.toml: every cell at the `[ci] conditions`, and the box cells (BOX_CELLS in the Makefile) at the `[ci] box` conditions. One cell at one condition of your own, without the box:
+
+```
+make CELLS=DHLx1_ASAP7_75t_R CONDITIONS=tt_0p60v_m40c BOX_CELLS=
+```
+
+The variables are CELLS and CONDITIONS (the run), and BOX_CELLS and BOX_CONDITIONS (the box). `make samples` and `make report` copy the CI conditions only. Every `bin/metherm` command except `kit` and `pending` needs `--conditions`. `--cells` may be left out for every cell of cells.toml, and `--build` (default build) moves every output.
+
+A condition is refused before any run where its process is not among the `[grid] processes` of conditions.toml or its supply lies outside the `[grid] supplies` (0.50 to 0.80 V). A temperature outside -40 to 125 C is accepted and marked as a model extrapolation. `python3 -m metherm.conditions ci|box|kit|grid` prints the CI sample, the box, the kit's corners or every condition of the grid, and the Makefile takes its defaults from it.
+
+How long: MAKE_TWO_CORES. The fresh-clone CI of 714906b (`make check`: the tests beside the build, then signoff) took 46 min 57 s on two cores (run of 2026-12-21). The CI sample's characterisation and checks take 13655 transients and 4196 ngspice core-s (make5, see Results).
+
+### The cache, and what is trusted
+
+build/cache holds one file for each part of a cell at a condition (the base session, or one setup, hold or pulse-width arc): its tables, with the transients and core-seconds it took. The name is a hash of the session deck, the netlist, the models, the measurement code (metherm/characterise.py, cells.py, logic.py, rules.py, search.py, stimulus.py, ngspice.py and the decks), the cell's description and its grid, so a change to any of them runs the part again. Each file holds a checksum of its content. A file that is empty, truncated, garbled, changed since it was written, of another cell or condition, or replaced by `{}` is named on stderr and simulated again; it is never trusted. `make clean` removes build/ and with it the cache; `rm -rf build/cache` removes the cache alone.
+
+A part is cached only when it has finished. Ctrl-C or SIGTERM to `make` or to `bin/metherm` stops every ngspice session that the run started: the command ends its pool of workers, each session dies with its worker, and a command that a make recipe started in the background dies with the recipe's shell. A transient that ngspice reports interrupted is an error of its session, never a failed trial, so a rerun after a stopped run gives what a clean run gives.
+
+Every file that a later stage reads (tables, check results, grids, Liberty, the merged library, the kit's files) is written under a temporary name and renamed, so a full disk leaves the earlier file or none, never half of one. `bin/metherm liberty` removes a cell's file of an earlier run before it decides, so a cell that its checks leave out is absent from the merge, and `bin/metherm merge` merges only the cells that it names (default every cell of cells.toml), saying which have no file. A file-system error (a read-only build folder, a full disk) ends the command in one line that names the path, with a non-zero exit.
+
+cells.toml is read against its schema: a key that metherm does not read, a cell without timing arcs or without an arc to its output, an arc listed twice (the same pin, related pin, timing_type and when) and a cell described twice are refused with the file, the cell and the key named, before any run.
+
 ## Flow
 
 Each stage reads the files of the stage before it.
@@ -29,10 +59,10 @@ Each stage reads the files of the stage before it.
 | kit | `bin/metherm kit` | build/kit: each cell cut from the kit netlist with its PM_ subcircuits, MOS lines renamed to N and W= dropped for OSDI; cells.json with ports and LEF area; header.json from the kit's SEQ RVT TT Liberty header |
 | probe | `bin/metherm probe` | nothing; prints each cell's output swing with the clock held at each level, and fails for a cell whose description disagrees (characterise runs the same probe first) |
 | idle | `bin/metherm idle` | build/idle; prints each state's idle operating point as a Markdown table: the solution that stands, the output and storage nets, the supply currents and the leakage (characterise takes the same points) |
-| characterise | `bin/metherm characterise` | build/tables/CELL/COND.json, joined from the parts of each cell and condition: a base session (probe, leakage, delay arcs, pin capacitance, passive power) and one session for each setup, hold or pulse-width arc, run side by side and each cached in build/cache by a hash of the deck, the netlist, the models, the measurement code and the cell's grid |
+| characterise | `bin/metherm characterise` | build/tables/CELL/COND.json, joined from the parts of each cell and condition: a base session (probe, leakage, delay arcs, pin capacitance, passive power) and one session for each setup, hold or pulse-width arc, run side by side and each cached in build/cache with a checksum (see Running) |
 | check | `bin/metherm check` | build/checks/COND/CELL.json with the verdict of the own checks (below), build/checks/COND/report.md, and build/grid/CELL.json for a table that had to grow |
 | liberty | `bin/metherm liberty` | build/lib/COND/CELL.lib, one whole library per cell that passed its checks on the tables now built, with values to 5 significant digits, a tab a level, and a template group of the cell's own for each grown index grid, so that SDFHx1 with every state and one added point an axis stays under 50 KB (design review V4) |
-| merge | `bin/metherm merge` | build/lib/COND/metherm_COND.lib, which signoff reads |
+| merge | `bin/metherm merge` | build/lib/COND/metherm_COND.lib from the per-cell files of the cells named, which signoff reads |
 
 Cells are described in cells.toml as the kit spells them: inputs, the output with its function, the ff or latch group in Liberty's syntax, the arcs with their when conditions, and the internal nets that hold the state, each with its level as a function of inputs and variables (see Leakage). The groups, functions and when conditions are written to Liberty as given (with sdf_cond beside each when), and the stimulus of every deck follows from the same entries (see Measurement). A cell of a known class needs an entry and no new code. Conditions are named like tt_0p70v_25c (tt_0p55v_m40c for minus 40 C). A temperature outside -40 to 125 C is written with a comment that the tables are a model extrapolation.
 
@@ -279,7 +309,7 @@ At tt_0p55v_m40c the idle history raised the latch's setup of a falling D by 4 t
 |---|---|
 | metherm/, bin/metherm | the characteriser and its command |
 | decks/ | the session deck and the trial templates |
-| cells.toml, conditions.toml | cell descriptions, condition grid and the CI sample |
+| cells.toml, conditions.toml | cell descriptions; the condition grid, the kit's corners and the CI sample, which the code reads |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | samples/tt_0p70v_25c/, samples/tt_0p55v_m40c/ | the per-cell Liberty of the CI sample, as built by `make samples` |
 | reports/ | short reports of named runs, as written by `make report` |

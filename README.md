@@ -38,7 +38,7 @@ The variables are CELLS and CONDITIONS (the run), and BOX_CELLS and BOX_CONDITIO
 
 A condition is refused before any run where its process is not among the `[grid] processes` of conditions.toml or its supply lies outside the `[grid] supplies` (0.50 to 0.80 V). A temperature outside -40 to 125 C is accepted and marked as a model extrapolation. `python3 -m metherm.conditions ci|box|kit|grid` prints the CI sample, the box, the kit's corners or every condition of the grid, and the Makefile takes its defaults from it.
 
-How long: MAKE_TWO_CORES. The fresh-clone CI of 714906b (`make check`: the tests beside the build, then signoff) took 46 min 57 s on two cores (run of 2026-12-21). The CI sample's characterisation and checks take 13655 transients and 4196 ngspice core-s (make5, see Results).
+How long: `make` on a fresh clone of c1eb99a took 31 min 35 s on two cores (`taskset -c 2,3 make`, run of 2026-12-21, with the CI below on two other cores of the machine), the first `make` creating .venv included. The fresh-clone CI of the same commit (`CI=true HOME= taskset -c 0,1 bash .ci/run`: `make check`, the tests beside the build, then signoff) took 41 min 12 s, its tests 21 min 49 s of that; the CI of 714906b took 46 min 57 s. The CI sample's characterisation and checks take 13655 transients and 4196 ngspice core-s (make5, see Results).
 
 ### The cache, and what is trusted
 

@@ -13,8 +13,9 @@ import time
 from pathlib import Path
 
 from . import cells as cellmodel
-from . import characterise, kit, search, stopping, store
-from .characterise import FF, Bench, MeasurementError
+from . import characterise, constraints, delay, kit, passive, pulse, search, stopping, store
+from .bench import FF, ROOT, Bench, MeasurementError, arc_key, environment
+from .states import HISTORIES
 from .ngspice import SimulationError, measures, spiceinit
 
 # LIMITS
@@ -184,7 +185,7 @@ class Margin:
     above: bool
     below: bool
     near: bool | None = None
-    history: str = characterise.HISTORIES[0]
+    history: str = HISTORIES[0]
 
     @property
     def passed(self):
@@ -227,7 +228,7 @@ class Checker:
     def __init__(self, bench, tables, share=(0, 1)):
         self.bench, self.tables = bench, tables
         self.share = share  # (k, n): this checker takes the k-th of every n groups of each kind
-        self.arcs = {characterise.arc_key(arc): arc for arc in bench.cell.arcs}
+        self.arcs = {arc_key(arc): arc for arc in bench.cell.arcs}
         leakage = tables["leakage"]
         bench.leakage_power = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
         bench.chosen = characterise.stored_states(tables)
@@ -247,20 +248,22 @@ class Checker:
             entry = group["histories"][table]
             for index, value in zip(group["indices"], point):
                 entry = entry[entry_below(index, value)]
-            return sorted(characterise.HISTORIES, key=lambda history: history != entry)
+            return sorted(HISTORIES, key=lambda history: history != entry)
 
         if arc.timing_type == cellmodel.PULSE:
-            return lambda level, slew, start: self.bench.pulse_point(arc, level, slew, start, histories((slew,)))
-        return lambda rising, data_slew, clock_slew, start: self.bench.constraint_point(
-            arc, rising, data_slew, clock_slew, start, histories((data_slew, clock_slew)))
+            return lambda level, slew, start: pulse.point(self.bench, arc, level, slew, start, histories((slew,)))
+        return lambda rising, data_slew, clock_slew, start: constraints.point(
+            self.bench, arc, rising, data_slew, clock_slew, start, histories((data_slew, clock_slew)))
 
     def judges(self, group, level, point, history):
         """The pass tests of a constraint group at one point after history, one for each side state that its when
         allows."""
         arc = self.arc(group["key"])
         if arc.timing_type == cellmodel.PULSE:
-            return [self.bench.pulse_judge(arc, level, *point, number, history) for number in range(self.bench.sides(arc, level))]
-        return [self.bench.judge(arc, level, *point, number, history) for number in range(self.bench.sides(arc, level))]
+            return [pulse.judge(self.bench, arc, level, *point, number, history)
+                    for number in range(constraints.sides(self.bench, arc, level))]
+        return [constraints.judge(self.bench, arc, level, *point, number, history)
+                for number in range(constraints.sides(self.bench, arc, level))]
 
     def mine(self, groups):
         number, shares = self.share
@@ -275,18 +278,18 @@ class Checker:
 
     def unseen(self, every=False):
         bench, found = self.bench, []
-        delay, constraint, passive = map(self.mine, groups_of(self.tables))
-        for timing, power in delay:
+        delay_groups, constraint_groups, passive_groups = map(self.mine, groups_of(self.tables))
+        for timing, power in delay_groups:
             arc = self.arc(timing["key"])
             for point, rising in itertools.product(unseen_positions(timing["indices"], every), (1, 0)):
                 edge = "rise" if rising else "fall"
-                measured = self.counted("unseen", bench.output_edge, arc, rising, *point)
+                measured = self.counted("unseen", delay.output_edge, bench, arc, rising, *point)
                 for table, source, kind, value in ((f"cell_{edge}", timing, "delay", measured[0]),
                                                    (f"{edge}_transition", timing, "delay", measured[1]),
                                                    (f"{edge}_power", power, "energy", measured[2])):
                     written = interpolate(source["indices"], source["tables"][table], point)
                     found.append(Finding("unseen", timing["key"], table, point, kind, written, value))
-        for group in constraint:
+        for group in constraint_groups:
             for table, level in (("rise_constraint", 1), ("fall_constraint", 0)):
                 if table not in group["tables"]:
                     continue
@@ -296,15 +299,15 @@ class Checker:
                     written = interpolate(group["indices"], group["tables"][table], point)
                     value = self.counted("unseen", searched, level, *point, written)
                     found.append(Finding("unseen", group["key"], table, point, "constraint", written, value))
-        for group in passive:
+        for group in passive_groups:
             positions = unseen_positions(group["indices"], every)
             if len(group["tables"]) == 2:
-                state = bench.state_of(group["when"], group["pin"], "rise_power")
-                measured = self.counted("unseen", bench.passive_sweep, group["pin"], state, [point[0] for point in positions])
+                state = passive.state_of(bench, group["when"], group["pin"], "rise_power")
+                measured = self.counted("unseen", passive.sweep, bench, group["pin"], state, [point[0] for point in positions])
             else:
                 (table, _), = group["tables"].items()
-                state = bench.state_of(group["when"], group["pin"], table)
-                measured = {(table, point[0]): self.counted("unseen", bench.passive_energy, group["pin"], state, point[0])
+                state = passive.state_of(bench, group["when"], group["pin"], table)
+                measured = {(table, point[0]): self.counted("unseen", passive.energy, bench, group["pin"], state, point[0])
                             for point in positions}
             for table, values in group["tables"].items():
                 for point in positions:
@@ -326,11 +329,11 @@ class Checker:
                     written, history = group["tables"][table][position[0]], group["histories"][table][position[0]]
                     if len(position) == 2:
                         written, history = written[position[1]], history[position[1]]
-                    if history not in characterise.HISTORIES:
+                    if history not in HISTORIES:
                         raise CheckError(f"{group['key']} {table} at {point}: history {history!r} is none of ours")
                     # Each stops at the first state that settles it: one failure above, one failure below.
                     above = True
-                    for each in characterise.HISTORIES:
+                    for each in HISTORIES:
                         judges = self.counted("margin", self.judges, group, level, point, each)
                         above = above and all(self.counted("margin", passes, written + MARGIN_PS) for passes in judges)
                     setting = self.counted("margin", self.judges, group, level, point, history)
@@ -343,24 +346,24 @@ class Checker:
         """Three entries of every arc's internal-power table, and of the passive table of each pin and edge that holds
         the pin's largest energy, against a separate, longer simulation of each."""
         bench, found = self.bench, []
-        delay, _, passive = groups_of(self.tables)
-        for timing, power in self.mine(delay):
+        delay_groups, _, passive_groups = groups_of(self.tables)
+        for timing, power in self.mine(delay_groups):
             arc = self.arc(timing["key"])
             for table in ("rise_power", "fall_power"):
                 rising = table == "rise_power"
                 for i, j in second_positions(power["tables"][table]):
                     slew, load = power["indices"][0][i], power["indices"][1][j]
-                    levels, edges, _, watch, stop = bench.edge_stimulus(arc, rising, slew, load)
+                    levels, edges, _, watch, stop = delay.edge_stimulus(bench, arc, rising, slew, load)
                     value = second_energy(bench, folder / f"{len(found):03d}", levels, edges, watch, stop, load,
                                           "rise" if rising else "fall")
                     found.append(Finding("second", power["key"], table, (slew, load), "second",
                                          power["tables"][table][i][j], value))
-        for group, table in self.mine(largest_passive(passive)):
+        for group, table in self.mine(largest_passive(passive_groups)):
             values = group["tables"][table]
-            state = bench.state_of(group["when"], group["pin"], table)
+            state = passive.state_of(bench, group["when"], group["pin"], table)
             for _, i in second_positions([values]):
                 slew = group["indices"][0][i]
-                levels, edges, watch, stop, load = bench.passive_stimulus(group["pin"], state, slew)
+                levels, edges, watch, stop, load = passive.stimulus(bench, group["pin"], state, slew)
                 value = second_energy(bench, folder / f"{len(found):03d}", levels, edges, watch, stop, load,
                                       "stay" + str(state["out"]))
                 found.append(Finding("second", group["key"], table, (slew,), "second", values[i], value))
@@ -414,7 +417,7 @@ def second_energy(bench, folder, levels, edges, watch, stop, load, output):
               "condition": bench.condition.name, "sources": bench.sources(levels, edges), "load": load * FF,
               "watch": watch, "end": end, "quiet": end - (end - stop) / 10, "step": (stop - watch) / 1000,
               "limit": max((stop - watch) / 500, FLOOR_STEP)}
-    values = run_second(folder, characterise.environment().get_template("second_energy.sp").render(**fields))
+    values = run_second(folder, environment().get_template("second_energy.sp").render(**fields))
     return internal_energy(values, bench.vdd, load * FF, end - watch, output)
 
 
@@ -463,7 +466,7 @@ def internal_energy(values, vdd, load, window, output):
 def checks_hash():
     digest = hashlib.sha256(characterise.method_hash().encode())
     for name in CHECK_FILES:
-        digest.update((characterise.ROOT / name).read_bytes())
+        digest.update((ROOT / name).read_bytes())
     return digest.hexdigest()
 
 

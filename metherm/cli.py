@@ -90,24 +90,25 @@ def characterise_command(arguments):
 
 
 def _probe(job):
-    from . import characterise
+    from . import probe
+    from .bench import Bench
 
     name, condition_name, build = job
     try:
         cell, = cellmodel.load("cells.toml", [name])
         header = store.read_json(Path(build, "kit", "header.json"))
         condition = conditions.parse(condition_name)
-        bench = characterise.Bench(cell, condition, header, Path(build, "kit"), Path(build, "probe", name, condition_name))
+        bench = Bench(cell, condition, header, Path(build, "kit"), Path(build, "probe", name, condition_name))
         bench.start()
         try:
-            swings = bench.probe()
+            swings = probe.swings(bench)
             transients = bench.session.transients
         finally:
             bench.close()
-        bench.refuse(swings)
+        probe.refuse(bench, swings)
         return (f"{name} at {condition_name}: {cell.output} swing {100 * swings[1]:.2f} % of VDD with {cell.clock} high "
                 f"and {100 * swings[0]:.2f} % with {cell.clock} low, as its description says ({transients} transients)"), 0
-    except characterise.ProbeError as error:
+    except probe.ProbeError as error:
         return f"REFUSED {error}", 1
     except Exception as error:  # every failure is reported and fails the run
         return f"FAILED probe of {name} at {condition_name}: {type(error).__name__}: {error}", 2
@@ -124,17 +125,18 @@ def probe_command(arguments):
 
 
 def _idle(job):
-    from . import characterise
+    from . import passive
+    from .bench import Bench
 
     name, condition_name, build = job
     try:
         cell, = cellmodel.load("cells.toml", [name])
         header = store.read_json(Path(build, "kit", "header.json"))
-        bench = characterise.Bench(cell, conditions.parse(condition_name), header, Path(build, "kit"),
-                                   Path(build, "idle", name, condition_name))
+        bench = Bench(cell, conditions.parse(condition_name), header, Path(build, "kit"),
+                      Path(build, "idle", name, condition_name))
         bench.start()
         try:
-            leakage = bench.leakage()
+            leakage = passive.leakage(bench)
             cost = f"{bench.session.transients} transients, {bench.idle_runs} operating points, " \
                    f"{bench.session.cpu_seconds():.1f} ngspice core-s"
         finally:

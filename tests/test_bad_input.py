@@ -14,9 +14,9 @@ from pathlib import Path
 import pytest
 
 from metherm import cells, characterise, checks, cli, conditions, liberty, store
+from metherm.bench import ROOT, Bench, MeasurementError
 from metherm.ngspice import Session, SimulationError
 
-ROOT = characterise.ROOT
 CELL = "DHLx1_ASAP7_75t_R"
 CONDITION = "tt_0p70v_25c"
 
@@ -163,7 +163,7 @@ def test_an_interrupted_trial_in_a_constraint_search_caches_nothing(in_root, kit
         return real(session, commands)
 
     monkeypatch.setattr(Session, "send", send)
-    with pytest.raises(characterise.MeasurementError, match="interrupted|pause requested"):
+    with pytest.raises(MeasurementError, match="interrupted|pause requested"):
         characterise.run(cell, conditions.parse(CONDITION), header, build, part=part)
     assert len(sent) == 3
     assert not list(build.glob("cache/*"))
@@ -182,7 +182,7 @@ def test_a_cache_entry_changed_truncated_emptied_or_replaced_is_simulated_again(
     build = tmp_path / "build"
     build.mkdir()
     (build / "kit").symlink_to(kit_folder)
-    bench = characterise.Bench(cell, condition, header, build / "kit", tmp_path / "unused")
+    bench = Bench(cell, condition, header, build / "kit", tmp_path / "unused")
     key = characterise.cache_key(bench, dataclasses.asdict(cell), {})
     entry = build / "cache" / f"{key}-{characterise.BASE}.json"
     entry.parent.mkdir()
@@ -193,7 +193,7 @@ def test_a_cache_entry_changed_truncated_emptied_or_replaced_is_simulated_again(
     def start(self):
         raise Simulated()
 
-    monkeypatch.setattr(characterise.Bench, "start", start)
+    monkeypatch.setattr(Bench, "start", start)
     store.write_checked(entry, tables)
     assert characterise.run(cell, condition, header, build, part=characterise.BASE) == tables
     text = entry.read_text()

@@ -5,9 +5,9 @@ import types
 
 import pytest
 
-from metherm import cells, characterise, checks, cli, conditions, pending, search
+from metherm import cells, characterise, checks, cli, conditions, constraints, delay, pending, search, states
+from metherm.bench import ROOT, Bench, arc_key
 
-ROOT = characterise.ROOT
 CASES = ROOT / "tests" / "cases"
 
 # A 3x3 table whose entries, corners included, all differ.
@@ -187,9 +187,10 @@ class MissingBench:
     def close(self):
         pass
 
-    def output_edge(self, arc, rising, slew, load):
-        self.session.transients += 1
-        return 1.2 * (10 + slew + load), 1.2 * (5 + slew), 1.2 * 3.0
+
+def missing_edge(bench, arc, rising, slew, load):
+    bench.session.transients += 1
+    return 1.2 * (10 + slew + load), 1.2 * (5 + slew), 1.2 * 3.0
 
 
 def flat_tables(cell, indices):
@@ -198,7 +199,7 @@ def flat_tables(cell, indices):
     transition = [[5 + slew for _ in indices[1]] for slew in indices[0]]
     energy = [[3.0 for _ in indices[1]] for _ in indices[0]]
     arc = cell.arcs_of("combinational")[0]
-    key = characterise.arc_key(arc)
+    key = arc_key(arc)
     return {"cell": cell.name, "condition": {"name": "tt_0p70v_25c"}, "leakage": [{"when": "", "value": 100.0}],
             "pins": {}, "transients": 0, "grown_transients": 0, "retries": 0, "peak_kilobytes": 0,
             "ngspice_seconds": 0.0, "python_seconds": 0.0,
@@ -239,13 +240,14 @@ def test_a_table_that_still_misses_after_two_rounds_is_left_out_and_listed(in_ro
 
     def regrow(cell_, condition_, header, build_, known):
         grid = characterise.load_grid(build_, cell_.name)
-        indices = grid[characterise.arc_key(cell_.arcs_of("combinational")[0])]
+        indices = grid[arc_key(cell_.arcs_of("combinational")[0])]
         grown_grids.append(indices)
         tables = flat_tables(cell_, indices)
         source.write_text(json.dumps(tables))
         return tables
 
     monkeypatch.setattr(checks, "Bench", MissingBench)
+    monkeypatch.setattr(delay, "output_edge", missing_edge)
     monkeypatch.setattr(checks.characterise, "run", regrow)
     monkeypatch.setattr(checks.Checker, "second", lambda self, folder: [])
     monkeypatch.setattr(checks.Checker, "margins", lambda self: [])
@@ -351,33 +353,35 @@ def test_halved_table_below_0p4_fj_is_caught():
     assert not finding("second", 0.15, 0.3).passed
 
 
-def test_a_grown_grid_simulates_only_its_new_entries(in_root, kit_folder, header, tmp_path):
+def test_a_grown_grid_simulates_only_its_new_entries(in_root, kit_folder, header, tmp_path, monkeypatch):
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
-    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    bench = Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
     delay_arc, setup_arc = cell.arcs_of("combinational")[0], cell.arcs_of("setup_falling")[0]
     measured = []
-    bench.output_edge = lambda arc, rising, slew, load: measured.append((rising, slew, load)) or (slew + load, slew, 1.0)
-    bench.constraint_measure = lambda arc, rising, data, clock, number, history: (
-        history == characterise.HISTORIES[0] and measured.append((rising, data, clock))) or (data - clock)
-    bench.demanding = lambda measures, guess, previous, first, spread=0.0: (measures[0], search.Found(measures[0], measures[0] - 0.5, 1, None), 0)
-    bench.raised = lambda measures, value, found, first: (value, None)
+    monkeypatch.setattr(delay, "output_edge", lambda bench, arc, rising, slew, load: measured.append((rising, slew, load))
+                        or (slew + load, slew, 1.0))
+    monkeypatch.setattr(constraints, "measure", lambda bench, arc, rising, data, clock, number, history: (
+        history == states.HISTORIES[0] and measured.append((rising, data, clock))) or (data - clock))
+    monkeypatch.setattr(constraints, "demanding", lambda bench, measures, guess, previous, first, spread=0.0: (
+        measures[0], search.Found(measures[0], measures[0] - 0.5, 1, None), 0))
+    monkeypatch.setattr(constraints, "raised", lambda bench, measures, value, found, first: (value, None))
     bench.session = types.SimpleNamespace(transients=0)  # no ngspice: every measurement is replaced above
     tables = {"timing": [], "power": []}
-    timing, power = bench.delay_tables(delay_arc, [[5.0, 20.0], [0.72, 2.88]])
-    tables["timing"] += [timing, bench.constraint_tables(setup_arc, [[5.0, 20.0], [5.0, 20.0]])]
+    timing, power = delay.tables(bench, delay_arc, [[5.0, 20.0], [0.72, 2.88]])
+    tables["timing"] += [timing, constraints.tables(bench, setup_arc, [[5.0, 20.0], [5.0, 20.0]])]
     tables["power"].append(power)
     assert len(measured) == 8 + 8
     known = characterise.known_entries(tables)
     measured.clear()
-    timing, _ = bench.delay_tables(delay_arc, [[5.0, 10.0, 20.0], [0.72, 2.88]], known["delay"][characterise.arc_key(delay_arc)])
-    grown = bench.constraint_tables(setup_arc, [[5.0, 20.0], [5.0, 10.0, 20.0]],
-                                    known["constraint"][characterise.arc_key(setup_arc)])
+    timing, _ = delay.tables(bench, delay_arc, [[5.0, 10.0, 20.0], [0.72, 2.88]], known["delay"][arc_key(delay_arc)])
+    grown = constraints.tables(bench, setup_arc, [[5.0, 20.0], [5.0, 10.0, 20.0]],
+                               known["constraint"][arc_key(setup_arc)])
     assert sorted(measured) == sorted([(rising, 10.0, load) for rising in (1, 0) for load in (0.72, 2.88)]
                                       + [(rising, data, 10.0) for rising in (1, 0) for data in (5.0, 20.0)])
     assert [value for row in timing["tables"]["cell_rise"] for value in row] == pytest.approx([5.72, 7.88, 10.72, 12.88,
                                                                                                20.72, 22.88])
     assert grown["tables"]["fall_constraint"] == [[0.0, -5.0, -15.0], [15.0, 10.0, 0.0]]
-    assert grown["histories"]["fall_constraint"] == [[characterise.HISTORIES[0]] * 3] * 2
+    assert grown["histories"]["fall_constraint"] == [[states.HISTORIES[0]] * 3] * 2
 
 
 def test_a_cell_left_out_must_be_listed_and_a_passing_one_must_not():
@@ -401,8 +405,8 @@ def margin_checker(bench, history):
 
 def test_margins_need_every_state_above_and_one_state_below(in_root, kit_folder, header, tmp_path):
     cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
-    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
-    checker = margin_checker(bench, characterise.HISTORIES[0])
+    bench = Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    checker = margin_checker(bench, states.HISTORIES[0])
     # the written 20 ps: passes 2 ps above in every state, and must fail 2 ps below in at least one
     cases = (((19.0, 19.5), True), ((17.5, 19.0), True), ((19.0, 17.5), True), ((17.5, 17.9), False),
              ((19.0, 22.5), False), ((22.5, 19.0), False))
@@ -420,8 +424,8 @@ def band(low, high, boundary):
 
 def test_margins_in_both_histories_and_below_in_the_one_that_set_the_value(in_root, kit_folder, header, tmp_path):
     cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
-    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
-    ramped, idle = characterise.HISTORIES
+    bench = Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    ramped, idle = states.HISTORIES
     cases = (
         # a right 20 ps with a failing band of 0.7 ps below it: 2 ps below passes, one resolution below fails
         (idle, {idle: band(19.2, 19.9, 10.0), ramped: band(0, 0, 15.0)}, True),
@@ -452,7 +456,7 @@ def test_the_second_simulation_takes_each_pins_largest_passive_table_in_either_o
 
 def test_summary_names_a_margin_that_fails_only_one_resolution_below():
     margins = [checks.Margin("k", "rise_constraint", (5, 5), 10.0, True, False),
-               checks.Margin("k", "fall_constraint", (5, 5), 12.0, True, True, False, characterise.HISTORIES[1])]
+               checks.Margin("k", "fall_constraint", (5, 5), 12.0, True, True, False, states.HISTORIES[1])]
     found = checks.summary([], margins)["margin"]
     assert found["misses"] == 0 and "1 pass at -2 ps and fail at -0.5 ps" in found["worst"] and "(idle)" in found["worst"]
     found = checks.summary([], margins[:1])["margin"]

@@ -1,8 +1,9 @@
 import pytest
 
-from metherm import cells, characterise, conditions, rules, search
+from metherm import cells, conditions, constraints, rules, search, states
+from metherm.bench import Bench, MeasurementError
 
-RAMPED, IDLE = characterise.HISTORIES
+RAMPED, IDLE = states.HISTORIES
 SLEWS = [5.0, 40.0, 320.0]
 POSITIONS = [(i, j) for i in range(3) for j in (range(3) if i % 2 == 0 else reversed(range(3)))]
 CORNERS = [(0, 0), (0, 2), (2, 0), (2, 2), (1, 1)]
@@ -22,7 +23,7 @@ def threshold(boundary, where, seen):
 @pytest.fixture()
 def bench(in_root, kit_folder, header, tmp_path):
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
-    return characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")  # no session
+    return Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")  # no session
 
 
 def searched(bench, boundaries):
@@ -36,7 +37,7 @@ def searched(bench, boundaries):
     def guess_of(found, position):
         return search.predict(found, SLEWS, SLEWS, *position)
 
-    found, histories, replayed = bench.searched_table(POSITIONS, measures_of, guess_of, search.FIRST_BRACKET_PS, CORNERS)
+    found, histories, replayed = constraints.searched_table(bench, POSITIONS, measures_of, guess_of, search.FIRST_BRACKET_PS, CORNERS)
     return found, histories, replayed, seen
 
 
@@ -77,5 +78,5 @@ def test_a_garbled_replay_fails_the_point(bench):
         return None, 0.1
 
     garbled.where, garbled.flat = "garbled", rules.PUSHOUT_FLAT
-    with pytest.raises(characterise.MeasurementError, match="pass test gave"):
-        bench.raised([garbled], 20.0, None, search.FIRST_BRACKET_PS)
+    with pytest.raises(MeasurementError, match="pass test gave"):
+        constraints.raised(bench, [garbled], 20.0, None, search.FIRST_BRACKET_PS)

@@ -4,8 +4,8 @@ import re
 
 import pytest
 
-from metherm import cells, characterise, conditions, kit
-from metherm.characterise import MeasurementError
+from metherm import cells, conditions, delay, kit, states
+from metherm.bench import MeasurementError
 
 from test_startup import batch, bench_of
 
@@ -18,59 +18,59 @@ def test_leakage_is_vdd_times_the_current_back_into_the_sources_at_0_v():
     levels = {"vvdd": 1, "vvss": 0, "vclk": 1, "vd": 0}
     # 20 pA out of VDD and 0.2 pA out of CLK; 19.4 pA back into VSS and 0.8 pA into D: 20.2 pA at 0.55 V is 11.11 pW
     currents = {"vvdd": -20e-12, "vclk": -0.2e-12, "vvss": 19.4e-12, "vd": 0.8e-12}
-    value, delivered, returned = characterise.idle_leakage(currents, levels, 0.55)
+    value, delivered, returned = states.idle_leakage(currents, levels, 0.55)
     assert value == pytest.approx(11.11) and delivered == pytest.approx(20.2e-12) and returned == pytest.approx(20.2e-12)
 
 
 def test_leakage_closure_just_inside_and_just_past_its_limit_in_both_orders():
     levels = {"vvdd": 1, "vvss": 0}
     for out in (10.99e-12, 9.01e-12):
-        characterise.idle_leakage({"vvdd": -out, "vvss": 10e-12}, levels, 0.7)
+        states.idle_leakage({"vvdd": -out, "vvss": 10e-12}, levels, 0.7)
     for out in (11.01e-12, 8.99e-12):
         with pytest.raises(ValueError, match="more than 10 % apart"):
-            characterise.idle_leakage({"vvdd": -out, "vvss": 10e-12}, levels, 0.7)
+            states.idle_leakage({"vvdd": -out, "vvss": 10e-12}, levels, 0.7)
 
 
 def test_leakage_refuses_a_missing_garbled_or_reversed_current():
     levels = {"vvdd": 1, "vvss": 0}
     for currents in ({"vvdd": -1e-11}, {"vvdd": -1e-11, "vvss": math.nan}, {"vvdd": -1e-11, "vvss": "1e-11"}):
         with pytest.raises(ValueError, match="do not give every source"):
-            characterise.idle_leakage(currents, levels, 0.7)
+            states.idle_leakage(currents, levels, 0.7)
     with pytest.raises(ValueError, match="no leakage flows"):
-        characterise.idle_leakage({"vvdd": 1e-11, "vvss": -1e-11}, levels, 0.7)
+        states.idle_leakage({"vvdd": 1e-11, "vvss": -1e-11}, levels, 0.7)
 
 
 def test_state_check_at_its_limits_for_either_rail():
     expected = {"Q": 0, "N_M7_g": 1}
-    assert characterise.state_problems({"Q": 0.10, "N_M7_g": 0.90}, expected) == []
-    assert len(characterise.state_problems({"Q": 0.1001, "N_M7_g": 0.90}, expected)) == 1
-    assert len(characterise.state_problems({"Q": 0.10, "N_M7_g": 0.8999}, expected)) == 1
-    assert len(characterise.state_problems({"Q": 1.0, "N_M7_g": 0.0}, expected)) == 2
+    assert states.state_problems({"Q": 0.10, "N_M7_g": 0.90}, expected) == []
+    assert len(states.state_problems({"Q": 0.1001, "N_M7_g": 0.90}, expected)) == 1
+    assert len(states.state_problems({"Q": 0.10, "N_M7_g": 0.8999}, expected)) == 1
+    assert len(states.state_problems({"Q": 1.0, "N_M7_g": 0.0}, expected)) == 2
     with pytest.raises(ValueError, match="not those of the state"):
-        characterise.state_problems({"Q": 0.0}, expected)
+        states.state_problems({"Q": 0.0}, expected)
 
 
 def test_a_holder_that_carries_more_than_the_leakage_fights_the_cell():
     currents = {"vvdd": -2e-11, "vvss": 2e-11, "rhold1": 1.9e-11, "rhold2": -1.9e-11}
-    assert characterise.holder_problems(currents, 2e-11) == []
+    assert states.holder_problems(currents, 2e-11) == []
     currents["rhold2"] = -2.1e-11
-    assert len(characterise.holder_problems(currents, 2e-11)) == 1
+    assert len(states.holder_problems(currents, 2e-11)) == 1
     currents["rhold1"], currents["rhold2"] = 2.1e-11, -1.9e-11
-    assert len(characterise.holder_problems(currents, 2e-11)) == 1
+    assert len(states.holder_problems(currents, 2e-11)) == 1
 
 
 def test_node_file_missing_garbled_or_empty_fails(tmp_path):
     with pytest.raises(ValueError, match="missing"):
-        characterise.read_nodes(tmp_path / "none.ic")
+        states.read_nodes(tmp_path / "none.ic")
     for name, text, complaint in (("garbled", ".ic v(xdut.n_m7_g) = 0.0x1\n", "cannot read"),
                                   ("cut", ".ic v(xdut.n_m7_g\n", "cannot read"), ("empty", "", "no node")):
         path = tmp_path / f"{name}.ic"
         path.write_text("* Intermediate Transient Solution\n" + (".ic v(q) = 0.7\n" + text if text else ""))
         with pytest.raises(ValueError, match=complaint):
-            characterise.read_nodes(path)
+            states.read_nodes(path)
     good = tmp_path / "good.ic"
     good.write_text("* Recorded at simulation time: 4e-10\n.ic v(q) = 0.7\n.ic v(xdut.n_m7_g) = -1.5e-06\n")
-    assert characterise.read_nodes(good) == {"q": 0.7, "xdut.n_m7_g": -1.5e-06}
+    assert states.read_nodes(good) == {"q": 0.7, "xdut.n_m7_g": -1.5e-06}
 
 
 def test_resistors_below_the_floor_are_raised_for_the_operating_point():
@@ -118,7 +118,7 @@ def test_box_leakage_against_a_deck_written_apart_from_the_bench(in_root, kit_fo
     state = {"CLK": 1, "D": 0, "out": 0}
     bench = bench_of(cell, BOX, header, kit_folder, tmp_path / "bench")
     try:
-        value = bench.idle(state)
+        value = states.idle(bench, state)
         assert bench.session.transients == 1
     finally:
         bench.close()
@@ -160,15 +160,15 @@ def test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check(in_root, kit_fold
     bench = bench_of(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "bench")
     state = {"CLK": 0, "D": 0, "out": 0}
     try:
-        other = bench.idle({"CLK": 0, "D": 0, "out": 1})
-        right = bench.idle(state)
+        other = states.idle(bench, {"CLK": 0, "D": 0, "out": 1})
+        right = states.idle(bench, state)
         wrong = bench.run_folder / "nCLK_nD_Q.prime"
-        assert characterise.read_nodes(wrong)["xdut.n_m7_g"] < 0.07
-        _, _, volts, _ = bench.operating_point("wrong", state, wrong, characterise.IDLE_TRIES[0][0], False)
-        problems = characterise.state_problems({net: value / bench.vdd for net, value in zip(["Q", "N_M6_d", "N_M7_g"], volts)},
-                                               {"Q": 0, **cell.storage_levels(state)})
+        assert states.read_nodes(wrong)["xdut.n_m7_g"] < 0.07
+        _, _, volts, _ = states.operating_point(bench, "wrong", state, wrong, states.IDLE_TRIES[0][0], False)
+        problems = states.state_problems({net: value / bench.vdd for net, value in zip(["Q", "N_M6_d", "N_M7_g"], volts)},
+                                         {"Q": 0, **cell.storage_levels(state)})
         assert len(problems) == 3 and "N_M7_g at 0.0 % of VDD where it must be at 1" in problems[2]
-        seeded = bench.idle(state, seeds=wrong)
+        seeded = states.idle(bench, state, seeds=wrong)
     finally:
         bench.close()
     assert seeded == pytest.approx(right, rel=0.01) and abs(other - right) > 0.05 * right
@@ -176,13 +176,13 @@ def test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check(in_root, kit_fold
 
 def test_a_storage_net_described_at_the_wrong_rail_fails_the_cell(in_root, kit_folder, header, tmp_path, monkeypatch):
     # The first setting, seeded both ways: the later ones fail the same way, through minutes of gmin stepping.
-    monkeypatch.setattr(characterise, "IDLE_TRIES", characterise.IDLE_TRIES[:2])
+    monkeypatch.setattr(states, "IDLE_TRIES", states.IDLE_TRIES[:2])
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     swapped = dataclasses.replace(cell, storage={"N_M6_d": "IQN", "N_M7_g": "IQ"})
     bench = bench_of(swapped, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "bench")
     try:
         with pytest.raises(MeasurementError, match=r"does not hold its state .* with the first: it holds another state"):
-            bench.idle({"CLK": 0, "D": 0, "out": 0})
+            states.idle(bench, {"CLK": 0, "D": 0, "out": 0})
     finally:
         bench.close()
 
@@ -195,7 +195,7 @@ def test_a_missing_or_garbled_seed_file_fails_the_cell(in_root, kit_folder, head
     try:
         for seeds in (tmp_path / "missing.prime", garbled):
             with pytest.raises(MeasurementError, match="node file"):
-                bench.idle({"CLK": 1, "D": 0, "out": 0}, seeds=seeds)
+                states.idle(bench, {"CLK": 1, "D": 0, "out": 0}, seeds=seeds)
     finally:
         bench.close()
 
@@ -206,9 +206,9 @@ def test_an_operating_point_leaves_the_session_as_it_was(in_root, kit_folder, he
     bench.leakage_power = 0.0
     arc = cell.arcs_of("combinational")[0]
     try:
-        before = bench.output_edge(arc, 1, 20.0, 2.88)
-        bench.idle({"CLK": 1, "D": 1, "out": 1})
-        after = bench.output_edge(arc, 1, 20.0, 2.88)
+        before = delay.output_edge(bench, arc, 1, 20.0, 2.88)
+        states.idle(bench, {"CLK": 1, "D": 1, "out": 1})
+        after = delay.output_edge(bench, arc, 1, 20.0, 2.88)
     finally:
         bench.close()
     assert after == before

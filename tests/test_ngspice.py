@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from metherm import cells, characterise, conditions
+from metherm import cells, conditions, delay, passive
+from metherm.bench import RETRIES, Bench
 from metherm.ngspice import Session, SimulationError, measures
 
 
@@ -28,14 +29,14 @@ def test_missing_or_doubled_measure_fails():
 
 def test_session_memory_stays_flat(kit_folder, header, in_root, tmp_path):
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
-    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    bench = Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
     bench.start()
     bench.leakage_power = 0.0
     try:
         arc = cell.arcs_of("combinational")[0]
         peaks = []
         for point in range(20):
-            bench.output_edge(arc, point % 2, 20.0, 2.88)
+            delay.output_edge(bench, arc, point % 2, 20.0, 2.88)
             if point in (1, 19):
                 peaks.append(bench.session.peak_kilobytes())
         assert bench.session.transients == 20
@@ -47,14 +48,14 @@ def test_session_memory_stays_flat(kit_folder, header, in_root, tmp_path):
 def test_pin_capacitance_takes_the_largest_state_in_either_order():
     for samples in ([("rise_capacitance", 0.47), ("rise_capacitance", 0.51), ("fall_capacitance", 0.46)],
                     [("rise_capacitance", 0.51), ("rise_capacitance", 0.47), ("fall_capacitance", 0.46)]):
-        assert characterise.pin_capacitance(samples) == {"rise_capacitance": 0.51, "fall_capacitance": 0.46}
+        assert passive.pin_capacitance(samples) == {"rise_capacitance": 0.51, "fall_capacitance": 0.46}
 
 
 def test_pin_capacitance_refuses_a_missing_edge_or_a_bad_value():
     with pytest.raises(ValueError, match="fall_capacitance"):
-        characterise.pin_capacitance([("rise_capacitance", 0.47)])
+        passive.pin_capacitance([("rise_capacitance", 0.47)])
     with pytest.raises(ValueError, match="no capacitance"):
-        characterise.pin_capacitance([("rise_capacitance", math.nan), ("fall_capacitance", 0.46)])
+        passive.pin_capacitance([("rise_capacitance", math.nan), ("fall_capacitance", 0.46)])
 
 
 def test_ngspice_error_fails_the_session(tmp_path):
@@ -81,7 +82,7 @@ class Collapsing:
 
 def test_collapsed_transient_is_rerun_then_fails(kit_folder, header, in_root, tmp_path):
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
-    bench = characterise.Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    bench = Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
     bench.session = Collapsing(2)
     point = bench.trial("capacitance.ctl", "q", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine", pin="D")
     assert point["charge"] == 1e-12 and bench.retries == 2
@@ -95,14 +96,14 @@ def test_collapsed_transient_is_rerun_then_fails(kit_folder, header, in_root, tm
     rise, doubled = f"{bench.rise:.15g}", f"{round(bench.rise / 1e-12 * 2, 3) * 1e-12:.15g}"
     assert ramps[0] == [f"alter @vvdd[pwl] = [ 0 0 {rise} 0.7 ]", f"alter @vclk[pwl] = [ 0 0 {rise} 0.7 ]"]
     assert ramps[4] == [f"alter @vvdd[pwl] = [ 0 0 {doubled} 0.7 ]", f"alter @vclk[pwl] = [ 0 0 {doubled} 0.7 ]"]
-    bench.session = Collapsing(len(characterise.RETRIES) + 1)
+    bench.session = Collapsing(len(RETRIES) + 1)
     with pytest.raises(SimulationError, match="Timestep too small"):
         bench.trial("capacitance.ctl", "q", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, accuracy="fine", pin="D")
 
 
 def test_singular_matrix_is_rerun_and_other_errors_are_not(kit_folder, header, in_root, tmp_path):
     cell, = cells.load("cells.toml", ["DLLx1_ASAP7_75t_R"])
-    bench = characterise.Bench(cell, conditions.parse("ss_0p50v_m40c"), header, kit_folder, tmp_path / "run")
+    bench = Bench(cell, conditions.parse("ss_0p50v_m40c"), header, kit_folder, tmp_path / "run")
     bench.session = Collapsing(1, "Warning: singular matrix:  check node n.xdut.nm13#t")
     assert bench.trial("capacitance.ctl", "q", {"CLK": 1, "D": 0}, [], 1e-15, 1e-9, 2e-9, pin="D")["charge"] == 1e-12
     assert bench.retries == 1

@@ -1,6 +1,7 @@
 import pytest
 
-from metherm import cells, characterise, conditions, rules, search
+from metherm import cells, conditions, constraints, delay, passive, rules, search, states
+from metherm.bench import Bench, arc_key
 
 CONDITION = conditions.parse("tt_0p70v_25c")
 
@@ -14,7 +15,7 @@ def arc_of(cell, pin, timing_type, when):
     return found
 
 
-def sources_of(bench, measure, separation):
+def sources_of(bench, measure, separation, monkeypatch):
     """The PWL text of each source in the deck of one constraint trial, which is not run."""
     seen = {}
 
@@ -24,7 +25,7 @@ def sources_of(bench, measure, separation):
         raise RuntimeError("stimulus taken")
 
     bench.trial = trial
-    bench.history_start = lambda state, history: "start.sp"  # no priming is run
+    monkeypatch.setattr(states, "history_start", lambda bench, state, history: "start.sp")  # no priming is run
     with pytest.raises(RuntimeError, match="stimulus taken"):
         measure(separation)
     return seen
@@ -41,19 +42,19 @@ def levels_of(text, vdd, after=0.0):
 # SCAN WHEN CONDITIONS IN THE DECK
 
 @pytest.mark.parametrize("pin, when, select", [("D", "!SE", 0), ("SI", "SE", 1)])
-def test_the_select_in_the_deck_follows_the_when(in_root, kit_folder, header, tmp_path, pin, when, select):
+def test_the_select_in_the_deck_follows_the_when(in_root, kit_folder, header, tmp_path, monkeypatch, pin, when, select):
     cell = scan_flop(in_root)
-    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
+    bench = Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
     bench.relaxed = {}
     for timing_type in ("setup_rising", "hold_rising"):
         arc = arc_of(cell, pin, timing_type, when)
         for rising in (1, 0):
-            for number in range(bench.sides(arc, rising)):
+            for number in range(constraints.sides(bench, arc, rising)):
                 state, _ = cell.constraint_states(arc, cells.CONSTRAINT_TYPES[timing_type][0], rising)[number]
-                key = (characterise.arc_key(arc), bench.when(state, None), characterise.HISTORIES[0], rising, 20.0)
+                key = (arc_key(arc), bench.when(state, None), states.HISTORIES[0], rising, 20.0)
                 bench.relaxed[key] = 20.0  # no relaxed run is made
-                measure = bench.constraint_measure(arc, rising, 20.0, 20.0, number)
-                sources = sources_of(bench, measure, 10.0)
+                measure = constraints.measure(bench, arc, rising, 20.0, 20.0, number)
+                sources = sources_of(bench, measure, 10.0, monkeypatch)
                 # from before the constrained and the clock edge to the end, SE holds the level of the when
                 assert levels_of(sources["SE"], bench.vdd, sources["events"]) == {select}, sources["SE"]
                 assert levels_of(sources[pin], bench.vdd, sources["events"]) == {0, 1}  # the constrained pin moves
@@ -73,14 +74,14 @@ def test_a_swapped_select_fails_in_the_bench(in_root, tmp_path):
 def test_a_sweep_gives_the_energies_of_single_trials(in_root, kit_folder, header, tmp_path):
     """SE's edges with CLK low, D high and SI low: each entry of one sweep against a trial of its own."""
     cell = scan_flop(in_root)
-    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
+    bench = Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
     bench.start()
     try:
         bench.leakage_power = 250e-12
         state = {"CLK": 0, "D": 1, "SE": 0, "SI": 0, "out": 0}
-        swept = bench.passive_sweep("SE", state, [10.0, 160.0])
-        single = {("rise_power", slew): bench.passive_energy("SE", state, slew) for slew in (10.0, 160.0)}
-        single.update({("fall_power", slew): bench.passive_energy("SE", {**state, "SE": 1}, slew) for slew in (10.0, 160.0)})
+        swept = passive.sweep(bench, "SE", state, [10.0, 160.0])
+        single = {("rise_power", slew): passive.energy(bench, "SE", state, slew) for slew in (10.0, 160.0)}
+        single.update({("fall_power", slew): passive.energy(bench, "SE", {**state, "SE": 1}, slew) for slew in (10.0, 160.0)})
     finally:
         bench.close()
     assert sorted(swept) == sorted(single)
@@ -98,22 +99,22 @@ def test_the_faster_search_agrees_with_bisection_on_a_real_table(in_root, kit_fo
     cell, = cells.load("cells.toml", ["DFFHQNx1_ASAP7_75t_R"])
     arc = arc_of(cell, "D", "setup_rising", "")
     indices = [[5.0, 40.0, 320.0], [5.0, 40.0, 320.0]]
-    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
+    bench = Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
     bench.start()
     trial, ramped = bench.trial, []
 
     def counted(template, tag, *arguments, start=None, **fields):
-        ramped.append(bool(start) and start.endswith(f"_{characterise.HISTORIES[0]}.sp"))
+        ramped.append(bool(start) and start.endswith(f"_{states.HISTORIES[0]}.sp"))
         return trial(template, tag, *arguments, start=start, **fields)
 
     bench.trial = counted
     try:
-        group = bench.constraint_tables(arc, indices)
+        group = constraints.tables(bench, arc, indices)
         searched = sum(ramped)
         table = group["tables"]["rise_constraint"]
         for i, data_slew in enumerate(indices[0]):
             for j, clock_slew in enumerate(indices[1]):
-                passes = bench.judge(arc, 1, data_slew, clock_slew, history=group["histories"]["rise_constraint"][i][j])
+                passes = constraints.judge(bench, arc, 1, data_slew, clock_slew, history=group["histories"]["rise_constraint"][i][j])
                 bisected = search.bisect(passes, *search.FIRST_BRACKET_PS)
                 assert abs(table[i][j] - bisected) <= search.RESOLUTION_PS, (data_slew, clock_slew, table[i][j], bisected)
     finally:
@@ -134,12 +135,12 @@ def test_a_written_setup_passes_at_every_separation_above_it(in_root, kit_folder
     arc, = cell.arcs_of("setup_falling")
     written = float(sample_entry(in_root / "samples/tt_0p55v_m40c/DHLx1_ASAP7_75t_R.lib", "setup_falling",
                                  "fall_constraint", 5, 6))
-    bench = characterise.Bench(cell, conditions.parse("tt_0p55v_m40c"), header, kit_folder, tmp_path / "run")
+    bench = Bench(cell, conditions.parse("tt_0p55v_m40c"), header, kit_folder, tmp_path / "run")
     bench.start()
     try:
         failing = []
-        for history in characterise.HISTORIES:
-            passes = bench.judge(arc, 0, 160.0, 320.0, history=history)
+        for history in states.HISTORIES:
+            passes = constraints.judge(bench, arc, 0, 160.0, 320.0, history=history)
             failing += [(history, step) for step in (0.5, 1.0, 2.0, 3.0, 4.0) if not passes(written + step)]
     finally:
         bench.close()
@@ -172,16 +173,16 @@ def threshold_measure(boundary, where):
 
 def test_the_most_demanding_side_state_is_written_in_either_order(in_root, kit_folder, header, tmp_path):
     cell = scan_flop(in_root)
-    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")  # no session: no trial is run
+    bench = Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")  # no session: no trial is run
     for boundaries in ((12.3, 15.1), (15.1, 12.3)):
         measures = [threshold_measure(boundary, f"state {number}") for number, boundary in enumerate(boundaries)]
-        value, _, leader = bench.demanding(measures, 13.0, None, search.FIRST_BRACKET_PS)
+        value, _, leader = constraints.demanding(bench, measures, 13.0, None, search.FIRST_BRACKET_PS)
         assert 15.1 <= value <= 15.1 + search.RESOLUTION_PS and leader == boundaries.index(15.1)
-        assert 15.1 <= bench.direct([measures], 13.0, search.FIRST_BRACKET_PS) <= 15.1 + search.RESOLUTION_PS
+        assert 15.1 <= constraints.direct(bench, [measures], 13.0, search.FIRST_BRACKET_PS) <= 15.1 + search.RESOLUTION_PS
         # the same states in a second history, one of them more demanding there
         other = [threshold_measure(boundary + 2.0 * number, f"state {number} idle") for number, boundary in enumerate(boundaries)]
         expected = max(boundaries[0], boundaries[1] + 2.0)
-        assert expected <= bench.direct([measures, other], 13.0, search.FIRST_BRACKET_PS) <= expected + search.RESOLUTION_PS
+        assert expected <= constraints.direct(bench, [measures, other], 13.0, search.FIRST_BRACKET_PS) <= expected + search.RESOLUTION_PS
 
 
 def test_the_slowest_side_state_is_chosen_in_either_order(in_root, kit_folder, header, tmp_path, monkeypatch):
@@ -189,9 +190,9 @@ def test_the_slowest_side_state_is_chosen_in_either_order(in_root, kit_folder, h
     arc, = cell.arcs_of("rising_edge")
     states = cell.edge_states(arc, 1)
     for slowest in (0, len(states) - 1):
-        bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / f"run{slowest}")
+        bench = Bench(cell, CONDITION, header, kit_folder, tmp_path / f"run{slowest}")
         delays = {str(state): 30.0 + number for number, state in enumerate(states)}
         delays[str(states[slowest])] = 50.0
-        monkeypatch.setattr(bench, "output_edge", lambda arc, rising, slew, load, state=None: (delays[str(state)], 1.0, 1.0))
-        assert bench.edge_state(arc, 1) == states[slowest]
+        monkeypatch.setattr(delay, "output_edge", lambda bench, arc, rising, slew, load, state=None: (delays[str(state)], 1.0, 1.0))
+        assert delay.edge_state(bench, arc, 1) == states[slowest]
         assert len(bench.scans["QN/CLK/rising_edge//rise"]) == len(states)

@@ -6,7 +6,8 @@ import subprocess
 
 import pytest
 
-from metherm import cells, characterise, checks, conditions, kit
+from metherm import cells, checks, conditions, constraints, delay, kit, passive
+from metherm.bench import ROOT, Bench, environment
 from metherm.ngspice import SimulationError
 
 CONDITION = conditions.parse("tt_0p70v_25c")
@@ -30,7 +31,7 @@ def run_deck(folder, body, netlist):
 @pytest.fixture()
 def latch(in_root, kit_folder, header, tmp_path):
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
-    bench = characterise.Bench(cell, CONDITION, header, kit_folder, tmp_path / "bench")
+    bench = Bench(cell, CONDITION, header, kit_folder, tmp_path / "bench")
     bench.start()
     yield cell, bench
     bench.close()
@@ -39,8 +40,8 @@ def latch(in_root, kit_folder, header, tmp_path):
 def test_internal_energy_against_a_long_window(latch, kit_folder, tmp_path):
     cell, bench = latch
     arc = cell.arcs_of("combinational")[0]
-    bench.leakage()
-    ours = {rising: bench.output_edge(arc, rising, 20.0, 5.76)[2] for rising in (1, 0)}
+    passive.leakage(bench)
+    ours = {rising: delay.output_edge(bench, arc, rising, 20.0, 5.76)[2] for rising in (1, 0)}
     # D rises at 1 ns and falls at 3 ns, 25 ps ramps (20 ps from 10 to 90 %); each edge gets a 2 ns window.
     body = """vvdd VDD 0 0.7
 vvss VSS 0 0
@@ -66,7 +67,7 @@ meas tran final_rise find v(q) at=2.99n
 
 def test_setup_against_a_separation_sweep(latch, kit_folder, tmp_path):
     cell, bench = latch
-    setup = bench.constraint_point(cell.arcs_of("setup_falling")[0], 1, 40.0, 40.0)
+    setup = constraints.point(bench, cell.arcs_of("setup_falling")[0], 1, 40.0, 40.0)
     close = 2.0e-9
     separations = [1000.0, setup - 2, setup + 2]
     lines = ["vvdd VDD 0 0.7", "vvss VSS 0 0", "vclk CLK 0 pwl(0 0.7 1.975n 0.7 2.025n 0)", "vd D 0 pwl(0 0 1 0)",
@@ -84,11 +85,11 @@ def test_setup_against_a_separation_sweep(latch, kit_folder, tmp_path):
 
 def test_second_simulation_of_a_switched_load_against_c_vdd_squared(tmp_path):
     load, vdd = 5.76e-15, 0.7
-    fields = {"models": kit.path(kit.MODELS["tt"]), "netlist": characterise.ROOT / "tests" / "cases" / "switched_load.sp",
+    fields = {"models": kit.path(kit.MODELS["tt"]), "netlist": ROOT / "tests" / "cases" / "switched_load.sp",
               "cell": "SWITCHED_LOAD", "ports": ["VSS", "VDD", "A", "Y"], "output": "Y", "temp": 25, "vdd": vdd,
               "condition": CONDITION.name, "sources": {"VDD": "0 0 2e-11 0.7", "A": "0 0 1e-10 0 1.25e-10 0.7"}, "load": load,
               "watch": 0.9e-10, "end": 2.1e-9, "quiet": 1.9e-9, "step": 0.5e-12, "limit": 2e-12}
-    values = checks.run_second(tmp_path, characterise.environment().get_template("second_energy.sp").render(**fields))
+    values = checks.run_second(tmp_path, environment().get_template("second_energy.sp").render(**fields))
     # C VDD^2 = 5.76 fF * 0.49 V^2 = 2.8224 fJ from the supply, all of it taken off as the load's
     assert -vdd * values["charge"] / 1e-15 == pytest.approx(2.8224, rel=0.005)
     assert checks.internal_energy(values, vdd, load, 2.01e-9, "rise") == pytest.approx(0.0, abs=0.01)
@@ -97,11 +98,11 @@ def test_second_simulation_of_a_switched_load_against_c_vdd_squared(tmp_path):
 def test_second_simulation_agrees_and_catches_a_halved_or_swapped_table(latch, tmp_path):
     cell, bench = latch
     arc = cell.arcs_of("combinational")[0]
-    bench.leakage()
+    passive.leakage(bench)
     table, second = {}, {}
     for rising, edge in ((1, "rise"), (0, "fall")):
-        table[edge] = bench.output_edge(arc, rising, 20.0, 5.76)[2]
-        levels, edges, _, watch, stop = bench.edge_stimulus(arc, rising, 20.0, 5.76)
+        table[edge] = delay.output_edge(bench, arc, rising, 20.0, 5.76)[2]
+        levels, edges, _, watch, stop = delay.edge_stimulus(bench, arc, rising, 20.0, 5.76)
         second[edge] = checks.second_energy(bench, tmp_path / edge, levels, edges, watch, stop, 5.76, edge)
     assert abs(second["rise"] - second["fall"]) > 0.1 * second["fall"], "the edges must differ for a swap to show"
     for edge in ("rise", "fall"):
@@ -114,10 +115,10 @@ def test_second_simulation_agrees_and_catches_a_halved_or_swapped_table(latch, t
 
 def test_second_simulation_of_a_passive_edge_keeps_the_bench_load(latch, tmp_path):
     cell, bench = latch
-    bench.leakage()
+    passive.leakage(bench)
     state = {"CLK": 0, "D": 0, "out": 1}  # D rises while the latch holds a 1
-    ours = bench.passive_energy("D", state, 20.0)
-    levels, edges, watch, stop, load = bench.passive_stimulus("D", state, 20.0)
+    ours = passive.energy(bench, "D", state, 20.0)
+    levels, edges, watch, stop, load = passive.stimulus(bench, "D", state, 20.0)
     second = checks.second_energy(bench, tmp_path / "passive", levels, edges, watch, stop, load, "stay1")
     assert "cload Q 0 7.2e-16" in (tmp_path / "passive" / "second.sp").read_text()
     assert checks.Finding("second", "D//passive/", "rise_power", (20.0,), "second", ours, second).passed, (ours, second)

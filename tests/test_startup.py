@@ -5,7 +5,8 @@ import subprocess
 
 import pytest
 
-from metherm import cells, characterise, checks, conditions, kit, rules, search
+from metherm import cells, characterise, checks, conditions, delay, kit, passive, probe, pulse, rules, search, states
+from metherm.bench import Bench
 from metherm.ngspice import spiceinit
 from metherm.stimulus import PS, Edge, Thresholds, pwl
 
@@ -23,7 +24,7 @@ def batch(folder, name, deck):
 
 
 def bench_of(cell, condition, header, kit_folder, folder):
-    bench = characterise.Bench(cell, condition, header, kit_folder, folder)
+    bench = Bench(cell, condition, header, kit_folder, folder)
     bench.start()
     return bench
 
@@ -68,11 +69,11 @@ def test_probe_agrees_with_the_three_cells_at_minus_40c(in_root, kit_folder, hea
     for cell in cells.load("cells.toml", NAMES):
         bench = bench_of(cell, COLD, header, kit_folder, tmp_path / cell.name)
         try:
-            swings = bench.probe()
+            swings = probe.swings(bench)
             assert bench.session.transients == 2
         finally:
             bench.close()
-        bench.refuse(swings)
+        probe.refuse(bench, swings)
         if cell.kind == "latch":
             assert swings[cell.active] > 0.9 and swings[1 - cell.active] < 0.1, (cell.name, swings)
         else:
@@ -84,11 +85,11 @@ def test_probe_refuses_dhlx1_described_with_dllx1s_enable(in_root, kit_folder, h
     wrong = dataclasses.replace(cell, group={**cell.group, "enable": "!CLK"})
     bench = bench_of(wrong, COLD, header, kit_folder, tmp_path / "wrong")
     try:
-        swings = bench.probe()
+        swings = probe.swings(bench)
     finally:
         bench.close()
-    with pytest.raises(characterise.ProbeError, match=r"Q swing \d+\.\d+ % of VDD with CLK low") as refused:
-        bench.refuse(swings)
+    with pytest.raises(probe.ProbeError, match=r"Q swing \d+\.\d+ % of VDD with CLK low") as refused:
+        probe.refuse(bench, swings)
     assert "where its enable needs at least 90 %" in str(refused.value)
     assert swings[0] < 0.1 and swings[1] > 0.9
 
@@ -100,12 +101,12 @@ def test_sessions_start_without_the_dc_operating_point(in_root, kit_folder, head
         cell, = cells.load("cells.toml", [name])
         bench = bench_of(cell, condition, header, kit_folder, tmp_path / f"{name}_{condition.name}")
         try:
-            leakage = bench.leakage()
+            leakage = passive.leakage(bench)
             assert all(state["value"] > 0 for state in leakage)
             arc = cell.arcs[0]
             for rising in (1, 0):
-                delay, transition, _ = bench.output_edge(arc, rising, 20.0, 5.76)
-                assert 5 < delay < 200 and 5 < transition < 200, (name, rising, delay, transition)
+                arc_delay, transition, _ = delay.output_edge(bench, arc, rising, 20.0, 5.76)
+                assert 5 < arc_delay < 200 and 5 < transition < 200, (name, rising, arc_delay, transition)
         finally:
             bench.close()
         deck = bench.deck_text
@@ -147,12 +148,12 @@ def test_pulse_width_passes_at_its_value_and_fails_just_under(in_root, kit_folde
     try:
         for level in (1, 0):
             state, = cell.pulse_states(arc, level)
-            width = bench.pulse_point(arc, level, 20.0)
+            width = pulse.point(bench, arc, level, 20.0)
             narrower = []
-            for history in characterise.HISTORIES:
-                expected, final, lowest, highest = bench.pulse_trial(level, width, 20.0, state, history)
+            for history in states.HISTORIES:
+                expected, final, lowest, highest = pulse.trial(bench, level, width, 20.0, state, history)
                 assert rules.held(lowest, highest, final, expected), (level, width, history)
-                expected, final, lowest, highest = bench.pulse_trial(level, width - search.RESOLUTION_PS, 20.0, state, history)
+                expected, final, lowest, highest = pulse.trial(bench, level, width - search.RESOLUTION_PS, 20.0, state, history)
                 narrower.append(rules.held(lowest, highest, final, expected))
             assert not all(narrower), (level, width)  # the history that set the width fails just under it
             assert 10 < width < 60, (level, width)
@@ -166,7 +167,7 @@ def test_pulse_width_against_a_deck_written_separately(in_root, kit_folder, head
     bench = bench_of(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "pulse")
     arc, = [each for each in cell.arcs_of(cells.PULSE) if each.when == "D"]
     try:
-        width = bench.pulse_point(arc, 1, 10.0)
+        width = pulse.point(bench, arc, 1, 10.0)
     finally:
         bench.close()
     # CLK starts low, D low; a first CLK pulse stores the 0 (QN high), D rises, then the pulse under test (10 ps slews,
@@ -229,7 +230,7 @@ def test_pulse_table_positions_of_one_axis():
 
 
 def test_known_entries_of_a_pulse_table_are_kept_by_edge_and_slew():
-    ramped, idle = characterise.HISTORIES
+    ramped, idle = states.HISTORIES
     group = {"key": "CLK/CLK/min_pulse_width/D", "indices": [[5.0, 10.0]],
              "tables": {"rise_constraint": [30.0, 31.0], "fall_constraint": [20.0, 22.0]},
              "histories": {"rise_constraint": [ramped, idle], "fall_constraint": [idle, ramped]}}
@@ -244,7 +245,7 @@ def test_transparent_latch_d_capacitance_against_a_charge_over_swing_deck(in_roo
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     bench = bench_of(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "capacitance")
     try:
-        written = bench.capacitance()["D"]["rise_capacitance"]
+        written = passive.capacitance(bench)["D"]["rise_capacitance"]
     finally:
         bench.close()
     # CLK high from power-up: the latch is transparent, and Q follows D up. Charge through D's source over its 20 ps
@@ -285,9 +286,9 @@ def test_cold_delays_against_a_deck_written_separately(in_root, kit_folder, head
     try:
         bench.leakage_power = 0.0
         transparent, opening = cell.arcs_of("combinational")[0], cell.arcs_of("rising_edge")[0]
-        ours = {"d_rise": bench.output_edge(transparent, 1, 20.0, 5.76), "d_fall": bench.output_edge(transparent, 0, 20.0, 5.76),
-                "clk_rise": bench.output_edge(opening, 1, 20.0, 5.76)}
-        swings = bench.probe()
+        ours = {"d_rise": delay.output_edge(bench, transparent, 1, 20.0, 5.76), "d_fall": delay.output_edge(bench, transparent, 0, 20.0, 5.76),
+                "clk_rise": delay.output_edge(bench, opening, 1, 20.0, 5.76)}
+        swings = probe.swings(bench)
     finally:
         bench.close()
     # Supply and CLK ramp up together over 50 ps, so the latch is transparent with D low. D rises at 500 ps and falls at
@@ -328,7 +329,7 @@ meas tran closed_high max v(q) from=2600p to=3400p
     assert swings[1] == pytest.approx((values["open_high"] - values["open_low"]) / 0.55, abs=0.02), (swings, values)
     assert swings[0] < 0.1 and (values["closed_high"] - values["stored"]) / 0.55 < 0.1, (swings, values)
     for name, event in (("d_rise", 500e-12), ("d_fall", 1500e-12), ("clk_rise", 3500e-12)):
-        delay = (values[name] - event) / PS
+        deck_delay = (values[name] - event) / PS
         transition = (values[f"{name}_second"] - values[f"{name}_first"]) / PS
-        for direct, written in ((delay, ours[name][0]), (transition, ours[name][1])):
-            assert abs(written - direct) <= max(0.05 * direct, 2.0), (name, ours[name], delay, transition)
+        for direct, written in ((deck_delay, ours[name][0]), (transition, ours[name][1])):
+            assert abs(written - direct) <= max(0.05 * direct, 2.0), (name, ours[name], deck_delay, transition)

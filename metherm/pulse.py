@@ -1,0 +1,101 @@
+from . import cells as cellmodel
+from . import rules, search, states
+from .bench import arc_key
+from .constraints import CONSTRAINT_STEP_PS, direct, searched_table, sides
+from .states import HISTORIES, START_PS
+from .stimulus import PS, Edge, edge_span
+
+
+def trial(bench, level, width, slew, state, history=HISTORIES[0]):
+    """(expected output level, output's final, lowest and highest shares of VDD over the hold window) after one
+    clock pulse at level (1 high) of width ps, between its threshold crossings, from state after history.
+
+    The pulse must change the output, and the output must hold the new value over the second half of the
+    settling time after the pulse.
+    """
+    cell, clock = bench.cell, bench.cell.clock
+    load = bench.smallest_load
+    start = states.history_start(bench, state, history)
+    ramp = bench.thresholds.ramp(slew * PS, level == 1)
+    opening = Edge(clock, START_PS * PS * bench.pace + bench.thresholds.input_fraction(level == 1) * ramp, level == 1,
+                   slew * PS)
+    closing = Edge(clock, opening.at + width * PS, level == 0, slew * PS)
+    end = edge_span(closing, bench.thresholds)[1]
+    stop = end + bench.settle(load)
+    expected = cell.after(state, (clock, level), (clock, 1 - level))
+    levels = {pin: state[pin] for pin in cell.inputs}
+    point = bench.trial("pulse.ctl", "w", levels, [opening, closing], load, stop - bench.settle(load) / 2, stop,
+                        accuracy="coarse", limit=CONSTRAINT_STEP_PS * PS * bench.pace, runt=(clock,), start=start)
+    return (expected, *(point[name] / bench.vdd for name in ("final", "lowest", "highest")))
+
+
+def measure(bench, arc, level, slew, number, history=HISTORIES[0]):
+    """The pass test of one pulse-width point in side state number after history: width (ps) to (verdict, the
+    rule's quantity)."""
+    state = bench.cell.pulse_states(arc, level)[number]
+
+    def measure(width):
+        if width < search.FIRST_PULSE_PS[0]:
+            raise search.BracketError(f"the pulse passes at {width + search.RESOLUTION_PS:.4g} ps; no narrower one is tried")
+        expected, final, lowest, highest = trial(bench, level, width, slew, state, history)
+        return rules.held(lowest, highest, final, expected), rules.hold_excess(lowest, highest, final, expected)
+
+    measure.where = f"{'high' if level else 'low'} pulse of {bench.cell.clock} at {slew} ps in {bench.when(state, None)}, {history}"
+    measure.flat = rules.HOLD_FLAT
+    return measure
+
+
+def judge(bench, arc, level, slew, number=0, history=HISTORIES[0]):
+    test = measure(bench, arc, level, slew, number, history)
+
+    def passes(width):
+        return test(width)[0]
+
+    passes.where = test.where
+    return passes
+
+
+def point(bench, arc, level, slew, start=None, histories=HISTORIES):
+    """The direct search of one pulse-width point over its side states and histories, in the order of histories
+    (the own checks)."""
+    return direct(bench, [[measure(bench, arc, level, slew, number, history) for number in range(sides(bench, arc, level))]
+                          for history in histories], start, search.FIRST_PULSE_PS)
+
+
+def tables(bench, arc, indices=None, known=None):
+    """min_pulse_width group of the clock on indices (default: the kit template's); known maps (edge, slew) to
+    (ps, history).
+
+    A pulse level that stores nothing in any state the when allows (a latch's pulse out of enable) has no table.
+    """
+    slews, = indices or bench.header["templates"]["mpw_constraint_template_7x7"]["indices"]
+    known = known or {}
+    tables, histories, spent = {}, {}, {}
+    for level in (1, 0):
+        if not sides(bench, arc, level):
+            continue
+        edge = "rise" if level else "fall"
+        before = bench.session.transients
+
+        def measures_of(position, history):
+            return [measure(bench, arc, level, slews[position[0]], number, history)
+                    for number in range(sides(bench, arc, level))]
+
+        def guess_of(found, position):
+            guess = search.predict({(0, j): value for (j,), value in found.items()}, [0], slews, 0, position[0])
+            return None if guess is None else max(guess, search.FIRST_PULSE_PS[0] + search.RESOLUTION_PS)
+
+        positions = [(j,) for j in range(len(slews))]
+        earlier = {(j,): known[(edge, slew)] for j, slew in enumerate(slews) if (edge, slew) in known}
+        corners = list(dict.fromkeys([(0,), (len(slews) - 1,), ((len(slews) - 1) // 2,)]))
+        found, set_by, replayed = searched_table(bench, positions, measures_of, guess_of, search.FIRST_PULSE_PS,
+                                                 corners, earlier)
+        tables[f"{edge}_constraint"] = [found[(j,)] for j in range(len(slews))]
+        histories[f"{edge}_constraint"] = [set_by[(j,)] for j in range(len(slews))]
+        spent[f"{edge}_constraint"] = {"points": len(positions) - len(earlier), "replayed": replayed,
+                                       "transients": bench.session.transients - before}
+    if not tables:
+        raise cellmodel.CellError(f"{bench.cell.name}: no pulse of {bench.cell.clock} changes what it stores when {arc.when}")
+    return {"key": arc_key(arc), "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+            "when": arc.when, "template": "mpw_constraint_template_7x7", "indices": [list(slews)], "tables": tables,
+            "histories": histories, "search": spent}

@@ -42,7 +42,7 @@ How long: `make` on a fresh clone of c1eb99a took 31 min 35 s on two cores (`tas
 
 ### The cache, and what is trusted
 
-build/cache holds one file for each part of a cell at a condition (the base session, or one setup, hold or pulse-width arc): its tables, with the transients and core-seconds it took. The name is a hash of the session deck, the netlist, the models, the measurement code (metherm/characterise.py, cells.py, logic.py, rules.py, search.py, stimulus.py, ngspice.py and the decks), the cell's description and its grid, so a change to any of them runs the part again. Each file holds a checksum of its content. A file that is empty, truncated, garbled, changed since it was written, of another cell or condition, or replaced by `{}` is named on stderr and simulated again; it is never trusted. `make clean` removes build/ and with it the cache; `rm -rf build/cache` removes the cache alone.
+build/cache holds one file for each part of a cell at a condition (the base session, or one setup, hold or pulse-width arc): its tables, with the transients and core-seconds it took. The name is a hash of the session deck, the netlist, the models, the measurement code (metherm/characterise.py, bench.py, probe.py, delay.py, constraints.py, pulse.py, passive.py, states.py, cells.py, logic.py, rules.py, search.py, stimulus.py, ngspice.py and the decks), the cell's description and its grid, so a change to any of them runs the part again. Each file holds a checksum of its content. A file that is empty, truncated, garbled, changed since it was written, of another cell or condition, or replaced by `{}` is named on stderr and simulated again; it is never trusted. `make clean` removes build/ and with it the cache; `rm -rf build/cache` removes the cache alone.
 
 A part is cached only when it has finished. Ctrl-C or SIGTERM to `make` or to `bin/metherm` stops every ngspice session that the run started: the command ends its pool of workers, each session dies with its worker, and a command that a make recipe started in the background dies with the recipe's shell. A transient that ngspice reports interrupted is an error of its session, never a failed trial, so a rerun after a stopped run gives what a clean run gives.
 
@@ -315,3 +315,17 @@ At tt_0p55v_m40c the idle history raised the latch's setup of a falling D by 4 t
 | reports/ | short reports of named runs, as written by `make report` |
 | tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files taken from elsewhere, tests/faults for planted bugs (each run by signoff as a [[fault]] of a configuration) |
 | doc/design_review.rst | the review findings with the test or run that covers each |
+
+Each kind of measurement is a module of its own whose functions take a bench, so a new rule or kind of figure adds a module or a function there, not lines in one class:
+
+| module | measures or holds |
+|---|---|
+| metherm/bench.py | one cell at one condition in one ngspice session: the session deck, the PWL sources, the priming sequence from power-up, one trial rendered from a template, failures |
+| metherm/probe.py | the cell probe's output swings, and the refusal of a description that disagrees with them |
+| metherm/delay.py | delay, slew and arc energy tables, and the side state that each is taken in |
+| metherm/constraints.py | setup and hold: the trial, the pass test of each rule, the search over side states and histories, the tables |
+| metherm/pulse.py | min_pulse_width, on the same search |
+| metherm/passive.py | pin capacitance, leakage and passive internal energy |
+| metherm/states.py | stored states: the priming transient, the idle operating point, and the start of a trial in each history |
+| metherm/characterise.py | the run of one cell and condition: its parts, the cache, the assembly of the tables |
+| metherm/checks.py | the own checks |

@@ -257,6 +257,10 @@ With two histories, DFFHQNx1 and DLLx1 were run at tt_0p55v_m40c and DHLx1 at ss
 | DFFHQNx1_ASAP7_75t_R | tt_0p55v_m40c | 1539 (0) | 530 | 649 (177), 446 | 1 | 2.0 ps (bound 2 ps), min_pulse_width when !D, high pulse, at 240 ps |
 | DLLx1_ASAP7_75t_R | tt_0p55v_m40c | 1412 (0) | 206 | 256 (0), 72 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
 | DHLx1_ASAP7_75t_R | ss_0p50v_m40c | 1665 (24) | 306 | 583 (181), 224 | 1 | 2.0 ps, min_pulse_width when D at 240 ps |
+| DFFHQNx1_ASAP7_75t_R | ss_0p50v_m40c | 1444 (6) | 576 | 706 (219), 470 | 1 | 2.0 ps, min_pulse_width when !D, high pulse, at 240 ps |
+| DLLx1_ASAP7_75t_R | ss_0p50v_m40c | 1500 (8) | 99 | 431 (34), 58 | 1 | 1.83 ps, setup_rising fall_constraint at 7.5/240 ps |
+
+The rows of DFFHQNx1 and DLLx1 at ss_0p50v_m40c come from a later run, of 18292a1 with the measurement kinds split out of the bench (`make CELLS="DLLx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R" CONDITIONS=ss_0p50v_m40c BOX_CELLS=` on two cores, run of 2026-12-21). The same command on 5bfffc6, the tree before the split, wrote the same Liberty byte for byte, the same tables and transient counts, and the same check findings. Their ngspice core-s include the entries that the checks added, and DFFHQNx1 took 5.7 times its core-s at tt_0p70v_25c there, against a budget of three times (signoff/pending).
 
 DFFHQNx1 missed at unseen points of its pulse-width table when D and of D's setup in the first round of checks, and DHLx1 at ss_0p50v_m40c at an unseen point of its setup; the added index values were simulated in both histories and the second round passed. The miss sizes of the first round are not printed by the check. Every margin point passed, 2 ps above in both histories and 2 ps below in the history that set it.
 

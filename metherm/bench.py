@@ -95,6 +95,7 @@ class Bench:
         self.primes = {}  # node file at the end of each state's priming, by when
         self.solutions = {}  # node file of each state's idle operating point, by when
         self.starts = {}  # deck of the circuit that starts in a state, by when and history
+        self.stored = None  # entries of the stage of stored states, by when, where the bench reads it
 
     def start(self):
         self.session = Session(self.run_folder, self.deck_text)

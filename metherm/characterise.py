@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import cells as cellmodel
-from . import constraints, delay, kit, passive, probe, pulse, store
+from . import constraints, delay, kit, passive, probe, pulse, states, store
 from .bench import DECKS, ROOT, Bench, MeasurementError, arc_key
 from .ngspice import SimulationError
 
@@ -26,9 +26,10 @@ def method_hash():
     return digest.hexdigest()
 
 
-def cache_key(bench, cell_entry, grid=None):
+def cache_key(bench, cell_entry, grid=None, stored=None):
     digest = hashlib.sha256(bench.deck_text.encode())
     digest.update(json.dumps(grid or {}, sort_keys=True).encode())
+    digest.update(json.dumps(sorted(entry["key"] for entry in (stored or {}).values())).encode())
     for path in (kit.path(kit.MODELS[bench.condition.process]), kit.path(kit.OSDI),
                  bench.netlist, bench.dc_netlist):
         digest.update(hashlib.sha256(path.read_bytes()).digest())
@@ -114,7 +115,8 @@ def run(cell, condition, header, build, known=None, part=None):
     grid = load_grid(build, cell.name)
     folder = build / "runs" / cell.name / condition.name
     bench = Bench(cell, condition, header, build / "kit", folder / part if part else folder)
-    key = cache_key(bench, dataclasses.asdict(cell), grid)
+    bench.stored = states.stage(cell, condition, header, build)
+    key = cache_key(bench, dataclasses.asdict(cell), grid, bench.stored)
     cached = build / "cache" / (f"{key}-{part}.json" if part else f"{key}.json")
     tables = read_cache(cached, cell, condition)
     if tables is None:
@@ -156,17 +158,20 @@ def run(cell, condition, header, build, known=None, part=None):
             bench.close()
         seconds = time.process_time() - started
         earlier = known or {"transients": 0, "retries": 0, "peak_kilobytes": 0, "ngspice_seconds": 0.0, "python_seconds": 0.0}
+        # The stored states are counted once: by assemble over the parts, here for a whole cell, in earlier when grown.
+        spent = states.cost(bench.stored)
+        whole = spent if part is None and not known else {"transients": 0, "ngspice_seconds": 0.0}
         tables = {"cell": cell.name, "condition": {"name": condition.name, "process": condition.process,
                                                    "vdd": condition.vdd, "temp": condition.temp},
-                  "transients": earlier["transients"] + bench.session.transients,
+                  "transients": earlier["transients"] + bench.session.transients + whole["transients"],
                   "grown_transients": bench.session.transients if known else 0,
                   "retries": earlier["retries"] + bench.retries, "peak_kilobytes": max(peak, earlier["peak_kilobytes"]),
                   "probe": {"clock_low": swings[0], "clock_high": swings[1]}, "side_scans": bench.scans or (known or {}).get("side_scans", {}),
                   "pins": pins, "timing": timing, "power": power, "leakage": leakage,
                   "operating_points": bench.operating_points or (known or {}).get("operating_points", []),
-                  "idle_runs": earlier.get("idle_runs", 0) + bench.idle_runs,
+                  "states": spent,
                   "idle": bench.idle_points or (known or {}).get("idle", {})}
-        tables["ngspice_seconds"] = round(earlier["ngspice_seconds"] + cpu, 2)
+        tables["ngspice_seconds"] = round(earlier["ngspice_seconds"] + cpu + whole["ngspice_seconds"], 2)
         tables["python_seconds"] = round(earlier["python_seconds"] + seconds, 2)
         cached.parent.mkdir(parents=True, exist_ok=True)
         store.write_checked(cached, tables)
@@ -176,7 +181,7 @@ def run(cell, condition, header, build, known=None, part=None):
 
 
 CACHED = ("cell", "condition", "transients", "retries", "peak_kilobytes", "ngspice_seconds", "python_seconds", "probe",
-          "timing", "power")  # keys that every cache entry holds
+          "timing", "power", "states")  # keys that every cache entry holds
 
 
 def read_cache(path, cell, condition):
@@ -204,7 +209,7 @@ def write_tables(build, tables):
 def assemble(cell, parts, build):
     """The cell's tables from its parts' tables {part: tables}, in the order of its arcs; also written to build/tables.
 
-    Transients, retries and seconds are summed over the parts; the probe is the base part's.
+    Transients, retries and seconds are summed over the parts and the stored states; the probe is the base part's.
     """
     missing = set(parts_of(cell)) - set(parts)
     if missing:
@@ -215,8 +220,11 @@ def assemble(cell, parts, build):
     tables = {**base, "timing": timing, "parts": {}}
     for name in ("transients", "retries", "ngspice_seconds", "python_seconds"):
         tables[name] = round(sum(part[name] for part in parts.values()), 2) if "seconds" in name else sum(part[name] for part in parts.values())
+    tables["transients"] += base["states"]["transients"]
+    tables["ngspice_seconds"] = round(tables["ngspice_seconds"] + base["states"]["ngspice_seconds"], 2)
     tables["peak_kilobytes"] = max(part["peak_kilobytes"] for part in parts.values())
     tables["parts"] = {name: {"transients": part["transients"], "ngspice_seconds": part["ngspice_seconds"]}
                        for name, part in parts.items()}
+    tables["parts"]["states"] = {name: base["states"][name] for name in ("transients", "ngspice_seconds")}
     return write_tables(build, tables)
 

@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from . import cells as cellmodel
-from . import characterise, constraints, delay, kit, passive, pulse, search, stopping, store
+from . import characterise, constraints, delay, kit, passive, pulse, search, states, stopping, store
 from .bench import FF, ROOT, Bench, MeasurementError, arc_key, environment
 from .states import HISTORIES
 from .ngspice import SimulationError, measures, spiceinit
@@ -541,7 +541,9 @@ def check_cell(cell, condition, header, build, every=False):
         folder = build / "runs" / cell.name / condition.name / f"check{rounds}"
         benches = [Bench(cell, condition, header, build / "kit", folder / f"share{share}") for share in range(SHARES)]
         try:
+            stored = states.stage(cell, condition, header, build)
             for bench in benches:
+                bench.stored = stored
                 bench.start()
             checkers = [Checker(bench, tables, (share, SHARES)) for share, bench in enumerate(benches)]
             with concurrent.futures.ThreadPoolExecutor(SHARES) as pool:

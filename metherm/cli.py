@@ -26,6 +26,43 @@ def _characterise(job):
         return name, condition_name, part, f"{type(error).__name__}: {error}", None, 0.0
 
 
+def _state(job):
+    from . import states
+
+    name, condition_name, build, index = job
+    try:
+        cell, = cellmodel.load("cells.toml", [name])
+        header = store.read_json(Path(build, "kit", "header.json"))
+        return name, condition_name, index, states.one(cell, conditions.parse(condition_name), header, build, index), None
+    except OSError:  # a file-system error stops the whole run
+        raise
+    except Exception as error:  # every failure is reported and fails the run
+        return name, condition_name, index, None, f"{type(error).__name__}: {error}"
+
+
+def solve_states(jobs, workers):
+    """({(cell, condition): [entry of each state in the evaluator's order]}, {(cell, condition): first failure}) for
+    (cell, condition, build) jobs, one pool job a state: stored entries are read, the others solved side by side."""
+    counts = {name: len(cellmodel.load("cells.toml", [name])[0].states()) for name, _, _ in jobs}
+    state_jobs = [(name, condition, build, index) for name, condition, build in jobs for index in range(counts[name])]
+    found, failed = {}, {}
+    with multiprocessing.Pool(max(1, min(len(state_jobs), workers)), initializer=stopping.worker) as pool:
+        for name, condition, index, entry, error in pool.imap_unordered(_state, state_jobs):
+            if error:
+                failed.setdefault((name, condition), error)
+                print(f"FAILED state {index} of {name} at {condition}: {error}", flush=True)
+                continue
+            found.setdefault((name, condition), {})[index] = entry
+    return {cell: [entries[index] for index in sorted(entries)] for cell, entries in found.items()
+            if cell not in failed}, failed
+
+
+def state_cost(entries):
+    return (f"{len(entries)} states, {sum(entry['transients'] for entry in entries)} transients, "
+            f"{sum(entry['operating_points'] for entry in entries)} operating points, "
+            f"{sum(entry['ngspice_seconds'] for entry in entries):.1f} ngspice core-s")
+
+
 def weight(name):
     """A cell's share of the work: its states times its arcs, so that the longest sessions start first."""
     cell, = cellmodel.load("cells.toml", [name])
@@ -58,14 +95,18 @@ def characterise_command(arguments):
     from . import characterise
 
     jobs, _ = cell_jobs(arguments)
+    workers = arguments.jobs or len(os.sched_getaffinity(0))
+    solved, unsolved = solve_states(jobs, workers)
+    for (name, condition), entries in solved.items():
+        print(f"{name} at {condition} stored states: {state_cost(entries)}", flush=True)
+    failed = [f"{name} at {condition}: stored states: {error}" for (name, condition), error in unsolved.items()]
     # Each cell splits into parts that run side by side; the base parts, with every energy, go first, and within each
     # kind the cells with the most work.
-    parts = [(name, condition, build, part) for name, condition, build in jobs
+    parts = [(name, condition, build, part) for name, condition, build in jobs if (name, condition) in solved
              for part in characterise.parts_of(cellmodel.load("cells.toml", [name])[0])]
     parts.sort(key=lambda job: (job[3] != characterise.BASE, -weight(job[0])))
-    found, failed = {}, []
-    with multiprocessing.Pool(max(1, min(len(parts), arguments.jobs or len(os.sched_getaffinity(0)))),
-                              initializer=stopping.worker) as pool:
+    found = {}
+    with multiprocessing.Pool(max(1, min(len(parts), workers)), initializer=stopping.worker) as pool:
         for name, condition, part, error, tables, seconds in pool.imap_unordered(_characterise, parts):
             if error:
                 failed.append(f"{name} at {condition}: {error}")
@@ -84,7 +125,8 @@ def characterise_command(arguments):
         for line in search_lines(tables):
             print(f"  {line}", flush=True)
     if failed:
-        print(f"{len(failed)} of {len(parts)} parts failed; the Liberty of their cells is not written", file=sys.stderr)
+        print(f"{len(failed) - len(unsolved)} of {len(parts)} parts and {len(unsolved)} stages of stored states failed; the "
+              f"Liberty of their cells is not written", file=sys.stderr)
         return 1
     return 0
 
@@ -124,57 +166,52 @@ def probe_command(arguments):
     return min(status, 1)
 
 
-def _idle(job):
-    from . import passive
-    from .bench import Bench
-
-    name, condition_name, build = job
-    try:
-        cell, = cellmodel.load("cells.toml", [name])
-        header = store.read_json(Path(build, "kit", "header.json"))
-        bench = Bench(cell, conditions.parse(condition_name), header, Path(build, "kit"),
-                      Path(build, "idle", name, condition_name))
-        bench.start()
-        try:
-            leakage = passive.leakage(bench)
-            cost = f"{bench.session.transients} transients, {bench.idle_runs} operating points, " \
-                   f"{bench.session.cpu_seconds():.1f} ngspice core-s"
-        finally:
-            bench.close()
-        return name, condition_name, idle_rows(cell, bench.operating_points, leakage), cost, None
-    except Exception as error:  # every failure is reported and fails the run
-        return name, condition_name, None, None, f"{type(error).__name__}: {error}"
-
-
-def idle_rows(cell, operating_points, leakage):
-    """Markdown rows of each state's idle operating point: whether the free or the tied solution stands and the try
-    it converged on, the output and storage nets in percent of VDD, the currents out of and back into the sources,
-    and the leakage."""
+def idle_rows(entries):
+    """Markdown rows of each state's idle operating point: the setting that stood (the held transient, or the tied or
+    free operating point and its try), the output and storage nets in percent of VDD, the currents out of and back
+    into the sources, and the leakage."""
     rows = []
-    for point, state in zip(operating_points, leakage):
-        nets = ", ".join(f"{net} {100 * share:.1f}" for net, share in point["shares"].items())
-        rows.append(f"| {state['when']} | {point['kind']}, {point['attempt']} | {nets} | {point['delivered_pA']:.4g} | "
-                    f"{point['returned_pA']:.4g} | {state['value']:.4g} |")
+    for entry in entries:
+        nets = ", ".join(f"{net} {100 * share:.1f}" for net, share in entry["shares"].items())
+        rows.append(f"| {entry['when']} | {entry['setting']} | {nets} | {entry['delivered_pA']:.4g} | "
+                    f"{entry['returned_pA']:.4g} | {entry['leakage_pW']:.4g} |")
     return rows
+
+
+def earlier_seconds(path):
+    """{(cell, condition): ngspice core-s} from an earlier report of this command."""
+    found, heading = {}, None
+    for line in Path(path).read_text().split("\n"):
+        if line.startswith("### "):
+            heading = tuple(line[4:].split(" at "))
+        elif heading and "ngspice core-s" in line:
+            found[heading] = float(line.split(", ")[-1].split()[0])
+            heading = None
+    if not found:
+        raise store.StoreError(f"{path}: no ngspice core-s of any cell")
+    return found
 
 
 def idle_command(arguments):
     from . import characterise
 
-    jobs, workers = cell_jobs(arguments)
-    status = 0
-    print(f"# Idle operating points\n\nWritten by `bin/metherm idle`. Run of {datetime.date.today().isoformat()}: `bin/metherm idle --conditions {' '.join(arguments.conditions)}` "
-          f"with {workers} workers, measurement code hash {characterise.method_hash()[:12]}.\n", flush=True)
-    with multiprocessing.Pool(workers, initializer=stopping.worker) as pool:
-        for name, condition, rows, cost, error in pool.imap_unordered(_idle, jobs):
-            if error:
-                print(f"FAILED idle operating points of {name} at {condition}: {error}\n", flush=True)
-                status = 1
-                continue
-            print(f"### {name} at {condition}\n\n{cost}\n\n| state | solution, try | output and storage nets, % of VDD | out of VDD, pA "
-                  f"| back to 0 V, pA | leakage, pW |\n|---|---|---|---|---|---|", flush=True)
-            print("\n".join(rows) + "\n", flush=True)
-    return status
+    jobs, _ = cell_jobs(arguments)
+    workers = arguments.jobs or len(os.sched_getaffinity(0))
+    before = earlier_seconds(arguments.before) if arguments.before else {}
+    print(f"# Idle operating points\n\nWritten by `bin/metherm idle`. Run of {datetime.date.today().isoformat()}: "
+          f"`bin/metherm idle --conditions {' '.join(arguments.conditions)}` with {workers} workers, measurement code "
+          f"hash {characterise.method_hash()[:12]}.\n", flush=True)
+    solved, failed = solve_states(jobs, workers)
+    for name, condition, _ in jobs:
+        if (name, condition) in failed:
+            print(f"FAILED idle operating points of {name} at {condition}: {failed[(name, condition)]}\n", flush=True)
+            continue
+        entries = solved[(name, condition)]
+        earlier = f" (before: {before[(name, condition)]:.1f} ngspice core-s)" if (name, condition) in before else ""
+        print(f"### {name} at {condition}\n\n{state_cost(entries)}{earlier}\n\n| state | setting | output and storage "
+              f"nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |\n|---|---|---|---|---|---|", flush=True)
+        print("\n".join(idle_rows(entries)) + "\n", flush=True)
+    return 1 if failed else 0
 
 
 def _check(job):
@@ -327,6 +364,8 @@ def main(argv=None):
             command.add_argument("--kit", default="asap7")
         if name in ("probe", "idle", "characterise", "check"):
             command.add_argument("--jobs", type=int, default=0)
+        if name == "idle":
+            command.add_argument("--before", help="an earlier report of this command, whose core-s are shown beside")
         if name == "check":
             command.add_argument("--every", action="store_true", help="every interval in both axes (release run)")
             command.add_argument("--pending", default="signoff/pending")

@@ -1,18 +1,27 @@
+import hashlib
+import json
 import math
 import re
+import sys
 from pathlib import Path
 
-from . import kit, rules
-from .bench import ACCURACY
+from . import kit, rules, store
+from .bench import ACCURACY, ROOT, Bench, MeasurementError
 from .ngspice import SimulationError, measures
 
-# Operating point of a held state: ngspice's options on each try. Operating points take the Sparse solver (decks/idle.sp),
-# because with KLU, which the transients take, a state of every cell at ss 0.70 V -40 C stopped on a singular matrix
-# whatever the seeds and limits. At -40 C the default limit of 100 iterations is not enough even from seeds (DHLx1 at
-# tt 0.55 V), and Newton through BSIM-CMG can stall short of the default node tolerance of 1 uV. Whether it converges
-# also turns on which nodes are seeded, so each setting is tried with every node seeded and with the nodes that a source
-# fixes left out. SDFHx1 with CLK, D and SI high and QN high at tt 0.70 V -40 C converged only at reltol 1e-2. The
-# closure of the supply currents (CLOSURE) holds the looser tolerances to account.
+# The held transient: from the priming's node file, with the inputs at the state's levels and ngspice's step free to
+# grow, so that its end is the DC point of the state. It must be long, because DHLx1 at tt 0.55 V -40 C still leaks
+# 10.7 pW after 1 us against 9.64 pW at DC. At ss 0.50 V -40 C it took 0.2 to 8.5 core-s a state of DFFHQNx1 and
+# SDFHx1, where the operating points below took up to 119 with the settings that failed first.
+HOLD_S = 1e-3
+# Operating points, where the held transient's end does not hold the state: ngspice's options on each try. Operating
+# points take the Sparse solver (decks/idle.sp), because with KLU, which the transients take, a state of every cell at
+# ss 0.70 V -40 C stopped on a singular matrix whatever the seeds and limits. At -40 C the default limit of 100
+# iterations is not enough even from seeds (DHLx1 at tt 0.55 V), and Newton through BSIM-CMG can stall short of the
+# default node tolerance of 1 uV. Whether it converges also turns on which nodes are seeded, so each setting is tried
+# with every node seeded and with the nodes that a source fixes left out. SDFHx1 with CLK, D and SI high and QN high at
+# tt 0.70 V -40 C converged only at reltol 1e-2. The closure of the supply currents (CLOSURE) holds the looser
+# tolerances to account.
 IDLE_TRIES = tuple((options, bare) for options in ("reltol=1e-3 itl1=2000", "reltol=1e-3 itl1=2000 vntol=1e-5 abstol=1e-9",
                                                    "reltol=1e-3 itl1=2000 vntol=1e-4 abstol=1e-9",
                                                    "reltol=1e-2 itl1=2000",
@@ -32,18 +41,121 @@ HISTORIES = ("ramped", "idle")  # a table is searched in the first and replayed 
 START_PS = 20.0  # from the stored state to the first edge of a trial
 
 
+# Files whose text decides a stored state's solution; the rest of the method does not enter its key.
+STATE_FILES = ["metherm/states.py", "metherm/bench.py", "metherm/stimulus.py", "metherm/ngspice.py", "metherm/logic.py",
+               "metherm/cells.py", "decks/cell.sp", "decks/_stimulus.ctl", "decks/prime.ctl", "decks/start.sp",
+               "decks/held.ctl", "decks/idle.sp", "decks/idle.ctl"]
+DESCRIPTION = ("name", "kind", "inputs", "output", "function", "variables", "group", "storage", "ports")  # of the cell
+ENTRY = ("cell", "condition", "when", "key", "setting", "kind", "attempt", "shares", "leakage_pW", "delivered_pA",
+         "returned_pA", "prime", "solution", "transients", "operating_points", "ngspice_seconds")
+
+
 def state_name(bench, state):
     return "_".join(word.strip().replace("!", "n") for word in bench.when(state, None).split("&"))
 
+
+# STORED STATES
+
+def state_key(bench, state):
+    """SHA-256 of what decides the solution of state: the kit files, the session deck (condition included), the header,
+    the cell's description without its arcs, the state and the solving code and decks."""
+    digest = hashlib.sha256()
+    for path in (kit.path(kit.MODELS[bench.condition.process]), kit.path(kit.OSDI), bench.netlist, bench.dc_netlist):
+        digest.update(hashlib.sha256(Path(path).read_bytes()).digest())
+    description = {field: getattr(bench.cell, field) for field in DESCRIPTION}
+    digest.update(json.dumps([bench.deck_text, bench.header, description, bench.when(state, None)], sort_keys=True,
+                             default=str).encode())
+    for name in STATE_FILES:
+        digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes())
+    return digest.hexdigest()
+
+
+def entry_path(build, bench, state, key):
+    return Path(build) / "states" / bench.cell.name / bench.condition.name / f"{state_name(bench, state)}.{key[:16]}.json"
+
+
+def read_entry(path, bench, state, key):
+    """The stored entry of state at path, or None where there is none or it is empty or garbled (named on stderr). An
+    entry of another cell, condition, state or key is refused."""
+    if not path.exists():
+        return None
+    try:
+        entry = store.read_checked(path, ENTRY)
+        for name in ("prime", "solution"):
+            parse_nodes(entry[name], f"{path} ({name})")
+    except (store.StoreError, ValueError) as error:
+        print(f"metherm: {error}; not trusted, the state is solved again", file=sys.stderr, flush=True)
+        return None
+    found = (entry["cell"], entry["condition"], entry["when"], entry["key"])
+    if found != (bench.cell.name, bench.condition.name, bench.when(state, None), key):
+        raise MeasurementError(f"{path}: the entry is of {found[0]} at {found[1]} in {found[2]} (key {found[3][:16]}), "
+                               f"not of {bench.when(state, None)}; refused, remove it to solve the state again")
+    return entry
+
+
+def one(cell, condition, header, build, index):
+    """Entry of the cell's state number index at condition: read from build/states, or solved in a session of its own
+    and stored there."""
+    build = Path(build)
+    state = cell.states()[index]
+    folder = build / "runs" / cell.name / condition.name / "states"
+    bench = Bench(cell, condition, header, build / "kit", folder)
+    bench.run_folder = folder / state_name(bench, state)
+    key = state_key(bench, state)
+    path = entry_path(build, bench, state, key)
+    entry = read_entry(path, bench, state, key)
+    if entry is not None:
+        return entry
+    bench.start()
+    try:
+        entry = solve(bench, state)
+    except SimulationError as error:
+        raise MeasurementError(f"{cell.name} at {condition.name}: {error}") from None
+    finally:
+        bench.close()
+    entry.update(cell=cell.name, condition=condition.name, key=key)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    store.write_checked(path, entry)
+    return entry
+
+
+def stage(cell, condition, header, build):
+    """{when: entry} of every state of the cell at condition, solving those not stored yet one after another."""
+    return {entry["when"]: entry for entry in (one(cell, condition, header, build, index)
+                                               for index in range(len(cell.states())))}
+
+
+def cost(entries):
+    """Transients, operating points and ngspice core-s that the entries took when they were solved."""
+    return {"states": len(entries), **{name: sum(entry[name] for entry in entries.values())
+                                       for name in ("transients", "operating_points")},
+            "ngspice_seconds": round(sum(entry["ngspice_seconds"] for entry in entries.values()), 2)}
+
+
+def stored(bench, state):
+    """The stored entry of state where the bench reads the stage, else None."""
+    if bench.stored is None:
+        return None
+    when = bench.when(state, None)
+    if when not in bench.stored:
+        bench.fail(f"{when} was not solved by the stage of stored states")
+    return bench.stored[when]
+
+
+# ONE STATE
 
 def primed(bench, state):
     """Node file of every node at the end of the priming transient that stores state, run once per state."""
     when = bench.when(state, None)
     if when not in bench.primes:
-        levels, edges, ready = bench.reach(state)
         path = bench.run_folder / f"{state_name(bench, state)}.prime"
-        bench.trial("prime.ctl", "p", levels, edges, bench.smallest_load, ready - bench.settle(), ready,
-                    accuracy="coarse", nodes=path.name)
+        entry = stored(bench, state)
+        if entry:
+            store.write_text(path, entry["prime"])
+        else:
+            levels, edges, ready = bench.reach(state)
+            bench.trial("prime.ctl", "p", levels, edges, bench.smallest_load, ready - bench.settle(), ready,
+                        accuracy="coarse", nodes=path.name)
         bench.primes[when] = path
     return bench.primes[when]
 
@@ -62,42 +174,125 @@ def history_start(bench, state, history):
         else:
             raise ValueError(f"no history {history!r}")
         deck = bench.run_folder / f"{state_name(bench, state)}_{history}.sp"
-        deck.write_text(bench.templates.get_template("start.sp").render(
-            cell=bench.cell.name, condition=bench.condition.name, history=history, state=when,
-            models=kit.path(kit.MODELS[bench.condition.process]), netlist=bench.netlist, nodes=nodes.name,
-            temp=bench.condition.temp, trtol=ACCURACY["fine"][0], abstol=ACCURACY["fine"][1], vdd=bench.vdd,
-            inputs={pin: f"{state[pin] * bench.vdd:.6g}" for pin in bench.cell.inputs}, ports=bench.ports,
-            output=bench.cell.output))
+        render_start(bench, state, history, deck, nodes.name, bench.netlist, ACCURACY["fine"][0])
         bench.starts[(when, history)] = deck.name
     return bench.starts[(when, history)]
 
 
-def idle(bench, state, seeds=None):
-    """Leakage (pW) of state at its idle operating point, which is kept in bench.idle_points.
+def render_start(bench, state, history, deck, nodes, netlist, truncation):
+    deck.write_text(bench.templates.get_template("start.sp").render(
+        cell=bench.cell.name, condition=bench.condition.name, history=history, state=bench.when(state, None),
+        models=kit.path(kit.MODELS[bench.condition.process]), netlist=netlist, nodes=nodes,
+        temp=bench.condition.temp, trtol=truncation, abstol=ACCURACY["fine"][1], vdd=bench.vdd,
+        inputs={pin: f"{state[pin] * bench.vdd:.6g}" for pin in bench.cell.inputs}, ports=bench.ports,
+        output=bench.cell.output))
 
-    A priming transient stores the state, and every node voltage at its end seeds an operating point with the
-    inputs held (seeds, a node file, replaces the priming). The first operating point also ties the output and the
-    storage nets to the rails that the evaluator gives for the state, through HOLDER ohm each. Its holders may
-    carry no more than the leakage itself, because a state that the cell does not hold makes them fight its
-    drivers with microamperes. A second operating point, seeded with the first's solution and taken with the
-    options that the first converged with, ties nothing, and it stands where it converges with the output and the storage nets within 10 % of VDD of those rails. Where it
-    does not, the tied one stands: Newton's steps through BSIM-CMG at -40 C jumped to the other state from every
-    seed tried (DFFHQNx1 with CLK high, D low and QN high at tt 0.70 V), while a transient held QN at 0.70 V for
-    1 ms.
+
+def idle(bench, state, seeds=None):
+    """Leakage (pW) of state at its idle operating point, which is kept in bench.idle_points. The stored entry serves
+    where the bench reads the stage; otherwise, or with seeds (a node file in place of the priming), it is solved."""
+    when = bench.when(state, None)
+    entry = stored(bench, state) if seeds is None else None
+    if entry is None:
+        entry = solve(bench, state, seeds)
+    path = bench.run_folder / f"idle_{state_name(bench, state)}.op"
+    store.write_text(path, entry["solution"])
+    bench.solutions[when] = path
+    bench.idle_points[when] = parse_nodes(entry["solution"], path)
+    bench.operating_points.append({name: entry[name] for name in ("when", "setting", "kind", "attempt", "delivered_pA",
+                                                                  "returned_pA", "shares")})
+    return entry["leakage_pW"]
+
+
+def solve(bench, state, seeds=None):
+    """Entry of state without its cell, condition and key: the priming's and the solution's node text, the leakage and
+    how it was reached, and the transients, operating points and ngspice core-s spent.
+
+    A held transient (HOLD_S) starts from the priming's node file (or seeds) with the inputs at the state's levels,
+    and its end stands where the output and the storage nets are within 10 % of VDD of the evaluator's rails and the
+    supply currents close. Otherwise a first operating point, seeded from the same file, ties the output and the
+    storage nets to those rails through HOLDER ohm each, and its holders may carry no more than the leakage itself,
+    because a state that the cell does not hold makes them fight its drivers with microamperes. A second operating
+    point, seeded with the first's solution and taken with the options that the first converged with, ties nothing,
+    and it stands where it holds the state. Where it does not, the tied one stands: Newton's steps through BSIM-CMG at
+    -40 C jumped to the other state from every seed tried (DFFHQNx1 with CLK high, D low and QN high at tt 0.70 V),
+    while a transient held QN at 0.70 V for 1 ms.
     """
     when = bench.when(state, None)
-    name = "idle_" + state_name(bench, state)
-    seeds = primed(bench, state) if seeds is None else seeds
+    transients, runs, seconds = bench.session.transients, bench.idle_runs, bench.session.cpu_seconds()
+    prime = primed(bench, state)
+    seeds = prime if seeds is None else Path(seeds)
+    try:
+        read_nodes(seeds)
+    except ValueError as error:
+        bench.fail(f"the operating point of {when}: {error}")
     expected = {bench.cell.output: state["out"], **bench.cell.storage_levels(state)}
-    found, failures = {}, []
+    failures = []
+    found = hold(bench, state, seeds, expected, failures) or ladder(bench, state, seeds, expected, failures)
+    if found is None:
+        bench.fail(f"the operating point of {when} does not hold its state with the held transient or any of "
+                   f"{len(IDLE_TRIES)} settings; held: {failures[0]}; with the first: {failures[1]}; with the last "
+                   f"({IDLE_TRIES[-1][0]}): {failures[-1]}; seeds {seeds}")
+    kind, attempt, shares, (value, delivered, returned), solution = found
+    return {"when": when, "setting": "held" if kind == "held" else f"{kind}, {attempt}", "kind": kind,
+            "attempt": attempt, "shares": shares, "leakage_pW": value, "delivered_pA": delivered / 1e-12,
+            "returned_pA": returned / 1e-12, "prime": prime.read_text(), "solution": solution.read_text(),
+            "transients": bench.session.transients - transients, "operating_points": bench.idle_runs - runs,
+            "ngspice_seconds": round(bench.session.cpu_seconds() - seconds, 2)}
+
+
+def hold(bench, state, seeds, expected, failures):
+    """(kind, attempt, shares, leakage, node file) at the end of the held transient, or None with the reason added to
+    failures. An end outside the state is deleted, never kept."""
+    name = f"held_{state_name(bench, state)}"
+    deck = bench.run_folder / f"{name}.sp"
+    # The operating points' netlist: through the kit's resistors of a few milliohm, the supply current came out 10 %
+    # high at the end (DHLx1 at tt 0.70 V 25 C), while the current back to the sources agreed.
+    render_start(bench, state, "held", deck, str(seeds.resolve()), bench.dc_netlist, ACCURACY["coarse"][0])
+    levels = {"vvdd": 1, "vvss": 0, **{f"v{pin.lower()}": state[pin] for pin in bench.cell.inputs}}
+    nets = [bench.cell.output, *bench.cell.storage]
+    currents = {source: f"i({source})" for source in levels}
+    voltages = {f"net{number}": f"v({net.lower() if net == bench.cell.output else 'xdut.' + net.lower()})"
+                for number, net in enumerate(nets)}
+    solution = bench.run_folder / f"{name}.nodes"
+    solution.unlink(missing_ok=True)
+    # Currents are averaged over the second half of the hold, where nothing moves any more. At one time point the
+    # supply's current scatters in steps of ngspice's rounding, by about 0.7 pA in 13 pA for SDFHx1 at ss 0.50 V
+    # -40 C, which took the closure past its bound; the current back into the sources at 0 V scatters by under 0.1 pA.
+    text = bench.templates.get_template("held.ctl").render(
+        deck=deck.name, step=f"{HOLD_S / 1e4:.4g}", stop=f"{HOLD_S:.4g}", max_step=f"{HOLD_S / 10:.4g}",
+        settled=f"{HOLD_S / 2:.4g}", currents=currents, nets=voltages, tag="h", solution=solution.name)
+    try:
+        output = bench.session.send([line for line in text.split("\n") if line.strip()])
+        found = measures(output, [f"h_{key}" for key in (*currents, *voltages)])
+        leakage = idle_leakage({source: found[f"h_{source}"] for source in levels}, levels, bench.vdd)
+    except (SimulationError, ValueError) as error:
+        failures.append(f"{error}; deck {deck}")
+        solution.unlink(missing_ok=True)
+        return None
+    shares = {net: found[f"h_net{number}"] / bench.vdd for number, net in enumerate(nets)}
+    problems = state_problems(shares, expected)
+    if problems:
+        failures.append(f"it leaves the state ({'; '.join(problems)}); deck {deck}")
+        solution.unlink(missing_ok=True)
+        return None
+    return "held", 0, shares, leakage, solution
+
+
+def ladder(bench, state, seeds, expected, failures):
+    """(kind, attempt, shares, leakage, node file) of the tied and then the free operating point, or None with each
+    setting's failure added to failures."""
+    when = bench.when(state, None)
+    name = "idle_" + state_name(bench, state)
+    found = {}
     for kind, start, tied in (("tied", seeds, expected), ("free", None, None)):
         # The free point is tried with the options that the tied one converged with, seeded both ways.
         tries = list(enumerate(IDLE_TRIES, 1)) if kind == "tied" else \
             [(number, setting) for number, setting in enumerate(IDLE_TRIES, 1) if setting[0] == found["tied"][5]]
         for attempt, (options, bare) in tries:
             try:
-                currents, levels, volts, solution = operating_point(bench, 
-                                                                    f"{name}_{kind}", state, start or found["tied"][1], options, bare, tied)
+                currents, levels, volts, solution = operating_point(bench, f"{name}_{kind}", state,
+                                                                    start or found["tied"][4], options, bare, tied)
             except ValueError as error:
                 bench.fail(f"the {kind} operating point of {when}: {error}")
             except SimulationError as error:
@@ -113,22 +308,11 @@ def idle(bench, state, seeds=None):
             if problems:
                 failures.append(f"it holds another state ({'; '.join(problems)}); deck {bench.run_folder / name}_{kind}.sp")
                 continue
-            found[kind] = (volts, solution, attempt, shares, leakage, options)
+            found[kind] = (kind, attempt, shares, leakage, solution, options)
             break
         if "tied" not in found:
-            bench.fail(f"the operating point of {when} does not hold its state with any of {len(IDLE_TRIES)} "
-                       f"settings; with the first: {failures[0]}; with the last ({IDLE_TRIES[-1][0]}): "
-                       f"{failures[-1]}; seeds {seeds}")
-    kind = "free" if "free" in found else "tied"
-    _, solution, attempt, shares, (value, delivered, returned), _ = found[kind]
-    try:
-        bench.idle_points[when] = read_nodes(solution)
-    except ValueError as error:
-        bench.fail(f"the operating point of {when}: {error}")
-    bench.solutions[when] = solution
-    bench.operating_points.append({"when": when, "kind": kind, "attempt": attempt, "delivered_pA": delivered / 1e-12,
-                                   "returned_pA": returned / 1e-12, "shares": shares})
-    return value
+            return None
+    return found.get("free", found["tied"])[:5]
 
 
 def operating_point(bench, name, state, seeds, options, bare, held=None):
@@ -174,19 +358,24 @@ def read_nodes(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"node file {path} is missing")
+    return parse_nodes(path.read_text(), path)
+
+
+def parse_nodes(text, where):
+    """{node: volts} from the text of a node file; where names it in errors."""
     nodes = {}
-    for line in path.read_text().split("\n"):
+    for line in text.split("\n"):
         if not line.strip() or line.startswith("*"):
             continue
         match = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
         try:
             nodes[match[1]] = float(match[2])
         except (TypeError, ValueError):
-            raise ValueError(f"node file {path}: cannot read {line.strip()!r}") from None
+            raise ValueError(f"node file {where}: cannot read {line.strip()!r}") from None
         if not math.isfinite(nodes[match[1]]):
-            raise ValueError(f"node file {path}: {line.strip()!r} is no voltage")
+            raise ValueError(f"node file {where}: {line.strip()!r} is no voltage")
     if not nodes:
-        raise ValueError(f"node file {path} holds no node")
+        raise ValueError(f"node file {where} holds no node")
     return nodes
 
 

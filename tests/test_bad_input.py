@@ -182,13 +182,16 @@ def test_a_cache_entry_changed_truncated_emptied_or_replaced_is_simulated_again(
     build = tmp_path / "build"
     build.mkdir()
     (build / "kit").symlink_to(kit_folder)
+    # This entry stands for a cell with no stored states.
+    monkeypatch.setattr(characterise.states, "stage", lambda *arguments: {})
     bench = Bench(cell, condition, header, build / "kit", tmp_path / "unused")
-    key = characterise.cache_key(bench, dataclasses.asdict(cell), {})
+    key = characterise.cache_key(bench, dataclasses.asdict(cell), {}, {})
     entry = build / "cache" / f"{key}-{characterise.BASE}.json"
     entry.parent.mkdir()
     tables = {"cell": cell.name, "condition": {"name": condition.name}, "transients": 7, "retries": 0,
               "peak_kilobytes": 1, "ngspice_seconds": 1.0, "python_seconds": 1.0, "probe": {}, "timing": [],
-              "power": [], "leakage": [{"when": "", "value": 123.45}], "pins": {"D": {"rise_capacitance": 0.5}}}
+              "power": [], "leakage": [{"when": "", "value": 123.45}], "pins": {"D": {"rise_capacitance": 0.5}},
+              "states": {"states": 0, "transients": 0, "operating_points": 0, "ngspice_seconds": 0.0}}
 
     def start(self):
         raise Simulated()

@@ -247,6 +247,7 @@ def test_a_table_that_still_misses_after_two_rounds_is_left_out_and_listed(in_ro
         return tables
 
     monkeypatch.setattr(checks, "Bench", MissingBench)
+    monkeypatch.setattr(checks.states, "stage", lambda *arguments: {})
     monkeypatch.setattr(delay, "output_edge", missing_edge)
     monkeypatch.setattr(checks.characterise, "run", regrow)
     monkeypatch.setattr(checks.Checker, "second", lambda self, folder: [])

@@ -119,10 +119,10 @@ def test_box_leakage_against_a_deck_written_apart_from_the_bench(in_root, kit_fo
     bench = bench_of(cell, BOX, header, kit_folder, tmp_path / "bench")
     try:
         value = states.idle(bench, state)
-        assert bench.session.transients == 1
+        assert bench.session.transients == 2  # the priming and the held transient
     finally:
         bench.close()
-    assert bench.operating_points[-1]["kind"] == "free"
+    assert bench.operating_points[-1]["setting"] == "held"
     # Apart from the bench: no priming and no seeds (the transparent state is the only DC solution), resistors of the
     # kit netlist raised to 100 ohm here, the current read at VSS and D alone.
     netlist = tmp_path / "apart.sp"
@@ -154,8 +154,9 @@ quit
 
 
 def test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check(in_root, kit_folder, header, tmp_path):
-    """DHLx1 holding Q low with CLK low, seeded from the priming of the same inputs with Q high: the free operating
-    point lands in the other state, the state check says so, and the leakage written is that of the right state."""
+    """DHLx1 holding Q low with CLK low, seeded from the priming of the same inputs with Q high: the held transient and
+    the free operating point stay in the other state, the state check says so, the held transient's end is deleted,
+    and the leakage written is that of the right state."""
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     bench = bench_of(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "bench")
     state = {"CLK": 0, "D": 0, "out": 0}
@@ -171,6 +172,8 @@ def test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check(in_root, kit_fold
         seeded = states.idle(bench, state, seeds=wrong)
     finally:
         bench.close()
+    assert bench.operating_points[-1]["setting"] != "held" and bench.operating_points[-2]["setting"] == "held"
+    assert not (bench.run_folder / "held_nCLK_nD_nQ.nodes").exists()
     assert seeded == pytest.approx(right, rel=0.01) and abs(other - right) > 0.05 * right
 
 

@@ -10,7 +10,8 @@ from the runs that made the cold end of the grid start without the DC operating 
 runs that added the scan flop and moved every cell onto stimulus from its own description. W1 to W5 come from the review
 of the leakage and constraint-history changes, X1 to X5 from the runs that took leakage from the idle operating point,
 Y1 to Y5 from the runs that gave constraints two histories and compared them with decks written apart from the
-bench, and Z1 to Z5 from trying the tree with bad input and stopped runs.
+bench, and Z1 to Z5 from trying the tree with bad input and stopped runs. K1 to K5 come from the review of the plan's
+changes for the cold end of the grid: the stored states as a stage of their own, and the budgets.
 
 .. list-table::
    :header-rows: 1
@@ -470,3 +471,64 @@ bench, and Z1 to Z5 from trying the tree with bad input and stopped runs.
      - A condition is refused before any run where its supply lies outside the grid's supplies in conditions.toml or
        its process is not among the grid's; the Makefile takes the CI sample from the same file.
      - ``tests/test_bad_input.py``.
+   * - K1
+     - The parts run side by side, so no session runs first: at ss_0p50v_m40c the nine sessions of SDFHx1 start
+       together and each solved the operating points of its own states again, a stopped run kept none of them, and
+       an entry keyed on the cell's grid was lost whenever a table grew at another condition.
+     - high
+     - The stored states are a stage of their own: one pool job a state, its priming and idle solution cached in
+       build/states under a key of the kit files, the session deck (the condition with it), the cell's description
+       without its arcs, the state and the code and decks that solve it. The keys of a cell's states enter the key of
+       each of its parts, and every session and check reads the node files and solves no state.
+     - ``tests/test_stored_states.py``: a state read from its entry against a fresh solve (0.1 % of VDD in every
+       node), an entry missing, empty, truncated, changed or with a garbled node file solved again and named, one of
+       another cell, condition, state or key refused, a stage stopped at its fourth state keeping three, a grown grid
+       keeping the state keys. SDFHx1 at ss_0p50v_m40c (runs of 2026-12-22 on one machine): its 32 states took 97
+       core-s in ``bin/metherm idle`` against 1,379 before, and 85 core-s as the stage of ``make``, after which its
+       base session took 207 core-s against 1,672 and its pulse-width sessions 27 and 31 against 272 and 405.
+   * - K2
+     - The plan failed a state whose free operating point converges into another state, but at ss_0p50v_m40c only the
+       tied point held 9 of SDFHx1's 32 states and one each of DFFHQNx1's and DHLx1's, so the plan as written failed
+       three cells that the landed code passes.
+     - high
+     - The tied point (its ties carrying less than the leakage) stands where the free one leaves the state, and the
+       cell fails only when the tied one fails too. Both now stand behind the held transient of K3.
+     - ``tests/test_idle.py`` (a seed at the wrong rail, where the held transient stays in the other state and the
+       operating points follow; a storage net described at the wrong rail); reports/idle_operating_points.md gives the
+       setting that stood for every state at five conditions. On the tree before the held transient, the tied point
+       held 26 of those 260 states and the free one 234 (README, Idle points at the cold end).
+   * - K3
+     - ngspice's optran runs only after plain iteration, gmin and source stepping have failed unless its flags turn
+       them off, and its transient applies no nodesets, so two states that differ only in the stored value settle
+       alike and one of each pair lands in the other state.
+     - high
+     - optran is not used. Each state is held in a transient of 1 ms from the priming's node file with the inputs at
+       their levels and the step free to grow, on the netlist whose resistors are at least 1 ohm. Its end stands as the
+       idle point where the output and storage nets are within 10 % of VDD of their rails and the supply currents,
+       averaged over the second half, close within 10 %; otherwise the tied and free operating points follow, seeded
+       from the priming. Seeded from the held transient's end instead, the free operating point of DFFHQNx1 CLK & !D &
+       QN at tt_0p70v_m40c still jumped to QN low, and the tied one failed its first setting, seeded either way, after
+       gmin and source stepping, so the end of the transient is taken and no operating point is run from it.
+     - ``tests/test_stored_states.py::test_the_held_transient_holds_dffhqnx1_clk_high_d_low_qn_high_at_tt_0p70v_m40c``
+       (the held end stands, in its state, within 0.5 % of the leakage of the operating points);
+       ``tests/test_idle.py::test_a_seed_at_the_wrong_rail_is_caught_by_the_state_check`` (a held transient in the
+       other state is caught and its node file deleted); reports/idle_operating_points.md: the held transient's end stood in all 260 states of the four cells at five
+       conditions (run of 2026-12-22), with leakage within 1.3 % of the operating points of the run before.
+   * - K4
+     - A seven-point pulse table at 1.3 times a floor of 3 allows 27.3 transients, but its first point has no
+       neighbour, fails at a cliff and needs nine or more trials, and the six-cell row of 7,800 constraint transients
+       allowed only 1.1 times the floors.
+     - medium
+     - Open: each table's first search is to be counted apart and the six-cell row restated. The rule stands in the
+       ``spec:budget:constraint_point`` row of ``signoff/pending``.
+     - Not built yet.
+   * - K5
+     - Two CI runs of the same code took 41 and 51 minutes, so a 45-minute bound inside that spread decided nothing
+       without saying which run counts. DFFHQNx1 at ss_0p50v_m40c took 2,032 core-s against three times its 474 at
+       tt_0p70v_25c.
+     - medium
+     - The slower of two fresh-clone runs on two cores counts. The cold-end row is a target, shown after the change and
+       listed in ``signoff/pending`` while it is not met.
+     - The four cells at ss_0p50v_m40c through ``make`` with their checks (runs of 2026-12-22, README): SDFHx1 1,817
+       core-s against 1,229 at tt_0p70v_25c (1.48 times; 10,011 on the tree before), DFFHQNx1 278 against 199 (1.40
+       times), DHLx1 1.75 times and DLLx1 1.51 times. Two CI runs on two cores in the closing note of the change.

@@ -179,17 +179,22 @@ def idle_rows(entries):
 
 
 def earlier_seconds(path):
-    """{(cell, condition): ngspice core-s} from an earlier report of this command."""
-    found, heading = {}, None
+    """({(cell, condition): ngspice core-s}, measurement code hash) from an earlier report of this command."""
+    found, heading, code = {}, None, None
     for line in Path(path).read_text().split("\n"):
-        if line.startswith("### "):
+        if "measurement code hash " in line and code is None:
+            code = line.split("measurement code hash ")[1].split(".")[0]
+        elif line.startswith("### "):
             heading = tuple(line[4:].split(" at "))
         elif heading and "ngspice core-s" in line:
-            found[heading] = float(line.split(", ")[-1].split()[0])
+            try:
+                found[heading] = float(line.split(", ")[-1].split()[0])
+            except ValueError:
+                raise store.StoreError(f"{path}: cannot read {line!r}") from None
             heading = None
-    if not found:
-        raise store.StoreError(f"{path}: no ngspice core-s of any cell")
-    return found
+    if not found or not code:
+        raise store.StoreError(f"{path}: no measurement code hash, or no ngspice core-s of any cell")
+    return found, code
 
 
 def idle_command(arguments):
@@ -197,10 +202,14 @@ def idle_command(arguments):
 
     jobs, _ = cell_jobs(arguments)
     workers = arguments.jobs or len(os.sched_getaffinity(0))
-    before = earlier_seconds(arguments.before) if arguments.before else {}
+    before, code = earlier_seconds(arguments.before) if arguments.before else ({}, None)
     print(f"# Idle operating points\n\nWritten by `bin/metherm idle`. Run of {datetime.date.today().isoformat()}: "
           f"`bin/metherm idle --conditions {' '.join(arguments.conditions)}` with {workers} workers, measurement code "
-          f"hash {characterise.method_hash()[:12]}.\n", flush=True)
+          f"hash {characterise.method_hash()[:12]}.", flush=True)
+    if before:
+        print(f"The core-s before are those of an earlier report of this command, measurement code hash {code}.",
+              flush=True)
+    print(flush=True)
     solved, failed = solve_states(jobs, workers)
     for name, condition, _ in jobs:
         if (name, condition) in failed:

@@ -175,3 +175,26 @@ def test_the_held_transient_holds_dffhqnx1_clk_high_d_low_qn_high_at_tt_0p70v_m4
     assert all(abs(share - expected[net]) < 0.01 for net, share in entry["shares"].items())
     assert found is not None, failures
     assert entry["leakage_pW"] == pytest.approx(found[3][0], rel=0.005)
+
+
+# THE REPORT
+
+def test_an_earlier_report_gives_each_cells_core_s_and_a_garbled_one_fails(tmp_path):
+    from metherm import cli
+
+    report = tmp_path / "before.md"
+    report.write_text("# Idle operating points\n\nWritten by `bin/metherm idle`. Run of 2026-12-21: ... measurement code "
+                      "hash 834efdd41d54.\n\n### DHLx1_ASAP7_75t_R at tt_0p70v_25c\n\n6 transients, 12 operating "
+                      "points, 1.0 ngspice core-s\n\n### SDFHx1_ASAP7_75t_R at ss_0p50v_m40c\n\n32 states, 67 "
+                      "transients, 0 operating points, 84.3 ngspice core-s (before: 2508.3 ngspice core-s)\n")
+    found, code = cli.earlier_seconds(report)
+    assert code == "834efdd41d54"
+    assert found == {("DHLx1_ASAP7_75t_R", "tt_0p70v_25c"): 1.0, ("SDFHx1_ASAP7_75t_R", "ss_0p50v_m40c"): 84.3}
+    for text in ("", "### DHLx1_ASAP7_75t_R at tt_0p70v_25c\n\n6 transients, 1.0 ngspice core-s\n",
+                 "measurement code hash 834efdd41d54.\n### DHLx1_ASAP7_75t_R at tt_0p70v_25c\n\nnothing\n"):
+        report.write_text(text)
+        with pytest.raises(store.StoreError):
+            cli.earlier_seconds(report)
+    report.write_text("measurement code hash 834efdd41d54.\n### DHLx1_ASAP7_75t_R at tt_0p70v_25c\n\n1.x ngspice core-s\n")
+    with pytest.raises(store.StoreError, match="cannot read"):
+        cli.earlier_seconds(report)

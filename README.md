@@ -42,7 +42,7 @@ How long: `make` on a fresh clone of c1eb99a took 31 min 35 s on two cores (`tas
 
 ### The cache, and what is trusted
 
-build/cache holds one file for each part of a cell at a condition (the base session, or one setup, hold or pulse-width arc): its tables, with the transients and core-seconds it took. The name is a hash of the session deck, the netlist, the models, the measurement code (metherm/characterise.py, bench.py, probe.py, delay.py, constraints.py, pulse.py, passive.py, states.py, cells.py, logic.py, rules.py, search.py, stimulus.py, ngspice.py and the decks), the cell's description and its grid, so a change to any of them runs the part again. Each file holds a checksum of its content. A file that is empty, truncated, garbled, changed since it was written, of another cell or condition, or replaced by `{}` is named on stderr and simulated again; it is never trusted. `make clean` removes build/ and with it the cache; `rm -rf build/cache` removes the cache alone.
+build/cache holds one file for each part of a cell at a condition (the base session, or one setup, hold or pulse-width arc): its tables, with the transients and core-seconds it took. The name is a hash of the session deck, the netlist, the models, the measurement code (metherm/characterise.py, bench.py, probe.py, delay.py, constraints.py, pulse.py, passive.py, states.py, cells.py, logic.py, rules.py, search.py, stimulus.py, ngspice.py and the decks), the cell's description and its grid, and the keys of the cell's stored states (see Leakage), so a change to any of them runs the part again. Each file holds a checksum of its content. A file that is empty, truncated, garbled, changed since it was written, of another cell or condition, or replaced by `{}` is named on stderr and simulated again; it is never trusted. `make clean` removes build/ and with it the cache; `rm -rf build/cache` removes the cache of the parts alone, and `rm -rf build/states` that of the stored states.
 
 A part is cached only when it has finished. Ctrl-C or SIGTERM to `make` or to `bin/metherm` stops every ngspice session that the run started: the command ends its pool of workers, each session dies with its worker, and a command that a make recipe started in the background dies with the recipe's shell. A transient that ngspice reports interrupted is an error of its session, never a failed trial, so a rerun after a stopped run gives what a clean run gives.
 
@@ -58,8 +58,8 @@ Each stage reads the files of the stage before it.
 |---|---|---|
 | kit | `bin/metherm kit` | build/kit: each cell cut from the kit netlist with its PM_ subcircuits, MOS lines renamed to N and W= dropped for OSDI; cells.json with ports and LEF area; header.json from the kit's SEQ RVT TT Liberty header |
 | probe | `bin/metherm probe` | nothing; prints each cell's output swing with the clock held at each level, and fails for a cell whose description disagrees (characterise runs the same probe first) |
-| idle | `bin/metherm idle` | build/idle; prints each state's idle operating point as a Markdown table: the solution that stands, the output and storage nets, the supply currents and the leakage (characterise takes the same points) |
-| characterise | `bin/metherm characterise` | build/tables/CELL/COND.json, joined from the parts of each cell and condition: a base session (probe, leakage, delay arcs, pin capacitance, passive power) and one session for each setup, hold or pulse-width arc, run side by side and each cached in build/cache with a checksum (see Running) |
+| idle | `bin/metherm idle` | build/states (the stage that characterise runs first, see Leakage); prints each state's idle point as a Markdown table: the setting that stood (the held transient, or the tied or free operating point and its try), the output and storage nets, the supply currents and the leakage, and with `--before REPORT` the core-s of an earlier report beside each cell's |
+| characterise | `bin/metherm characterise` | build/states first, then build/tables/CELL/COND.json, joined from the parts of each cell and condition: a base session (probe, leakage, delay arcs, pin capacitance, passive power) and one session for each setup, hold or pulse-width arc, run side by side and each cached in build/cache with a checksum (see Running) |
 | check | `bin/metherm check` | build/checks/COND/CELL.json with the verdict of the own checks (below), build/checks/COND/report.md, and build/grid/CELL.json for a table that had to grow |
 | liberty | `bin/metherm liberty` | build/lib/COND/CELL.lib, one whole library per cell that passed its checks on the tables now built, with values to 5 significant digits, a tab a level, and a template group of the cell's own for each grown index grid, so that SDFHx1 with every state and one added point an axis stays under 50 KB (design review V4) |
 | merge | `bin/metherm merge` | build/lib/COND/metherm_COND.lib from the per-cell files of the cells named, which signoff reads |
@@ -94,7 +94,7 @@ Before any trial, the cell probe holds the clock low in one transient and high i
 | sweep.ctl | one input's edges away from a state and back, at each slew in turn, where both leave the output alone | passive rise_power and fall_power per state, one transient a table pair |
 | energy.ctl | one input edge that leaves the output alone, where the other edge does not (a flop's capturing clock edge), and in the own checks | passive rise_power or fall_power per state |
 | capacitance.ctl | an input edge at 20 ps in every state, over 40 ps, or until the output has settled where it follows the pin (a transparent latch's D, a flop's CLK) | rise_capacitance, fall_capacitance (largest over states) |
-| prime.ctl, idle.sp, idle.ctl | each state primed by a transient, then two operating points with the inputs held (see Leakage) | leakage_power per state, cell_leakage_power (mean) |
+| prime.ctl, held.ctl, idle.sp, idle.ctl | each state primed by a transient and held for 1 ms with the inputs at its levels, and where that leaves the state two operating points (see Leakage) | leakage_power per state, cell_leakage_power (mean) |
 | start.sp | the circuit of a constraint or pulse-width trial, every node held at a stored state for its initial operating point | the ramped and idle histories |
 
 Internal energy is the supply's energy over the window, less the cell's mean leakage over the window and, for a rising output, the load's energy. A passive edge is taken after a fast toggle of its pin away from the state and back, unless that toggle would move the output, because a pin that has not moved since power-up leaves internal nodes where the supply ramp put them (design review V2). A sweep of DFFHQNx1's D agreed with single trials within 0.4 %, and tests/test_scan.py holds a sweep of SDFHx1's SE to single trials within 2 % or 0.002 fJ. The load's charge is its current integrated over the same time points as the supply's, not C times V(final). At a 46 fF load the internal energy is about 0.57 fJ of 23 fJ drawn, and the supply integral at the trial's step limit (a fiftieth of the window, 34 ps there) is 0.15 % short, so C times V(final) left 0.035 fJ of integration error in the difference. The two integrals share that error, so their difference does not carry it.
@@ -106,7 +106,7 @@ A constraint depends on how long the cell has held its state, so every constrain
 | history | every node of the circuit at the start | stands for |
 |---|---|---|
 | ramped | at the end of the state's priming transient (written by ngspice's wrnodev) | a cell that has just switched, as in a clocked design |
-| idle | at the state's idle operating point, the one that leakage is taken at | a cell that has sat in the state, as behind a gated clock, and signoff's own decks |
+| idle | at the state's idle point (the end of its held transient, see Leakage), the one that leakage is taken at | a cell that has sat in the state, as behind a gated clock, and signoff's own decks |
 
 The trial's circuit is sourced in the session with the node file as .ic lines and without uic, so ngspice holds every node at its value for the initial operating point and then lets it go. The first edge follows 20 ps later (scaled with the pace). Started with uic, DHLx1's D-Q at tt_0p55v_m40c came out 2.2 ps slower than in the transient that the priming continues, because nodes inside the transistor models that the file does not name start at 0 V; held, it agreed within 0.002 ps (design review Y1). Each side state and history has relaxed runs of its own.
 
@@ -127,17 +127,18 @@ A trial that fails is never given a default. A missing or non-finite measure, a 
 
 ## Leakage
 
-Leakage is taken at the idle operating point of each state, the DC solution that a cell reaches after sitting in it. A transient is no substitute at -40 C: in DHLx1 at tt_0p55v_m40c with CLK high and D low the supply current is still falling after 1 us, and the 200 ns window of the run before wrote 18.96 pW where the operating point gives 9.89 pW.
+Leakage is taken at the idle point of each state, the DC state that a cell reaches after sitting in it. A short transient is no substitute at -40 C: in DHLx1 at tt_0p55v_m40c with CLK high and D low the supply current is still falling after 1 us, and the 200 ns window of an earlier run wrote 18.96 pW where the operating point gives 9.89 pW.
 
 - The priming transient stores the state, as for any trial, and ngspice's wrnodev writes every node voltage at its end.
-- A first operating point, with the inputs held, is seeded with those voltages (nodesets) and ties the output and the storage nets of cells.toml to the rails that the evaluator gives for the state, through 10 kohm each. Its ties may carry no more than the leakage current, since a state that the cell does not hold makes them fight its drivers with microamperes.
-- A second operating point, seeded with the first one's solution and taken with the options that the first converged with, ties nothing. It stands where it converges with the output and every storage net within 10 % of VDD of their rails. Where it does not, the tied one stands, and `bin/metherm idle` says which.
+- A held transient starts from those voltages (held for its initial operating point, then released) with the inputs at the state's levels, and runs for 1 ms with its step free to grow to 100 us. Its end stands where the output and every storage net of cells.toml lie within 10 % of VDD of the rails that the evaluator gives for the state, and the supply currents close (below). The currents are averaged over the second half of the hold, since at one time point the supply's current scatters by about 0.7 pA in 13 pA at ss_0p50v_m40c.
+- Where the held transient leaves the state or its currents do not close, the operating points of the plan before follow, seeded from the priming. A first one ties the output and the storage nets to their rails through 10 kohm each, and its ties may carry no more than the leakage current, since a state that the cell does not hold makes them fight its drivers with microamperes. A second one, seeded with the first one's solution and taken with the options that the first converged with, ties nothing, and stands where it holds the state. Otherwise the tied one stands, and `bin/metherm idle` says which.
 - Leakage is VDD times the current back into the sources at 0 V (VSS and the inputs held low). The current out of those at VDD must agree with it within 10 %.
-- The solution of every state is kept with the tables (`idle`), for trials that start from the idle state.
 
-Each operating point is taken on build/kit/CELL.dc.sp, a copy of the netlist whose parasitic resistors are raised to at least 1 ohm. The kit's go down to 0.03 ohm, and with them the currents of a DC solution fail to close by pA: DHLx1 at tt_0p55v_m40c gave 21.19 pA out of the sources at VDD against 17.66 pA back. With 1 ohm they came within 0.3 % at reltol 1e-3 (3 % at 1e-4), and the drop across such a resistor is under a microvolt.
+The states are a stage of their own, ahead of the sessions that read them: `bin/metherm characterise` solves every state of each cell and condition in a pool job of its own and stores its priming, its idle solution, the leakage and how it was reached in build/states/CELL/COND, one checked entry a state. The entry's key covers the kit files, the session deck (with the condition), the header, the cell's description without its arcs, the state, and metherm/states.py, bench.py, stimulus.py, ngspice.py, logic.py, cells.py and the decks that solve it, and the keys of a cell's states enter the key of each of its parts. Every part and every session of the own checks reads the node files and solves no state, a stopped run keeps each state it finished, and a grid grown at another condition leaves them alone. An entry that is empty, truncated, changed or holds a garbled node file is named on stderr and solved again, and one of another cell, condition, state or key is refused. The solution of every state is also kept with the tables (`idle`).
 
-Newton through BSIM-CMG at -40 C is fragile. From the priming's voltages alone, DFFHQNx1 with CLK high, D low and QN high at tt_0p70v_m40c converged with QN at 0 V from every seed tried, while a transient held QN at 0.70 V for 1 ms, so the tied point comes first. Operating points take ngspice's Sparse solver, because with KLU, which the transients take, a state of every cell at ss_0p70v_m40c stopped on a singular matrix, tied or not. Each point is tried with ngspice's DC iteration limit (itl1) at 2000, then with looser node and current tolerances (vntol 1e-5 and abstol 1e-9, then vntol 1e-4), then at reltol 1e-2, then with 20000 iterations and 100 gmin and source steps, and each setting with every node seeded and with the nodes that resistors join to a source left out. The closure of the supply currents holds the looser tolerances to account. A state that holds with none of the ten fails the cell and condition with ngspice's message.
+Both the held transient and the operating points are taken on build/kit/CELL.dc.sp, a copy of the netlist whose parasitic resistors are raised to at least 1 ohm. The kit's go down to 0.03 ohm, and with them the currents do not close: DHLx1 at tt_0p55v_m40c gave 21.19 pA out of the sources at VDD against 17.66 pA back at an operating point, and at the end of a held transient at tt_0p70v_25c the current out was 10 % high while the current back agreed with the operating point. With 1 ohm they came within 0.3 % at reltol 1e-3 (3 % at 1e-4), and the drop across such a resistor is under a microvolt.
+
+Newton through BSIM-CMG at -40 C is fragile, which is why the held transient comes first. DFFHQNx1 with CLK high, D low and QN high at tt_0p70v_m40c converged with QN at 0 V from every seed tried, the end of a held transient included, while the transient itself holds QN at 0.70 V. At the cold end the operating points spent most of their time in settings that fail: SDFHx1 took 2,508 core-s for its 32 states at ss_0p50v_m40c in the committed report before this change. Operating points take ngspice's Sparse solver, because with KLU, which the transients take, a state of every cell at ss_0p70v_m40c stopped on a singular matrix, tied or not. Each point is tried with ngspice's DC iteration limit (itl1) at 2000, then with looser node and current tolerances (vntol 1e-5 and abstol 1e-9, then vntol 1e-4), then at reltol 1e-2, then with 20000 iterations and 100 gmin and source steps, and each setting with every node seeded and with the nodes that resistors join to a source left out. The closure of the supply currents holds the looser tolerances to account. A state that holds with neither the held transient nor any of the ten settings fails the cell and condition with ngspice's message.
 
 ## Own checks
 
@@ -250,48 +251,73 @@ The cell probe (`bin/metherm probe`, two transients a cell and condition) passed
 
 ### Beyond the CI sample
 
-With two histories, DFFHQNx1 and DLLx1 were run at tt_0p55v_m40c and DHLx1 at ss_0p50v_m40c, cold and at low supply, in build folders of their own (a grid grown at one condition is every condition's), with up to four sessions side by side beside the run of the CI sample (runs of 2026-12-21). All passed their own checks. SDFHx1 was not run beyond the CI sample with this change; its operating points at the cold conditions cost 1,100 to 2,500 core-s, and every constraint session now needs those of its own states.
+With the stored states as a stage, the four cells were characterised and checked at ss_0p50v_m40c, the cold, slow, low-supply end of the grid, through `make CELLS=... CONDITIONS=ss_0p50v_m40c BOX_CELLS= checks` on four cores, in the build that had just run `make samples report` on the same code (runs of 2026-12-22 of c466d27; a grid grown at one condition is every condition's). All passed their own checks. The budget for one cell there is three times its core-s at tt_0p70v_25c, checks included, and the tt figures are those of the same build.
+
+| cell | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | worst unseen constraint | core-s against tt_0p70v_25c |
+|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 1672 (6) | 178 | 690 (227), 100 | 1 | 1.5 ps (bound 2 ps), min_pulse_width when D, high pulse, at 60 ps | 278 against 199, 1.40 times |
+| DHLx1_ASAP7_75t_R | 1938 (24) | 141 | 701 (308), 72 | 1 | 2.0 ps, min_pulse_width when D at 240 ps | 213 against 122, 1.75 times |
+| DLLx1_ASAP7_75t_R | 1515 (8) | 110 | 421 (28), 65 | 1 | 1.72 ps, setup_rising rise_constraint at 60/60 ps | 175 against 116, 1.51 times |
+| SDFHx1_ASAP7_75t_R | 6215 (6) | 1028 | 3695 (174), 789 | 2 | 1.69 ps, SE setup_rising rise_constraint at 7.5/240 ps | 1817 against 1229, 1.48 times |
+
+The transients and core-s of a cell include those of the entries that its checks added, and its stored states: 67 transients and 85 core-s for SDFHx1's 32 states, 16 and 10 for DFFHQNx1's 8, every state held by its held transient. The same command on 18292a1, the tree before the stage, on the same machine, took 4,799 core-s to characterise SDFHx1 there (6,257 transients, 3,778 core-s before its checks grew two tables, 1,672 of them in the base session) and 5,211 to check it (3,815 transients), 10,011 in all against 1,172 at tt_0p70v_25c, 8.5 times; its checks too passed after two rounds. DFFHQNx1 took 576 and 470 core-s (runs of 2026-12-21), 5.7 times. Every constraint session and every session of the checks solved the operating points of its own states again. SDFHx1's sessions there, after against before: setup and hold 88 to 149 core-s against 175 to 297, pulse width 27 and 31 against 272 and 405, and the base session 207 against 1,672.
+
+Runs of 2026-12-21 on the tree before the split of the bench, beside the run of the CI sample, at tt_0p55v_m40c:
 
 | cell | condition | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | worst unseen constraint |
 |---|---|---|---|---|---|---|
 | DFFHQNx1_ASAP7_75t_R | tt_0p55v_m40c | 1539 (0) | 530 | 649 (177), 446 | 1 | 2.0 ps (bound 2 ps), min_pulse_width when !D, high pulse, at 240 ps |
 | DLLx1_ASAP7_75t_R | tt_0p55v_m40c | 1412 (0) | 206 | 256 (0), 72 | 0 | 2.0 ps, min_pulse_width when D at 240 ps |
-| DHLx1_ASAP7_75t_R | ss_0p50v_m40c | 1665 (24) | 306 | 583 (181), 224 | 1 | 2.0 ps, min_pulse_width when D at 240 ps |
-| DFFHQNx1_ASAP7_75t_R | ss_0p50v_m40c | 1444 (6) | 576 | 706 (219), 470 | 1 | 2.0 ps, min_pulse_width when !D, high pulse, at 240 ps |
-| DLLx1_ASAP7_75t_R | ss_0p50v_m40c | 1500 (8) | 99 | 431 (34), 58 | 1 | 1.83 ps, setup_rising fall_constraint at 7.5/240 ps |
 
-The rows of DFFHQNx1 and DLLx1 at ss_0p50v_m40c come from a later run, of 18292a1 with the measurement kinds split out of the bench (`make CELLS="DLLx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R" CONDITIONS=ss_0p50v_m40c BOX_CELLS=` on two cores, run of 2026-12-21). The same command on 5bfffc6, the tree before the split, wrote the same Liberty byte for byte, the same tables and transient counts, and the same check findings. Their ngspice core-s include the entries that the checks added, and DFFHQNx1 took 5.7 times its core-s at tt_0p70v_25c there, against a budget of three times (signoff/pending).
+The checks print the worst point of each round that passes, not the size of a miss that grew a table. Every margin point passed, 2 ps above in both histories and 2 ps below in the history that set it.
 
-DFFHQNx1 missed at unseen points of its pulse-width table when D and of D's setup in the first round of checks, and DHLx1 at ss_0p50v_m40c at an unseen point of its setup; the added index values were simulated in both histories and the second round passed. The miss sizes of the first round are not printed by the check. Every margin point passed, 2 ps above in both histories and 2 ps below in the history that set it.
+### Idle points at the cold end
 
-### Idle operating points at the cold end
+`bin/metherm idle` solved every state of the four cells at tt_0p70v_m40c, ss_0p50v_m40c and ss_0p70v_m40c, where the unseeded operating point fails, and at the two conditions of the CI sample (run of 2026-12-22 of c466d27 on four cores, 2 min 24 s; reports/idle_operating_points.md holds every state). The same command on 18292a1, the tree before the stage, ran on the same four cores of the same machine, and its core-s are the column before. The held transient's end stood in all 260 states, so no operating point was run. Before, the free operating point stood at its first setting in 165 states and at a later one in 69, and only the tied one held 26 (9 of them SDFHx1's at ss_0p50v_m40c). All 20 cells and conditions took 432 core-s, against 3,605 before.
 
-`bin/metherm idle` took every state of the four cells at tt_0p70v_m40c, ss_0p50v_m40c and ss_0p70v_m40c, where the unseeded operating point fails, and at the two conditions of the CI sample (run of 2026-12-21 on six cores, 42 minutes; reports/idle_operating_points.md holds every state). Every state held its state at every condition. The table gives the states where only the tied solution converged (see Leakage) and the largest gap between the current out of the sources at VDD and the current back (bound 10 %).
-
-| condition | cell | transients | operating points | ngspice core-s | states | tied | leakage, pW | largest gap |
+| condition | cell | transients | core-s before | core-s | states | held | leakage, pW | largest gap |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | DFFHQNx1 | 8 | 16 | 2.8 | 8 | 0 | 146.2 to 190.1 | 0.7 % |
-| tt_0p70v_25c | DHLx1 | 6 | 12 | 1.0 | 6 | 0 | 122.6 to 148.4 | 0.3 % |
-| tt_0p70v_25c | DLLx1 | 6 | 12 | 1.0 | 6 | 0 | 122.6 to 148.4 | 0.3 % |
-| tt_0p70v_25c | SDFHx1 | 36 | 64 | 16.3 | 32 | 0 | 163.1 to 239.3 | 0.7 % |
-| tt_0p55v_m40c | DFFHQNx1 | 8 | 19 | 63.3 | 8 | 1 | 8.292 to 17.48 | 6.2 % |
-| tt_0p55v_m40c | DHLx1 | 6 | 12 | 1.9 | 6 | 0 | 9.89 to 11.55 | 6.3 % |
-| tt_0p55v_m40c | DLLx1 | 6 | 12 | 1.8 | 6 | 0 | 9.89 to 11.55 | 3.5 % |
-| tt_0p55v_m40c | SDFHx1 | 41 | 129 | 1459.3 | 32 | 5 | 9.156 to 21.92 | 7.8 % |
-| tt_0p70v_m40c | DFFHQNx1 | 8 | 20 | 55.7 | 8 | 0 | 21.01 to 45.2 | 1.8 % |
-| tt_0p70v_m40c | DHLx1 | 6 | 12 | 1.4 | 6 | 0 | 24.87 to 29.31 | 4.3 % |
-| tt_0p70v_m40c | DLLx1 | 6 | 12 | 1.5 | 6 | 0 | 24.87 to 29.29 | 2.8 % |
-| tt_0p70v_m40c | SDFHx1 | 37 | 117 | 1315.8 | 32 | 6 | 22.54 to 55.74 | 4.7 % |
-| ss_0p50v_m40c | DFFHQNx1 | 8 | 40 | 346.5 | 8 | 1 | 4.386 to 9.045 | 7.3 % |
-| ss_0p50v_m40c | DHLx1 | 6 | 13 | 18.0 | 6 | 1 | 5.236 to 6.106 | 3.6 % |
-| ss_0p50v_m40c | DLLx1 | 6 | 12 | 2.5 | 6 | 0 | 5.232 to 6.107 | 4.3 % |
-| ss_0p50v_m40c | SDFHx1 | 35 | 185 | 2508.3 | 32 | 9 | 4.97 to 11.52 | 8.8 % |
-| ss_0p70v_m40c | DFFHQNx1 | 8 | 20 | 65.9 | 8 | 0 | 16.06 to 33.83 | 2.9 % |
-| ss_0p70v_m40c | DHLx1 | 6 | 12 | 1.4 | 6 | 0 | 18.64 to 22.17 | 3.3 % |
-| ss_0p70v_m40c | DLLx1 | 6 | 12 | 0.8 | 6 | 0 | 18.64 to 22.17 | 5.0 % |
-| ss_0p70v_m40c | SDFHx1 | 37 | 108 | 1084.2 | 32 | 3 | 17.52 to 41.59 | 5.3 % |
+| tt_0p70v_25c | DFFHQNx1 | 16 | 1.2 | 1.0 | 8 | 8 | 146.3 to 190.1 | 0.5 % |
+| tt_0p70v_25c | DHLx1 | 12 | 0.6 | 0.4 | 6 | 6 | 122.6 to 148.4 | 0.5 % |
+| tt_0p70v_25c | DLLx1 | 12 | 0.5 | 0.4 | 6 | 6 | 122.6 to 148.4 | 0.5 % |
+| tt_0p70v_25c | SDFHx1 | 68 | 7.9 | 7.5 | 32 | 32 | 163.2 to 239.4 | 1.2 % |
+| tt_0p55v_m40c | DFFHQNx1 | 16 | 33.5 | 14.3 | 8 | 8 | 8.288 to 17.52 | 5.1 % |
+| tt_0p55v_m40c | DHLx1 | 12 | 0.7 | 1.7 | 6 | 6 | 9.887 to 11.55 | 3.1 % |
+| tt_0p55v_m40c | DLLx1 | 12 | 0.6 | 1.6 | 6 | 6 | 9.885 to 11.55 | 3.7 % |
+| tt_0p55v_m40c | SDFHx1 | 73 | 744.6 | 92.4 | 32 | 32 | 9.12 to 21.92 | 9.7 % |
+| tt_0p70v_m40c | DFFHQNx1 | 16 | 31.5 | 9.1 | 8 | 8 | 21.01 to 45.21 | 2.1 % |
+| tt_0p70v_m40c | DHLx1 | 12 | 0.5 | 1.1 | 6 | 6 | 24.88 to 29.32 | 1.3 % |
+| tt_0p70v_m40c | DLLx1 | 12 | 0.7 | 1.2 | 6 | 6 | 24.88 to 29.32 | 1.8 % |
+| tt_0p70v_m40c | SDFHx1 | 69 | 643.9 | 70.2 | 32 | 32 | 22.55 to 55.72 | 3.3 % |
+| ss_0p50v_m40c | DFFHQNx1 | 16 | 192.4 | 15.3 | 8 | 8 | 4.39 to 9.053 | 6.9 % |
+| ss_0p50v_m40c | DHLx1 | 12 | 9.3 | 1.4 | 6 | 6 | 5.237 to 6.108 | 4.5 % |
+| ss_0p50v_m40c | DLLx1 | 12 | 1.2 | 1.8 | 6 | 6 | 5.236 to 6.109 | 2.2 % |
+| ss_0p50v_m40c | SDFHx1 | 67 | 1379.1 | 96.8 | 32 | 32 | 4.999 to 11.5 | 6.7 % |
+| ss_0p70v_m40c | DFFHQNx1 | 16 | 35.7 | 11.3 | 8 | 8 | 16.06 to 33.86 | 1.4 % |
+| ss_0p70v_m40c | DHLx1 | 12 | 0.6 | 1.4 | 6 | 6 | 18.65 to 22.24 | 2.8 % |
+| ss_0p70v_m40c | DLLx1 | 12 | 0.6 | 1.8 | 6 | 6 | 18.65 to 22.25 | 2.5 % |
+| ss_0p70v_m40c | SDFHx1 | 69 | 519.8 | 101.1 | 32 | 32 | 17.52 to 41.58 | 3.1 % |
 
-At the cold conditions SDFHx1 spends 1,100 to 2,500 ngspice core-s on its operating points, about as much as its whole characterisation at tt_0p70v_25c, because the settings that fail before one converges run ngspice's gmin and source stepping to their limits. The grid run will carry that cost until the first setting converges more often. The gap between the two currents reaches 8.8 % of its 10 % bound there.
+The largest gap is that between the current out of the sources at VDD and the current back (bound 10 %). It reaches 9.7 % in SDFHx1 at tt_0p55v_m40c (CLK & !D & SE & !SI & !QN, 15.79 pA out against 17.48 pA back), where the operating points of the run before reached 8.8 % at most, so a state of a condition not yet run may fall back to the operating points. Against the operating points of the run before, the leakage of the 260 states moved by 0.05 % at the median and by more than 0.5 % in 12, the most 1.3 % (SDFHx1 at ss_0p50v_m40c, CLK & D & !SE & SI & !QN, 5.564 to 5.638 pW, where the free point before had stood only at the seventh setting). The latches at 25 C and at 0.70 V take a core-second or two more than before, because the 1 ms transient costs more there than an operating point that converges at once.
+
+### The CI sample with the stored states as a stage
+
+`make samples report` on c466d27 (four cores of the 8-core machine, 10 min 13 s, run of 2026-12-22) rebuilt the samples with these figures. The stored states are counted in each cell's transients and core-s (SDFHx1's 32 took 68 transients and 6.7 core-s), and no session primes or solves a state of its own any more.
+
+| cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1331 (0) | 153 | 273, 46 | 12,750 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1425 (0) | 96 | 227, 26 | 15,139 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1215 (0) | 90 | 227, 26 | 14,572 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 5377 (0) | 909 | 1444, 320 | 40,140 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1567 (0) | 118 | 491, 53 | 15,160 bytes |
+| total | | 10915 | 1367 | 2662, 470 | |
+
+Against the samples of 94539a7, 573 entries moved, none of them a delay, slew or capacitance:
+
+- 50 leakage values (leakage_power of a state, or cell_leakage_power), by at most 0.44 % (DHLx1 at tt_0p55v_m40c, CLK & D & Q, 11.369 to 11.419 pW), because the idle point is now the end of the held transient and no longer an operating point;
+- 515 constraint and pulse-width entries, 267 of them up, by 0.11 ps on average and at most 0.488 ps, below the search's resolution of 0.5 ps, because trials in the idle history start from that point;
+- 8 internal-power entries, by at most 0.00001 fJ, because the mean leakage over the window is taken off.
 
 ### Against the samples of the run before
 
@@ -330,6 +356,6 @@ Each kind of measurement is a module of its own whose functions take a bench, so
 | metherm/constraints.py | setup and hold: the trial, the pass test of each rule, the search over side states and histories, the tables |
 | metherm/pulse.py | min_pulse_width, on the same search |
 | metherm/passive.py | pin capacitance, leakage and passive internal energy |
-| metherm/states.py | stored states: the priming transient, the idle operating point, and the start of a trial in each history |
+| metherm/states.py | stored states: the stage and its entries, the priming transient, the held transient and the operating points behind it, and the start of a trial in each history |
 | metherm/characterise.py | the run of one cell and condition: its parts, the cache, the assembly of the tables |
 | metherm/checks.py | the own checks |

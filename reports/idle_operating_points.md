@@ -1,404 +1,405 @@
 # Idle operating points
 
-Written by `bin/metherm idle`. Run of 2026-12-21: `bin/metherm idle --conditions tt_0p70v_m40c ss_0p50v_m40c ss_0p70v_m40c tt_0p55v_m40c tt_0p70v_25c` with 6 workers, measurement code hash 834efdd41d54.
-
-### DHLx1_ASAP7_75t_R at tt_0p70v_m40c
-
-6 transients, 12 operating points, 1.4 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 37.29 | 38.98 | 27.29 |
-| !CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 40.93 | 40.89 | 28.63 |
-| !CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 39.1 | 39.78 | 27.84 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 40.01 | 41.02 | 28.72 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 35.17 | 35.53 | 24.87 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 41.55 | 41.87 | 29.31 |
-
-### DLLx1_ASAP7_75t_R at tt_0p70v_m40c
-
-6 transients, 12 operating points, 1.5 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 35.47 | 35.53 | 24.87 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 41.84 | 41.84 | 29.29 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 37.9 | 38.99 | 27.29 |
-| CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 40.63 | 40.89 | 28.62 |
-| CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 38.8 | 39.76 | 27.83 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 40.62 | 40.97 | 28.68 |
-
-### DLLx1_ASAP7_75t_R at ss_0p50v_m40c
-
-6 transients, 12 operating points, 2.5 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 10.91 | 10.46 | 5.232 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 11.56 | 11.89 | 5.947 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 11.5 | 11.18 | 5.592 |
-| CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 12.41 | 12.21 | 6.107 |
-| CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 10.78 | 10.84 | 5.422 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 11.69 | 11.62 | 5.812 |
-
-### DHLx1_ASAP7_75t_R at ss_0p50v_m40c
-
-6 transients, 13 operating points, 18.0 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 11.37 | 11.19 | 5.593 |
-| !CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 12.28 | 12.21 | 6.106 |
-| !CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 11.1 | 10.83 | 5.417 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 12.01 | 11.59 | 5.794 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 10.59 | 10.47 | 5.236 |
-| CLK & D & Q | tied, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 11.69 | 11.85 | 5.924 |
-
-### DHLx1_ASAP7_75t_R at ss_0p70v_m40c
-
-6 transients, 12 operating points, 1.4 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 29.1 | 29.35 | 20.55 |
-| !CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 30.01 | 30.7 | 21.49 |
-| !CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 29.08 | 30.01 | 21 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 29.99 | 31.02 | 21.71 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 26.98 | 26.63 | 18.64 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 30.61 | 31.67 | 22.17 |
-
-### DLLx1_ASAP7_75t_R at ss_0p70v_m40c
-
-6 transients, 12 operating points, 0.8 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 25.47 | 26.63 | 18.64 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 30.92 | 31.68 | 22.17 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 27.89 | 29.35 | 20.55 |
-| CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 29.71 | 30.7 | 21.49 |
-| CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 29.69 | 29.99 | 20.99 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 29.69 | 30.94 | 21.66 |
+Written by `bin/metherm idle`. Run of 2026-12-22: `bin/metherm idle --conditions tt_0p70v_m40c ss_0p50v_m40c ss_0p70v_m40c tt_0p55v_m40c tt_0p70v_25c` with 4 workers, measurement code hash 555e46b74c4d.
+The core-s before are those of an earlier report of this command, measurement code hash 328ffe416d94.
 
 ### DFFHQNx1_ASAP7_75t_R at tt_0p70v_m40c
 
-8 transients, 20 operating points, 55.7 ngspice core-s
+8 states, 16 transients, 0 operating points, 9.1 ngspice core-s (before: 31.5 ngspice core-s)
 
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
 |---|---|---|---|---|---|
-| !CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 47.29 | 46.97 | 32.88 |
-| !CLK & !D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 60.94 | 60.45 | 42.32 |
-| !CLK & D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 41.84 | 41.32 | 28.92 |
-| !CLK & D & QN | free, 1 | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 56.4 | 55.42 | 38.79 |
-| CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 29.72 | 30.01 | 21.01 |
-| CLK & !D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 63.37 | 63.61 | 44.53 |
-| CLK & D & !QN | free, 5 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 29.71 | 30.24 | 21.17 |
-| CLK & D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 65.18 | 64.57 | 45.2 |
+| !CLK & !D & !QN | held | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 45.98 | 46.98 | 32.88 |
+| !CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 60.45 | 60.46 | 42.32 |
+| !CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 41.67 | 41.32 | 28.93 |
+| !CLK & D & QN | held | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 55.94 | 55.43 | 38.8 |
+| CLK & !D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 30.27 | 30.02 | 21.01 |
+| CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 63.9 | 63.8 | 44.66 |
+| CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 30.15 | 30.17 | 21.12 |
+| CLK & D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 64.74 | 64.59 | 45.21 |
 
-### DFFHQNx1_ASAP7_75t_R at ss_0p70v_m40c
+### DHLx1_ASAP7_75t_R at tt_0p70v_m40c
 
-8 transients, 20 operating points, 65.9 ngspice core-s
+6 states, 12 transients, 0 operating points, 1.1 ngspice core-s (before: 0.5 ngspice core-s)
 
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
 |---|---|---|---|---|---|
-| !CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 34.56 | 35.12 | 24.58 |
-| !CLK & !D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 44.57 | 45.06 | 31.55 |
-| !CLK & D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 31.83 | 31.51 | 22.05 |
-| !CLK & D & QN | free, 1 | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 42.74 | 41.85 | 29.29 |
-| CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 23.34 | 22.95 | 16.06 |
-| CLK & !D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 46.99 | 47.66 | 33.36 |
-| CLK & D & !QN | free, 5 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 23.32 | 23.21 | 16.25 |
-| CLK & D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 49.7 | 48.32 | 33.83 |
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 38.78 | 38.98 | 27.28 |
+| !CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 41.28 | 40.9 | 28.63 |
+| !CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 39.87 | 39.76 | 27.83 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 41.39 | 41.07 | 28.75 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 35.14 | 35.54 | 24.88 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 42.43 | 41.88 | 29.32 |
 
-### DHLx1_ASAP7_75t_R at tt_0p55v_m40c
+### DLLx1_ASAP7_75t_R at tt_0p70v_m40c
 
-6 transients, 12 operating points, 1.9 ngspice core-s
+6 states, 12 transients, 0 operating points, 1.2 ngspice core-s (before: 0.7 ngspice core-s)
 
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
 |---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 19.1 | 19.49 | 10.72 |
-| !CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 21.37 | 21 | 11.55 |
-| !CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 19.85 | 19.37 | 10.65 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 21.67 | 20.38 | 11.21 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 17.94 | 17.98 | 9.89 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 20.98 | 20.67 | 11.37 |
-
-### DLLx1_ASAP7_75t_R at tt_0p55v_m40c
-
-6 transients, 12 operating points, 1.8 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 17.74 | 17.98 | 9.89 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 21.23 | 20.72 | 11.4 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 19.76 | 19.48 | 10.71 |
-| CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 21.13 | 21.01 | 11.55 |
-| CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 20.06 | 19.38 | 10.66 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 20.52 | 20.42 | 11.23 |
-
-### DFFHQNx1_ASAP7_75t_R at tt_0p55v_m40c
-
-8 transients, 19 operating points, 63.3 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 23.65 | 23.69 | 13.03 |
-| !CLK & !D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 29.1 | 30.43 | 16.73 |
-| !CLK & D & !QN | free, 2 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 19.41 | 20.13 | 11.07 |
-| !CLK & D & QN | free, 1 | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 26.69 | 27.36 | 15.05 |
-| CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 14.76 | 15.65 | 8.608 |
-| CLK & !D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 31.13 | 31.79 | 17.48 |
-| CLK & D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 14.15 | 15.08 | 8.292 |
-| CLK & D & QN | tied, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 32.15 | 31.77 | 17.47 |
-
-### DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c
-
-8 transients, 16 operating points, 2.8 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 271.9 | 271.6 | 190.1 |
-| !CLK & !D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 234.7 | 233.1 | 163.2 |
-| !CLK & D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 251.8 | 251.4 | 176 |
-| !CLK & D & QN | free, 1 | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 270 | 269.2 | 188.4 |
-| CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 245.8 | 244.8 | 171.4 |
-| CLK & !D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 210.3 | 210.2 | 147.2 |
-| CLK & D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 209.2 | 208.9 | 146.2 |
-| CLK & D & QN | free, 1 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 231.1 | 230.8 | 161.5 |
-
-### DHLx1_ASAP7_75t_R at tt_0p70v_25c
-
-6 transients, 12 operating points, 1.0 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 191.9 | 191.4 | 133.9 |
-| !CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 211 | 211 | 147.7 |
-| !CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 211.7 | 212 | 148.4 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 174.5 | 175.1 | 122.6 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 203 | 202.6 | 141.9 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 199.3 | 199.5 | 139.7 |
-
-### DLLx1_ASAP7_75t_R at tt_0p70v_25c
-
-6 transients, 12 operating points, 1.0 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 202.8 | 202.6 | 141.9 |
-| !CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 200 | 199.5 | 139.6 |
-| CLK & !D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 191.2 | 191.4 | 133.9 |
-| CLK & !D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 210.3 | 211 | 147.7 |
-| CLK & D & !Q | free, 1 | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 212 | 212 | 148.4 |
-| CLK & D & Q | free, 1 | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 174.7 | 175.2 | 122.6 |
-
-### SDFHx1_ASAP7_75t_R at tt_0p70v_25c
-
-36 transients, 64 operating points, 16.3 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 280.1 | 278.8 | 195.2 |
-| !CLK & !D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 317.4 | 317.4 | 222.2 |
-| !CLK & !D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 296.5 | 295.2 | 206.6 |
-| !CLK & !D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 333.8 | 333.7 | 233.6 |
-| !CLK & !D & SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 281.4 | 280.4 | 196.3 |
-| !CLK & !D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 318.7 | 319 | 223.3 |
-| !CLK & !D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 342.3 | 340.9 | 238.6 |
-| !CLK & !D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 323.2 | 323.1 | 226.1 |
-| !CLK & D & !SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 337.3 | 336.9 | 235.8 |
-| !CLK & D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 319.1 | 319 | 223.3 |
-| !CLK & D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 338.1 | 337.8 | 236.5 |
-| !CLK & D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 319.9 | 319.8 | 223.9 |
-| !CLK & D & SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 297.8 | 296.8 | 207.8 |
-| !CLK & D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 336 | 335.3 | 234.7 |
-| !CLK & D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 343 | 341.9 | 239.3 |
-| !CLK & D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 324.8 | 324.1 | 226.8 |
-| CLK & !D & !SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 234 | 233 | 163.1 |
-| CLK & !D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 265.8 | 264.7 | 185.3 |
-| CLK & !D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 235.4 | 235.2 | 164.7 |
-| CLK & !D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 263.8 | 265.7 | 186 |
-| CLK & !D & SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 235.3 | 234.6 | 164.2 |
-| CLK & !D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 265.3 | 266.3 | 186.4 |
-| CLK & !D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 252.4 | 252.3 | 176.6 |
-| CLK & !D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 238.7 | 239.3 | 167.5 |
-| CLK & D & !SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 251.1 | 250.7 | 175.5 |
-| CLK & D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 237.4 | 236.7 | 165.7 |
-| CLK & D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 252.7 | 251.6 | 176.1 |
-| CLK & D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 239.1 | 238 | 166.6 |
-| CLK & D & SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 236.7 | 236.9 | 165.8 |
-| CLK & D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 266.9 | 267.3 | 187.1 |
-| CLK & D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 253.1 | 253.3 | 177.3 |
-| CLK & D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 240.4 | 240.3 | 168.2 |
-
-### DFFHQNx1_ASAP7_75t_R at ss_0p50v_m40c
-
-8 transients, 40 operating points, 346.5 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !QN | free, 2 | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 13.19 | 13.71 | 6.857 |
-| !CLK & !D & QN | free, 5 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 17.74 | 17.43 | 8.714 |
-| !CLK & D & !QN | free, 4 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 11.11 | 11.43 | 5.717 |
-| !CLK & D & QN | free, 5 | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 16.11 | 15.5 | 7.749 |
-| CLK & !D & !QN | free, 1 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 9.624 | 9.386 | 4.693 |
-| CLK & !D & QN | tied, 3 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 18.55 | 18.09 | 9.045 |
-| CLK & D & !QN | free, 7 | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 9.412 | 8.772 | 4.386 |
-| CLK & D & QN | free, 3 | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 18.05 | 17.76 | 8.88 |
-
-### SDFHx1_ASAP7_75t_R at ss_0p70v_m40c
-
-37 transients, 108 operating points, 1084.2 ngspice core-s
-
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
-|---|---|---|---|---|---|
-| !CLK & !D & !SE & !SI & QN | free, 5 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 59.12 | 59.41 | 41.59 |
-| !CLK & !D & !SE & !SI & !QN | free, 2 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 49.11 | 49.44 | 34.61 |
-| !CLK & !D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 58.22 | 58.82 | 41.17 |
-| !CLK & !D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 48.22 | 48.85 | 34.2 |
-| !CLK & !D & SE & !SI & QN | free, 5 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 54.85 | 55.11 | 38.57 |
-| !CLK & !D & SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 44.85 | 45.12 | 31.58 |
-| !CLK & !D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 43.04 | 44.26 | 30.98 |
-| !CLK & !D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 32.12 | 33.9 | 23.73 |
-| !CLK & D & !SE & !SI & QN | free, 2 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 46.38 | 47.79 | 33.46 |
-| !CLK & D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 36.37 | 37.46 | 26.22 |
-| !CLK & D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 49.12 | 48.7 | 34.09 |
-| !CLK & D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 37.29 | 38.36 | 26.85 |
-| !CLK & D & SE & !SI & QN | free, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 54.87 | 54.48 | 38.13 |
-| !CLK & D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 43.95 | 44.49 | 31.14 |
-| !CLK & D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 44.84 | 44.74 | 31.32 |
-| !CLK & D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 33.92 | 34.41 | 24.09 |
-| CLK & !D & !SE & !SI & QN | tied, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 54.26 | 54.08 | 37.86 |
-| CLK & !D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 29.71 | 29.35 | 20.55 |
-| CLK & !D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 53.72 | 53.93 | 37.75 |
-| CLK & !D & !SE & SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 29.48 | 29.39 | 20.58 |
-| CLK & !D & SE & !SI & QN | free, 5 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 50 | 49.76 | 34.83 |
-| CLK & !D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 25.44 | 25.02 | 17.52 |
-| CLK & !D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 50.89 | 50.4 | 35.28 |
-| CLK & !D & SE & SI & !QN | tied, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 24.68 | 25.38 | 17.76 |
-| CLK & D & !SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 55.16 | 54.67 | 38.27 |
-| CLK & D & !SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 28.79 | 29.19 | 20.44 |
-| CLK & D & !SE & SI & QN | free, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 55.16 | 55.27 | 38.69 |
-| CLK & D & !SE & SI & !QN | tied, 4 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 29.77 | 30.03 | 21.02 |
-| CLK & D & SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 50.37 | 49.6 | 34.72 |
-| CLK & D & SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 25 | 25.06 | 17.54 |
-| CLK & D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 50.87 | 50.91 | 35.63 |
-| CLK & D & SE & SI & !QN | free, 3 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 26.09 | 25.79 | 18.05 |
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 35.14 | 35.54 | 24.88 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 42.63 | 41.89 | 29.32 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 39.23 | 38.97 | 27.28 |
+| CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 41.01 | 40.9 | 28.63 |
+| CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 39.92 | 39.76 | 27.83 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 41.54 | 41.08 | 28.76 |
 
 ### SDFHx1_ASAP7_75t_R at tt_0p70v_m40c
 
-37 transients, 117 operating points, 1315.8 ngspice core-s
+32 states, 69 transients, 0 operating points, 70.2 ngspice core-s (before: 643.9 ngspice core-s)
 
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
 |---|---|---|---|---|---|
-| !CLK & !D & !SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 80.04 | 79.63 | 55.74 |
-| !CLK & !D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 65.48 | 66.14 | 46.3 |
-| !CLK & !D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 78.23 | 78.96 | 55.27 |
-| !CLK & !D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 65.5 | 65.51 | 45.86 |
-| !CLK & !D & SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 73.06 | 73.71 | 51.6 |
-| !CLK & !D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 60.32 | 60.21 | 42.14 |
-| !CLK & !D & SE & SI & QN | free, 2 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 58.53 | 58.02 | 40.62 |
-| !CLK & !D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 43.98 | 43.99 | 30.79 |
-| !CLK & D & !SE & !SI & QN | free, 5 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 63.67 | 63.14 | 44.2 |
-| !CLK & D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 50.03 | 49.09 | 34.37 |
-| !CLK & D & !SE & SI & QN | free, 2 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 64.6 | 64.06 | 44.84 |
-| !CLK & D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 50.05 | 50.04 | 35.03 |
-| !CLK & D & SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 72.16 | 73.04 | 51.12 |
-| !CLK & D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 60.34 | 59.56 | 41.69 |
-| !CLK & D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 58.52 | 58.55 | 40.99 |
-| !CLK & D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 44.88 | 44.54 | 31.18 |
-| CLK & !D & !SE & !SI & QN | tied, 3 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 70.7 | 71.9 | 50.33 |
-| CLK & !D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 38.81 | 38.13 | 26.69 |
-| CLK & !D & !SE & SI & QN | tied, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 71.04 | 71.82 | 50.27 |
-| CLK & !D & !SE & SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 38.54 | 38.34 | 26.84 |
-| CLK & !D & SE & !SI & QN | tied, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 65.36 | 66.03 | 46.22 |
-| CLK & !D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 31.83 | 32.2 | 22.54 |
-| CLK & !D & SE & SI & QN | free, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 65.48 | 66.79 | 46.76 |
-| CLK & !D & SE & SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 30.92 | 32.46 | 22.72 |
-| CLK & D & !SE & !SI & QN | tied, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 71.64 | 72.66 | 50.86 |
-| CLK & D & !SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 36.99 | 37.92 | 26.55 |
-| CLK & D & !SE & SI & QN | free, 8 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 72.47 | 73.29 | 51.31 |
-| CLK & D & !SE & SI & !QN | free, 7 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 37.91 | 38.71 | 27.1 |
-| CLK & D & SE & !SI & QN | free, 3 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 65.08 | 65.9 | 46.13 |
-| CLK & D & SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 31.56 | 32.41 | 22.69 |
-| CLK & D & SE & SI & QN | tied, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 65.94 | 67.31 | 47.12 |
-| CLK & D & SE & SI & !QN | tied, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 31.78 | 32.94 | 23.06 |
+| !CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 79.74 | 79.6 | 55.72 |
+| !CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 66 | 66.12 | 46.29 |
+| !CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 78.78 | 78.96 | 55.27 |
+| !CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 64.55 | 65.51 | 45.86 |
+| !CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 73.43 | 73.69 | 51.58 |
+| !CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 59.88 | 60.19 | 42.14 |
+| !CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 58.51 | 58.07 | 40.65 |
+| !CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 44.08 | 43.97 | 30.78 |
+| !CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 64.02 | 63.16 | 44.21 |
+| !CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 49.9 | 49.09 | 34.37 |
+| !CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 64.91 | 64.09 | 44.86 |
+| !CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 50.58 | 50 | 35 |
+| !CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 73.15 | 73.03 | 51.12 |
+| !CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 58.47 | 59.57 | 41.7 |
+| !CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 59.03 | 58.56 | 40.99 |
+| !CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 44.74 | 44.48 | 31.13 |
+| CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 71.31 | 71.96 | 50.37 |
+| CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 38.06 | 38.13 | 26.69 |
+| CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 71.4 | 71.84 | 50.29 |
+| CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 37.66 | 38.34 | 26.84 |
+| CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 65.54 | 66.03 | 46.22 |
+| CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 31.14 | 32.21 | 22.55 |
+| CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 66.78 | 66.79 | 46.75 |
+| CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 32 | 32.44 | 22.71 |
+| CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 72.4 | 72.74 | 50.91 |
+| CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 37.74 | 37.96 | 26.57 |
+| CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 72.59 | 73.23 | 51.26 |
+| CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 38.67 | 38.83 | 27.18 |
+| CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 65.33 | 65.92 | 46.14 |
+| CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 31.66 | 32.42 | 22.7 |
+| CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 66.67 | 67.29 | 47.1 |
+| CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 32.36 | 32.92 | 23.04 |
 
-### SDFHx1_ASAP7_75t_R at tt_0p55v_m40c
+### DFFHQNx1_ASAP7_75t_R at ss_0p50v_m40c
 
-41 transients, 129 operating points, 1459.3 ngspice core-s
+8 states, 16 transients, 0 operating points, 15.3 ngspice core-s (before: 192.4 ngspice core-s)
 
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
 |---|---|---|---|---|---|
-| !CLK & !D & !SE & !SI & QN | free, 3 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 39.11 | 39.86 | 21.92 |
-| !CLK & !D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 32.74 | 33.12 | 18.22 |
-| !CLK & !D & !SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 38.21 | 39.13 | 21.52 |
-| !CLK & !D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 31.85 | 32.41 | 17.82 |
-| !CLK & !D & SE & !SI & QN | free, 3 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 35.87 | 36.89 | 20.29 |
-| !CLK & !D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 30.41 | 30.14 | 16.57 |
-| !CLK & !D & SE & SI & QN | free, 3 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 29.83 | 29.52 | 16.24 |
-| !CLK & !D & SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 22.55 | 22.31 | 12.27 |
-| !CLK & D & !SE & !SI & QN | free, 5 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 32.14 | 31.15 | 17.13 |
-| !CLK & D & !SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 23.96 | 24 | 13.2 |
-| !CLK & D & !SE & SI & QN | tied, 4 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 30.69 | 31.56 | 17.36 |
-| !CLK & D & !SE & SI & !QN | free, 2 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 22.46 | 24.37 | 13.4 |
-| !CLK & D & SE & !SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 34.98 | 36.17 | 19.89 |
-| !CLK & D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 28.61 | 29.43 | 16.19 |
-| !CLK & D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 29.22 | 29.31 | 16.12 |
-| !CLK & D & SE & SI & !QN | free, 2 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 21.03 | 22 | 12.1 |
-| CLK & !D & !SE & !SI & QN | free, 5 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 36.59 | 36.68 | 20.18 |
-| CLK & !D & !SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 19.31 | 20.44 | 11.24 |
-| CLK & !D & !SE & SI & QN | tied, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 36.58 | 36.16 | 19.89 |
-| CLK & !D & !SE & SI & !QN | free, 2 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 18.67 | 20.07 | 11.04 |
-| CLK & !D & SE & !SI & QN | free, 6 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 33.35 | 33.59 | 18.47 |
-| CLK & !D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 16.98 | 17.47 | 9.61 |
-| CLK & !D & SE & SI & QN | free, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 33.65 | 33.55 | 18.45 |
-| CLK & !D & SE & SI & !QN | tied, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 17.87 | 16.97 | 9.334 |
-| CLK & D & !SE & !SI & QN | free, 7 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 35.07 | 35.83 | 19.71 |
-| CLK & D & !SE & !SI & !QN | tied, 3 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 17.81 | 18.78 | 10.33 |
-| CLK & D & !SE & SI & QN | free, 7 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 35.38 | 35.97 | 19.78 |
-| CLK & D & !SE & SI & !QN | tied, 2 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 19.06 | 18.99 | 10.45 |
-| CLK & D & SE & !SI & QN | free, 4 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 31.77 | 33.21 | 18.27 |
-| CLK & D & SE & !SI & !QN | free, 3 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 17.25 | 17.1 | 9.408 |
-| CLK & D & SE & SI & QN | free, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 32.13 | 33.27 | 18.3 |
-| CLK & D & SE & SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 16.67 | 16.65 | 9.156 |
+| !CLK & !D & !QN | held | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 12.89 | 13.7 | 6.849 |
+| !CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 17.35 | 17.44 | 8.719 |
+| !CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 11.01 | 11.48 | 5.741 |
+| !CLK & D & QN | held | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 14.92 | 15.51 | 7.757 |
+| CLK & !D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 8.887 | 9.39 | 4.695 |
+| CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 17.69 | 18.11 | 9.053 |
+| CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 8.173 | 8.781 | 4.39 |
+| CLK & D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 17.25 | 17.77 | 8.884 |
+
+### DHLx1_ASAP7_75t_R at ss_0p50v_m40c
+
+6 states, 12 transients, 0 operating points, 1.4 ngspice core-s (before: 9.3 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 11.4 | 11.18 | 5.589 |
+| !CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 12.29 | 12.22 | 6.108 |
+| !CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 11.33 | 10.84 | 5.421 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 11.61 | 11.6 | 5.801 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 10.81 | 10.47 | 5.237 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 11.94 | 11.84 | 5.92 |
+
+### DLLx1_ASAP7_75t_R at ss_0p50v_m40c
+
+6 states, 12 transients, 0 operating points, 1.8 ngspice core-s (before: 1.2 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 10.4 | 10.47 | 5.236 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 11.96 | 11.83 | 5.914 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 11.39 | 11.18 | 5.59 |
+| CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 12.33 | 12.22 | 6.109 |
+| CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 11.08 | 10.84 | 5.421 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 11.67 | 11.61 | 5.803 |
 
 ### SDFHx1_ASAP7_75t_R at ss_0p50v_m40c
 
-35 transients, 185 operating points, 2508.3 ngspice core-s
+32 states, 67 transients, 0 operating points, 96.8 ngspice core-s (before: 1379.1 ngspice core-s)
 
-| state | solution, try | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
 |---|---|---|---|---|---|
-| !CLK & !D & !SE & !SI & QN | tied, 3 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 22.18 | 23.03 | 11.52 |
-| !CLK & !D & !SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 18.19 | 19.29 | 9.646 |
-| !CLK & !D & !SE & SI & QN | tied, 1 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 22.75 | 22.31 | 11.15 |
-| !CLK & !D & !SE & SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 18.2 | 18.57 | 9.287 |
-| !CLK & !D & SE & !SI & QN | free, 6 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 21.17 | 21.37 | 10.68 |
-| !CLK & !D & SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 16.62 | 17.63 | 8.817 |
-| !CLK & !D & SE & SI & QN | free, 2 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 16.83 | 17.4 | 8.701 |
-| !CLK & !D & SE & SI & !QN | free, 2 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 12.28 | 13.36 | 6.679 |
-| !CLK & D & !SE & !SI & QN | free, 7 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 17.48 | 17.7 | 8.852 |
-| !CLK & D & !SE & !SI & !QN | free, 6 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 13.84 | 13.68 | 6.841 |
-| !CLK & D & !SE & SI & QN | free, 5 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 17.68 | 17.88 | 8.942 |
-| !CLK & D & !SE & SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 14.04 | 13.89 | 6.946 |
-| !CLK & D & SE & !SI & QN | free, 3 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 21.18 | 20.66 | 10.33 |
-| !CLK & D & SE & !SI & !QN | free, 1 | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 16.63 | 16.94 | 8.47 |
-| !CLK & D & SE & SI & QN | tied, 4 | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 17.69 | 16.88 | 8.439 |
-| !CLK & D & SE & SI & !QN | tied, 1 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 13.23 | 12.83 | 6.414 |
-| CLK & !D & !SE & !SI & QN | tied, 5 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 21.31 | 21.25 | 10.63 |
-| CLK & !D & !SE & !SI & !QN | free, 3 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 12.86 | 12.66 | 6.332 |
-| CLK & !D & !SE & SI & QN | tied, 5 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 20.96 | 20.78 | 10.39 |
-| CLK & !D & !SE & SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 12.52 | 12.18 | 6.092 |
-| CLK & !D & SE & !SI & QN | free, 5 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 19.48 | 19.71 | 9.856 |
-| CLK & !D & SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 10.39 | 11.01 | 5.507 |
-| CLK & !D & SE & SI & QN | free, 7 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 19.67 | 19.39 | 9.696 |
-| CLK & !D & SE & SI & !QN | tied, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 11.08 | 10.43 | 5.217 |
-| CLK & D & !SE & !SI & QN | free, 5 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 20.33 | 20.11 | 10.06 |
-| CLK & D & !SE & !SI & !QN | free, 7 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 11.24 | 10.96 | 5.482 |
-| CLK & D & !SE & SI & QN | free, 7 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 21.43 | 20.33 | 10.16 |
-| CLK & D & !SE & SI & !QN | free, 7 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 10.52 | 11.13 | 5.564 |
-| CLK & D & SE & !SI & QN | tied, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 18.94 | 19.2 | 9.602 |
-| CLK & D & SE & !SI & !QN | free, 5 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 11.46 | 10.53 | 5.267 |
-| CLK & D & SE & SI & QN | tied, 2 | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 19.25 | 18.87 | 9.435 |
-| CLK & D & SE & SI & !QN | free, 6 | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 9.849 | 9.94 | 4.97 |
+| !CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 22.44 | 23 | 11.5 |
+| !CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 18.69 | 19.26 | 9.632 |
+| !CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 21.52 | 22.31 | 11.15 |
+| !CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 17.74 | 18.56 | 9.281 |
+| !CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 20.51 | 21.35 | 10.68 |
+| !CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 16.8 | 17.62 | 8.809 |
+| !CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 17 | 17.38 | 8.692 |
+| !CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 12.8 | 13.35 | 6.676 |
+| !CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 17.33 | 17.76 | 8.882 |
+| !CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 13.27 | 13.72 | 6.859 |
+| !CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 17.49 | 17.98 | 8.989 |
+| !CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 13.37 | 13.91 | 6.955 |
+| !CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 20.07 | 20.66 | 10.33 |
+| !CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 16.48 | 16.9 | 8.45 |
+| !CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 16.78 | 16.94 | 8.468 |
+| !CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 12.8 | 12.92 | 6.462 |
+| CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 20.49 | 21.41 | 10.71 |
+| CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 11.82 | 12.67 | 6.336 |
+| CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 20.39 | 20.85 | 10.43 |
+| CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 11.83 | 12.19 | 6.093 |
+| CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 18.81 | 19.76 | 9.881 |
+| CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 10.35 | 11.02 | 5.51 |
+| CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 19.06 | 19.4 | 9.702 |
+| CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 9.956 | 10.46 | 5.231 |
+| CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 19.61 | 20.32 | 10.16 |
+| CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 10.57 | 11.08 | 5.538 |
+| CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 19.74 | 20.52 | 10.26 |
+| CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 10.83 | 11.28 | 5.638 |
+| CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 18.78 | 19.21 | 9.605 |
+| CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 9.947 | 10.54 | 5.268 |
+| CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 18.53 | 18.94 | 9.468 |
+| CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 9.527 | 9.999 | 4.999 |
+
+### DFFHQNx1_ASAP7_75t_R at ss_0p70v_m40c
+
+8 states, 16 transients, 0 operating points, 11.3 ngspice core-s (before: 35.7 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !QN | held | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 34.72 | 35.11 | 24.58 |
+| !CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 45.05 | 45.07 | 31.55 |
+| !CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 31.71 | 31.59 | 22.11 |
+| !CLK & D & QN | held | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 42.01 | 41.93 | 29.35 |
+| CLK & !D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 23.08 | 22.95 | 16.06 |
+| CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 48 | 47.74 | 33.42 |
+| CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 22.92 | 23.25 | 16.28 |
+| CLK & D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 48.13 | 48.37 | 33.86 |
+
+### DHLx1_ASAP7_75t_R at ss_0p70v_m40c
+
+6 states, 12 transients, 0 operating points, 1.4 ngspice core-s (before: 0.6 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 29.5 | 29.35 | 20.54 |
+| !CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 30.77 | 30.7 | 21.49 |
+| !CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 30.25 | 30.01 | 21.01 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 31.22 | 30.99 | 21.7 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 27.39 | 26.65 | 18.65 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 32.38 | 31.77 | 22.24 |
+
+### DLLx1_ASAP7_75t_R at ss_0p70v_m40c
+
+6 states, 12 transients, 0 operating points, 1.8 ngspice core-s (before: 0.6 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 26.72 | 26.64 | 18.65 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 32.59 | 31.79 | 22.25 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 29.9 | 29.35 | 20.55 |
+| CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 31.07 | 30.7 | 21.49 |
+| CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 30.16 | 30.01 | 21.01 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 31.65 | 31 | 21.7 |
+
+### SDFHx1_ASAP7_75t_R at ss_0p70v_m40c
+
+32 states, 69 transients, 0 operating points, 101.1 ngspice core-s (before: 519.8 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 59.71 | 59.41 | 41.58 |
+| !CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 49.69 | 49.44 | 34.61 |
+| !CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 59.06 | 58.8 | 41.16 |
+| !CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 49.19 | 48.83 | 34.18 |
+| !CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 55.14 | 55.08 | 38.56 |
+| !CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 45.63 | 45.11 | 31.58 |
+| !CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 44.52 | 44.32 | 31.02 |
+| !CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 33.16 | 33.98 | 23.79 |
+| !CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 48.65 | 47.85 | 33.5 |
+| !CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 37.46 | 37.55 | 26.29 |
+| !CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 49.74 | 48.75 | 34.12 |
+| !CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 38.32 | 38.46 | 26.92 |
+| !CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 54.54 | 54.47 | 38.13 |
+| !CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 44.89 | 44.51 | 31.16 |
+| !CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 45.15 | 44.79 | 31.35 |
+| !CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 34.24 | 34.49 | 24.14 |
+| CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 53.85 | 54.16 | 37.91 |
+| CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 28.96 | 29.35 | 20.55 |
+| CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 53.69 | 54 | 37.8 |
+| CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 28.74 | 29.4 | 20.58 |
+| CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 49.47 | 49.82 | 34.87 |
+| CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 24.25 | 25.03 | 17.52 |
+| CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 50.63 | 50.49 | 35.34 |
+| CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 24.98 | 25.38 | 17.76 |
+| CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 54.34 | 54.77 | 38.34 |
+| CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 28.71 | 29.27 | 20.49 |
+| CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 54.84 | 55.3 | 38.71 |
+| CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 29.24 | 30.14 | 21.1 |
+| CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 49.49 | 49.67 | 34.77 |
+| CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 24.45 | 25.07 | 17.55 |
+| CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 50.5 | 51 | 35.7 |
+| CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 25.23 | 25.88 | 18.11 |
+
+### DFFHQNx1_ASAP7_75t_R at tt_0p55v_m40c
+
+8 states, 16 transients, 0 operating points, 14.3 ngspice core-s (before: 33.5 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !QN | held | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 22.55 | 23.67 | 13.02 |
+| !CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 29.57 | 30.41 | 16.73 |
+| !CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 19.12 | 20.14 | 11.07 |
+| !CLK & D & QN | held | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 26.64 | 27.4 | 15.07 |
+| CLK & !D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 15.05 | 15.65 | 8.609 |
+| CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 31.01 | 31.86 | 17.52 |
+| CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 14.43 | 15.07 | 8.288 |
+| CLK & D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 30.91 | 31.78 | 17.48 |
+
+### DHLx1_ASAP7_75t_R at tt_0p55v_m40c
+
+6 states, 12 transients, 0 operating points, 1.7 ngspice core-s (before: 0.7 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 18.89 | 19.49 | 10.72 |
+| !CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 20.87 | 21.01 | 11.55 |
+| !CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 18.79 | 19.38 | 10.66 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 20.09 | 20.41 | 11.22 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 17.71 | 17.98 | 9.887 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 20.58 | 20.76 | 11.42 |
+
+### DLLx1_ASAP7_75t_R at tt_0p55v_m40c
+
+6 states, 12 transients, 0 operating points, 1.6 ngspice core-s (before: 0.6 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 17.7 | 17.97 | 9.885 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 20.7 | 20.78 | 11.43 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 18.77 | 19.49 | 10.72 |
+| CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 20.82 | 21.01 | 11.55 |
+| CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 18.88 | 19.38 | 10.66 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 20.23 | 20.41 | 11.23 |
+
+### SDFHx1_ASAP7_75t_R at tt_0p55v_m40c
+
+32 states, 73 transients, 0 operating points, 92.4 ngspice core-s (before: 744.6 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 38.87 | 39.86 | 21.92 |
+| !CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 31.7 | 33.11 | 18.21 |
+| !CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 38.32 | 39.13 | 21.52 |
+| !CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 30.19 | 32.42 | 17.83 |
+| !CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 35.79 | 36.88 | 20.29 |
+| !CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 28.73 | 30.14 | 16.58 |
+| !CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 28.39 | 29.59 | 16.27 |
+| !CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 20.64 | 22.34 | 12.29 |
+| !CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 29.93 | 31.26 | 17.19 |
+| !CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 22.52 | 24 | 13.2 |
+| !CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 29.91 | 31.6 | 17.38 |
+| !CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 22.43 | 24.34 | 13.38 |
+| !CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 35.32 | 36.15 | 19.89 |
+| !CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 27.1 | 29.44 | 16.19 |
+| !CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 27.97 | 29.23 | 16.07 |
+| !CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 20.72 | 21.97 | 12.08 |
+| CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 35.3 | 36.69 | 20.18 |
+| CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 19.24 | 20.45 | 11.25 |
+| CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 34.93 | 36.19 | 19.9 |
+| CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 18.43 | 20.07 | 11.04 |
+| CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 32.18 | 33.69 | 18.53 |
+| CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 15.79 | 17.48 | 9.612 |
+| CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 32.35 | 33.6 | 18.48 |
+| CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 15.47 | 16.94 | 9.319 |
+| CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 34.42 | 35.97 | 19.78 |
+| CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 17.27 | 18.91 | 10.4 |
+| CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 34.72 | 36.2 | 19.91 |
+| CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 17.6 | 19.22 | 10.57 |
+| CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 31.85 | 33.23 | 18.28 |
+| CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 15.67 | 17.1 | 9.405 |
+| CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 31.95 | 33.24 | 18.28 |
+| CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 15.22 | 16.58 | 9.12 |
+
+### DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c
+
+8 states, 16 transients, 0 operating points, 1.0 ngspice core-s (before: 1.2 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !QN | held | QN 0.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 0.0, N_M11_g 100.0 | 271.3 | 271.6 | 190.1 |
+| !CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 232 | 233.1 | 163.2 |
+| !CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 251.7 | 251.5 | 176 |
+| !CLK & D & QN | held | QN 100.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 100.0, N_M11_g 0.0 | 269 | 269.3 | 188.5 |
+| CLK & !D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 244.6 | 244.8 | 171.4 |
+| CLK & !D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 209.4 | 210.2 | 147.1 |
+| CLK & D & !QN | held | QN 0.0, N_M6_d 100.0, N_M6_g 0.0, N_M9_g 0.0, N_M11_g 100.0 | 208.6 | 209 | 146.3 |
+| CLK & D & QN | held | QN 100.0, N_M6_d 0.0, N_M6_g 100.0, N_M9_g 100.0, N_M11_g 0.0 | 230.6 | 230.9 | 161.6 |
+
+### DHLx1_ASAP7_75t_R at tt_0p70v_25c
+
+6 states, 12 transients, 0 operating points, 0.4 ngspice core-s (before: 0.6 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 191.5 | 191.4 | 134 |
+| !CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 210.4 | 211 | 147.7 |
+| !CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 212.2 | 212 | 148.4 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 174.4 | 175.2 | 122.6 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 202.7 | 202.7 | 141.9 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 199.8 | 199.5 | 139.7 |
+
+### DLLx1_ASAP7_75t_R at tt_0p70v_25c
+
+6 states, 12 transients, 0 operating points, 0.4 ngspice core-s (before: 0.5 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 203 | 202.7 | 141.9 |
+| !CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 199.5 | 199.5 | 139.7 |
+| CLK & !D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 191.3 | 191.4 | 134 |
+| CLK & !D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 210.3 | 211 | 147.7 |
+| CLK & D & !Q | held | Q 0.0, N_M6_d 0.0, N_M7_g 100.0 | 212 | 212 | 148.4 |
+| CLK & D & Q | held | Q 100.0, N_M6_d 100.0, N_M7_g 0.0 | 174.4 | 175.2 | 122.6 |
+
+### SDFHx1_ASAP7_75t_R at tt_0p70v_25c
+
+32 states, 68 transients, 0 operating points, 7.5 ngspice core-s (before: 7.9 ngspice core-s)
+
+| state | setting | output and storage nets, % of VDD | out of VDD, pA | back to 0 V, pA | leakage, pW |
+|---|---|---|---|---|---|
+| !CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 278 | 278.8 | 195.2 |
+| !CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 316.6 | 317.4 | 222.2 |
+| !CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 293.9 | 295.2 | 206.6 |
+| !CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 333.2 | 333.7 | 233.6 |
+| !CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 279.1 | 280.4 | 196.3 |
+| !CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 318.3 | 319 | 223.3 |
+| !CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 339.5 | 341 | 238.7 |
+| !CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 322.6 | 323.1 | 226.2 |
+| !CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 336.3 | 336.9 | 235.9 |
+| !CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 318.3 | 319.2 | 223.4 |
+| !CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 336.4 | 337.9 | 236.5 |
+| !CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 319.8 | 320.1 | 224.1 |
+| !CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 295.6 | 296.8 | 207.8 |
+| !CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 100.0, N_M12_g 0.0 | 334.5 | 335.3 | 234.7 |
+| !CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 0.0, N_M12_g 100.0 | 340.5 | 342 | 239.4 |
+| !CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 323.9 | 324.2 | 226.9 |
+| CLK & !D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 231.5 | 233.1 | 163.2 |
+| CLK & !D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 263.3 | 264.7 | 185.3 |
+| CLK & !D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 233.7 | 235.4 | 164.8 |
+| CLK & !D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 264.3 | 265.6 | 186 |
+| CLK & !D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 233.9 | 234.7 | 164.3 |
+| CLK & !D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 265.4 | 266.3 | 186.4 |
+| CLK & !D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 251.2 | 252.4 | 176.7 |
+| CLK & !D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 237.3 | 239.4 | 167.6 |
+| CLK & D & !SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 249.8 | 250.8 | 175.6 |
+| CLK & D & !SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 234.3 | 237.1 | 166 |
+| CLK & D & !SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 250.1 | 251.7 | 176.2 |
+| CLK & D & !SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 235.7 | 238.5 | 166.9 |
+| CLK & D & SE & !SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 235.4 | 237 | 165.9 |
+| CLK & D & SE & !SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 265.9 | 267.3 | 187.1 |
+| CLK & D & SE & SI & QN | held | QN 100.0, N_M8_g 0.0, N_M9_g 100.0, N_M13_g 0.0, N_M12_g 100.0 | 252.3 | 253.4 | 177.4 |
+| CLK & D & SE & SI & !QN | held | QN 0.0, N_M8_g 100.0, N_M9_g 0.0, N_M13_g 100.0, N_M12_g 0.0 | 238.8 | 240.3 | 168.2 |
 

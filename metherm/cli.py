@@ -345,6 +345,20 @@ def merge_command(arguments):
     return 0
 
 
+def compare_command(arguments):
+    from . import compare
+
+    try:
+        rows = compare.moved(Path(arguments.before).read_text(), Path(arguments.after).read_text(),
+                             (arguments.before, arguments.after))
+    except compare.CompareError as error:
+        print(f"metherm: {error}", file=sys.stderr)
+        return 2
+    print(f"{len(rows)} entries of {arguments.after} differ from {arguments.before}\n")
+    print("\n".join(compare.table(rows)))
+    return 0
+
+
 def kit_command(arguments):
     names = arguments.cells or [cell.name for cell in cellmodel.load("cells.toml")]
     kit.check_kit(arguments.kit)
@@ -360,6 +374,10 @@ def main(argv=None):
     pending_parser = commands.add_parser("pending", help="print the pending list; fail if it holds an accuracy check")
     pending_parser.set_defaults(function=pending_command)
     pending_parser.add_argument("file", nargs="?", default="signoff/pending")
+    compare_parser = commands.add_parser("compare", help="list every number of a Liberty file that differs from another")
+    compare_parser.set_defaults(function=compare_command)
+    compare_parser.add_argument("before")
+    compare_parser.add_argument("after")
     for name, function in (("kit", kit_command), ("probe", probe_command), ("idle", idle_command),
                            ("characterise", characterise_command),
                            ("check", check_command),

@@ -313,7 +313,7 @@ The largest gap is that between the current out of the sources at VDD and the cu
 | DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1567 (0) | 118 | 491, 53 | 15,160 bytes |
 | total | | 10915 | 1367 | 2662, 470 | |
 
-Against the samples of 94539a7, 573 entries moved, none of them a delay, slew or capacitance:
+Against the samples of 94539a7, 573 entries moved, none of them a delay, slew or capacitance. `bin/metherm compare` on each sample file against the one of 94539a7 lists them all with both values:
 
 - 50 leakage values (leakage_power of a state, or cell_leakage_power), by at most 0.44 % (DHLx1 at tt_0p55v_m40c, CLK & D & Q, 11.369 to 11.419 pW), because the idle point is now the end of the held transient and no longer an operating point;
 - 515 constraint and pulse-width entries, 267 of them up, by 0.11 ps on average and at most 0.488 ps, below the search's resolution of 0.5 ps, because trials in the idle history start from that point;
@@ -359,3 +359,4 @@ Each kind of measurement is a module of its own whose functions take a bench, so
 | metherm/states.py | stored states: the stage and its entries, the priming transient, the held transient and the operating points behind it, and the start of a trial in each history |
 | metherm/characterise.py | the run of one cell and condition: its parts, the cache, the assembly of the tables |
 | metherm/checks.py | the own checks |
+| metherm/compare.py | every number of one Liberty file that differs from another's, for `bin/metherm compare BEFORE AFTER` when samples are rebuilt |

@@ -38,7 +38,7 @@ The variables are CELLS and CONDITIONS (the run), and BOX_CELLS and BOX_CONDITIO
 
 A condition is refused before any run where its process is not among the `[grid] processes` of conditions.toml or its supply lies outside the `[grid] supplies` (0.50 to 0.80 V). A temperature outside -40 to 125 C is accepted and marked as a model extrapolation. `python3 -m metherm.conditions ci|box|kit|grid` prints the CI sample, the box, the kit's corners or every condition of the grid, and the Makefile takes its defaults from it.
 
-How long: `make` on a fresh clone of c1eb99a took 31 min 35 s on two cores (`taskset -c 2,3 make`, run of 2026-12-21, with the CI below on two other cores of the machine), the first `make` creating .venv included. The fresh-clone CI of the same commit (`CI=true HOME= taskset -c 0,1 bash .ci/run`: `make check`, the tests beside the build, then signoff) took 41 min 12 s, its tests 21 min 49 s of that; the CI of 714906b took 46 min 57 s. The CI sample's characterisation and checks take 13655 transients and 4196 ngspice core-s (make5, see Results).
+How long: `make` on a fresh clone of c1eb99a took 31 min 35 s on two cores (`taskset -c 2,3 make`, run of 2026-12-21, with the CI below on two other cores of the machine), the first `make` creating .venv included. The fresh-clone CI (`CI=true HOME= taskset -c 0,1 bash .ci/run`: `make check`, the tests beside the build, then signoff) of cb7dc9d took 23 min 57 s and 24 min 18 s in two runs side by side on cores 0,1 and 2,3 of an 8-core machine (runs of 2026-12-22), its tests 11 min 56 s of the slower; that of c1eb99a took 41 min 12 s on a slower machine. The CI sample's characterisation and checks take 13577 transients and 1837 ngspice core-s on the faster machine (see The CI sample with the stored states as a stage).
 
 ### The cache, and what is trusted
 
@@ -131,14 +131,14 @@ Leakage is taken at the idle point of each state, the DC state that a cell reach
 
 - The priming transient stores the state, as for any trial, and ngspice's wrnodev writes every node voltage at its end.
 - A held transient starts from those voltages (held for its initial operating point, then released) with the inputs at the state's levels, and runs for 1 ms with its step free to grow to 100 us. Its end stands where the output and every storage net of cells.toml lie within 10 % of VDD of the rails that the evaluator gives for the state, and the supply currents close (below). The currents are averaged over the second half of the hold, since at one time point the supply's current scatters by about 0.7 pA in 13 pA at ss_0p50v_m40c.
-- Where the held transient leaves the state or its currents do not close, the operating points of the plan before follow, seeded from the priming. A first one ties the output and the storage nets to their rails through 10 kohm each, and its ties may carry no more than the leakage current, since a state that the cell does not hold makes them fight its drivers with microamperes. A second one, seeded with the first one's solution and taken with the options that the first converged with, ties nothing, and stands where it holds the state. Otherwise the tied one stands, and `bin/metherm idle` says which.
+- Where the held transient leaves the state or its currents do not close, two operating points follow, seeded from the priming. A first one ties the output and the storage nets to their rails through 10 kohm each, and its ties may carry no more than the leakage current, since a state that the cell does not hold makes them fight its drivers with microamperes. A second one, seeded with the first one's solution and taken with the options that the first converged with, ties nothing, and stands where it holds the state. Otherwise the tied one stands, and `bin/metherm idle` says which.
 - Leakage is VDD times the current back into the sources at 0 V (VSS and the inputs held low). The current out of those at VDD must agree with it within 10 %.
 
 The states are a stage of their own, ahead of the sessions that read them: `bin/metherm characterise` solves every state of each cell and condition in a pool job of its own and stores its priming, its idle solution, the leakage and how it was reached in build/states/CELL/COND, one checked entry a state. The entry's key covers the kit files, the session deck (with the condition), the header, the cell's description without its arcs, the state, and metherm/states.py, bench.py, stimulus.py, ngspice.py, logic.py, cells.py and the decks that solve it, and the keys of a cell's states enter the key of each of its parts. Every part and every session of the own checks reads the node files and solves no state, a stopped run keeps each state it finished, and a grid grown at another condition leaves them alone. An entry that is empty, truncated, changed or holds a garbled node file is named on stderr and solved again, and one of another cell, condition, state or key is refused. The solution of every state is also kept with the tables (`idle`).
 
 Both the held transient and the operating points are taken on build/kit/CELL.dc.sp, a copy of the netlist whose parasitic resistors are raised to at least 1 ohm. The kit's go down to 0.03 ohm, and with them the currents do not close: DHLx1 at tt_0p55v_m40c gave 21.19 pA out of the sources at VDD against 17.66 pA back at an operating point, and at the end of a held transient at tt_0p70v_25c the current out was 10 % high while the current back agreed with the operating point. With 1 ohm they came within 0.3 % at reltol 1e-3 (3 % at 1e-4), and the drop across such a resistor is under a microvolt.
 
-Newton through BSIM-CMG at -40 C is fragile, which is why the held transient comes first. DFFHQNx1 with CLK high, D low and QN high at tt_0p70v_m40c converged with QN at 0 V from every seed tried, the end of a held transient included, while the transient itself holds QN at 0.70 V. At the cold end the operating points spent most of their time in settings that fail: SDFHx1 took 2,508 core-s for its 32 states at ss_0p50v_m40c in the committed report before this change. Operating points take ngspice's Sparse solver, because with KLU, which the transients take, a state of every cell at ss_0p70v_m40c stopped on a singular matrix, tied or not. Each point is tried with ngspice's DC iteration limit (itl1) at 2000, then with looser node and current tolerances (vntol 1e-5 and abstol 1e-9, then vntol 1e-4), then at reltol 1e-2, then with 20000 iterations and 100 gmin and source steps, and each setting with every node seeded and with the nodes that resistors join to a source left out. The closure of the supply currents holds the looser tolerances to account. A state that holds with neither the held transient nor any of the ten settings fails the cell and condition with ngspice's message.
+Newton through BSIM-CMG at -40 C is fragile, which is why the held transient comes first. For DFFHQNx1 with CLK high, D low and QN high at tt_0p70v_m40c, the free operating point seeded from the end of a held transient converged with QN at 0 V, while the transient itself holds QN at 0.70 V (design review X4, K3). At the cold end the operating points spent most of their time in settings that fail: on the tree before the held transient, SDFHx1's 32 states took 1,379 core-s at ss_0p50v_m40c (see Idle points at the cold end). Operating points take ngspice's Sparse solver, because with KLU, which the transients take, a state of every cell at ss_0p70v_m40c stopped on a singular matrix, tied or not. Each point is tried with ngspice's DC iteration limit (itl1) at 2000, then with looser node and current tolerances (vntol 1e-5 and abstol 1e-9, then vntol 1e-4), then at reltol 1e-2, then with 20000 iterations and 100 gmin and source steps, and each setting with every node seeded and with the nodes that resistors join to a source left out. The closure of the supply currents holds the looser tolerances to account. A state that holds with neither the held transient nor any of the ten settings fails the cell and condition with ngspice's message.
 
 ## Own checks
 
@@ -302,7 +302,7 @@ The largest gap is that between the current out of the sources at VDD and the cu
 
 ### The CI sample with the stored states as a stage
 
-`make samples report` on c466d27 (four cores of the 8-core machine, 10 min 13 s, run of 2026-12-22) rebuilt the samples with these figures. The stored states are counted in each cell's transients and core-s (SDFHx1's 32 took 68 transients and 6.7 core-s), and no session primes or solves a state of its own any more.
+`make samples report` on c466d27 (four cores of the 8-core machine, 10 min 13 s, run of 2026-12-22) rebuilt the samples with these figures. The stored states are counted in each cell's transients and core-s (SDFHx1's 32 took 68 transients and 6.7 core-s), and no session primes or solves a state of its own any more. Characterised back to back on the same four cores without their checks (runs of 2026-12-22), the four cells at tt_0p70v_25c took 1,240 core-s on c466d27 against 1,335 on 18292a1, the tree before the stage: SDFHx1 881 against 981, and the others within 7 % either way.
 
 | cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
 |---|---|---|---|---|---|

@@ -198,3 +198,21 @@ def test_an_earlier_report_gives_each_cells_core_s_and_a_garbled_one_fails(tmp_p
     report.write_text("measurement code hash 834efdd41d54.\n### DHLx1_ASAP7_75t_R at tt_0p70v_25c\n\n1.x ngspice core-s\n")
     with pytest.raises(store.StoreError, match="cannot read"):
         cli.earlier_seconds(report)
+
+
+# COST
+
+def test_the_stored_states_are_counted_once_in_the_cells_totals(in_root, tmp_path):
+    cell, = cells.load("cells.toml", [CELL])
+    spent = {"states": 6, "transients": 12, "operating_points": 3, "ngspice_seconds": 0.5}
+    parts = {}
+    for number, part in enumerate(characterise.parts_of(cell)):
+        parts[part] = {"cell": cell.name, "condition": {"name": WARM.name}, "transients": 100 + number, "retries": number,
+                       "peak_kilobytes": 10 * (number + 1), "ngspice_seconds": 10.0 + number, "python_seconds": 1.0,
+                       "timing": [], "power": [], "states": spent}
+    tables = characterise.assemble(cell, parts, tmp_path)
+    count = len(parts)
+    assert tables["transients"] == sum(100 + number for number in range(count)) + 12
+    assert tables["ngspice_seconds"] == pytest.approx(sum(10.0 + number for number in range(count)) + 0.5)
+    assert tables["parts"]["states"] == {"transients": 12, "ngspice_seconds": 0.5}
+    assert tables["peak_kilobytes"] == 10 * count

@@ -11,7 +11,9 @@ runs that added the scan flop and moved every cell onto stimulus from its own de
 of the leakage and constraint-history changes, X1 to X5 from the runs that took leakage from the idle operating point,
 Y1 to Y5 from the runs that gave constraints two histories and compared them with decks written apart from the
 bench, and Z1 to Z5 from trying the tree with bad input and stopped runs. K1 to K5 come from the review of the plan's
-changes for the cold end of the grid: the stored states as a stage of their own, and the budgets.
+changes for the cold end of the grid: the stored states as a stage of their own, and the budgets. L1 to L4 come from
+the review of the plan's change of the just-switched history, which primed from power-up and now primes from the
+other stored value's idle solution.
 
 .. list-table::
    :header-rows: 1
@@ -532,3 +534,60 @@ changes for the cold end of the grid: the stored states as a stage of their own,
      - The four cells at ss_0p50v_m40c through ``make`` with their checks (runs of 2026-12-22, README): SDFHx1 1,817
        core-s against 1,229 at tt_0p70v_25c (1.48 times; 10,011 on the tree before), DFFHQNx1 278 against 199 (1.40
        times), DHLx1 1.75 times and DLLx1 1.51 times. Two CI runs on two cores in the closing note of the change.
+   * - L1
+     - A transparent latch has no other stored value: DHLx1's setup of a falling D starts with CLK, D and Q high,
+       which the latch cannot hold with Q low, so the settled start names a state with no idle solution and DHLx1,
+       ICGx3 and DFFASRHQNx1's recovery and removal would fail at every condition.
+     - high
+     - The start is the idle solution of the nearest state that the evaluator holds with the other stored value:
+       the same inputs where they hold either value; otherwise, for a transparent latch, the enable closed with the
+       data inverted, so that it holds what it last passed, and for an asserted clear or preset, the pin released.
+       The evaluator's shortest series of events from there stores the state (``Cell.switching``).
+     - ``tests/test_switched.py``: DHLx1 with CLK, D and Q high starts from CLK, D and Q low and switches by CLK and
+       then D rising, and DLLx1 the same way round (cases worked out in the test); every state of the four cells is reached from
+       its other state. The study of the histories (reports/history_study.md, runs of 2026-12-22) searched DHLx1's
+       setup and hold at the corners and centre at tt_0p70v_25c and tt_0p55v_m40c from this start.
+   * - L2
+     - With three histories the floor of a point is 4, 7 and 13 instead of 3, 5 and 9; the six cells' floor rises
+       from 7,056 to 9,604 transients and the CI sample by about 8 minutes on two cores, past 45.
+     - high
+     - The switched start replaces priming from power-up, so H stays 2; power-up would stay as a third history only
+       where the study showed it setting a more demanding entry.
+     - The study (2,880 searches over 200 table positions of SDFHx1, DFFHQNx1 and DHLx1 at tt_0p70v_25c and
+       tt_0p55v_m40c, in every side state): the constraints fall as the dwell after the switching grows, and power-up,
+       whose dwell is the priming's spacing, led the switching at 0.2 ns by up to 1.21 ps. At the priming's spacing
+       the switching reaches power-up within 0.18 ps everywhere, under the resolution of 0.5 ps, so the switched
+       start takes that dwell and H stays 2. The larger of the switched and idle values falls below the largest of
+       every start and dwell by at most 0.37 ps. Transients a point in the README.
+   * - L3
+     - The own checks named two histories, so an entry set by the settled history would never be run 2 ps above its
+       value in that history, and unseen points would miss by more than 2 ps where it leads.
+     - high
+     - Every history in use runs plus 2 ps, and an unseen point takes the largest of them. The unseen points of every
+       constraint table include the centre of its last cell in both axes, and one whose error lies within the
+       search's resolution of its bound is searched again to 0.1 ps before it passes.
+     - ``tests/test_switched.py``: a direct search over three synthetic histories takes the largest in every order;
+       an unseen constraint is searched again only between 1.5 and 2 ps of error, and the finer search ends within
+       0.1 ps over every measure; ``tests/test_checks.py``: the last cell's centre is among the unseen points. The
+       own-check reports of the change (reports/own_checks_*.md): the new point at 240/240 ps missed DHLx1's setup of
+       a falling D at tt_0p55v_m40c in the box's first round, and the group gained 240 ps on both axes.
+       ``tests/apart_round.py`` (reports/apart_round.md, runs of 2026-12-22) searched the eight off-grid points that
+       the round before found past 2 ps with decks written apart, in both histories and every side state: all eight
+       now lie within 1.80 ps. On the first samples of the change two still missed: DHLx1's high pulse when D at
+       236.88 ps and tt_0p55v_m40c by 2.62 ps (2.06 ps against the bench's own direct run), in the last interval
+       of the kit's slews, so pulse-width tables take 240 ps as an index value; and SDFHx1's hold of a falling D at
+       140.57/13.02 ps by 2.62 ps pessimistic, from decks that dwelt 1 ns after their switching where the bench's
+       history dwells the priming's spacing, so those decks now dwell 60 ps after their last ramp.
+   * - L4
+     - The settled start was to be cached under the operating-point key, which leaves out the priming, the other
+       state's solution and the dwell, so the dwell study would read one node file for every dwell.
+     - medium
+     - The start is keyed on the other state's entry key, the state, the events, the dwell and the transient
+       settings, and the code and decks that solve states; the study sets its dwell on the bench and runs the
+       switching in its own session without reading the stage's start.
+     - ``tests/test_switched.py``: a changed dwell gives a new key and node file and does not read the old one, other
+       events or another solution key give another key, a garbled start is run again and one of another state
+       refused, and the switched start of SDFHx1 !CLK & D & !SE & !SI & !QN agrees with a plain deck written out in the test within
+       1 mV in every node. At the priming's coarse accuracy it was 1.42 mV off on n_m12_s after a 0.2 ns dwell, and at
+       the fine accuracy's step limit of 3.4 ps 1.3 mV off on n_m11_d after the priming's spacing, so the switching
+       runs at the fine accuracy with steps of at most 0.5 ps.

@@ -95,6 +95,8 @@ class Bench:
         self.primes = {}  # node file at the end of each state's priming, by when
         self.solutions = {}  # node file of each state's idle operating point, by when
         self.starts = {}  # deck of the circuit that starts in a state, by when and history
+        self.switches = {}  # node file at the end of the dwell after each state was switched into, by when
+        self.dwell_ns = None  # that dwell at tt and 0.70 V where not states.DWELL_NS (the study of the histories)
         self.stored = None  # entries of the stage of stored states, by when, where the bench reads it
 
     def start(self):
@@ -138,11 +140,18 @@ class Bench:
         at = self.powered + 30 * PS + (self.charging(load) if outputs[0] is not None else 0.0)
         if not events:
             return levels, [], self.powered + 60 * PS * self.pace + (self.charging(load) if outputs[0] is not None else 0.0)
+        edges, at = self.spaced(events, outputs, at, load)
+        return levels, edges, at
+
+    def spaced(self, events, outputs, at, load):
+        """(edges, time after the last) of input events [(pin, level)] from at on, with the output's level before and
+        after each in outputs: fast edges 60 ps apart (at tt and 0.70 V), and after one that moves the output the next
+        waits until the output has settled into load."""
         edges = []
         for (pin, level), before, after in zip(events, outputs, outputs[1:]):
             edges.append(Edge(pin, at, level == 1, FAST_PS * PS))
             at += 60 * PS * self.pace + (self.settle(load) if after != before else 0.0)
-        return levels, edges, at
+        return edges, at
 
     def sources(self, levels, edges, runt=(), rise=None):
         """PWL text of the supply and of each input; rise (default the bench's) is the supply ramp's length, and 0 holds

@@ -102,6 +102,46 @@ class Cell:
                 return each
         raise CellError(f"{self.name} cannot hold {state}")
 
+    def holds_either(self, levels):
+        """Whether the cell holds both stored values with its inputs at levels {pin: level}: the enable closed and no
+        clear or preset asserted."""
+        stored = {each[self.variables[0]] for each in self.machine.stable_states()
+                  if all(each[pin] == levels[pin] for pin in self.inputs)}
+        return stored == {0, 1}
+
+    def other(self, state):
+        """The nearest state {pin: level, 'out': level} that the cell holds with the other stored value than state.
+
+        Where the inputs of state hold either value, it is state with the other value. Otherwise the pins that force
+        the value let go: of the input levels that hold either value, those that differ from state in the fewest pins,
+        and for a transparent latch those whose data the latch would pass as the other value, so that it holds what
+        it last passed (DHLx1 with CLK, D and Q high: CLK and D low with Q low). Ties go to the evaluator's order.
+        """
+        wanted = 1 - self.held(state)[self.variables[0]]
+        inputs = {pin: state[pin] for pin in self.inputs}
+        if self.holds_either(inputs):
+            candidates = [inputs]
+        else:
+            candidates = [levels for levels in (dict(zip(self.inputs, combination))
+                                                for combination in itertools.product((0, 1), repeat=len(self.inputs)))
+                          if self.holds_either(levels)]
+            if self.kind == "latch" and state[self.clock] == self.active:
+                candidates = [levels for levels in candidates if self.taken(levels) == wanted]
+            if not candidates:
+                raise CellError(f"{self.name}: no input levels hold the other value of {state}")
+            candidates.sort(key=lambda levels: sum(levels[pin] != inputs[pin] for pin in self.inputs))
+        return {**candidates[0], "out": self._output_of(wanted)}
+
+    def switching(self, state):
+        """(other state, events [(pin, level)]): the nearest state with the other stored value (other) and the
+        shortest sequence of input events from it that stores state."""
+        other = self.other(state)
+        try:
+            events = self.machine.path(self.held(other), {pin: state[pin] for pin in self.inputs}, state["out"])
+        except logic.LogicError as error:
+            raise CellError(f"{self.name}: {error}") from None
+        return other, events
+
     def storage_levels(self, state):
         """{storage net: level} in state {pin: level, 'out': level}."""
         held = self.held(state)

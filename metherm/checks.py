@@ -95,16 +95,26 @@ def unseen_positions(indices, every=False):
 
 
 def constraint_positions(indices):
-    """Off-grid points of a constraint table: a diagonal midpoint and the last interval of each axis.
+    """Off-grid points of a constraint table: a diagonal midpoint, the last interval of each axis at the first of the
+    other, and the centre of the last cell in both axes, where the entries at the largest slews can twist (DHLx1's
+    setup of a falling D at tt 0.55 V -40 C was 5.25 ps pessimistic at 256.41/282.72 ps).
 
     A pulse-width table has one axis: the middle of its middle and of its last interval.
     """
     if len(indices) == 1:
         slews = midpoints(indices[0])
-        return [(slews[len(slews) // 2],), (slews[-1],)]
+        return list(dict.fromkeys([(slews[len(slews) // 2],), (slews[-1],)]))
     rows, columns = midpoints(indices[0]), midpoints(indices[1])
     middle = min(len(rows), len(columns)) // 2
-    return [(rows[middle], columns[middle]), (rows[-1], columns[0]), (rows[0], columns[-1])]
+    return list(dict.fromkeys([(rows[middle], columns[middle]), (rows[-1], columns[0]), (rows[0], columns[-1]),
+                               (rows[-1], columns[-1])]))
+
+
+def near_bound(written, direct):
+    """Whether a constraint's error passes its bound by less than the search's resolution, so that a search at that
+    resolution can pass an error up to one resolution past the bound (2.4 ps as 2.0)."""
+    error, bound = abs(written - direct), allowed("constraint", direct)
+    return bound - search.RESOLUTION_PS < error <= bound
 
 
 def margin_positions(indices):
@@ -117,6 +127,9 @@ def margin_positions(indices):
 
 
 # BOUNDS
+
+FINE_PS = 0.1  # resolution of an unseen constraint searched again near its bound
+
 
 def allowed(kind, direct, written=0.0):
     """The bound on |written - direct| for a figure of kind delay (also slew), constraint, energy or second."""
@@ -255,6 +268,20 @@ class Checker:
         return lambda rising, data_slew, clock_slew, start: constraints.point(
             self.bench, arc, rising, data_slew, clock_slew, start, histories((data_slew, clock_slew)))
 
+    def finer(self, group, level, point, value):
+        """A constraint group's point searched again to FINE_PS below value, which the search found passing, over
+        every side state and history."""
+        measures = [measure for history in HISTORIES for measure in self.measures(group, level, point, history)]
+        return constraints.finer(self.bench, measures, value, FINE_PS)
+
+    def measures(self, group, level, point, history):
+        arc = self.arc(group["key"])
+        if arc.timing_type == cellmodel.PULSE:
+            return [pulse.measure(self.bench, arc, level, *point, number, history)
+                    for number in range(constraints.sides(self.bench, arc, level))]
+        return [constraints.measure(self.bench, arc, level, *point, number, history)
+                for number in range(constraints.sides(self.bench, arc, level))]
+
     def judges(self, group, level, point, history):
         """The pass tests of a constraint group at one point after history, one for each side state that its when
         allows."""
@@ -298,6 +325,8 @@ class Checker:
                 for point in positions:
                     written = interpolate(group["indices"], group["tables"][table], point)
                     value = self.counted("unseen", searched, level, *point, written)
+                    if near_bound(written, value):
+                        value = self.counted("unseen", self.finer, group, level, point, value)
                     found.append(Finding("unseen", group["key"], table, point, "constraint", written, value))
         for group in passive_groups:
             positions = unseen_positions(group["indices"], every)

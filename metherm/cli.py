@@ -40,9 +40,26 @@ def _state(job):
         return name, condition_name, index, None, f"{type(error).__name__}: {error}"
 
 
+def _switch(job):
+    from . import states
+
+    name, condition_name, build, index = job
+    try:
+        cell, = cellmodel.load("cells.toml", [name])
+        header = store.read_json(Path(build, "kit", "header.json"))
+        return name, condition_name, index, states.switch_one(cell, conditions.parse(condition_name), header, build,
+                                                              index), None
+    except OSError:  # a file-system error stops the whole run
+        raise
+    except Exception as error:  # every failure is reported and fails the run
+        return name, condition_name, index, None, f"{type(error).__name__}: {error}"
+
+
 def solve_states(jobs, workers):
     """({(cell, condition): [entry of each state in the evaluator's order]}, {(cell, condition): first failure}) for
-    (cell, condition, build) jobs, one pool job a state: stored entries are read, the others solved side by side."""
+    (cell, condition, build) jobs, one pool job a state: stored entries are read, the others solved side by side.
+    The switched starts follow in a second round, since each starts from another state's solution; their transients
+    and core-s are added to the entries (switch_transients, switch_seconds)."""
     counts = {name: len(cellmodel.load("cells.toml", [name])[0].states()) for name, _, _ in jobs}
     state_jobs = [(name, condition, build, index) for name, condition, build in jobs for index in range(counts[name])]
     found, failed = {}, {}
@@ -53,6 +70,15 @@ def solve_states(jobs, workers):
                 print(f"FAILED state {index} of {name} at {condition}: {error}", flush=True)
                 continue
             found.setdefault((name, condition), {})[index] = entry
+        switch_jobs = [job for job in state_jobs if (job[0], job[1]) not in failed]
+        for name, condition, index, entry, error in pool.imap_unordered(_switch, switch_jobs):
+            if error:
+                failed.setdefault((name, condition), error)
+                print(f"FAILED switched start of state {index} of {name} at {condition}: {error}", flush=True)
+                continue
+            found[(name, condition)][index] = {**found[(name, condition)][index],
+                                               "switch_transients": entry["transients"],
+                                               "switch_seconds": entry["ngspice_seconds"]}
     return {cell: [entries[index] for index in sorted(entries)] for cell, entries in found.items()
             if cell not in failed}, failed
 
@@ -61,6 +87,11 @@ def state_cost(entries):
     return (f"{len(entries)} states, {sum(entry['transients'] for entry in entries)} transients, "
             f"{sum(entry['operating_points'] for entry in entries)} operating points, "
             f"{sum(entry['ngspice_seconds'] for entry in entries):.1f} ngspice core-s")
+
+
+def switch_cost(entries):
+    return (f"{sum(entry.get('switch_transients', 0) for entry in entries)} transients, "
+            f"{sum(entry.get('switch_seconds', 0.0) for entry in entries):.1f} ngspice core-s")
 
 
 def weight(name):
@@ -98,7 +129,8 @@ def characterise_command(arguments):
     workers = arguments.jobs or len(os.sched_getaffinity(0))
     solved, unsolved = solve_states(jobs, workers)
     for (name, condition), entries in solved.items():
-        print(f"{name} at {condition} stored states: {state_cost(entries)}", flush=True)
+        print(f"{name} at {condition} stored states: {state_cost(entries)}; switched starts: {switch_cost(entries)}",
+              flush=True)
     failed = [f"{name} at {condition}: stored states: {error}" for (name, condition), error in unsolved.items()]
     # Each cell splits into parts that run side by side; the base parts, with every energy, go first, and within each
     # kind the cells with the most work.
@@ -350,11 +382,15 @@ def compare_command(arguments):
 
     try:
         rows = compare.moved(Path(arguments.before).read_text(), Path(arguments.after).read_text(),
-                             (arguments.before, arguments.after))
+                             (arguments.before, arguments.after), arguments.common)
     except compare.CompareError as error:
         print(f"metherm: {error}", file=sys.stderr)
         return 2
-    print(f"{len(rows)} entries of {arguments.after} differ from {arguments.before}\n")
+    if arguments.over is not None:
+        rows = [row for row in rows if abs(row[4] - row[3]) > arguments.over]
+    over = "" if arguments.over is None else f" by more than {arguments.over:g}"
+    shared = " at the positions that both hold" if arguments.common else ""
+    print(f"{len(rows)} entries of {arguments.after} differ from {arguments.before}{over}{shared}\n")
     print("\n".join(compare.table(rows)))
     return 0
 
@@ -365,6 +401,31 @@ def kit_command(arguments):
     kit.prepare(Path(arguments.build) / "kit", names)
     print(f"{arguments.build}/kit: {len(names)} cells and header.json")
     return 0
+
+
+def tally_command(arguments):
+    from . import histories
+
+    build = Path(arguments.build)
+    for condition in arguments.conditions:
+        found = []
+        for cell in cellmodel.load("cells.toml", arguments.cells or None):
+            path = build / "tables" / cell.name / f"{condition}.json"
+            if not path.exists():
+                print(f"metherm: no tables at {path}", file=sys.stderr)
+                return 1
+            found.append(store.read_json(path))
+        print(f"### {condition}\n")
+        print("\n".join(histories.tally(found)) + "\n")
+    return 0
+
+
+def histories_command(arguments):
+    from . import histories
+
+    names = arguments.cells or ["SDFHx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"]
+    workers = arguments.jobs or len(os.sched_getaffinity(0))
+    return histories.run(names, arguments.conditions, arguments.build, workers, arguments.report, arguments.starts)
 
 
 def main(argv=None):
@@ -378,8 +439,10 @@ def main(argv=None):
     compare_parser.set_defaults(function=compare_command)
     compare_parser.add_argument("before")
     compare_parser.add_argument("after")
+    compare_parser.add_argument("--common", action="store_true", help="only the entries that both files hold")
+    compare_parser.add_argument("--over", type=float, help="only entries that moved by more than this, in the library's units")
     for name, function in (("kit", kit_command), ("probe", probe_command), ("idle", idle_command),
-                           ("characterise", characterise_command),
+                           ("characterise", characterise_command), ("histories", histories_command), ("tally", tally_command),
                            ("check", check_command),
                            ("liberty", liberty_command), ("merge", merge_command)):
         command = commands.add_parser(name)
@@ -389,10 +452,13 @@ def main(argv=None):
             command.add_argument("--conditions", nargs="+", required=True)
         else:
             command.add_argument("--kit", default="asap7")
-        if name in ("probe", "idle", "characterise", "check"):
+        if name in ("probe", "idle", "characterise", "check", "histories"):
             command.add_argument("--jobs", type=int, default=0)
         if name == "idle":
             command.add_argument("--before", help="an earlier report of this command, whose core-s are shown beside")
+        if name == "histories":
+            command.add_argument("--report", default="reports/history_study.md")
+            command.add_argument("--starts", nargs="+", help="only these starts, as the report names them")
         if name == "check":
             command.add_argument("--every", action="store_true", help="every interval in both axes (release run)")
             command.add_argument("--pending", default="signoff/pending")

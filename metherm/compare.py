@@ -67,10 +67,17 @@ def entries(text, where):
     return found
 
 
-def moved(before, after, where=("before", "after")):
+def moved(before, after, where=("before", "after"), common=False):
     """[(path, attribute, position, before, after)] of every entry that differs; a table or value that only one side
-    holds is an error."""
+    holds is an error, or with common (a grid that grew) left out, where both sides still share an entry."""
     old, new = entries(before, where[0]), entries(after, where[1])
+    if common:
+        # A grown table takes a template of its own, so its entries are matched without the template's name.
+        old, new = ({(re.sub(r"\([^()/]*\)$", "", path) if attribute == "values" else path, attribute, place): value
+                     for (path, attribute, place), value in side.items()} for side in (old, new))
+    if common and set(old) & set(new):
+        old = {key: value for key, value in old.items() if key in new}
+        new = {key: value for key, value in new.items() if key in old}
     if set(old) != set(new):
         lonely = sorted(set(old) ^ set(new))
         raise CompareError(f"{len(lonely)} entries are in one file only, the first {'/'.join(lonely[0])}")
@@ -83,5 +90,6 @@ def table(rows):
     for path, attribute, place, old, new in rows:
         group, name = path.rsplit("/", 1) if attribute == "values" else (path, attribute)
         share = f", {100 * (new - old) / abs(old):+.2f} %" if old else ""
-        lines.append(f"| {re.sub(r'^library[^/]*/', '', group)} | {name} | {place} | {old:g} | {new:g} | {new - old:+.5g}{share} |")
+        where = re.sub(r'^library[^/]*/', '', group).replace("|", "\\|")  # a when such as (D&!SI)|(!D&SI)
+        lines.append(f"| {where} | {name} | {place} | {old:g} | {new:g} | {new - old:+.5g}{share} |")
     return lines

@@ -158,6 +158,19 @@ def direct(bench, searches, start, first):
     return value
 
 
+def finer(bench, measures, value, resolution):
+    """The least separation that passes every measure, to resolution, searched again below value, which a search at
+    search.RESOLUTION_PS found passing: a bisection from value less that resolution (widened downward by doubling
+    where it passes there) to value."""
+    def passes(separation):
+        return all(search.measured(measure, separation)[0] for measure in measures)
+
+    try:
+        return search.bisect(passes, value - search.RESOLUTION_PS, value, resolution)
+    except search.BracketError as error:
+        bench.fail(f"{measures[0].where}: searched again to {resolution:g} ps: {error}")
+
+
 def point(bench, arc, rising, data_slew, clock_slew, start=None, histories=HISTORIES):
     """The direct search of one constraint point over its side states and histories, in the order of histories
     (the own checks)."""

@@ -297,6 +297,27 @@ class Machine:
                     queue.append(following)
         return found
 
+    def path(self, start, target, out=None):
+        """The first shortest list of input events [(pin, level)] that takes the held state start to the inputs of
+        target {pin: level} with the output at out (either where None), in breadth-first order of the inputs."""
+        if set(target) != set(self.inputs) or any(target[pin] not in (0, 1) for pin in self.inputs):
+            raise LogicError(f"a target needs every input of {self.inputs} at 0 or 1, not {target}")
+        if any(start.get(name) is None for name in self.inputs + self.variables):
+            raise LogicError(f"a start needs every input and variable known, not {start}")
+        found = {self._key(start): []}
+        queue = [start]
+        for state in queue:
+            events = found[self._key(state)]
+            if all(state[pin] == target[pin] for pin in self.inputs) and (out is None or self.output(state) == out):
+                return events
+            for pin in self.inputs:
+                following = self.step(state, pin, 1 - state[pin])
+                if self._key(following) not in found:
+                    found[self._key(following)] = events + [(pin, following[pin])]
+                    queue.append(following)
+        wanted = "" if out is None else f" with the output at {out}"
+        raise LogicError(f"no input sequence takes {start} to {target}{wanted}")
+
     def _key(self, state):
         return tuple(state[name] for name in self.inputs + self.variables)
 

@@ -62,13 +62,22 @@ def point(bench, arc, level, slew, start=None, histories=HISTORIES):
                           for history in histories], start, search.FIRST_PULSE_PS)
 
 
+def default_slews(header):
+    """The kit template's slews and the middle of its last interval. A pulse width bends there: DHLx1's high pulse
+    when D at 236.88 ps and tt_0p55v_m40c is 145.06 ps in the bench's idle history and 145.62 ps in decks written
+    apart, against 143.00 ps between the entries at 160 and 320 ps, and at 240 ps every pulse-width table of the four
+    cells at tt_0p70v_25c lay 1.5 to 1.97 ps below its direct value (runs of 2026-12-22), just inside the bound."""
+    kit, = header["templates"]["mpw_constraint_template_7x7"]["indices"]
+    return sorted({*kit, (kit[-2] + kit[-1]) / 2})
+
+
 def tables(bench, arc, indices=None, known=None):
-    """min_pulse_width group of the clock on indices (default: the kit template's); known maps (edge, slew) to
-    (ps, history).
+    """min_pulse_width group of the clock on indices (default: default_slews); known maps (edge, slew) to (ps,
+    history).
 
     A pulse level that stores nothing in any state the when allows (a latch's pulse out of enable) has no table.
     """
-    slews, = indices or bench.header["templates"]["mpw_constraint_template_7x7"]["indices"]
+    slews, = indices or [default_slews(bench.header)]
     known = known or {}
     tables, histories, spent = {}, {}, {}
     for level in (1, 0):

@@ -6,8 +6,9 @@ import sys
 from pathlib import Path
 
 from . import kit, rules, store
-from .bench import ACCURACY, ROOT, Bench, MeasurementError
+from .bench import ACCURACY, FAST_PS, ROOT, Bench, MeasurementError
 from .ngspice import SimulationError, measures
+from .stimulus import PS
 
 # The held transient: from the priming's node file, with the inputs at the state's levels and ngspice's step free to
 # grow, so that its end is the DC point of the state. It must be long, because DHLx1 at tt 0.55 V -40 C still leaks
@@ -32,13 +33,27 @@ HOLDER = 10e3  # ohm from each storage net to its rail in the first operating po
 # within this share. It is the noisier of the two: for DLLx1 at ss 0.50 V -40 C it took three values from 11.91 to
 # 12.82 pA as the resistor floor went from 1 ohm to 10 kohm, while the current back moved by under 0.1 %.
 CLOSURE = 0.10
-# Constraint and pulse-width trials start from a stored state instead of from power-up: every node at the end of the
-# priming transient (ramped, a cell that has just switched) or at the idle operating point (idle, one that has sat in
+# Constraint and pulse-width trials start from a stored state instead of from power-up: every node at the end of a
+# switching into the state from the idle solution of the nearest state with the other stored value (switched, a cell
+# that has just switched after sitting in the other value) or at the idle operating point (idle, one that has sat in
 # the state behind a gated clock). ngspice holds the nodes at those voltages for its initial operating point and then
 # lets them go. With uic instead, DHLx1's D-Q at tt 0.55 V -40 C came out 2.2 ps slower than the transient that the
 # priming continues, because the nodes inside the transistor models start at 0 V; held, it agreed within 0.002 ps.
-HISTORIES = ("ramped", "idle")  # a table is searched in the first and replayed in the second
+# The end of the priming from power-up (ramped) was the first history; nodes that the priming does not drive start
+# near 0 V there, a state no running design presents, and decks written apart from the bench found SDFHx1's setup of
+# a rising SE 2 to 3 ps above the tables searched from it (the study of the histories, reports/history_study.md).
+HISTORIES = ("switched", "idle")  # a table is searched in the first and replayed in the second
 START_PS = 20.0  # from the stored state to the first edge of a trial
+# From the last edge of a switching to the start of a trial, at tt and 0.70 V: 0 is the priming's own spacing. The
+# study of the histories found the constraints falling as the dwell grows (SDFHx1's hold of a falling D at 320/320 ps
+# and tt 0.55 V -40 C: 23.92 ps at 0, 22.64 ps at 0.2 ns, 16.34 ps at 10 ns), and power-up leading the switched
+# start at 0.2 ns by up to 1.21 ps only because its dwell was shorter.
+DWELL_NS = 0.0
+# Step limit of the switching at tt and 0.70 V, scaled by the pace. Its end is the start of every trial in the switched
+# history, and nodes between transistors are still moving there: n_m11_d of SDFHx1 60 ps after a falling CLK ended at
+# 0.44049 V with steps of 0.5 ps and at 0.44131 V with 2 ps, and the fine accuracy's limit of a fiftieth of the window
+# (3.4 ps) left it 1.3 mV off a plain deck written out in tests/test_switched.py.
+SWITCH_STEP_PS = 0.5
 
 
 # Files whose text decides a stored state's solution; the rest of the method does not enter its key.
@@ -48,6 +63,8 @@ STATE_FILES = ["metherm/states.py", "metherm/bench.py", "metherm/stimulus.py", "
 DESCRIPTION = ("name", "kind", "inputs", "output", "function", "variables", "group", "storage", "ports")  # of the cell
 ENTRY = ("cell", "condition", "when", "key", "setting", "kind", "attempt", "shares", "leakage_pW", "delivered_pA",
          "returned_pA", "prime", "solution", "transients", "operating_points", "ngspice_seconds")
+SWITCH_ENTRY = ("cell", "condition", "when", "key", "other", "events", "dwell_ns", "switched", "transients",
+                "ngspice_seconds")
 
 
 def state_name(bench, state):
@@ -119,17 +136,90 @@ def one(cell, condition, header, build, index):
     return entry
 
 
+def switch_key(bench, state, other_entry, events):
+    """SHA-256 of what decides the switched start of state: the key of the other state's entry (the kit, condition,
+    the solving code and decks), the state, the events, the dwell and the transient settings."""
+    digest = hashlib.sha256()
+    digest.update(json.dumps([other_entry["key"], bench.when(state, None), events, DWELL_NS, START_PS, FAST_PS,
+                              SWITCH_STEP_PS, ACCURACY["coarse"], ACCURACY["fine"]]).encode())
+    for name in STATE_FILES:
+        digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes())
+    return digest.hexdigest()
+
+
+def switch_one(cell, condition, header, build, index):
+    """Entry of the switched start of the cell's state number index at condition: read from build/states, or run in a
+    session of its own from the other state's stored entry and stored there."""
+    build = Path(build)
+    state = cell.states()[index]
+    other, events = cell.switching(state)
+    other_entry = one(cell, condition, header, build, cell.states().index(other))
+    folder = build / "runs" / cell.name / condition.name / "states"
+    bench = Bench(cell, condition, header, build / "kit", folder)
+    bench.run_folder = folder / f"{state_name(bench, state)}_switched"
+    key = switch_key(bench, state, other_entry, [list(event) for event in events])
+    path = Path(build) / "states" / cell.name / condition.name / f"{state_name(bench, state)}.switched.{key[:16]}.json"
+    entry = read_switch(path, bench, state, key)
+    if entry is not None:
+        return entry
+    bench.stored = {other_entry["when"]: other_entry}
+    bench.start()
+    try:
+        nodes = bench.run_folder / f"{state_name(bench, state)}.switched"
+        switch(bench, state, nodes)
+        entry = {"cell": cell.name, "condition": condition.name, "when": bench.when(state, None), "key": key,
+                 "other": other_entry["when"], "events": [list(event) for event in events], "dwell_ns": DWELL_NS,
+                 "switched": nodes.read_text(), "transients": bench.session.transients,
+                 "ngspice_seconds": round(bench.session.cpu_seconds(), 2)}
+    except SimulationError as error:
+        raise MeasurementError(f"{cell.name} at {condition.name}: {error}") from None
+    finally:
+        bench.close()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    store.write_checked(path, entry)
+    return entry
+
+
+def read_switch(path, bench, state, key):
+    """The stored switched start at path, or None where there is none or it is empty or garbled (named on stderr);
+    one of another cell, condition, state or key is refused."""
+    if not path.exists():
+        return None
+    try:
+        entry = store.read_checked(path, SWITCH_ENTRY)
+        parse_nodes(entry["switched"], f"{path} (switched)")
+    except (store.StoreError, ValueError) as error:
+        print(f"metherm: {error}; not trusted, the switching is run again", file=sys.stderr, flush=True)
+        return None
+    found = (entry["cell"], entry["condition"], entry["when"], entry["key"])
+    if found != (bench.cell.name, bench.condition.name, bench.when(state, None), key):
+        raise MeasurementError(f"{path}: the switched start is of {found[0]} at {found[1]} in {found[2]} (key "
+                               f"{found[3][:16]}), not of {bench.when(state, None)}; refused, remove it to run it again")
+    return entry
+
+
 def stage(cell, condition, header, build):
-    """{when: entry} of every state of the cell at condition, solving those not stored yet one after another."""
-    return {entry["when"]: entry for entry in (one(cell, condition, header, build, index)
-                                               for index in range(len(cell.states())))}
+    """{when: entry} of every state of the cell at condition, each with its switched start (switched, switched_key),
+    solving and running those not stored yet one after another."""
+    entries = {entry["when"]: entry for entry in (one(cell, condition, header, build, index)
+                                                  for index in range(len(cell.states())))}
+    for index in range(len(cell.states())):
+        found = switch_one(cell, condition, header, build, index)
+        entries[found["when"]] = {**entries[found["when"]], "switched": found["switched"], "switched_key": found["key"],
+                                  "switch_transients": found["transients"],
+                                  "switch_seconds": found["ngspice_seconds"]}
+    return entries
 
 
 def cost(entries):
-    """Transients, operating points and ngspice core-s that the entries took when they were solved."""
-    return {"states": len(entries), **{name: sum(entry[name] for entry in entries.values())
-                                       for name in ("transients", "operating_points")},
-            "ngspice_seconds": round(sum(entry["ngspice_seconds"] for entry in entries.values()), 2)}
+    """Transients, operating points and ngspice core-s that the entries and their switched starts took when they
+    were solved and run."""
+    values = entries.values()
+    return {"states": len(entries),
+            "transients": sum(entry["transients"] + entry.get("switch_transients", 0) for entry in values),
+            "operating_points": sum(entry["operating_points"] for entry in values),
+            "ngspice_seconds": round(sum(entry["ngspice_seconds"] + entry.get("switch_seconds", 0.0)
+                                         for entry in values), 2)}
 
 
 def stored(bench, state):
@@ -160,13 +250,79 @@ def primed(bench, state):
     return bench.primes[when]
 
 
+def dwell(bench):
+    """Time (s) from the last edge of a switching to its end, scaled by the condition's pace."""
+    return (DWELL_NS if bench.dwell_ns is None else bench.dwell_ns) * 1e-9 * bench.pace
+
+
+def switched(bench, state):
+    """Node file of every node at the end of the dwell after the cell was switched into state from the idle solution
+    of the nearest state that it holds with the other stored value (cells.Cell.switching), run once per state."""
+    when = bench.when(state, None)
+    if when not in bench.switches:
+        path = bench.run_folder / f"{state_name(bench, state)}.switched"
+        entry = stored(bench, state)
+        if entry and bench.dwell_ns is None:
+            if "switched" not in entry:
+                bench.fail(f"{when} has no switched start in the stage of stored states")
+            store.write_text(path, entry["switched"])
+        else:
+            switch(bench, state, path)
+        bench.switches[when] = path
+    return bench.switches[when]
+
+
+def switch(bench, state, path):
+    """Run the switching into state from the other state's idle solution, with the inputs at the other state's
+    levels and then the events, writing every node at the end of the dwell to path; fails where the output or a
+    storage net is not within 10 % of VDD of the rail that state needs there."""
+    cell = bench.cell
+    other, events = cell.switching(state)
+    load = bench.smallest_load
+    start = history_start(bench, other, "idle")
+    outputs = [cell.machine.output(each) for each in trace(cell, other, events)]
+    edges, ready = bench.spaced(events, outputs, START_PS * PS * bench.pace, load)
+    # A dwell of 0 is the priming's own spacing after its last edge, as from power-up: 60 ps at tt and 0.70 V, and
+    # the output's settling where that edge moved it. Any other runs from the end of the last edge's ramp.
+    last = edges[-1].at + FAST_PS * PS
+    stop = ready if dwell(bench) == 0 else last + dwell(bench)
+    if stop - last < bench.settle(load) and dwell(bench):
+        bench.fail(f"a dwell of {dwell(bench) / 1e-9:.3g} ns is shorter than the output takes to settle")
+    path.unlink(missing_ok=True)
+    bench.trial("prime.ctl", "s", {pin: other[pin] for pin in cell.inputs}, edges, load, stop - bench.settle(load),
+                stop, accuracy="fine", limit=SWITCH_STEP_PS * PS * bench.pace, start=start, nodes=path.name)
+    try:
+        nodes = read_nodes(path)
+    except ValueError as error:
+        bench.fail(f"the switching into {bench.when(state, None)}: {error}")
+    expected = {cell.output: state["out"], **cell.storage_levels(state)}
+    shares = {net: nodes.get(net.lower() if net == cell.output else f"xdut.{net.lower()}", math.nan) / bench.vdd
+              for net in expected}
+    problems = state_problems(shares, expected)
+    if problems:
+        bench.fail(f"the switching from {bench.when(other, None)} by {events} leaves {bench.when(state, None)}: "
+                   f"{'; '.join(problems)} (node file {path})")
+
+
+def trace(cell, state, events):
+    """The evaluator's states from the held state {pin: level, 'out': level} through events."""
+    found = [cell.held(state)]
+    for pin, level in events:
+        found.append(cell.machine.step(found[-1], pin, level))
+    return found
+
+
 def history_start(bench, state, history):
     """Name of the deck, in the run folder, of a circuit that starts in state with every node held for its initial
-    operating point at the end of the priming (ramped) or at the idle operating point (idle)."""
+    operating point at the end of the dwell after a switching into it (switched), at its idle operating point
+    (idle) or at the end of the priming from power-up (ramped, the start before the switched one, kept for the study
+    of the histories)."""
     when = bench.when(state, None)
     if (when, history) not in bench.starts:
         if history == "ramped":
             nodes = primed(bench, state)
+        elif history == "switched":
+            nodes = switched(bench, state)
         elif history == "idle":
             if when not in bench.solutions:
                 idle(bench, state)

@@ -70,13 +70,14 @@ def ramp(slew):
     return slew / 0.8
 
 
-def waveform(start, edges):
+def waveform(start, edges, dc=False):
     """PWL points (ps, fraction of VDD) of an input at level start, moved by edges of (50 % time, rising, slew).
 
-    An input that starts high comes up with the supply. Where a ramp begins before the one ahead of it ends, the two
-    meet where their straight lines cross, so a pulse narrower than its ramps is a runt with the same 50 % points.
+    An input that starts high comes up with the supply, or with dc is at its level from time 0, where ngspice's DC
+    operating point starts the deck. Where a ramp begins before the one ahead of it ends, the two meet where their
+    straight lines cross, so a pulse narrower than its ramps is a runt with the same 50 % points.
     """
-    points = [(0.0, 0.0), (SUPPLY_PS, 1.0)] if start else [(0.0, 0.0)]
+    points = [(0.0, float(start))] if dc else [(0.0, 0.0), (SUPPLY_PS, 1.0)] if start else [(0.0, 0.0)]
     level = start
     for at, rising, slew in edges:
         if rising == level:
@@ -133,6 +134,7 @@ class Run:
     watch: list
     stop: float
     spans: list  # (first, last, spacing) of breakpoints
+    dc: bool = False  # the supply at VDD from time 0, and the deck starts at ngspice's DC operating point
 
 
 @dataclass
@@ -150,7 +152,7 @@ def deck(run, kit_folder):
              f'.include "{kit_folder / (run.cell + ".sp")}"',
              f".temp {run.condition.temperature:g}",
              f".option {OPTIONS}",
-             f"vvdd VDD 0 pwl(0 0 {SUPPLY_PS:.3f}p {vdd:g})",
+             f"vvdd VDD 0 {vdd:g}" if run.dc else f"vvdd VDD 0 pwl(0 0 {SUPPLY_PS:.3f}p {vdd:g})",
              "vvss VSS 0 0"]
     for pin, points in run.sources.items():
         lines.append(f"v{pin.lower()} {pin} 0 " + pwl_text(points, vdd))
@@ -244,6 +246,11 @@ class Setup:
     captured: int
     start: dict  # input levels at power-up
     priming: tuple  # (pin, rising) in order
+    # With dc, the deck starts at ngspice's DC operating point of the start levels with the supply up, and the priming
+    # holds IDLE_HOLD_PS after its first held_after events (the other stored value, sat in), before the rest.
+    dc: bool = False
+    held_after: int = None
+    late: bool = False  # a flop's hold: the constrained edge comes separation ps after the clock edge
 
 
 @dataclass(frozen=True)
@@ -255,6 +262,8 @@ class Pulse:
     captured: int
     start: dict
     priming: tuple
+    dc: bool = False
+    held_after: int = None
 
 
 # DHLx1 opens on CLK high and Q follows D up; DLLx1 opens on CLK low and Q follows D down
@@ -267,18 +276,35 @@ SCAN = {side: Setup("SDFHx1_ASAP7_75t_R", NOMINAL, "flop", "SI", 0, 1, "QN", 1,
         for side in (0, 1)}
 MPW = Pulse("DFFHQNx1_ASAP7_75t_R", NOMINAL, 0, "QN", 0, {"CLK": 0, "D": 1},
             (("CLK", 1), ("CLK", 0), ("D", 0), ("CLK", 1), ("D", 1)))
+# SDFHx1 with SE low and D high before a rising SE (SI low) or a falling D, QN low. Switched: from the DC operating point
+# with every input low, a clock pulse stores D's 0 (QN high), D rises, the cell sits in that state for IDLE_HOLD_PS, and
+# a clock pulse stores the 1. Idle: from power-up with D high, a clock pulse stores the 1, and the cell sits in it.
+SWITCHING = (("CLK", 1), ("CLK", 0), ("D", 1), ("CLK", 1), ("CLK", 0))
+SE_SWITCHED = Setup("SDFHx1_ASAP7_75t_R", NOMINAL, "flop", "SE", 1, 1, "QN", 1, {"CLK": 0, "D": 0, "SE": 0, "SI": 0},
+                    SWITCHING, dc=True, held_after=3)
+SE_IDLE = Setup("SDFHx1_ASAP7_75t_R", NOMINAL, "flop", "SE", 1, 1, "QN", 1, {"CLK": 0, "D": 1, "SE": 0, "SI": 0},
+                (("CLK", 1), ("CLK", 0)))
+D_SWITCHED = {side: Setup("SDFHx1_ASAP7_75t_R", NOMINAL, "flop", "D", 0, 1, "QN", 1,
+                          {"CLK": 0, "D": 0, "SE": 0, "SI": side}, SWITCHING, dc=True, held_after=3) for side in (0, 1)}
+D_IDLE = {side: Setup("SDFHx1_ASAP7_75t_R", NOMINAL, "flop", "D", 0, 1, "QN", 1, {"CLK": 0, "D": 1, "SE": 0, "SI": side},
+                      (("CLK", 1), ("CLK", 0))) for side in (0, 1)}
 
 
 def primed(case, slews, hold):
     """Edges of the priming sequence by pin, the spans of tight steps that cover it, and the time from which the
     constrained edges may ramp. Idle runs hold the state for hold ps before that time, with coarse steps."""
     edges = {pin: [] for pin in case.start}
-    time = SUPPLY_PS + GAP_PS
-    for pin, rising in case.priming:
+    time = GAP_PS if case.dc else SUPPLY_PS + GAP_PS
+    spans, first = [], 0.0
+    for number, (pin, rising) in enumerate(case.priming):
+        if number == case.held_after:
+            spans.append((first, time - GAP_PS / 2, PRIMING_STEP_PS))
+            time += IDLE_HOLD_PS
+            first = time - GAP_PS / 2
         slew = slews.get(pin, PRIMING_SLEW_PS)
         edges[pin].append((time + ramp(slew) / 2, rising, slew))
         time += ramp(slew) + GAP_PS
-    spans = [(0.0, time - GAP_PS / 2, PRIMING_STEP_PS)]
+    spans.append((first, time - GAP_PS / 2, PRIMING_STEP_PS))
     begin = time + hold
     return edges, spans, begin
 
@@ -316,7 +342,7 @@ class Judge:
         self.runs += 1
         windows = [(at - ramp(slew) / 2 - 20.0, min(at + ramp(slew) / 2 + MARGIN_PS, stop), self.spacing)
                    for at, slew in edges]
-        run = Run(self.case.cell, self.case.condition, sources, watch, stop, spans + windows)
+        run = Run(self.case.cell, self.case.condition, sources, watch, stop, spans + windows, self.case.dc)
         result = simulate(self.folder / f"run{self.runs:03d}", run, self.kit_folder)
         self.seconds += result.seconds
         for first, last, _ in windows:
@@ -339,14 +365,18 @@ class Judge:
         case = self.case
         edges, spans, begin = primed(case, self.slews, self.hold)
         data_ramp, clock_ramp = ramp(self.slews[case.pin]), ramp(self.slews["CLK"])
-        data = begin + max(data_ramp / 2, clock_ramp / 2 + 50.0)
-        clock = data + separation
-        if clock - clock_ramp / 2 < begin:
-            raise ValueError(f"a separation of {separation} ps puts the clock edge among the priming edges")
+        if case.late:
+            clock = begin + max(clock_ramp / 2, data_ramp / 2 + 50.0) + max(0.0, -separation)
+            data = clock + separation
+        else:
+            data = begin + max(data_ramp / 2, clock_ramp / 2 + 50.0)
+            clock = data + separation
+        if clock - clock_ramp / 2 < begin or data - data_ramp / 2 < begin:
+            raise ValueError(f"a separation of {separation} ps puts an edge among the priming edges")
         edges[case.pin].append((data, case.rising, self.slews[case.pin]))
         edges["CLK"].append((clock, case.closing, self.slews["CLK"]))
-        stop = clock + clock_ramp / 2 + SETTLE_PS
-        sources = {pin: waveform(case.start[pin], edges[pin]) for pin in case.start}
+        stop = max(clock + clock_ramp / 2, data + data_ramp / 2) + SETTLE_PS
+        sources = {pin: waveform(case.start[pin], edges[pin], case.dc) for pin in case.start}
         result = self.run(sources, [case.output], stop, begin, spans,
                           [(data, self.slews[case.pin]), (clock, self.slews["CLK"])])
         output = result.volts[case.output]
@@ -381,7 +411,7 @@ class Judge:
         first = begin + ramp(slew) / 2
         edges["CLK"] += [(first, case.level, slew), (first + width, 1 - case.level, slew)]
         stop = first + width + ramp(slew) / 2 + SETTLE_PS
-        sources = {pin: waveform(case.start[pin], edges[pin]) for pin in case.start}
+        sources = {pin: waveform(case.start[pin], edges[pin], case.dc) for pin in case.start}
         result = self.run(sources, [case.output], stop, begin, spans, [(first, slew), (first + width, slew)])
         output = result.volts[case.output]
         near = numpy.abs(output - case.captured) <= RAIL
@@ -619,7 +649,12 @@ def test_dhlx1_delays_move_little_with_half_the_step_or_twice_the_hold(kit_folde
 
 # The history and side state that gave the larger value in our runs come first, so the others take one trial each
 # unless they fail there.
-HOLDS = {"idle": IDLE_HOLD_PS, "ramped": 0.0}
+# The switched decks start the constrained edges SWITCHED_DWELL_PS after the end of their last priming ramp, as just
+# switched as the bench's history (60 ps after its last priming edge, at tt and 0.70 V). Holds fall as the dwell
+# grows: SDFHx1's hold of a falling D at 140.57/13.02 ps came out -12.07 ps in these decks after 1 ns, against -9.87
+# ps in the bench's switched history (tests/apart_round.py, runs of 2026-12-22).
+SWITCHED_DWELL_PS = 60.0
+HOLDS = {"idle": IDLE_HOLD_PS, "ramped": 0.0, "switched": SWITCHED_DWELL_PS - GAP_PS}
 
 
 def judges_of(order, slews, folder, kit_folder):
@@ -671,4 +706,28 @@ def test_dffhqnx1_low_pulse_width_with_d_high(kit_folder, tmp_path, slew):
                     "fall_constraint", slew)
     judges = judges_of([("DFFHQNx1", MPW, "ramped"), ("DFFHQNx1", MPW, "idle")], {"CLK": slew}, tmp_path, kit_folder)
     found_value, found = largest(judges, "pulse", value)
+    compare(found_value, value, found, judges)
+
+
+def test_sdfhx1_setup_of_a_rising_se_after_a_switching(kit_folder, tmp_path):
+    """SE with D high and SI low at tt_0p70v_25c, 10 ps on SE and 5 ps on CLK: the case whose power-up start was 2.4 ps
+    short of a start from the other stored value. With D low and SI high the study of the histories gave 19.6 ps
+    against 31.7 ps, so that side state is left out here to save time."""
+    value = written(SAMPLES / "tt_0p70v_25c/SDFHx1_ASAP7_75t_R.lib", "SE", "setup_rising", "(D&!SI)|(!D&SI)",
+                    "rise_constraint", 10.0, 5.0)
+    judges = judges_of([("D1", SE_SWITCHED, "switched"), ("D1", SE_IDLE, "idle")], {"SE": 10.0, "CLK": 5.0}, tmp_path,
+                       kit_folder)
+    found_value, found = largest(judges, "setup", value)
+    compare(found_value, value, found, judges)
+
+
+def test_sdfhx1_setup_of_a_falling_d_after_a_switching(kit_folder, tmp_path):
+    """D with SE low at tt_0p70v_25c, 80 ps on D and 10 ps on CLK, next to the point 72.47/7.44 ps that was 3.00 ps
+    optimistic against decks primed from the DC operating point; both side states of SI."""
+    value = written(SAMPLES / "tt_0p70v_25c/SDFHx1_ASAP7_75t_R.lib", "D", "setup_rising", "!SE", "fall_constraint",
+                    80.0, 10.0)
+    order = [(f"SI{side}", cases[side], history) for side in (1, 0)
+             for cases, history in ((D_SWITCHED, "switched"), (D_IDLE, "idle"))]
+    judges = judges_of(order, {"D": 80.0, "CLK": 10.0}, tmp_path, kit_folder)
+    found_value, found = largest(judges, "setup", value)
     compare(found_value, value, found, judges)

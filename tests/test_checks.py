@@ -59,14 +59,15 @@ def test_interpolation_refuses_a_garbled_table():
 
 # POSITIONS
 
-def test_unseen_positions_are_the_diagonal_and_both_last_intervals():
+def test_unseen_positions_are_the_diagonal_both_last_intervals_and_the_last_cell():
     points = checks.unseen_positions(INDICES)
     assert points == [(15.0, 1.5), (30.0, 3.0), (30.0, 1.5), (15.0, 3.0)]
     assert len(checks.unseen_positions(INDICES, every=True)) == 4
     assert checks.unseen_positions([INDICES[0]]) == [(15.0,), (30.0,)]
     kit = [[5, 10, 20, 40, 80, 160, 320], [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]]
     assert len(checks.unseen_positions(kit)) == 8 and len(checks.unseen_positions(kit, every=True)) == 36
-    assert checks.constraint_positions(kit[:1] * 2) == [(60, 60), (240, 7.5), (7.5, 240)]
+    assert checks.constraint_positions(kit[:1] * 2) == [(60, 60), (240, 7.5), (7.5, 240), (240, 240)]
+    assert checks.constraint_positions(kit[:1]) == [(60,), (240,)]
     assert checks.margin_positions(kit) == [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]
 
 
@@ -426,18 +427,18 @@ def band(low, high, boundary):
 def test_margins_in_both_histories_and_below_in_the_one_that_set_the_value(in_root, kit_folder, header, tmp_path):
     cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
     bench = Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
-    ramped, idle = states.HISTORIES
+    switched, idle = states.HISTORIES
     cases = (
         # a right 20 ps with a failing band of 0.7 ps below it: 2 ps below passes, one resolution below fails
-        (idle, {idle: band(19.2, 19.9, 10.0), ramped: band(0, 0, 15.0)}, True),
+        (idle, {idle: band(19.2, 19.9, 10.0), switched: band(0, 0, 15.0)}, True),
         # a value 2.5 ps too high, the pass test's own boundary at 17.5 ps
-        (idle, {idle: band(0, 0, 17.5), ramped: band(0, 0, 15.0)}, False),
+        (idle, {idle: band(0, 0, 17.5), switched: band(0, 0, 15.0)}, False),
         # right in the history that set it, failing 2 ps above in the other
-        (ramped, {ramped: band(0, 0, 19.8), idle: band(0, 0, 22.5)}, False),
-        (idle, {idle: band(0, 0, 19.8), ramped: band(0, 0, 22.5)}, False),
+        (switched, {switched: band(0, 0, 19.8), idle: band(0, 0, 22.5)}, False),
+        (idle, {idle: band(0, 0, 19.8), switched: band(0, 0, 22.5)}, False),
         # right in the history that set it, and far lower in the other, which is not looked at below
-        (ramped, {ramped: band(0, 0, 19.8), idle: band(0, 0, 5.0)}, True),
-        (idle, {idle: band(0, 0, 19.8), ramped: band(0, 0, 5.0)}, True),
+        (switched, {switched: band(0, 0, 19.8), idle: band(0, 0, 5.0)}, True),
+        (idle, {idle: band(0, 0, 19.8), switched: band(0, 0, 5.0)}, True),
     )
     for setting, tests, passed in cases:
         checker = margin_checker(bench, setting)

@@ -36,3 +36,41 @@ def test_a_table_in_one_file_only_a_garbled_number_or_no_liberty_fails():
                              (BEFORE[:len(BEFORE) // 2], "not Liberty"), ("", "not Liberty|no number")):
         with pytest.raises(compare.CompareError, match=complaint):
             compare.moved(BEFORE, after)
+
+
+def test_over_keeps_only_the_entries_that_moved_further_than_it(tmp_path, capsys):
+    from metherm import cli
+
+    after = BEFORE.replace('"12, 13"', '"12, 13.5"').replace("value : 11.0;", "value : 10.9;")
+    (tmp_path / "before.lib").write_text(BEFORE)
+    (tmp_path / "after.lib").write_text(after)
+    for over, count in (("0.49", 1), ("0.5", 0), ("0.09", 2)):
+        assert cli.main(["compare", str(tmp_path / "before.lib"), str(tmp_path / "after.lib"), "--over", over]) == 0
+        assert capsys.readouterr().out.startswith(f"{count} entries of {tmp_path / 'after.lib'} differ"), over
+
+
+def test_common_leaves_out_the_entries_of_a_grown_table_and_needs_one_shared():
+    grown = BEFORE.replace('"12, 13"', '"12, 13.5"')
+    lonely = grown.replace("timing_type : combinational;", "timing_type : rising_edge;")
+    with pytest.raises(compare.CompareError, match="in one file only"):
+        compare.moved(BEFORE, lonely)
+    rows = compare.moved(BEFORE, lonely, common=True)
+    assert all("rising_edge" not in path and "combinational" not in path for path, *_ in rows)
+    # a table moved onto a template of its own is matched at the index values that both hold
+    template = BEFORE[BEFORE.index("  lu_table_template (delay_template_2x2)"):BEFORE.index("  lu_table_template (passive")]
+    retemplated = grown.replace("cell_rise (delay_template_2x2)", "cell_rise (grown_2x2)").replace(
+        template, template + template.replace("delay_template_2x2", "grown_2x2"))
+    assert retemplated.count("grown_2x2") == 2
+    rows = compare.moved(BEFORE, retemplated, common=True)
+    assert [(place, old, new) for _, _, place, old, new in rows] == [("10/3", 13.0, 13.5)]
+    with pytest.raises(compare.CompareError, match="in one file only"):
+        compare.moved(BEFORE, BEFORE.replace("cell (", "cell (other_", 1).replace("library (", "library (x", 1),
+                      common=True)
+
+
+def test_a_when_with_a_bar_is_escaped_in_the_table():
+    lines = compare.table([("library(x)/cell(C)/pin(SE)/timing[when=(D&!SI)|(!D&SI)]/rise_constraint(t)", "values", "5/5",
+                            1.0, 2.0)])
+    assert lines[-1] == ("| cell(C)/pin(SE)/timing[when=(D&!SI)\\|(!D&SI)] | rise_constraint(t) | 5/5 | 1 | 2 | "
+                         "+1, +100.00 % |")
+    assert lines[-1].replace("\\|", "").count("|") == 7

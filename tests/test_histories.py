@@ -3,7 +3,7 @@ import pytest
 from metherm import cells, conditions, constraints, rules, search, states
 from metherm.bench import Bench, MeasurementError
 
-RAMPED, IDLE = states.HISTORIES
+SWITCHED, IDLE = states.HISTORIES
 SLEWS = [5.0, 40.0, 320.0]
 POSITIONS = [(i, j) for i in range(3) for j in (range(3) if i % 2 == 0 else reversed(range(3)))]
 CORNERS = [(0, 0), (0, 2), (2, 0), (2, 2), (1, 1)]
@@ -42,35 +42,35 @@ def searched(bench, boundaries):
 
 
 def test_each_point_takes_the_larger_history_where_the_corners_differ(bench):
-    ramped = {(i, j): [10.0 + 4 * i + 2 * j] for i, j in POSITIONS}
+    switched = {(i, j): [10.0 + 4 * i + 2 * j] for i, j in POSITIONS}
     # idle is the larger at three points (a corner among them) and the smaller at the rest
     larger = {(0, 0), (0, 1), (1, 2)}
-    idle = {position: [value[0] + (3.0 if position in larger else -3.0)] for position, value in ramped.items()}
-    found, histories, replayed, _ = searched(bench, {RAMPED: ramped, IDLE: idle})
+    idle = {position: [value[0] + (3.0 if position in larger else -3.0)] for position, value in switched.items()}
+    found, histories, replayed, _ = searched(bench, {SWITCHED: switched, IDLE: idle})
     assert replayed
     for position in POSITIONS:
-        expected = max(ramped[position][0], idle[position][0])
+        expected = max(switched[position][0], idle[position][0])
         assert expected <= found[position] <= expected + search.RESOLUTION_PS, position
-        assert histories[position] == (IDLE if position in larger else RAMPED), position
+        assert histories[position] == (IDLE if position in larger else SWITCHED), position
 
 
 def test_the_larger_side_state_and_history_in_either_order(bench):
     for states in ((0.0, 1.5), (1.5, 0.0)):
-        ramped = {position: [20.0 + states[0], 20.0 + states[1]] for position in POSITIONS}
+        switched = {position: [20.0 + states[0], 20.0 + states[1]] for position in POSITIONS}
         idle = {position: [24.0 + states[1], 24.0 + states[0]] for position in POSITIONS}
-        found, histories, replayed, _ = searched(bench, {RAMPED: ramped, IDLE: idle})
+        found, histories, replayed, _ = searched(bench, {SWITCHED: switched, IDLE: idle})
         assert replayed and set(histories.values()) == {IDLE}
         assert all(25.5 <= value <= 25.5 + search.RESOLUTION_PS for value in found.values()), found
 
 
 def test_a_table_whose_corners_agree_is_not_replayed(bench):
-    ramped = {(i, j): [10.0 + 4 * i + 2 * j] for i, j in POSITIONS}
-    idle = {position: [value[0] - 0.2] for position, value in ramped.items()}
-    idle[(0, 1)] = [ramped[(0, 1)][0] + 3.0]  # a difference away from the corners is not looked for
-    found, histories, replayed, seen = searched(bench, {RAMPED: ramped, IDLE: idle})
+    switched = {(i, j): [10.0 + 4 * i + 2 * j] for i, j in POSITIONS}
+    idle = {position: [value[0] - 0.2] for position, value in switched.items()}
+    idle[(0, 1)] = [switched[(0, 1)][0] + 3.0]  # a difference away from the corners is not looked for
+    found, histories, replayed, seen = searched(bench, {SWITCHED: switched, IDLE: idle})
     assert not replayed
     assert {where[1] for where, _ in seen if where[0] == IDLE} == set(CORNERS)
-    assert histories[(0, 1)] == RAMPED and found[(0, 1)] < idle[(0, 1)][0]
+    assert histories[(0, 1)] == SWITCHED and found[(0, 1)] < idle[(0, 1)][0]
 
 
 def test_a_garbled_replay_fails_the_point(bench):

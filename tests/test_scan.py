@@ -101,16 +101,16 @@ def test_the_faster_search_agrees_with_bisection_on_a_real_table(in_root, kit_fo
     indices = [[5.0, 40.0, 320.0], [5.0, 40.0, 320.0]]
     bench = Bench(cell, CONDITION, header, kit_folder, tmp_path / "run")
     bench.start()
-    trial, ramped = bench.trial, []
+    trial, first = bench.trial, []
 
     def counted(template, tag, *arguments, start=None, **fields):
-        ramped.append(bool(start) and start.endswith(f"_{states.HISTORIES[0]}.sp"))
+        first.append(bool(start) and start.endswith(f"_{states.HISTORIES[0]}.sp"))
         return trial(template, tag, *arguments, start=start, **fields)
 
     bench.trial = counted
     try:
         group = constraints.tables(bench, arc, indices)
-        searched = sum(ramped)
+        searched = sum(first)
         table = group["tables"]["rise_constraint"]
         for i, data_slew in enumerate(indices[0]):
             for j, clock_slew in enumerate(indices[1]):
@@ -119,11 +119,12 @@ def test_the_faster_search_agrees_with_bisection_on_a_real_table(in_root, kit_fo
                 assert abs(table[i][j] - bisected) <= search.RESOLUTION_PS, (data_slew, clock_slew, table[i][j], bisected)
     finally:
         bench.close()
-    # The histories differ at the corners, so every point is run in both; the ramped history's trials of the two
-    # tables alone stay under the 9 a point of bisection in one history.
+    # Where the histories differ at the corners every point is run in both (with the ramped history before the
+    # switched one they did here, and with the switched one they agree within the resolution); the first history's
+    # trials of the two tables alone stay under the 9 a point of bisection in one history.
     spent = group["search"]["rise_constraint"]
-    assert spent["points"] == 9 and spent["replayed"]
-    assert searched / (2 * spent["points"]) < 9, searched
+    assert spent["points"] == 9
+    assert searched / (2 * spent["points"]) < 9, (searched, spent["replayed"])
 
 
 # A RULE THAT IS NOT MONOTONIC NEAR ITS LIMIT
@@ -134,7 +135,7 @@ def test_a_written_setup_passes_at_every_separation_above_it(in_root, kit_folder
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     arc, = cell.arcs_of("setup_falling")
     written = float(sample_entry(in_root / "samples/tt_0p55v_m40c/DHLx1_ASAP7_75t_R.lib", "setup_falling",
-                                 "fall_constraint", 5, 6))
+                                 "fall_constraint", 160.0, 320.0))
     bench = Bench(cell, conditions.parse("tt_0p55v_m40c"), header, kit_folder, tmp_path / "run")
     bench.start()
     try:
@@ -147,18 +148,13 @@ def test_a_written_setup_passes_at_every_separation_above_it(in_root, kit_folder
     assert not failing, (written, failing)
 
 
-def sample_entry(path, timing_type, table, row, column):
-    """One entry of a committed sample's table, read with liberty-parser."""
-    from liberty.parser import parse_liberty
+def sample_entry(path, timing_type, table, data_slew, clock_slew):
+    """The entry of a committed sample's table at two index values, read with liberty-parser (tests/test_apart.py),
+    so that a table whose grid grew is read at the same slews."""
+    from test_apart import sample_table
 
-    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
-    for pin in cell.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            if str(timing["timing_type"]) == timing_type:
-                values = timing.get_groups(table)[0]["values"]
-                rows = values if isinstance(values, list) else [values]
-                return [float(value) for value in str(rows[row]).strip('"').split(",")][column]
-    raise KeyError(f"{path}: no {timing_type} {table}")
+    indices, rows = sample_table(path, "D", timing_type, "", table)
+    return rows[indices["constrained_pin_transition"].index(data_slew)][indices["related_pin_transition"].index(clock_slew)]
 
 
 # PICKING THE WORST SIDE STATE

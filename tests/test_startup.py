@@ -230,13 +230,13 @@ def test_pulse_table_positions_of_one_axis():
 
 
 def test_known_entries_of_a_pulse_table_are_kept_by_edge_and_slew():
-    ramped, idle = states.HISTORIES
+    switched, idle = states.HISTORIES
     group = {"key": "CLK/CLK/min_pulse_width/D", "indices": [[5.0, 10.0]],
              "tables": {"rise_constraint": [30.0, 31.0], "fall_constraint": [20.0, 22.0]},
-             "histories": {"rise_constraint": [ramped, idle], "fall_constraint": [idle, ramped]}}
+             "histories": {"rise_constraint": [switched, idle], "fall_constraint": [idle, switched]}}
     found = characterise.known_entries({"timing": [group], "power": []})
-    assert found["constraint"][group["key"]] == {("rise", 5.0): (30.0, ramped), ("rise", 10.0): (31.0, idle),
-                                                 ("fall", 5.0): (20.0, idle), ("fall", 10.0): (22.0, ramped)}
+    assert found["constraint"][group["key"]] == {("rise", 5.0): (30.0, switched), ("rise", 10.0): (31.0, idle),
+                                                 ("fall", 5.0): (20.0, idle), ("fall", 10.0): (22.0, switched)}
 
 
 # PIN CAPACITANCE WHERE THE OUTPUT FOLLOWS THE PIN

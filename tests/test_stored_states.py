@@ -21,7 +21,9 @@ def build(tmp_path, kit_folder):
 
 
 def entry_files(build, cell, condition):
-    return sorted((build / "states" / cell.name / condition.name).glob("*.json"))
+    """The entries of the states' idle solutions, without their switched starts."""
+    return sorted(path for path in (build / "states" / cell.name / condition.name).glob("*.json")
+                  if ".switched." not in path.name)
 
 
 def counting(monkeypatch, stop_at=None):

@@ -95,7 +95,7 @@ Before any trial, the cell probe holds the clock low in one transient and high i
 | energy.ctl | one input edge that leaves the output alone, where the other edge does not (a flop's capturing clock edge), and in the own checks | passive rise_power or fall_power per state |
 | capacitance.ctl | an input edge at 20 ps in every state, over 40 ps, or until the output has settled where it follows the pin (a transparent latch's D, a flop's CLK) | rise_capacitance, fall_capacitance (largest over states) |
 | prime.ctl, held.ctl, idle.sp, idle.ctl | each state primed by a transient and held for 1 ms with the inputs at its levels, and where that leaves the state two operating points (see Leakage) | leakage_power per state, cell_leakage_power (mean) |
-| start.sp | the circuit of a constraint or pulse-width trial, every node held at a stored state for its initial operating point | the ramped and idle histories |
+| start.sp | the circuit of a constraint or pulse-width trial, every node held at a stored state for its initial operating point | the switched and idle histories, the switching itself, and the power-up start of the study of the histories |
 
 Internal energy is the supply's energy over the window, less the cell's mean leakage over the window and, for a rising output, the load's energy. A passive edge is taken after a fast toggle of its pin away from the state and back, unless that toggle would move the output, because a pin that has not moved since power-up leaves internal nodes where the supply ramp put them (design review V2). A sweep of DFFHQNx1's D agreed with single trials within 0.4 %, and tests/test_scan.py holds a sweep of SDFHx1's SE to single trials within 2 % or 0.002 fJ. The load's charge is its current integrated over the same time points as the supply's, not C times V(final). At a 46 fF load the internal energy is about 0.57 fJ of 23 fJ drawn, and the supply integral at the trial's step limit (a fiftieth of the window, 34 ps there) is 0.15 % short, so C times V(final) left 0.035 fJ of integration error in the difference. The two integrals share that error, so their difference does not carry it.
 
@@ -105,12 +105,16 @@ A constraint depends on how long the cell has held its state, so every constrain
 
 | history | every node of the circuit at the start | stands for |
 |---|---|---|
-| ramped | at the end of the state's priming transient (written by ngspice's wrnodev) | a cell that has just switched, as in a clocked design |
+| switched | at the end of a switching into the state from the idle solution of the nearest state that the cell holds with the other stored value, after the priming's own spacing (60 ps at tt and 0.70 V after the last edge, with the output's settling where that edge moved it) | a cell that has just switched after sitting in the other value, as in a clocked design |
 | idle | at the state's idle point (the end of its held transient, see Leakage), the one that leakage is taken at | a cell that has sat in the state, as behind a gated clock, and signoff's own decks |
+
+The nearest state with the other stored value keeps the inputs where they hold either value (a flop, a closed latch). A transparent latch has no other value with the same inputs, so its enable closes with the data inverted, and it holds what it last passed (DHLx1 with CLK, D and Q high starts from CLK, D and Q low); an asserted clear or preset is released. The evaluator gives the shortest series of input changes from there that stores the state (design review L1). The switching is one transient a state in the stage of stored states, from the other state's idle solution, at the bench's fine accuracy with steps of at most 0.5 ps (scaled with the pace), and its node file is cached in build/states under the other state's key, the state, the events, the dwell and the transient settings (L4). Nodes between transistors are still moving at its end: against a plain deck written out in tests/test_switched.py, a node of SDFHx1 came out 1.42 mV off at the priming's coarse accuracy after a 0.2 ns dwell and 1.3 mV off at the fine accuracy's step limit of 3.4 ps after the priming's spacing, and within 1 mV at 0.5 ps.
+
+The histories before this change were this idle one and a ramped one, the end of the priming from power-up. Nodes that the priming does not drive start near 0 V there, a state no running design presents, and decks written apart from the bench found SDFHx1's setup of a rising SE 2 to 3 ps above what was written (design review L2). The study of the histories (reports/history_study.md, `bin/metherm histories`) searched the corners and centre of every setup and hold table of SDFHx1, DFFHQNx1 and DHLx1, in each side state, at tt_0p70v_25c and tt_0p55v_m40c, from power-up, from the switching with dwells of 0 (the priming's spacing), 0.2, 0.5, 1, 2, 5 and 10 ns (scaled with the pace), and idle: 2,880 searches (runs of 2026-12-22). The constraints fall as the dwell grows (SDFHx1's hold of a falling D at 320/320 ps and tt_0p55v_m40c: 23.92 ps at 0, 22.64 at 0.2 ns, 16.34 at 10 ns, 5.71 idle), so power-up, whose dwell is the priming's spacing, led the switching at 0.2 ns by up to 1.21 ps. At the same spacing the switching reaches power-up everywhere within 0.18 ps, under the search's resolution of 0.5 ps, so power-up sets no more demanding entry and the histories stay two. The larger of the switched and idle values falls below the largest of every start by at most 0.37 ps (DHLx1 setup of a falling D at 320/320 ps, tt_0p70v_25c, where a 10 ns dwell gave 27.02 ps against 26.65 idle). The study's switchings ran at the fine accuracy's own step limit, before the limit of 0.5 ps that the written tables take.
 
 The trial's circuit is sourced in the session with the node file as .ic lines and without uic, so ngspice holds every node at its value for the initial operating point and then lets it go. The first edge follows 20 ps later (scaled with the pace). Started with uic, DHLx1's D-Q at tt_0p55v_m40c came out 2.2 ps slower than in the transient that the priming continues, because nodes inside the transistor models that the file does not name start at 0 V; held, it agreed within 0.002 ps (design review Y1). Each side state and history has relaxed runs of its own.
 
-Each point of a table is searched in the history that set the value before it (the ramped one at the first point), in the order above, and each corner and the centre in the other history as well. Once the two differ at one of them by more than the resolution (0.5 ps), every point is also run in the other history, those searched before included, and a failure there is searched upward. The larger value is written, and the history that set it is kept with the entry (`histories` in build/tables). The idle history can be far more demanding: DHLx1 setup of a falling D at 160/320 ps and tt_0p55v_m40c is 63.72 ps idle against about 52 ps ramped (design review Y3).
+Each point of a table is searched in the history that set the value before it (the switched one at the first point), in the order above, and each corner and the centre in the other history as well. Once the two differ at one of them by more than the resolution (0.5 ps), every point is also run in the other history, those searched before included, and a failure there is searched upward. The larger value is written, and the history that set it is kept with the entry (`histories` in build/tables; `bin/metherm tally` counts them by timing type). The idle history can be far more demanding: DHLx1 setup of a falling D at 160/320 ps and tt_0p55v_m40c is 63.72 ps idle against about 52 ps ramped (design review Y3).
 
 A written value must pass at every separation above it. Where a rule is flat, its quantity moving by less than 1 % of its limit a ps, it can cross the limit more than once. So where the search's own passing trials (1 ps or more apart, or else the bracket's two ends) show it flat, the search walks upward in 1 ps steps until the quantity is 1 % of its limit clear, or for 4 ps, and searches upward again from any failure. A replay that passes within 1 % of the limit is walked the same way. Constraint and pulse-width trials take a step limit of 4 ps (scaled with the pace), because a flat rule magnifies every error of the delay: at DHLx1's point above, 1 % of the relaxed D-Q moves the answer by 5.5 ps, and at a fiftieth of the transient the pushout crossed its limit three times between 48 and 52 ps (design review V7, Y2).
 
@@ -121,7 +125,7 @@ A written value must pass at every separation above it. Where a rule is flat, it
 | latch hold (closing edge) | Q stays within 10 % of VDD of its stored value over the whole window, and ends there |
 | min_pulse_width (clock pulse) | the output holds the value that the pulse stores, within 10 % of VDD, over the second half of the settling time after the pulse, and ends there |
 
-min_pulse_width is written on CLK, in the kit's mpw_constraint_template, for every pulse level that changes what the cell stores in some state that its when allows: both pulses of a flop (rise_constraint for a high pulse, fall_constraint for a low one) and the enable pulse of a latch. A pulse out of a latch's enable stores nothing, so no width of it fails (design review U4). The whens name the value that the pulse stores (D and !D, and for SDFHx1 "(SE&SI)|(!SE&D)" and its complement). The cell first holds the other value, and the pulse must store it. The width runs between the pulse's 50 % points. A pulse narrower than its own ramps is a runt, whose two ramps meet where they cross, so at a 320 ps slew the flop's 92 ps high pulse peaks at 62 % of VDD. The search is that of setup and hold, on the output's excursion, from 0.5 to 200 ps for the first slew, and a width below 0.5 ps is never tried.
+min_pulse_width is written on CLK, on the slews of the kit's mpw_constraint_template and the middle of its last interval (240 ps), where the width bends: between the kit's 160 and 320 ps, DHLx1's high pulse when D at 236.88 ps and tt_0p55v_m40c was 2.06 ps above the table in the bench's own idle history and 2.62 ps in decks written apart, and every pulse-width table of the four cells at tt_0p70v_25c lay 1.5 to 1.97 ps below its direct value at 240 ps (runs of 2026-12-22). It is written for every pulse level that changes what the cell stores in some state that its when allows: both pulses of a flop (rise_constraint for a high pulse, fall_constraint for a low one) and the enable pulse of a latch. A pulse out of a latch's enable stores nothing, so no width of it fails (design review U4). The whens name the value that the pulse stores (D and !D, and for SDFHx1 "(SE&SI)|(!SE&D)" and its complement). The cell first holds the other value, and the pulse must store it. The width runs between the pulse's 50 % points. A pulse narrower than its own ramps is a runt, whose two ramps meet where they cross, so at a 320 ps slew the flop's 92 ps high pulse peaks at 62 % of VDD. The search is that of setup and hold, on the output's excursion, from 0.5 to 200 ps for the first slew, and a width below 0.5 ps is never tried.
 
 A trial that fails is never given a default. A missing or non-finite measure, a bracket that does not hold, or an ngspice error stops the cell and condition, prints the deck and the command log, and the run exits non-zero. BSIM-CMG through OSDI now and then collapses ngspice's time step on a slow ramp, and at -40 C also while the supply comes up. Such a transient is run again with the other truncation setting, then with a quarter of the step limit, then with the supply ramp twice and half as long (the inputs that start high with it), and the count of retries is printed.
 
@@ -147,8 +151,8 @@ signoff runs its own ngspice against our delay and slew tables, but compares con
 | check | points | bound |
 |---|---|---|
 | unseen points of delay, slew and internal-power tables | diagonal midpoints, and the last interval of each axis at the first interval of the other (8 per 7x7 table); every interval midpoint of a 7x1 passive table, a pin's two edges swept in one transient where both leave the output alone; with `--every`, every interval in both axes | delay and slew 5 % or 2 ps, energy 5 % or 0.5 fJ |
-| unseen points of setup and hold tables | the diagonal midpoint at 60/60 ps, and the last interval of each axis at 7.5 ps in the other (with `--every`, every interval in both axes), each searched from the interpolated value in every side state, in the history of the entry below it, and raised in the other history, the most demanding taken | 2 ps |
-| unseen points of pulse-width tables | the middle of the middle interval (60 ps) and of the last (240 ps), as setup and hold; with `--every`, every interval | 2 ps |
+| unseen points of setup and hold tables | the diagonal midpoint at 60/60 ps, the last interval of each axis at 7.5 ps in the other, and the centre of the last cell in both axes at 240/240 ps (with `--every`, every interval in both axes), each searched from the interpolated value in every side state, in the history of the entry below it, and raised in the other history, the most demanding taken; a point whose error lies within the search's resolution of the bound (over 1.5 ps) is searched again to 0.1 ps before it passes, since a 0.5 ps search can pass an error of 2.4 ps as 2.0 | 2 ps |
+| unseen points of pulse-width tables | the middle of the middle interval (60 ps) and of the last (280 ps, since 240 ps is an entry), as setup and hold, searched again to 0.1 ps near the bound; with `--every`, every interval | 2 ps |
 | constraints at the grid | four corners and the centre of every setup and hold table, both ends and the centre of every pulse-width table, in every side state | the written value passes 2 ps above in every state and both histories; in the history that set it, it fails 2 ps below in at least one state or, where a failing band narrower than 2 ps lets that pass, one resolution (0.5 ps) below |
 | internal energy against a second simulation | three entries, those above 0.4 fJ in magnitude first, of each arc's internal-power table and of the passive table of each pin and edge that holds the pin's largest energy | 5 % with a 0.02 fJ floor at entries above 0.4 fJ, else 5 % or 0.5 fJ |
 
@@ -262,6 +266,15 @@ With the stored states as a stage, the four cells were characterised and checked
 
 The transients and core-s of a cell include those of the entries that its checks added, and its stored states: 67 transients and 85 core-s for SDFHx1's 32 states, 16 and 10 for DFFHQNx1's 8, every state held by its held transient. The same command on 18292a1, the tree before the stage, on the same machine, took 4,799 core-s to characterise SDFHx1 there (6,257 transients, 3,778 core-s before its checks grew two tables, 1,672 of them in the base session) and 5,211 to check it (3,815 transients), 10,011 in all against 1,172 at tt_0p70v_25c, 8.5 times; its checks too passed after two rounds. DFFHQNx1 took 576 and 470 core-s (runs of 2026-12-21), 5.7 times. Every constraint session and every session of the checks solved the operating points of its own states again. SDFHx1's sessions there, after against before: setup and hold 88 to 149 core-s against 175 to 297, pulse width 27 and 31 against 272 and 405, and the base session 207 against 1,672.
 
+With the switched history, DHLx1 and SDFHx1 were characterised and checked at ss_0p50v_m40c through `make CELLS=... CONDITIONS=ss_0p50v_m40c BOX_CELLS= checks` in a build folder of their own (all eight cores, shared with the rebuild of the samples, runs of 2026-12-22). Both passed their own checks. The tt figures are those of the CI sample with the switched history above.
+
+| cell | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | worst unseen constraint | core-s against tt_0p70v_25c |
+|---|---|---|---|---|---|---|
+| DHLx1_ASAP7_75t_R | 1527 (24) | 135 | 1375 (833), 127 | 2 | 1.21 ps (bound 2 ps), hold_falling rise_constraint at 7.5/280 ps | 262 against 150, 1.75 times |
+| SDFHx1_ASAP7_75t_R | 6084 (4) | 1183 | 3852 (738), 840 | 1 | 1.9 ps, SI setup_rising fall_constraint at 240/240 ps | 2023 against 1369, 1.48 times |
+
+The stored states there: SDFHx1's 32 took 67 transients and 117 core-s, and their switchings 32 transients and 26 core-s; DHLx1's 6 took 12 and 1.5, and 6 and 2.0. DHLx1's hold group gained 240 ps on both axes, and its setup group 240 ps and then 60 and 280 ps; SDFHx1's D setup group gained 240 ps on both axes, its SE setup group 7.5 ps on the data axis and 240 ps on the clock axis, and its pulse width when !((SE&SI)|(!SE&D)) 60 ps.
+
 Runs of 2026-12-21 on the tree before the split of the bench, beside the run of the CI sample, at tt_0p55v_m40c:
 
 | cell | condition | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | worst unseen constraint |
@@ -319,6 +332,61 @@ Against the samples of 94539a7, 573 entries moved, none of them a delay, slew or
 - 515 constraint and pulse-width entries, 267 of them up, by 0.11 ps on average and at most 0.488 ps, below the search's resolution of 0.5 ps, because trials in the idle history start from that point;
 - 8 internal-power entries, by at most 0.00001 fJ, because the mean leakage over the window is taken off.
 
+### The CI sample with the switched history
+
+`make samples report` with the switched and idle histories, from an empty build folder but for the kit (all eight cores of the 8-core machine, shared with a run at ss_0p50v_m40c, 9 min 20 s, run of 2026-12-22), rebuilt the samples with these figures. The stored states now include one switching transient a state (SDFHx1's 32 took 32 transients and 19.0 core-s). The box's checks missed at the new unseen point of DHLx1's setup of a falling D at 240/240 ps in their first round, so D/CLK/setup_falling/ gained 240 ps on both axes, at both conditions, and passed in the second; its 227 transients are counted in the box's checks. Every pulse-width table now has eight slews (240 ps added).
+
+| cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1312 (0) | 161 | 283, 60 | 12,875 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1484 (0) | 117 | 238, 33 | 15,253 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1307 (0) | 96 | 241, 34 | 14,714 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 5062 (0) | 982 | 1595, 387 | 40,260 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1478 (0) | 124 | 639, 72 | 15,268 bytes |
+| total | | 10643 | 1481 | 2996, 586 | |
+
+Transients a constraint point, relaxed runs, replays and walks included, against the runs of 2026-12-21 with the ramped and idle histories:
+
+| table kind | ramped and idle | switched and idle |
+|---|---|---|
+| flop setup and hold (DFFHQNx1) | 4.73 to 4.92 | 3.84 to 4.88 |
+| latch hold (DHLx1, DLLx1) | 3.47 to 4.33 | 4.10 to 4.45 |
+| latch setup (DHLx1, DLLx1) | 3.94 to 6.37 | 4.75 to 6.08 |
+| DHLx1 at tt_0p55v_m40c, setup and hold | 4.57 to 7.47 | 4.53 to 7.53 |
+| pulse width (7 points a table before, 8 after) | 7.57 to 10.86 | 7.25 to 10.00 |
+| SDFHx1 setup and hold, two side states | 6.96 to 10.57 | 5.35 to 8.55 |
+| SDFHx1 pulse width, four side states | 13.00 to 18.57 | 11.88 to 16.62 |
+
+How often each history set the written entry (`bin/metherm tally`), on the tables of c466d27 (ramped and idle, the method of 9750b02) and of this run (switched and idle):
+
+| timing type, tt_0p70v_25c | ramped | idle, before | switched | idle |
+|---|---|---|---|---|
+| setup_rising (DFFHQNx1, DLLx1, SDFHx1) | 155 | 335 | 384 | 106 |
+| hold_rising (DFFHQNx1, DLLx1, SDFHx1) | 490 | 0 | 490 | 0 |
+| setup_falling (DHLx1) | 0 | 98 | 0 | 128 |
+| hold_falling (DHLx1) | 128 | 0 | 98 | 0 |
+| min_pulse_width | 54 | 30 | 62 | 34 |
+
+At tt_0p55v_m40c (DHLx1) the idle history set all 98 setup_falling entries before and all 128 of the grown table after, the just-switched one every hold_falling entry (128 before, 98 after), and of the pulse widths 10 ramped and 4 idle before, 10 switched and 6 idle after.
+
+Against the committed samples of 9750b02, 173 entries at index values that both files hold moved by more than 0.5 ps, 170 of them up, all of setup and hold tables; no pulse width moved by as much. reports/moved_by_the_switched_history.md (`bin/metherm compare --over 0.5 --common`) lists each with both values:
+
+| cell, condition | table | moved by more than 0.5 ps | largest move |
+|---|---|---|---|
+| SDFHx1, tt_0p70v_25c | D setup_rising fall_constraint | 49 | 320/20 ps, 50.94 to 54.39 ps |
+| SDFHx1, tt_0p70v_25c | SI setup_rising fall_constraint | 49 | 160/20 ps, 38.26 to 40.59 ps |
+| SDFHx1, tt_0p70v_25c | SE setup_rising rise_constraint | 42 | 10/5 ps, 28.96 to 31.72 ps |
+| SDFHx1, tt_0p70v_25c | D setup_rising rise_constraint | 1 | 20/320 ps, 1.28 to 1.93 ps |
+| DLLx1, tt_0p70v_25c | hold_rising fall_constraint | 23 | 320/5 ps, -37.57 to -36.35 ps |
+| DLLx1, tt_0p70v_25c | hold_rising rise_constraint | 2 | 10/160 ps, 2.34 to 1.76 ps |
+| DFFHQNx1, tt_0p70v_25c | setup_rising fall_constraint | 6 | 5/320 ps, -47.53 to -46.83 ps |
+| DHLx1, tt_0p55v_m40c | hold_falling fall_constraint | 1 | 80/10 ps, -39.49 to -40.05 ps |
+| DHLx1, tt_0p70v_25c | none | 0 | |
+
+The round of decks written apart from the bench that found SDFHx1's tables 2 to 3 ps optimistic was run again on these samples (tests/apart_round.py, reports/apart_round.md, run of 2026-12-22): at all eight off-grid points it named, in both histories and every side state, the written value now lies within 1.80 ps of the decks' value (worst DHLx1's setup of a falling D at 256.41/282.72 ps and tt_0p55v_m40c, 67.72 written against 65.92 ps, in the grown table). Those decks hold the other stored value for 16 us from their own DC operating point (from power-up at -40 C), switch, and dwell 60 ps after their last ramp; with a dwell of 1 ns they found SDFHx1's hold of a falling D at 140.57/13.02 ps at -12.07 ps, 2.62 ps under the table, because holds fall as the dwell grows. On the first samples of this change, with seven slews in a pulse-width table, DHLx1's high pulse when D at 236.88 ps and tt_0p55v_m40c was 2.62 ps above the table; 240 ps is now an index value.
+
+The largest move down was 0.59 ps. SDFHx1's setup of a falling D at 80/10 ps went from 28.88 to 32.07 ps, and the decks written apart give 31.88 ps there; its setup of a rising SE at 10/5 ps went from 28.96 to 31.72 ps, against 31.53 ps (tests/test_apart.py, both histories, run of 2026-12-22).
+
 ### Against the samples of the run before
 
 Against the committed samples of 3f1af7b, 274 constraint and pulse-width entries at index values that both hold moved by more than 1 ps, 235 of them up. The idle history set 164 of them and the ramped one 110. Delay, slew, energy, leakage and capacitance entries did not move, since their trials did not change.
@@ -342,8 +410,8 @@ At tt_0p55v_m40c the idle history raised the latch's setup of a falling D by 4 t
 | cells.toml, conditions.toml | cell descriptions; the condition grid, the kit's corners and the CI sample, which the code reads |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | samples/tt_0p70v_25c/, samples/tt_0p55v_m40c/ | the per-cell Liberty of the CI sample, as built by `make samples` |
-| reports/ | short reports of named runs, as written by `make report` |
-| tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files taken from elsewhere, tests/faults for planted bugs (each run by signoff as a [[fault]] of a configuration) |
+| reports/ | short reports of named runs, as written by `make report`, `bin/metherm histories`, `bin/metherm compare` and tests/apart_round.py |
+| tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files taken from elsewhere, tests/faults for planted bugs (each run by signoff as a [[fault]] of a configuration); tests/apart_round.py, run on request, searches off-grid constraint points with the decks written apart from the bench |
 | doc/design_review.rst | the review findings with the test or run that covers each |
 
 Each kind of measurement is a module of its own whose functions take a bench, so a new rule or kind of figure adds a module or a function there, not lines in one class:
@@ -356,7 +424,8 @@ Each kind of measurement is a module of its own whose functions take a bench, so
 | metherm/constraints.py | setup and hold: the trial, the pass test of each rule, the search over side states and histories, the tables |
 | metherm/pulse.py | min_pulse_width, on the same search |
 | metherm/passive.py | pin capacitance, leakage and passive internal energy |
-| metherm/states.py | stored states: the stage and its entries, the priming transient, the held transient and the operating points behind it, and the start of a trial in each history |
+| metherm/states.py | stored states: the stage and its entries, the priming transient, the held transient and the operating points behind it, the switching from the other stored value, and the start of a trial in each history |
+| metherm/histories.py | the study of the histories (`bin/metherm histories`), and the count of the history that set each entry (`bin/metherm tally`) |
 | metherm/characterise.py | the run of one cell and condition: its parts, the cache, the assembly of the tables |
 | metherm/checks.py | the own checks |
 | metherm/compare.py | every number of one Liberty file that differs from another's, for `bin/metherm compare BEFORE AFTER` when samples are rebuilt |

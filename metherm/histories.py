@@ -8,7 +8,6 @@ solves first. The results go to build/study/COND.json and the table to the repor
 """
 import json
 import multiprocessing
-import os
 import time
 from pathlib import Path
 
@@ -100,7 +99,7 @@ def run(names, condition_names, build, workers, report, only=None):
         return 1
     jobs = [job for condition in chosen for cell in cells for job in jobs_of(cell, condition, build, starts)]
     # The cold conditions and the long dwells first, so that the pool ends together.
-    jobs.sort(key=lambda job: (-conditions.parse(job[1]).temp < 0, -(job[8] or 0)))
+    jobs.sort(key=lambda job: (conditions.parse(job[1]).temp, -(job[8] or 0)))
     results, failed, started = [], [], time.time()
     with multiprocessing.Pool(max(1, min(len(jobs), workers)), initializer=stopping.worker) as pool:
         for job, found, error in pool.imap_unordered(_search, jobs):

@@ -91,22 +91,23 @@ def entry_path(build, bench, state, key):
     return Path(build) / "states" / bench.cell.name / bench.condition.name / f"{state_name(bench, state)}.{key[:16]}.json"
 
 
-def read_entry(path, bench, state, key):
-    """The stored entry of state at path, or None where there is none or it is empty or garbled (named on stderr). An
-    entry of another cell, condition, state or key is refused."""
+def read_entry(path, bench, state, key, fields=ENTRY, nodes=("prime", "solution"), again="the state is solved again"):
+    """The stored entry of state at path with fields, whose node texts nodes must parse, or None where there is none
+    or it is empty or garbled (named on stderr, and then again). An entry of another cell, condition, state or key
+    is refused."""
     if not path.exists():
         return None
     try:
-        entry = store.read_checked(path, ENTRY)
-        for name in ("prime", "solution"):
+        entry = store.read_checked(path, fields)
+        for name in nodes:
             parse_nodes(entry[name], f"{path} ({name})")
     except (store.StoreError, ValueError) as error:
-        print(f"metherm: {error}; not trusted, the state is solved again", file=sys.stderr, flush=True)
+        print(f"metherm: {error}; not trusted, {again}", file=sys.stderr, flush=True)
         return None
     found = (entry["cell"], entry["condition"], entry["when"], entry["key"])
     if found != (bench.cell.name, bench.condition.name, bench.when(state, None), key):
         raise MeasurementError(f"{path}: the entry is of {found[0]} at {found[1]} in {found[2]} (key {found[3][:16]}), "
-                               f"not of {bench.when(state, None)}; refused, remove it to solve the state again")
+                               f"not of {bench.when(state, None)}; refused, remove it and {again}")
     return entry
 
 
@@ -159,7 +160,7 @@ def switch_one(cell, condition, header, build, index):
     bench.run_folder = folder / f"{state_name(bench, state)}_switched"
     key = switch_key(bench, state, other_entry, [list(event) for event in events])
     path = Path(build) / "states" / cell.name / condition.name / f"{state_name(bench, state)}.switched.{key[:16]}.json"
-    entry = read_switch(path, bench, state, key)
+    entry = read_entry(path, bench, state, key, SWITCH_ENTRY, ("switched",), "the switching is run again")
     if entry is not None:
         return entry
     bench.stored = {other_entry["when"]: other_entry}
@@ -177,24 +178,6 @@ def switch_one(cell, condition, header, build, index):
         bench.close()
     path.parent.mkdir(parents=True, exist_ok=True)
     store.write_checked(path, entry)
-    return entry
-
-
-def read_switch(path, bench, state, key):
-    """The stored switched start at path, or None where there is none or it is empty or garbled (named on stderr);
-    one of another cell, condition, state or key is refused."""
-    if not path.exists():
-        return None
-    try:
-        entry = store.read_checked(path, SWITCH_ENTRY)
-        parse_nodes(entry["switched"], f"{path} (switched)")
-    except (store.StoreError, ValueError) as error:
-        print(f"metherm: {error}; not trusted, the switching is run again", file=sys.stderr, flush=True)
-        return None
-    found = (entry["cell"], entry["condition"], entry["when"], entry["key"])
-    if found != (bench.cell.name, bench.condition.name, bench.when(state, None), key):
-        raise MeasurementError(f"{path}: the switched start is of {found[0]} at {found[1]} in {found[2]} (key "
-                               f"{found[3][:16]}), not of {bench.when(state, None)}; refused, remove it to run it again")
     return entry
 
 

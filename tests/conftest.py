@@ -25,6 +25,15 @@ def header(kit_folder):
 
 
 @pytest.fixture()
+def build(tmp_path, kit_folder):
+    """A build folder of its own with the session's kit in it."""
+    folder = tmp_path / "build"
+    folder.mkdir()
+    (folder / "kit").symlink_to(kit_folder)
+    return folder
+
+
+@pytest.fixture()
 def in_root(monkeypatch):
     monkeypatch.chdir(ROOT)
     return ROOT

@@ -12,14 +12,6 @@ CELL = "DHLx1_ASAP7_75t_R"
 WARM = conditions.parse("tt_0p70v_25c")
 
 
-@pytest.fixture()
-def build(tmp_path, kit_folder):
-    folder = tmp_path / "build"
-    folder.mkdir()
-    (folder / "kit").symlink_to(kit_folder)
-    return folder
-
-
 def entry_files(build, cell, condition):
     """The entries of the states' idle solutions, without their switched starts."""
     return sorted(path for path in (build / "states" / cell.name / condition.name).glob("*.json")

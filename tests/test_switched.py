@@ -13,14 +13,6 @@ from metherm.ngspice import spiceinit
 WARM = conditions.parse("tt_0p70v_25c")
 
 
-@pytest.fixture()
-def build(tmp_path, kit_folder):
-    folder = tmp_path / "build"
-    folder.mkdir()
-    (folder / "kit").symlink_to(kit_folder)
-    return folder
-
-
 # THE OTHER STATE, CASES WORKED OUT HERE
 
 def test_a_flop_keeps_its_inputs_and_switches_by_a_clock_pulse(in_root):

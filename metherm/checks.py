@@ -275,6 +275,8 @@ class Checker:
         return constraints.finer(self.bench, measures, value, FINE_PS)
 
     def measures(self, group, level, point, history):
+        """The measures of a constraint group at one point after history, one for each side state that its when
+        allows."""
         arc = self.arc(group["key"])
         if arc.timing_type == cellmodel.PULSE:
             return [pulse.measure(self.bench, arc, level, *point, number, history)
@@ -284,13 +286,8 @@ class Checker:
 
     def judges(self, group, level, point, history):
         """The pass tests of a constraint group at one point after history, one for each side state that its when
-        allows."""
-        arc = self.arc(group["key"])
-        if arc.timing_type == cellmodel.PULSE:
-            return [pulse.judge(self.bench, arc, level, *point, number, history)
-                    for number in range(constraints.sides(self.bench, arc, level))]
-        return [constraints.judge(self.bench, arc, level, *point, number, history)
-                for number in range(constraints.sides(self.bench, arc, level))]
+        allows: the verdicts of measures."""
+        return [constraints.passes_of(measure) for measure in self.measures(group, level, point, history)]
 
     def mine(self, groups):
         number, shares = self.share

@@ -86,8 +86,11 @@ def measure(bench, arc, rising, data_slew, clock_slew, number, history=HISTORIES
 
 def judge(bench, arc, rising, data_slew, clock_slew, number=0, history=HISTORIES[0]):
     """The pass test of one constraint point in side state number after history: a function of the separation (ps)."""
-    test = measure(bench, arc, rising, data_slew, clock_slew, number, history)
+    return passes_of(measure(bench, arc, rising, data_slew, clock_slew, number, history))
 
+
+def passes_of(test):
+    """The verdict of a measure (constraint or pulse width) as a function of the separation, with its where."""
     def passes(separation):
         return test(separation)[0]
 
@@ -160,13 +163,14 @@ def direct(bench, searches, start, first):
 
 def finer(bench, measures, value, resolution):
     """The least separation that passes every measure, to resolution, searched again below value, which a search at
-    search.RESOLUTION_PS found passing: a bisection from value less that resolution (widened downward by doubling
-    where it passes there) to value."""
+    search.RESOLUTION_PS found passing: a bisection from value less that resolution to value. The bracket is not
+    widened: where value less the resolution passes too, the search's own failing end lay within it, so the rule is
+    not monotonic there and the point fails rather than be searched below a failure."""
     def passes(separation):
         return all(search.measured(measure, separation)[0] for measure in measures)
 
     try:
-        return search.bisect(passes, value - search.RESOLUTION_PS, value, resolution)
+        return search.bisect(passes, value - search.RESOLUTION_PS, value, resolution, most_widenings=0)
     except search.BracketError as error:
         bench.fail(f"{measures[0].where}: searched again to {resolution:g} ps: {error}")
 

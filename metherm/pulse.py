@@ -1,7 +1,7 @@
 from . import cells as cellmodel
 from . import rules, search, states
 from .bench import arc_key
-from .constraints import CONSTRAINT_STEP_PS, direct, searched_table, sides
+from .constraints import CONSTRAINT_STEP_PS, direct, passes_of, searched_table, sides
 from .states import HISTORIES, START_PS
 from .stimulus import PS, Edge, edge_span
 
@@ -46,13 +46,7 @@ def measure(bench, arc, level, slew, number, history=HISTORIES[0]):
 
 
 def judge(bench, arc, level, slew, number=0, history=HISTORIES[0]):
-    test = measure(bench, arc, level, slew, number, history)
-
-    def passes(width):
-        return test(width)[0]
-
-    passes.where = test.where
-    return passes
+    return passes_of(measure(bench, arc, level, slew, number, history))
 
 
 def point(bench, arc, level, slew, start=None, histories=HISTORIES):

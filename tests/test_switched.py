@@ -196,6 +196,9 @@ def test_the_finer_search_ends_within_a_tenth_of_a_ps_over_every_measure(in_root
     garbled.where, garbled.flat = "garbled", rules.PUSHOUT_FLAT
     with pytest.raises(MeasurementError, match="searched again"):
         constraints.finer(bench, [garbled], 18.0, checks.FINE_PS)
+    # passing one resolution below as well: never searched below the search's own failing end
+    with pytest.raises(MeasurementError, match="still passing"):
+        constraints.finer(bench, [threshold(17.0, "t")], 18.0, checks.FINE_PS)
 
 
 # HOW OFTEN EACH HISTORY SET THE VALUE

@@ -498,7 +498,7 @@ other stored value's idle solution.
      - ``tests/test_idle.py`` (a seed at the wrong rail, where the held transient stays in the other state and the
        operating points follow; a storage net described at the wrong rail); reports/idle_operating_points.md gives the
        setting that stood for every state at five conditions. On the tree before the held transient, the tied point
-       held 26 of those 260 states and the free one 234 (README, Idle points at the cold end).
+       held 26 of those 260 states and the free one 234 (reports/earlier_runs.md, Idle points at the cold end).
    * - K3
      - ngspice's optran runs only after plain iteration, gmin and source stepping have failed unless its flags turn
        them off, and its transient applies no nodesets, so two states that differ only in the stored value settle
@@ -531,7 +531,7 @@ other stored value's idle solution.
      - medium
      - The slower of two fresh-clone runs on two cores counts. The cold-end row is a target, shown after the change and
        listed in ``signoff/pending`` while it is not met.
-     - The four cells at ss_0p50v_m40c through ``make`` with their checks (runs of 2026-12-22, README): SDFHx1 1,817
+     - The four cells at ss_0p50v_m40c through ``make`` with their checks (runs of 2026-12-22, reports/earlier_runs.md): SDFHx1 1,817
        core-s against 1,229 at tt_0p70v_25c (1.48 times; 10,011 on the tree before), DFFHQNx1 278 against 199 (1.40
        times), DHLx1 1.75 times and DLLx1 1.51 times. Two CI runs on two cores in the closing note of the change.
    * - L1
@@ -591,3 +591,8 @@ other stored value's idle solution.
        1 mV in every node. At the priming's coarse accuracy it was 1.42 mV off on n_m12_s after a 0.2 ns dwell, and at
        the fine accuracy's step limit of 3.4 ps 1.3 mV off on n_m11_d after the priming's spacing, so the switching
        runs at the fine accuracy with steps of at most 0.5 ps.
+   * - P1
+     - SDFHx1 low pulse at 160 ps, SE low, D and SI high: SI rising 400 ps earlier needs 72.7 ps, 66.98 written.
+     - high
+     - A moved history: each free input moves just before the trial.
+     - ``tests/test_apart.py``, low pulse after SI rises.

@@ -94,8 +94,8 @@ class Bench:
         self.relaxed = {}  # relaxed delays of constraint points, by arc, side state, history, edge and slew
         self.primes = {}  # node file at the end of each state's priming, by when
         self.solutions = {}  # node file of each state's idle operating point, by when
-        self.starts = {}  # deck of the circuit that starts in a state, by when and history
-        self.switches = {}  # node file at the end of the dwell after each state was switched into, by when
+        self.starts = {}  # deck of the circuit that starts in a state, by when, history and moved pin
+        self.leads = {}  # node file at the end of the dwell after each switching or move into a state, by when and pin
         self.dwell_ns = None  # that dwell at tt and 0.70 V where not states.DWELL_NS (the study of the histories)
         self.stored = None  # entries of the stage of stored states, by when, where the bench reads it
 

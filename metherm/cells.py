@@ -222,6 +222,66 @@ class Cell:
                     found.append(state)
         return found
 
+    def free_pins(self, arc, state):
+        """Inputs of state, before a trial of arc, that can move just before it and leave what the trial must store
+        alone: the arc's when holds at either of their levels, and the cell does not select them (SI of SDFHx1 with SE
+        low)."""
+        pulse = arc.timing_type == PULSE
+        fixed = (self.clock,) if pulse else (arc.pin, self.clock)
+        clock, level = self.clock, 1 - state[self.clock]
+        levels = {name: state[name] for name in self.inputs}
+        found = []
+        for pin in self.inputs:
+            if pin in fixed:
+                continue
+            moved = {**state, pin: 1 - state[pin]}
+            if arc.when and not self._when(arc.when, {name: moved[name] for name in self.inputs if name not in fixed}):
+                continue
+            if pulse:
+                selected = self.holds(moved) and (self.after(moved, (clock, level), (clock, 1 - level))
+                                                  != self.after(state, (clock, level), (clock, 1 - level)))
+            else:
+                selected = any(self.taken({**levels, pin: 1 - levels[pin], arc.pin: value})
+                               != self.taken({**levels, arc.pin: value}) for value in (0, 1))
+            if selected:
+                continue
+            if not self.holds(moved):
+                raise CellError(f"{self.name}: {pin} selects nothing in {state} for {arc.timing_type} of {arc.pin}, "
+                                f"yet the cell cannot hold the state with it at {moved[pin]}")
+            found.append(pin)
+        return found
+
+    def moving(self, state, pin):
+        """(origin state, events): state with pin at its other level, which the cell holds with the same output, and
+        pin's move back into its level."""
+        origin = {**state, pin: 1 - state[pin]} if pin in self.inputs and pin != self.clock else None
+        if origin is None or not self.holds(origin):
+            raise CellError(f"{self.name}: {pin} cannot move into {state} while the cell keeps what it holds")
+        return origin, [(pin, state[pin])]
+
+    def holds(self, state):
+        """Whether the cell holds {pin: level, 'out': level} with its inputs still."""
+        return state in self.states()
+
+    def moves(self):
+        """(state, pin) of every free pin (free_pins) of every setup, hold and pulse-width arc's side states, once
+        each, in the order of the arcs."""
+        found = []
+        for arc in self.arcs:
+            for rising in (1, 0):
+                if arc.timing_type == PULSE:
+                    befores = self.pulse_states(arc, rising)
+                elif arc.timing_type in CONSTRAINT_TYPES:
+                    befores = [state for state, _ in self.constraint_states(arc, CONSTRAINT_TYPES[arc.timing_type][0],
+                                                                            rising)]
+                else:
+                    continue
+                for state in befores:
+                    for pin in self.free_pins(arc, state):
+                        if (state, pin) not in found:
+                            found.append((state, pin))
+        return found
+
     def probe_pins(self):
         """(data pin, side levels) for the probe: the first input whose toggle changes what the cell stores."""
         for pin in self.inputs:

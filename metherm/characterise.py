@@ -29,8 +29,9 @@ def method_hash():
 def cache_key(bench, cell_entry, grid=None, stored=None):
     digest = hashlib.sha256(bench.deck_text.encode())
     digest.update(json.dumps(grid or {}, sort_keys=True).encode())
-    digest.update(json.dumps(sorted((entry["key"], entry.get("switched_key", ""))
-                                    for entry in (stored or {}).values())).encode())
+    digest.update(json.dumps(sorted((entry["key"], entry.get("switched_key", ""),
+                                     sorted(entry.get("moved_keys", {}).items())) for entry in (stored or {}).values()))
+                  .encode())
     for path in (kit.path(kit.MODELS[bench.condition.process]), kit.path(kit.OSDI),
                  bench.netlist, bench.dc_netlist):
         digest.update(hashlib.sha256(path.read_bytes()).digest())

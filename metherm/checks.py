@@ -187,7 +187,7 @@ class Finding:
 
 @dataclasses.dataclass
 class Margin:
-    """A written constraint run directly 2 ps above in both histories (must pass), and below in the history that set
+    """A written constraint run directly 2 ps above in every history (must pass), and below in the history that set
     it: 2 ps below must fail, or else, where a failing band narrower than 2 ps lets it pass, one search resolution
     below must (near, run only then)."""
 
@@ -212,7 +212,7 @@ class Margin:
         if self.below:
             below += f" and {'passes' if self.near else 'fails'} at -{search.RESOLUTION_PS:g} ps"
         return (f"{self.group} {self.table} at {', '.join(f'{value:g}' for value in self.point)}: {self.written:.4g} ps "
-                f"{'passes' if self.above else 'fails'} at +{MARGIN_PS:g} ps in both histories, {below} ({self.history})")
+                f"{'passes' if self.above else 'fails'} at +{MARGIN_PS:g} ps in every history, {below} ({self.history})")
 
 
 def worst(findings):
@@ -254,14 +254,15 @@ class Checker:
 
     def search(self, group, table):
         """The direct search of a constraint group's table: (level or pin edge, *point, start) to ps. It runs first in
-        the history that set the entry below and left of the point, and raises that value in the other."""
+        the history that set the entry below and left of the point, and raises that value in the others."""
         arc = self.arc(group["key"])
 
         def histories(point):
             entry = group["histories"][table]
             for index, value in zip(group["indices"], point):
                 entry = entry[entry_below(index, value)]
-            return sorted(HISTORIES, key=lambda history: history != entry)
+            level = 1 if table == "rise_constraint" else 0
+            return sorted(constraints.histories_of(self.bench, arc, level), key=lambda history: history != entry)
 
         if arc.timing_type == cellmodel.PULSE:
             return lambda level, slew, start: pulse.point(self.bench, arc, level, slew, start, histories((slew,)))
@@ -271,22 +272,25 @@ class Checker:
     def finer(self, group, level, point, value):
         """A constraint group's point searched again to FINE_PS below value, which the search found passing, over
         every side state and history."""
-        measures = [measure for history in HISTORIES for measure in self.measures(group, level, point, history)]
+        measures = [measure for history in self.histories(group, level)
+                    for measure in self.measures(group, level, point, history)]
         return constraints.finer(self.bench, measures, value, FINE_PS)
+
+    def histories(self, group, level):
+        """The histories of a constraint group's table of level (1 for rise_constraint)."""
+        return constraints.histories_of(self.bench, self.arc(group["key"]), level)
 
     def measures(self, group, level, point, history):
         """The measures of a constraint group at one point after history, one for each side state that its when
-        allows."""
+        allows, and in the moved history one for each free input of each."""
         arc = self.arc(group["key"])
         if arc.timing_type == cellmodel.PULSE:
-            return [pulse.measure(self.bench, arc, level, *point, number, history)
-                    for number in range(constraints.sides(self.bench, arc, level))]
-        return [constraints.measure(self.bench, arc, level, *point, number, history)
-                for number in range(constraints.sides(self.bench, arc, level))]
+            return pulse.point_measures(self.bench, arc, level, *point, history)
+        return constraints.point_measures(self.bench, arc, level, *point, history)
 
     def judges(self, group, level, point, history):
         """The pass tests of a constraint group at one point after history, one for each side state that its when
-        allows: the verdicts of measures."""
+        allows (and free input, in the moved history): the verdicts of measures."""
         return [constraints.passes_of(measure) for measure in self.measures(group, level, point, history)]
 
     def mine(self, groups):
@@ -355,11 +359,11 @@ class Checker:
                     written, history = group["tables"][table][position[0]], group["histories"][table][position[0]]
                     if len(position) == 2:
                         written, history = written[position[1]], history[position[1]]
-                    if history not in HISTORIES:
-                        raise CheckError(f"{group['key']} {table} at {point}: history {history!r} is none of ours")
+                    if history not in self.histories(group, level):
+                        raise CheckError(f"{group['key']} {table} at {point}: history {history!r} is none of its own")
                     # Each stops at the first state that settles it: one failure above, one failure below.
                     above = True
-                    for each in HISTORIES:
+                    for each in self.histories(group, level):
                         judges = self.counted("margin", self.judges, group, level, point, each)
                         above = above and all(self.counted("margin", passes, written + MARGIN_PS) for passes in judges)
                     setting = self.counted("margin", self.judges, group, level, point, history)
@@ -530,8 +534,8 @@ def summary(findings, margins):
     if margins:
         failed = [margin for margin in margins if not margin.passed]
         near = [margin for margin in margins if margin.passed and margin.below]
-        passing = "every point passes at +2 ps in both histories and fails at -2 ps" if not near else (
-            f"every point passes at +2 ps in both histories; {len(near)} pass at -2 ps and fail at "
+        passing = "every point passes at +2 ps in every history and fails at -2 ps" if not near else (
+            f"every point passes at +2 ps in every history; {len(near)} pass at -2 ps and fail at "
             f"-{search.RESOLUTION_PS:g} ps, as {near[0].text()}")
         found["margin"] = {"points": len(margins), "misses": len(failed), "worst": failed[0].text() if failed else passing}
     return found
@@ -654,14 +658,14 @@ def report(results, condition, run):
                 lines.append(f"| {result['cell']} | {figures['points']} | {figures['misses']} | {figures['worst']} |")
     lines += ["", "## Constraint search in characterisation", "",
               "Transients of each setup, hold and pulse-width table that the characterisation searched, relaxed runs "
-              "and the corners' second history included. Replayed tables differed between the histories at a corner, "
-              "so every point was run in both.", "",
-              "| cell | group | table | points | replayed | transients | a point |", "|---|---|---|---|---|---|---|"]
+              "and the corners' other histories included. Where two histories differed at a corner by more than the "
+              "resolution, both were run at every point of the table, and the table names them.", "",
+              "| cell | group | table | points | every point in | transients | a point |", "|---|---|---|---|---|---|---|"]
     for result in sorted(results, key=lambda each: each["cell"]):
         for entry in result["characterisation"]["search"]:
             if entry["points"]:
                 lines.append(f"| {result['cell']} | {entry['group']} | {entry['table']} | {entry['points']} | "
-                             f"{'yes' if entry['replayed'] else 'no'} | {entry['transients']} | "
+                             f"{', '.join(entry['replayed']) or 'no'} | {entry['transients']} | "
                              f"{entry['transients'] / entry['points']:.2f} |")
     misses = [(result["cell"], miss) for result in results for miss in result["misses"]]
     lines += ["", "## Misses", ""] + ([f"- {cell}: {miss}" for cell, miss in misses] or ["None."])

@@ -40,28 +40,30 @@ def _state(job):
         return name, condition_name, index, None, f"{type(error).__name__}: {error}"
 
 
-def _switch(job):
+def _lead(job):
     from . import states
 
-    name, condition_name, build, index = job
+    name, condition_name, build, index, pin = job
     try:
         cell, = cellmodel.load("cells.toml", [name])
         header = store.read_json(Path(build, "kit", "header.json"))
-        return name, condition_name, index, states.switch_one(cell, conditions.parse(condition_name), header, build,
-                                                              index), None
+        return job, states.lead_one(cell, conditions.parse(condition_name), header, build, index, pin), None
     except OSError:  # a file-system error stops the whole run
         raise
     except Exception as error:  # every failure is reported and fails the run
-        return name, condition_name, index, None, f"{type(error).__name__}: {error}"
+        return job, None, f"{type(error).__name__}: {error}"
 
 
 def solve_states(jobs, workers):
     """({(cell, condition): [entry of each state in the evaluator's order]}, {(cell, condition): first failure}) for
     (cell, condition, build) jobs, one pool job a state: stored entries are read, the others solved side by side.
-    The switched starts follow in a second round, since each starts from another state's solution; their transients
-    and core-s are added to the entries (switch_transients, switch_seconds)."""
-    counts = {name: len(cellmodel.load("cells.toml", [name])[0].states()) for name, _, _ in jobs}
-    state_jobs = [(name, condition, build, index) for name, condition, build in jobs for index in range(counts[name])]
+    The switched and moved starts follow in a second round, since each starts from another state's solution; they are
+    joined to the entries with their transients and core-s (states.joined)."""
+    from . import states
+
+    cells = {name: cellmodel.load("cells.toml", [name])[0] for name, _, _ in jobs}
+    state_jobs = [(name, condition, build, index) for name, condition, build in jobs
+                  for index in range(len(cells[name].states()))]
     found, failed = {}, {}
     with multiprocessing.Pool(max(1, min(len(state_jobs), workers)), initializer=stopping.worker) as pool:
         for name, condition, index, entry, error in pool.imap_unordered(_state, state_jobs):
@@ -70,15 +72,15 @@ def solve_states(jobs, workers):
                 print(f"FAILED state {index} of {name} at {condition}: {error}", flush=True)
                 continue
             found.setdefault((name, condition), {})[index] = entry
-        switch_jobs = [job for job in state_jobs if (job[0], job[1]) not in failed]
-        for name, condition, index, entry, error in pool.imap_unordered(_switch, switch_jobs):
+        lead_jobs = [(name, condition, build, index, pin) for name, condition, build in jobs
+                     if (name, condition) not in failed for index, pin in states.leads(cells[name])]
+        for (name, condition, _, index, pin), entry, error in pool.imap_unordered(_lead, lead_jobs):
             if error:
                 failed.setdefault((name, condition), error)
-                print(f"FAILED switched start of state {index} of {name} at {condition}: {error}", flush=True)
+                print(f"FAILED {states.lead_name(pin).replace('_', ' ')} start of state {index} of {name} at "
+                      f"{condition}: {error}", flush=True)
                 continue
-            found[(name, condition)][index] = {**found[(name, condition)][index],
-                                               "switch_transients": entry["transients"],
-                                               "switch_seconds": entry["ngspice_seconds"]}
+            found[(name, condition)][index] = states.joined(found[(name, condition)][index], entry)
     return {cell: [entries[index] for index in sorted(entries)] for cell, entries in found.items()
             if cell not in failed}, failed
 
@@ -89,9 +91,9 @@ def state_cost(entries):
             f"{sum(entry['ngspice_seconds'] for entry in entries):.1f} ngspice core-s")
 
 
-def switch_cost(entries):
-    return (f"{sum(entry.get('switch_transients', 0) for entry in entries)} transients, "
-            f"{sum(entry.get('switch_seconds', 0.0) for entry in entries):.1f} ngspice core-s")
+def lead_cost(entries):
+    return (f"{sum(entry.get('lead_transients', 0) for entry in entries)} transients, "
+            f"{sum(entry.get('lead_seconds', 0.0) for entry in entries):.1f} ngspice core-s")
 
 
 def weight(name):
@@ -129,7 +131,7 @@ def characterise_command(arguments):
     workers = arguments.jobs or len(os.sched_getaffinity(0))
     solved, unsolved = solve_states(jobs, workers)
     for (name, condition), entries in solved.items():
-        print(f"{name} at {condition} stored states: {state_cost(entries)}; switched starts: {switch_cost(entries)}",
+        print(f"{name} at {condition} stored states: {state_cost(entries)}; switched and moved starts: {lead_cost(entries)}",
               flush=True)
     failed = [f"{name} at {condition}: stored states: {error}" for (name, condition), error in unsolved.items()]
     # Each cell splits into parts that run side by side; the base parts, with every energy, go first, and within each

@@ -16,12 +16,13 @@ RELAXED_PS = 1000.0  # separation at which a constraint's reference delay is tak
 CONSTRAINT_STEP_PS = 4.0
 
 
-def trial(bench, arc, kind, rising, separation, data_slew, clock_slew, state, expected, history=HISTORIES[0]):
+def trial(bench, arc, kind, rising, separation, data_slew, clock_slew, state, expected, history=HISTORIES[0],
+          pin=None):
     """(expected output level, output's final, lowest and highest shares of VDD, delay in ps) at a separation (ps).
 
     state is the cell before arc.pin's edge (rising), and expected the output level that the trial must end with.
-    The trial starts in state after the history (HISTORIES), and the earlier of the two edges starts START_PS
-    later. Setup separations count the pin's edge ahead of the closing clock edge, hold separations after it. The
+    The trial starts in state after the history (HISTORIES, with the pin that moved in the moved one), and the
+    earlier of the two edges starts START_PS later. Setup separations count the pin's edge ahead of the closing clock edge, hold separations after it. The
     delay runs from the clock edge for a flop and from the pin's edge for a latch (D-Q).
     """
     cell = bench.cell
@@ -29,7 +30,7 @@ def trial(bench, arc, kind, rising, separation, data_slew, clock_slew, state, ex
     data_ramp = bench.thresholds.ramp(data_slew * PS, rising)
     clock_ramp = bench.thresholds.ramp(clock_slew * PS, closing)
     load = bench.smallest_load
-    start = states.history_start(bench, state, history)
+    start = states.history_start(bench, state, history, pin)
     lead = separation * PS if kind == "setup" else -separation * PS
     clock_at = START_PS * PS * bench.pace + max(lead + bench.thresholds.input_fraction(bool(rising)) * data_ramp,
                                                 bench.thresholds.input_fraction(closing) * clock_ramp)
@@ -46,10 +47,10 @@ def trial(bench, arc, kind, rising, separation, data_slew, clock_slew, state, ex
     return (expected, *shares, (point["cross"] - reference.at) / PS)
 
 
-def measure(bench, arc, rising, data_slew, clock_slew, number, history=HISTORIES[0]):
-    """The pass test of one constraint point in the arc's side state number after history: a function of the
-    separation (ps) giving (verdict, the rule's quantity), with its relaxed run done. Its flat attribute is the
-    change of the quantity a ps below which the rule is flat.
+def measure(bench, arc, rising, data_slew, clock_slew, number, history=HISTORIES[0], pin=None):
+    """The pass test of one constraint point in the arc's side state number after history (with pin, the input that
+    moved in the moved history): a function of the separation (ps) giving (verdict, the rule's quantity), with its
+    relaxed run done. Its flat attribute is the change of the quantity a ps below which the rule is flat.
 
     A flop's relaxed run is shared by the points of one clock slew, and a latch's setup by those of one data slew,
     since the delay runs from that edge and the other slew moves it by hundredths of a ps. Each side state and
@@ -59,15 +60,15 @@ def measure(bench, arc, rising, data_slew, clock_slew, number, history=HISTORIES
     kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
     state, expected = cell.constraint_states(arc, kind, rising)[number]
     where = (f"{arc.timing_type} of {arc.pin} {'rise' if rising else 'fall'} at {data_slew}/{clock_slew} ps "
-             f"in {bench.when(state, None)}, {history}")
+             f"in {bench.when(state, None)}, {history_name(history, pin)}")
     hold_rule = cell.kind == "latch" and kind == "hold"
     relaxed = math.nan
     if not hold_rule:
         reference = clock_slew if cell.kind == "flop" else data_slew
-        key = (arc_key(arc), bench.when(state, None), history, rising, reference)
+        key = (arc_key(arc), bench.when(state, None), history, pin, rising, reference)
         if key not in bench.relaxed:
             _, final, _, _, delay = trial(bench, arc, kind, rising, RELAXED_PS, data_slew, clock_slew, state,
-                                          expected, history)
+                                          expected, history, pin)
             if not (rules.settled(final, expected) and delay > 0):
                 bench.fail(f"{where}: the relaxed run does not work (final {final:.3f} of VDD, delay {delay} ps)")
             bench.relaxed[key] = delay
@@ -75,7 +76,7 @@ def measure(bench, arc, rising, data_slew, clock_slew, number, history=HISTORIES
 
     def measure(separation):
         _, final, lowest, highest, delay = trial(bench, arc, kind, rising, separation, data_slew, clock_slew,
-                                                 state, expected, history)
+                                                 state, expected, history, pin)
         if hold_rule:
             return rules.held(lowest, highest, final, expected), rules.hold_excess(lowest, highest, final, expected)
         return rules.captured(final, expected, delay, relaxed), rules.pushout_excess(final, expected, delay, relaxed)
@@ -84,9 +85,20 @@ def measure(bench, arc, rising, data_slew, clock_slew, number, history=HISTORIES
     return measure
 
 
-def judge(bench, arc, rising, data_slew, clock_slew, number=0, history=HISTORIES[0]):
+def history_name(history, pin):
+    return history if pin is None else f"{history} {pin}"
+
+
+def point_measures(bench, arc, rising, data_slew, clock_slew, history):
+    """The measures of one constraint point after history: one for each side state that the arc's when allows, and
+    in the moved history one for each free input of each (variants)."""
+    return [measure(bench, arc, rising, data_slew, clock_slew, number, history, pin)
+            for number, pin in variants(bench, arc, rising, history)]
+
+
+def judge(bench, arc, rising, data_slew, clock_slew, number=0, history=HISTORIES[0], pin=None):
     """The pass test of one constraint point in side state number after history: a function of the separation (ps)."""
-    return passes_of(measure(bench, arc, rising, data_slew, clock_slew, number, history))
+    return passes_of(measure(bench, arc, rising, data_slew, clock_slew, number, history, pin))
 
 
 def passes_of(test):
@@ -99,11 +111,32 @@ def passes_of(test):
 
 
 def sides(bench, arc, rising):
-    """How many side states the arc's when allows for an edge (rising) of its pin."""
+    """How many side states the arc's when allows for an edge (rising) of its pin, or a pulse at level rising."""
+    return len(befores(bench.cell, arc, rising))
+
+
+def befores(cell, arc, rising):
+    """The states before the trials of an edge (rising) of the arc's pin, or of a pulse at level rising, one for each
+    side state that its when allows."""
     if arc.timing_type == cellmodel.PULSE:
-        return len(bench.cell.pulse_states(arc, rising))
+        return cell.pulse_states(arc, rising)
     kind, _ = cellmodel.CONSTRAINT_TYPES[arc.timing_type]
-    return len(bench.cell.constraint_states(arc, kind, rising))
+    return [state for state, _ in cell.constraint_states(arc, kind, rising)]
+
+
+def variants(bench, arc, rising, history):
+    """(side state number, moved pin) of every trial of one point after history: each side state with no pin in the
+    switched and idle histories, and each free input of each side state in the moved one (cells.Cell.free_pins)."""
+    found = befores(bench.cell, arc, rising)
+    if history != "moved":
+        return [(number, None) for number in range(len(found))]
+    return [(number, pin) for number, state in enumerate(found) for pin in bench.cell.free_pins(arc, state)]
+
+
+def histories_of(bench, arc, rising):
+    """The histories of HISTORIES in which one point of the arc has trials: the moved one only where a side state
+    has a free input."""
+    return [history for history in HISTORIES if variants(bench, arc, rising, history)]
 
 
 def demanding(bench, measures, guess, previous, first, spread=0.0):
@@ -175,29 +208,31 @@ def finer(bench, measures, value, resolution):
         bench.fail(f"{measures[0].where}: searched again to {resolution:g} ps: {error}")
 
 
-def point(bench, arc, rising, data_slew, clock_slew, start=None, histories=HISTORIES):
-    """The direct search of one constraint point over its side states and histories, in the order of histories
-    (the own checks)."""
-    return direct(bench, [[measure(bench, arc, rising, data_slew, clock_slew, number, history)
-                           for number in range(sides(bench, arc, rising))] for history in histories],
+def point(bench, arc, rising, data_slew, clock_slew, start=None, histories=None):
+    """The direct search of one constraint point over its side states and histories (default histories_of), in the
+    order of histories (the own checks)."""
+    histories = histories or histories_of(bench, arc, rising)
+    return direct(bench, [point_measures(bench, arc, rising, data_slew, clock_slew, history) for history in histories],
                   start, search.FIRST_BRACKET_PS)
 
 
-def searched_table(bench, positions, measures_of, guess_of, first, corners, known=None):
-    """({position: value}, {position: history}, whether every point was replayed) of one table.
+def searched_table(bench, positions, measures_of, guess_of, first, corners, histories, known=None):
+    """({position: value}, {position: history}, the histories run at every point) of one table.
 
-    measures_of(position, history) gives the measures of a point's side states, and guess_of(found so far,
+    measures_of(position, history) gives the measures of a point's trials after history, and guess_of(found so far,
     position) the value that its neighbours predict. Each point is searched in the history that set the value
-    before it in positions, from the first, and each of corners in the other as well. Once the two differ at a
-    corner by more than the resolution, every point is replayed in the other history (raised), those searched
-    before it included, and the corners after it are only replayed. The larger value is written, with the history that set it. known maps positions
-    to (value, history) measured on an earlier grid, and the new points of such a table are replayed.
+    before it in positions, from the first of histories, and run (raised) in each history that is run at every point.
+    Each of corners is searched in every other history as well. Where one of them differs there from the largest
+    value so far by more than the resolution, it and the history that set that value are run at every point from
+    then on, those searched before included. The largest value is written, with the history that set it. known maps positions to (value, history) measured on an earlier grid, and the new points
+    of such a table are run in every history.
     """
     known = known or {}
     found = {position: value for position, (value, _) in known.items()}
-    histories = {position: history for position, (_, history) in known.items()}
-    last = dict.fromkeys(HISTORIES)  # each history's last search, whose slope and edge the next one starts from
-    orders = {}  # by history: the state that set the last value goes first
+    setters = {position: history for position, (_, history) in known.items()}
+    ran = {}  # by position searched here: the histories that it was run in
+    last = dict.fromkeys(histories)  # each history's last search, whose slope and edge the next one starts from
+    orders = {}  # by history: the trial that set the last value goes first
 
     def searched(position, history, guess, spread=0.0):
         measures = measures_of(position, history)
@@ -205,40 +240,43 @@ def searched_table(bench, positions, measures_of, guess_of, first, corners, know
         value, last[history], leader = demanding(bench, [measures[number] for number in order], guess, last[history],
                                                  first, spread)
         order.insert(0, order.pop(leader))
+        ran[position].add(history)
         return value
 
-    def other(history):
-        return HISTORIES[1 - HISTORIES.index(history)]
-
-    def replay(position):
-        history = other(histories[position])
-        value, leader = raised(bench, measures_of(position, history), found[position], last[histories[position]], first)
+    def replay(position, history):
+        value, leader = raised(bench, measures_of(position, history), found[position], last[setters[position]], first)
+        ran[position].add(history)
         if leader is not None:
-            found[position], histories[position] = value, history
+            found[position], setters[position] = value, history
 
-    replayed, unreplayed = bool(known), []
-    leading, spread = HISTORIES[0], 0.0
+    everywhere = set(histories) if known else set()
+    leading, spread = histories[0], 0.0
     for position in positions:
         if position in found:
-            leading = histories[position]
+            leading = setters[position]
             continue
         guess = guess_of(found, position)
-        found[position], histories[position] = searched(position, leading, guess, spread), leading
+        ran[position] = set()
+        found[position], setters[position] = searched(position, leading, guess, spread), leading
         spread = 0.0 if guess is None else abs(found[position] - guess)
-        if position in corners and not replayed:
-            value = searched(position, other(leading), found[position])
-            if abs(value - found[position]) > search.RESOLUTION_PS and not replayed:
-                replayed = True
-                for earlier in unreplayed:
-                    replay(earlier)
-            if value > found[position]:
-                found[position], histories[position] = value, other(leading)
-        elif replayed:
-            replay(position)
-        else:
-            unreplayed.append(position)
-        leading = histories[position]
-    return found, histories, replayed
+        for history in histories:
+            if history in everywhere and history not in ran[position]:
+                replay(position, history)
+        if position in corners:
+            for history in histories:
+                if history in ran[position]:
+                    continue
+                value = searched(position, history, found[position])
+                if abs(value - found[position]) > search.RESOLUTION_PS:
+                    everywhere |= {history, setters[position]}
+                if value > found[position]:
+                    found[position], setters[position] = value, history
+        for earlier, done in ran.items():
+            for history in histories:
+                if history in everywhere and history not in done:
+                    replay(earlier, history)
+        leading = setters[position]
+    return found, setters, [history for history in histories if history in everywhere]
 
 
 def tables(bench, arc, indices=None, known=None):
@@ -264,8 +302,7 @@ def tables(bench, arc, indices=None, known=None):
 
         def measures_of(position, history):
             i, j = position
-            return [measure(bench, arc, rising, data_slews[i], clock_slews[j], number, history)
-                    for number in range(sides(bench, arc, rising))]
+            return point_measures(bench, arc, rising, data_slews[i], clock_slews[j], history)
 
         def guess_of(found, position):
             return search.predict(found, data_slews, clock_slews, *position)
@@ -273,7 +310,8 @@ def tables(bench, arc, indices=None, known=None):
         earlier = {(i, j): known[(edge, data_slew, clock_slew)] for i, data_slew in enumerate(data_slews)
                    for j, clock_slew in enumerate(clock_slews) if (edge, data_slew, clock_slew) in known}
         found, set_by, replayed = searched_table(bench, positions, measures_of, guess_of, search.FIRST_BRACKET_PS,
-                                                 list(dict.fromkeys(corners)), earlier)
+                                                 list(dict.fromkeys(corners)), histories_of(bench, arc, rising),
+                                                 earlier)
         tables[f"{edge}_constraint"] = [[found[(i, j)] for j in range(columns)] for i in range(rows)]
         histories[f"{edge}_constraint"] = [[set_by[(i, j)] for j in range(columns)] for i in range(rows)]
         spent[f"{edge}_constraint"] = {"points": len(positions) - len(earlier), "replayed": replayed,

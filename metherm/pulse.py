@@ -1,21 +1,23 @@
 from . import cells as cellmodel
 from . import rules, search, states
 from .bench import arc_key
-from .constraints import CONSTRAINT_STEP_PS, direct, passes_of, searched_table, sides
+from .constraints import (CONSTRAINT_STEP_PS, direct, histories_of, history_name, passes_of, searched_table, sides,
+                          variants)
 from .states import HISTORIES, START_PS
 from .stimulus import PS, Edge, edge_span
 
 
-def trial(bench, level, width, slew, state, history=HISTORIES[0]):
+def trial(bench, level, width, slew, state, history=HISTORIES[0], pin=None):
     """(expected output level, output's final, lowest and highest shares of VDD over the hold window) after one
-    clock pulse at level (1 high) of width ps, between its threshold crossings, from state after history.
+    clock pulse at level (1 high) of width ps, between its threshold crossings, from state after history (with pin,
+    the input that moved in the moved history).
 
     The pulse must change the output, and the output must hold the new value over the second half of the
     settling time after the pulse.
     """
     cell, clock = bench.cell, bench.cell.clock
     load = bench.smallest_load
-    start = states.history_start(bench, state, history)
+    start = states.history_start(bench, state, history, pin)
     ramp = bench.thresholds.ramp(slew * PS, level == 1)
     opening = Edge(clock, START_PS * PS * bench.pace + bench.thresholds.input_fraction(level == 1) * ramp, level == 1,
                    slew * PS)
@@ -29,31 +31,38 @@ def trial(bench, level, width, slew, state, history=HISTORIES[0]):
     return (expected, *(point[name] / bench.vdd for name in ("final", "lowest", "highest")))
 
 
-def measure(bench, arc, level, slew, number, history=HISTORIES[0]):
-    """The pass test of one pulse-width point in side state number after history: width (ps) to (verdict, the
-    rule's quantity)."""
+def measure(bench, arc, level, slew, number, history=HISTORIES[0], pin=None):
+    """The pass test of one pulse-width point in side state number after history (with pin, the input that moved in
+    the moved history): width (ps) to (verdict, the rule's quantity)."""
     state = bench.cell.pulse_states(arc, level)[number]
 
     def measure(width):
         if width < search.FIRST_PULSE_PS[0]:
             raise search.BracketError(f"the pulse passes at {width + search.RESOLUTION_PS:.4g} ps; no narrower one is tried")
-        expected, final, lowest, highest = trial(bench, level, width, slew, state, history)
+        expected, final, lowest, highest = trial(bench, level, width, slew, state, history, pin)
         return rules.held(lowest, highest, final, expected), rules.hold_excess(lowest, highest, final, expected)
 
-    measure.where = f"{'high' if level else 'low'} pulse of {bench.cell.clock} at {slew} ps in {bench.when(state, None)}, {history}"
+    measure.where = (f"{'high' if level else 'low'} pulse of {bench.cell.clock} at {slew} ps in {bench.when(state, None)}, "
+                     f"{history_name(history, pin)}")
     measure.flat = rules.HOLD_FLAT
     return measure
 
 
-def judge(bench, arc, level, slew, number=0, history=HISTORIES[0]):
-    return passes_of(measure(bench, arc, level, slew, number, history))
+def point_measures(bench, arc, level, slew, history):
+    """The measures of one pulse-width point after history, as constraints.point_measures."""
+    return [measure(bench, arc, level, slew, number, history, pin) for number, pin in variants(bench, arc, level, history)]
 
 
-def point(bench, arc, level, slew, start=None, histories=HISTORIES):
-    """The direct search of one pulse-width point over its side states and histories, in the order of histories
-    (the own checks)."""
-    return direct(bench, [[measure(bench, arc, level, slew, number, history) for number in range(sides(bench, arc, level))]
-                          for history in histories], start, search.FIRST_PULSE_PS)
+def judge(bench, arc, level, slew, number=0, history=HISTORIES[0], pin=None):
+    return passes_of(measure(bench, arc, level, slew, number, history, pin))
+
+
+def point(bench, arc, level, slew, start=None, histories=None):
+    """The direct search of one pulse-width point over its side states and histories (default histories_of), in
+    the order of histories (the own checks)."""
+    histories = histories or histories_of(bench, arc, level)
+    return direct(bench, [point_measures(bench, arc, level, slew, history) for history in histories], start,
+                  search.FIRST_PULSE_PS)
 
 
 def default_slews(header):
@@ -81,8 +90,7 @@ def tables(bench, arc, indices=None, known=None):
         before = bench.session.transients
 
         def measures_of(position, history):
-            return [measure(bench, arc, level, slews[position[0]], number, history)
-                    for number in range(sides(bench, arc, level))]
+            return point_measures(bench, arc, level, slews[position[0]], history)
 
         def guess_of(found, position):
             guess = search.predict({(0, j): value for (j,), value in found.items()}, [0], slews, 0, position[0])
@@ -92,7 +100,7 @@ def tables(bench, arc, indices=None, known=None):
         earlier = {(j,): known[(edge, slew)] for j, slew in enumerate(slews) if (edge, slew) in known}
         corners = list(dict.fromkeys([(0,), (len(slews) - 1,), ((len(slews) - 1) // 2,)]))
         found, set_by, replayed = searched_table(bench, positions, measures_of, guess_of, search.FIRST_PULSE_PS,
-                                                 corners, earlier)
+                                                 corners, histories_of(bench, arc, level), earlier)
         tables[f"{edge}_constraint"] = [found[(j,)] for j in range(len(slews))]
         histories[f"{edge}_constraint"] = [set_by[(j,)] for j in range(len(slews))]
         spent[f"{edge}_constraint"] = {"points": len(positions) - len(earlier), "replayed": replayed,

@@ -35,14 +35,17 @@ HOLDER = 10e3  # ohm from each storage net to its rail in the first operating po
 CLOSURE = 0.10
 # Constraint and pulse-width trials start from a stored state instead of from power-up: every node at the end of a
 # switching into the state from the idle solution of the nearest state with the other stored value (switched, a cell
-# that has just switched after sitting in the other value) or at the idle operating point (idle, one that has sat in
-# the state behind a gated clock). ngspice holds the nodes at those voltages for its initial operating point and then
-# lets them go. With uic instead, DHLx1's D-Q at tt 0.55 V -40 C came out 2.2 ps slower than the transient that the
-# priming continues, because the nodes inside the transistor models start at 0 V; held, it agreed within 0.002 ps.
+# that has just switched after sitting in the other value), at the idle operating point (idle, one that has sat in
+# the state behind a gated clock), or at the end of a move of one input that the arc leaves free into its level, from
+# the idle solution of the state with that input at the other level (moved, a scan flop whose SI has just followed
+# the scan chain). ngspice holds the nodes at those voltages for its initial operating point and then lets them go.
+# With uic instead, DHLx1's D-Q at tt 0.55 V -40 C came out 2.2 ps slower than the transient that the priming
+# continues, because the nodes inside the transistor models start at 0 V; held, it agreed within 0.002 ps.
 # The end of the priming from power-up (ramped) was the first history; nodes that the priming does not drive start
 # near 0 V there, a state no running design presents, and decks written apart from the bench found SDFHx1's setup of
 # a rising SE 2 to 3 ps above the tables searched from it (the study of the histories, reports/history_study.md).
-HISTORIES = ("switched", "idle")  # a table is searched in the first and replayed in the second
+# The moved history exists only where a side state has a free input (constraints.histories_of).
+HISTORIES = ("switched", "idle", "moved")  # a table is searched in the first and replayed in the others
 START_PS = 20.0  # from the stored state to the first edge of a trial
 # From the last edge of a switching to the start of a trial, at tt and 0.70 V: 0 is the priming's own spacing. The
 # study of the histories found the constraints falling as the dwell grows (SDFHx1's hold of a falling D at 320/320 ps
@@ -63,8 +66,8 @@ STATE_FILES = ["metherm/states.py", "metherm/bench.py", "metherm/stimulus.py", "
 DESCRIPTION = ("name", "kind", "inputs", "output", "function", "variables", "group", "storage", "ports")  # of the cell
 ENTRY = ("cell", "condition", "when", "key", "setting", "kind", "attempt", "shares", "leakage_pW", "delivered_pA",
          "returned_pA", "prime", "solution", "transients", "operating_points", "ngspice_seconds")
-SWITCH_ENTRY = ("cell", "condition", "when", "key", "other", "events", "dwell_ns", "switched", "transients",
-                "ngspice_seconds")
+LEAD_ENTRY = ("cell", "condition", "when", "key", "history", "pin", "origin", "events", "dwell_ns", "nodes",
+              "transients", "ngspice_seconds")
 
 
 def state_name(bench, state):
@@ -137,41 +140,56 @@ def one(cell, condition, header, build, index):
     return entry
 
 
-def switch_key(bench, state, other_entry, events):
-    """SHA-256 of what decides the switched start of state: the key of the other state's entry (the kit, condition,
-    the solving code and decks), the state, the events, the dwell and the transient settings."""
+def lead_in(cell, state, pin=None):
+    """(origin state, events [(pin, level)]) of the start of state in the switched history (pin None) or in the
+    moved history of pin."""
+    if pin is None:
+        return cell.switching(state)
+    return cell.moving(state, pin)
+
+
+def lead_key(bench, state, origin_entry, events, pin=None):
+    """SHA-256 of what decides the switched (pin None) or moved start of state: the key of the origin's entry (the
+    kit, condition, the solving code and decks), the state, the history, the events, the dwell and the transient
+    settings."""
     digest = hashlib.sha256()
-    digest.update(json.dumps([other_entry["key"], bench.when(state, None), events, DWELL_NS, START_PS, FAST_PS,
-                              SWITCH_STEP_PS, ACCURACY["coarse"], ACCURACY["fine"]]).encode())
+    digest.update(json.dumps([origin_entry["key"], bench.when(state, None), events, DWELL_NS, START_PS, FAST_PS,
+                              SWITCH_STEP_PS, ACCURACY["coarse"], ACCURACY["fine"], *([] if pin is None else [pin])])
+                  .encode())
     for name in STATE_FILES:
         digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes())
     return digest.hexdigest()
 
 
-def switch_one(cell, condition, header, build, index):
-    """Entry of the switched start of the cell's state number index at condition: read from build/states, or run in a
-    session of its own from the other state's stored entry and stored there."""
+def lead_name(pin):
+    return "switched" if pin is None else f"moved_{pin}"
+
+
+def lead_one(cell, condition, header, build, index, pin=None):
+    """Entry of the switched start (pin None) or the moved start of pin of the cell's state number index at
+    condition: read from build/states, or run in a session of its own from the origin's stored entry and stored
+    there."""
     build = Path(build)
     state = cell.states()[index]
-    other, events = cell.switching(state)
-    other_entry = one(cell, condition, header, build, cell.states().index(other))
+    origin, events = lead_in(cell, state, pin)
+    origin_entry = one(cell, condition, header, build, cell.states().index(origin))
     folder = build / "runs" / cell.name / condition.name / "states"
     bench = Bench(cell, condition, header, build / "kit", folder)
-    bench.run_folder = folder / f"{state_name(bench, state)}_switched"
-    key = switch_key(bench, state, other_entry, [list(event) for event in events])
-    path = Path(build) / "states" / cell.name / condition.name / f"{state_name(bench, state)}.switched.{key[:16]}.json"
-    entry = read_entry(path, bench, state, key, SWITCH_ENTRY, ("switched",), "the switching is run again")
+    bench.run_folder = folder / f"{state_name(bench, state)}_{lead_name(pin)}"
+    key = lead_key(bench, state, origin_entry, [list(event) for event in events], pin)
+    path = build / "states" / cell.name / condition.name / f"{state_name(bench, state)}.{lead_name(pin)}.{key[:16]}.json"
+    entry = read_entry(path, bench, state, key, LEAD_ENTRY, ("nodes",), "its start is run again")
     if entry is not None:
         return entry
-    bench.stored = {other_entry["when"]: other_entry}
+    bench.stored = {origin_entry["when"]: origin_entry}
     bench.start()
     try:
-        nodes = bench.run_folder / f"{state_name(bench, state)}.switched"
-        switch(bench, state, nodes)
+        nodes = bench.run_folder / f"{state_name(bench, state)}.{lead_name(pin)}"
+        lead(bench, state, origin, events, nodes)
         entry = {"cell": cell.name, "condition": condition.name, "when": bench.when(state, None), "key": key,
-                 "other": other_entry["when"], "events": [list(event) for event in events], "dwell_ns": DWELL_NS,
-                 "switched": nodes.read_text(), "transients": bench.session.transients,
-                 "ngspice_seconds": round(bench.session.cpu_seconds(), 2)}
+                 "history": "switched" if pin is None else "moved", "pin": pin, "origin": origin_entry["when"],
+                 "events": [list(event) for event in events], "dwell_ns": DWELL_NS, "nodes": nodes.read_text(),
+                 "transients": bench.session.transients, "ngspice_seconds": round(bench.session.cpu_seconds(), 2)}
     except SimulationError as error:
         raise MeasurementError(f"{cell.name} at {condition.name}: {error}") from None
     finally:
@@ -181,27 +199,43 @@ def switch_one(cell, condition, header, build, index):
     return entry
 
 
+def leads(cell):
+    """(state number, pin) of every start that the stage runs after the idle solutions: the switched start of each
+    state (pin None), and the moved start of each free input that an arc needs (cells.Cell.moves)."""
+    found = [(index, None) for index in range(len(cell.states()))]
+    return found + [(cell.states().index(state), pin) for state, pin in cell.moves()]
+
+
 def stage(cell, condition, header, build):
-    """{when: entry} of every state of the cell at condition, each with its switched start (switched, switched_key),
-    solving and running those not stored yet one after another."""
+    """{when: entry} of every state of the cell at condition, each with its switched start (switched, switched_key)
+    and its moved starts by pin (moved, moved_keys), solving and running those not stored yet one after another."""
     entries = {entry["when"]: entry for entry in (one(cell, condition, header, build, index)
                                                   for index in range(len(cell.states())))}
-    for index in range(len(cell.states())):
-        found = switch_one(cell, condition, header, build, index)
-        entries[found["when"]] = {**entries[found["when"]], "switched": found["switched"], "switched_key": found["key"],
-                                  "switch_transients": found["transients"],
-                                  "switch_seconds": found["ngspice_seconds"]}
+    for index, pin in leads(cell):
+        found = lead_one(cell, condition, header, build, index, pin)
+        entries[found["when"]] = joined(entries[found["when"]], found)
     return entries
 
 
+def joined(entry, found):
+    """entry of a state with the start found (a lead_one entry) added to it, and its cost."""
+    if found["pin"] is None:
+        added = {"switched": found["nodes"], "switched_key": found["key"]}
+    else:
+        added = {"moved": {**entry.get("moved", {}), found["pin"]: found["nodes"]},
+                 "moved_keys": {**entry.get("moved_keys", {}), found["pin"]: found["key"]}}
+    return {**entry, **added, "lead_transients": entry.get("lead_transients", 0) + found["transients"],
+            "lead_seconds": round(entry.get("lead_seconds", 0.0) + found["ngspice_seconds"], 2)}
+
+
 def cost(entries):
-    """Transients, operating points and ngspice core-s that the entries and their switched starts took when they
-    were solved and run."""
+    """Transients, operating points and ngspice core-s that the entries and their switched and moved starts took when
+    they were solved and run."""
     values = entries.values()
     return {"states": len(entries),
-            "transients": sum(entry["transients"] + entry.get("switch_transients", 0) for entry in values),
+            "transients": sum(entry["transients"] + entry.get("lead_transients", 0) for entry in values),
             "operating_points": sum(entry["operating_points"] for entry in values),
-            "ngspice_seconds": round(sum(entry["ngspice_seconds"] + entry.get("switch_seconds", 0.0)
+            "ngspice_seconds": round(sum(entry["ngspice_seconds"] + entry.get("lead_seconds", 0.0)
                                          for entry in values), 2)}
 
 
@@ -234,36 +268,37 @@ def primed(bench, state):
 
 
 def dwell(bench):
-    """Time (s) from the last edge of a switching to its end, scaled by the condition's pace."""
+    """Time (s) from the last edge of a switching or move to its end, scaled by the condition's pace."""
     return (DWELL_NS if bench.dwell_ns is None else bench.dwell_ns) * 1e-9 * bench.pace
 
 
-def switched(bench, state):
+def led(bench, state, pin=None):
     """Node file of every node at the end of the dwell after the cell was switched into state from the idle solution
-    of the nearest state that it holds with the other stored value (cells.Cell.switching), run once per state."""
+    of the nearest state that it holds with the other stored value (pin None, cells.Cell.switching), or after pin
+    moved into its level from the idle solution of the state with it at the other (cells.Cell.moving); run once."""
     when = bench.when(state, None)
-    if when not in bench.switches:
-        path = bench.run_folder / f"{state_name(bench, state)}.switched"
+    if (when, pin) not in bench.leads:
+        path = bench.run_folder / f"{state_name(bench, state)}.{lead_name(pin)}"
         entry = stored(bench, state)
         if entry and bench.dwell_ns is None:
-            if "switched" not in entry:
-                bench.fail(f"{when} has no switched start in the stage of stored states")
-            store.write_text(path, entry["switched"])
+            text = entry.get("switched") if pin is None else entry.get("moved", {}).get(pin)
+            if text is None:
+                bench.fail(f"{when} has no {lead_name(pin).replace('_', ' of ')} start in the stage of stored states")
+            store.write_text(path, text)
         else:
-            switch(bench, state, path)
-        bench.switches[when] = path
-    return bench.switches[when]
+            lead(bench, state, *lead_in(bench.cell, state, pin), path)
+        bench.leads[(when, pin)] = path
+    return bench.leads[(when, pin)]
 
 
-def switch(bench, state, path):
-    """Run the switching into state from the other state's idle solution, with the inputs at the other state's
-    levels and then the events, writing every node at the end of the dwell to path; fails where the output or a
-    storage net is not within 10 % of VDD of the rail that state needs there."""
+def lead(bench, state, origin, events, path):
+    """Run the events into state from the idle solution of origin, with the inputs at origin's levels, writing every
+    node at the end of the dwell to path; fails where the output or a storage net is not within 10 % of VDD of the
+    rail that state needs there."""
     cell = bench.cell
-    other, events = cell.switching(state)
     load = bench.smallest_load
-    start = history_start(bench, other, "idle")
-    outputs = [cell.machine.output(each) for each in trace(cell, other, events)]
+    start = history_start(bench, origin, "idle")
+    outputs = [cell.machine.output(each) for each in trace(cell, origin, events)]
     edges, ready = bench.spaced(events, outputs, START_PS * PS * bench.pace, load)
     # A dwell of 0 is the priming's own spacing after its last edge, as from power-up: 60 ps at tt and 0.70 V, and
     # the output's settling where that edge moved it. Any other runs from the end of the last edge's ramp.
@@ -272,18 +307,18 @@ def switch(bench, state, path):
     if stop - last < bench.settle(load) and dwell(bench):
         bench.fail(f"a dwell of {dwell(bench) / 1e-9:.3g} ns is shorter than the output takes to settle")
     path.unlink(missing_ok=True)
-    bench.trial("prime.ctl", "s", {pin: other[pin] for pin in cell.inputs}, edges, load, stop - bench.settle(load),
+    bench.trial("prime.ctl", "s", {pin: origin[pin] for pin in cell.inputs}, edges, load, stop - bench.settle(load),
                 stop, accuracy="fine", limit=SWITCH_STEP_PS * PS * bench.pace, start=start, nodes=path.name)
     try:
         nodes = read_nodes(path)
     except ValueError as error:
-        bench.fail(f"the switching into {bench.when(state, None)}: {error}")
+        bench.fail(f"the start of {bench.when(state, None)} by {events}: {error}")
     expected = {cell.output: state["out"], **cell.storage_levels(state)}
     shares = {net: nodes.get(net.lower() if net == cell.output else f"xdut.{net.lower()}", math.nan) / bench.vdd
               for net in expected}
     problems = state_problems(shares, expected)
     if problems:
-        bench.fail(f"the switching from {bench.when(other, None)} by {events} leaves {bench.when(state, None)}: "
+        bench.fail(f"the start from {bench.when(origin, None)} by {events} leaves {bench.when(state, None)}: "
                    f"{'; '.join(problems)} (node file {path})")
 
 
@@ -295,27 +330,29 @@ def trace(cell, state, events):
     return found
 
 
-def history_start(bench, state, history):
+def history_start(bench, state, history, pin=None):
     """Name of the deck, in the run folder, of a circuit that starts in state with every node held for its initial
-    operating point at the end of the dwell after a switching into it (switched), at its idle operating point
-    (idle) or at the end of the priming from power-up (ramped, the start before the switched one, kept for the study
-    of the histories)."""
+    operating point at the end of the dwell after a switching into it (switched) or after pin moved into its level
+    (moved), at its idle operating point (idle) or at the end of the priming from power-up (ramped, the start before
+    the switched one, kept for the study of the histories)."""
     when = bench.when(state, None)
-    if (when, history) not in bench.starts:
+    if (history == "moved") != (pin is not None):
+        raise ValueError(f"the {history} history takes {'a' if history == 'moved' else 'no'} moved pin, not {pin!r}")
+    if (when, history, pin) not in bench.starts:
         if history == "ramped":
             nodes = primed(bench, state)
-        elif history == "switched":
-            nodes = switched(bench, state)
+        elif history in ("switched", "moved"):
+            nodes = led(bench, state, pin)
         elif history == "idle":
             if when not in bench.solutions:
                 idle(bench, state)
             nodes = bench.solutions[when]
         else:
             raise ValueError(f"no history {history!r}")
-        deck = bench.run_folder / f"{state_name(bench, state)}_{history}.sp"
+        deck = bench.run_folder / f"{state_name(bench, state)}_{history}{'' if pin is None else '_' + pin}.sp"
         render_start(bench, state, history, deck, nodes.name, bench.netlist, ACCURACY["fine"][0])
-        bench.starts[(when, history)] = deck.name
-    return bench.starts[(when, history)]
+        bench.starts[(when, history, pin)] = deck.name
+    return bench.starts[(when, history, pin)]
 
 
 def render_start(bench, state, history, deck, nodes, netlist, truncation):

@@ -288,6 +288,12 @@ D_SWITCHED = {side: Setup("SDFHx1_ASAP7_75t_R", NOMINAL, "flop", "D", 0, 1, "QN"
                           {"CLK": 0, "D": 0, "SE": 0, "SI": side}, SWITCHING, dc=True, held_after=3) for side in (0, 1)}
 D_IDLE = {side: Setup("SDFHx1_ASAP7_75t_R", NOMINAL, "flop", "D", 0, 1, "QN", 1, {"CLK": 0, "D": 1, "SE": 0, "SI": side},
                       (("CLK", 1), ("CLK", 0))) for side in (0, 1)}
+# SDFHx1 low pulse with SE low and D and SI high, QN high before it. Moved: from the DC operating point with every input
+# low, CLK rises and stores the 0, D rises, the cell sits for IDLE_HOLD_PS with SI low, and then SI rises. Idle: from
+# power-up with D and SI high, CLK rises and stores the 0 with D low, D rises, and the cell sits in that state.
+SI_MOVED = Pulse("SDFHx1_ASAP7_75t_R", NOMINAL, 0, "QN", 0, {"CLK": 0, "D": 0, "SE": 0, "SI": 0},
+                 (("CLK", 1), ("D", 1), ("SI", 1)), dc=True, held_after=2)
+SI_STILL = Pulse("SDFHx1_ASAP7_75t_R", NOMINAL, 0, "QN", 0, {"CLK": 0, "D": 0, "SE": 0, "SI": 1}, (("CLK", 1), ("D", 1)))
 
 
 def primed(case, slews, hold):
@@ -730,4 +736,21 @@ def test_sdfhx1_setup_of_a_falling_d_after_a_switching(kit_folder, tmp_path):
              for cases, history in ((D_SWITCHED, "switched"), (D_IDLE, "idle"))]
     judges = judges_of(order, {"D": 80.0, "CLK": 10.0}, tmp_path, kit_folder)
     found_value, found = largest(judges, "setup", value)
+    compare(found_value, value, found, judges)
+
+
+def test_sdfhx1_low_pulse_just_after_si_rises(kit_folder, tmp_path):
+    """min_pulse_width when "(SE&SI)|(!SE&D)", fall_constraint, at 160 ps and tt_0p70v_25c, in the side state SE low,
+    D high and SI high. SI rises in 10 ps 400 ps (50 % to 50 %) before CLK falls, after the cell sat with SI low: the
+    scan mux's floating pull-up node couples above VDD and slows the write of the 1 into the master. The other three
+    side states are left out to save time; SI moving leaves the cell's stored value alone in each of them."""
+    value = written(SAMPLES / "tt_0p70v_25c/SDFHx1_ASAP7_75t_R.lib", "CLK", "min_pulse_width", "(SE&SI)|(!SE&D)",
+                    "fall_constraint", 160.0)
+    slews = {"CLK": 160.0, "SI": 10.0}
+    # From the 50 % point of SI, its ramp's second half (6.25 ps), the priming's gap, this hold and the first half of
+    # CLK's ramp (100 ps) run to the 50 % point of CLK's fall.
+    moved = Judge(SI_MOVED, slews, 400.0 - (ramp(10.0) / 2 + GAP_PS + ramp(160.0) / 2), tmp_path / "si_moved",
+                  kit_folder)
+    judges = [moved, Judge(SI_STILL, slews, IDLE_HOLD_PS, tmp_path / "si_idle", kit_folder)]
+    found_value, found = largest(judges, "pulse", value)
     compare(found_value, value, found, judges)

@@ -339,13 +339,13 @@ def test_summary_gives_the_worst_of_each_kind_and_counts_misses():
                            "transients": {"unseen": 8, "margin": 3, "second": 1, "grown": 14}, "ngspice_seconds": 5.0,
                            "misses": [findings[1].text()],
                            "characterisation": {"transients": 900, "ngspice_seconds": 80.0, "search": [
-                               {"group": "D/CLK/setup_falling/", "table": "rise_constraint", "points": 49, "replayed": True,
-                                "transients": 160},
-                               {"group": "D/CLK/setup_falling/", "table": "fall_constraint", "points": 0, "replayed": False,
+                               {"group": "D/CLK/setup_falling/", "table": "rise_constraint", "points": 49,
+                                "replayed": ["switched", "idle"], "transients": 160},
+                               {"group": "D/CLK/setup_falling/", "table": "fall_constraint", "points": 0, "replayed": [],
                                 "transients": 0}]}}],
                          "tt_0p70v_25c", "a test run")
     assert "a test run" in text and "| DHLx1_ASAP7_75t_R | left_out | 2 | 8 | 3 | 1 | 14 | 5.0 |" in text
-    assert "| DHLx1_ASAP7_75t_R | D/CLK/setup_falling/ | rise_constraint | 49 | yes | 160 | 3.27 |" in text
+    assert "| DHLx1_ASAP7_75t_R | D/CLK/setup_falling/ | rise_constraint | 49 | switched, idle | 160 | 3.27 |" in text
     assert "fall_constraint | 0" not in text  # a table taken from an earlier grid was not searched
 
 
@@ -362,7 +362,7 @@ def test_a_grown_grid_simulates_only_its_new_entries(in_root, kit_folder, header
     measured = []
     monkeypatch.setattr(delay, "output_edge", lambda bench, arc, rising, slew, load: measured.append((rising, slew, load))
                         or (slew + load, slew, 1.0))
-    monkeypatch.setattr(constraints, "measure", lambda bench, arc, rising, data, clock, number, history: (
+    monkeypatch.setattr(constraints, "measure", lambda bench, arc, rising, data, clock, number, history, pin: (
         history == states.HISTORIES[0] and measured.append((rising, data, clock))) or (data - clock))
     monkeypatch.setattr(constraints, "demanding", lambda bench, measures, guess, previous, first, spread=0.0: (
         measures[0], search.Found(measures[0], measures[0] - 0.5, 1, None), 0))
@@ -424,21 +424,26 @@ def band(low, high, boundary):
     return lambda separation: separation >= boundary and not low <= separation <= high
 
 
-def test_margins_in_both_histories_and_below_in_the_one_that_set_the_value(in_root, kit_folder, header, tmp_path):
+def test_margins_in_every_history_and_below_in_the_one_that_set_the_value(in_root, kit_folder, header, tmp_path):
     cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
     bench = Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
-    switched, idle = states.HISTORIES
+    switched, idle, moved = states.HISTORIES
+    low = band(0, 0, 15.0)
     cases = (
         # a right 20 ps with a failing band of 0.7 ps below it: 2 ps below passes, one resolution below fails
-        (idle, {idle: band(19.2, 19.9, 10.0), switched: band(0, 0, 15.0)}, True),
+        (idle, {idle: band(19.2, 19.9, 10.0), switched: low, moved: low}, True),
         # a value 2.5 ps too high, the pass test's own boundary at 17.5 ps
-        (idle, {idle: band(0, 0, 17.5), switched: band(0, 0, 15.0)}, False),
-        # right in the history that set it, failing 2 ps above in the other
-        (switched, {switched: band(0, 0, 19.8), idle: band(0, 0, 22.5)}, False),
-        (idle, {idle: band(0, 0, 19.8), switched: band(0, 0, 22.5)}, False),
-        # right in the history that set it, and far lower in the other, which is not looked at below
-        (switched, {switched: band(0, 0, 19.8), idle: band(0, 0, 5.0)}, True),
-        (idle, {idle: band(0, 0, 19.8), switched: band(0, 0, 5.0)}, True),
+        (idle, {idle: band(0, 0, 17.5), switched: low, moved: low}, False),
+        (moved, {moved: band(0, 0, 17.5), switched: low, idle: low}, False),
+        # right in the history that set it, failing 2 ps above in another
+        (switched, {switched: band(0, 0, 19.8), idle: band(0, 0, 22.5), moved: low}, False),
+        (idle, {idle: band(0, 0, 19.8), switched: band(0, 0, 22.5), moved: low}, False),
+        (switched, {switched: band(0, 0, 19.8), idle: low, moved: band(0, 0, 22.5)}, False),
+        (moved, {moved: band(0, 0, 19.8), idle: low, switched: band(0, 0, 22.5)}, False),
+        # right in the history that set it, and far lower in the others, which are not looked at below
+        (switched, {switched: band(0, 0, 19.8), idle: band(0, 0, 5.0), moved: band(0, 0, 5.0)}, True),
+        (idle, {idle: band(0, 0, 19.8), switched: band(0, 0, 5.0), moved: band(0, 0, 5.0)}, True),
+        (moved, {moved: band(0, 0, 19.8), switched: band(0, 0, 5.0), idle: band(0, 0, 5.0)}, True),
     )
     for setting, tests, passed in cases:
         checker = margin_checker(bench, setting)
@@ -462,4 +467,4 @@ def test_summary_names_a_margin_that_fails_only_one_resolution_below():
     found = checks.summary([], margins)["margin"]
     assert found["misses"] == 0 and "1 pass at -2 ps and fail at -0.5 ps" in found["worst"] and "(idle)" in found["worst"]
     found = checks.summary([], margins[:1])["margin"]
-    assert found["worst"] == "every point passes at +2 ps in both histories and fails at -2 ps"
+    assert found["worst"] == "every point passes at +2 ps in every history and fails at -2 ps"

@@ -3,7 +3,7 @@ import pytest
 from metherm import cells, conditions, constraints, rules, search, states
 from metherm.bench import Bench, MeasurementError
 
-SWITCHED, IDLE = states.HISTORIES
+SWITCHED, IDLE, MOVED = states.HISTORIES
 SLEWS = [5.0, 40.0, 320.0]
 POSITIONS = [(i, j) for i in range(3) for j in (range(3) if i % 2 == 0 else reversed(range(3)))]
 CORNERS = [(0, 0), (0, 2), (2, 0), (2, 2), (1, 1)]
@@ -27,7 +27,8 @@ def bench(in_root, kit_folder, header, tmp_path):
 
 
 def searched(bench, boundaries):
-    """The table search over synthetic points; boundaries[history][position] is a list over side states."""
+    """The table search over synthetic points; boundaries[history][position] is a list over side states, and the
+    histories are those of boundaries, in the order of states.HISTORIES."""
     seen = []
 
     def measures_of(position, history):
@@ -37,8 +38,10 @@ def searched(bench, boundaries):
     def guess_of(found, position):
         return search.predict(found, SLEWS, SLEWS, *position)
 
-    found, histories, replayed = constraints.searched_table(bench, POSITIONS, measures_of, guess_of, search.FIRST_BRACKET_PS, CORNERS)
-    return found, histories, replayed, seen
+    histories = [history for history in states.HISTORIES if history in boundaries]
+    found, setters, replayed = constraints.searched_table(bench, POSITIONS, measures_of, guess_of,
+                                                          search.FIRST_BRACKET_PS, CORNERS, histories)
+    return found, setters, replayed, seen
 
 
 def test_each_point_takes_the_larger_history_where_the_corners_differ(bench):
@@ -47,7 +50,7 @@ def test_each_point_takes_the_larger_history_where_the_corners_differ(bench):
     larger = {(0, 0), (0, 1), (1, 2)}
     idle = {position: [value[0] + (3.0 if position in larger else -3.0)] for position, value in switched.items()}
     found, histories, replayed, _ = searched(bench, {SWITCHED: switched, IDLE: idle})
-    assert replayed
+    assert replayed == [SWITCHED, IDLE]
     for position in POSITIONS:
         expected = max(switched[position][0], idle[position][0])
         assert expected <= found[position] <= expected + search.RESOLUTION_PS, position
@@ -59,7 +62,7 @@ def test_the_larger_side_state_and_history_in_either_order(bench):
         switched = {position: [20.0 + states[0], 20.0 + states[1]] for position in POSITIONS}
         idle = {position: [24.0 + states[1], 24.0 + states[0]] for position in POSITIONS}
         found, histories, replayed, _ = searched(bench, {SWITCHED: switched, IDLE: idle})
-        assert replayed and set(histories.values()) == {IDLE}
+        assert replayed == [SWITCHED, IDLE] and set(histories.values()) == {IDLE}
         assert all(25.5 <= value <= 25.5 + search.RESOLUTION_PS for value in found.values()), found
 
 
@@ -68,9 +71,38 @@ def test_a_table_whose_corners_agree_is_not_replayed(bench):
     idle = {position: [value[0] - 0.2] for position, value in switched.items()}
     idle[(0, 1)] = [switched[(0, 1)][0] + 3.0]  # a difference away from the corners is not looked for
     found, histories, replayed, seen = searched(bench, {SWITCHED: switched, IDLE: idle})
-    assert not replayed
+    assert replayed == []
     assert {where[1] for where, _ in seen if where[0] == IDLE} == set(CORNERS)
     assert histories[(0, 1)] == SWITCHED and found[(0, 1)] < idle[(0, 1)][0]
+
+
+def test_a_third_history_that_differs_at_a_corner_is_run_at_every_point(bench):
+    """One history sits 2 ps under switched at the corners and 2 ps over it at (0, 1) and (1, 2), and the other within
+    a tenth of a ps of switched everywhere: the first is run at every point and sets those two, the second is run
+    only at the corners. Either of moved and idle takes either part."""
+    switched = {(i, j): [10.0 + 4 * i + 2 * j] for i, j in POSITIONS}
+    larger = {(0, 1), (1, 2)}
+    differing = {position: [value[0] + (2.0 if position in larger else -2.0)] for position, value in switched.items()}
+    close = {position: [value[0] - 0.1] for position, value in switched.items()}
+    for far, near in ((MOVED, IDLE), (IDLE, MOVED)):
+        found, histories, replayed, seen = searched(bench, {SWITCHED: switched, far: differing, near: close})
+        assert replayed == [history for history in states.HISTORIES if history in (SWITCHED, far)], far
+        assert {where[1] for where, _ in seen if where[0] == far} == set(POSITIONS)
+        assert {where[1] for where, _ in seen if where[0] == near} == set(CORNERS)
+        for position in POSITIONS:
+            expected = max(switched[position][0], differing[position][0])
+            assert expected <= found[position] <= expected + search.RESOLUTION_PS, (far, position)
+            assert histories[position] == (far if position in larger else SWITCHED), (far, position)
+
+
+def test_the_largest_of_three_histories_in_every_order(bench):
+    """Each history leads in turn by 1.5 ps at every point, so the table takes it at every point."""
+    for leader in states.HISTORIES:
+        boundaries = {history: {position: [20.0 + (1.5 if history == leader else 0.0)] for position in POSITIONS}
+                      for history in states.HISTORIES}
+        found, histories, _, _ = searched(bench, boundaries)
+        assert set(histories.values()) == {leader}, leader
+        assert all(21.5 <= value <= 21.5 + search.RESOLUTION_PS for value in found.values()), (leader, found)
 
 
 def test_a_garbled_replay_fails_the_point(bench):

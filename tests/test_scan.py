@@ -25,7 +25,7 @@ def sources_of(bench, measure, separation, monkeypatch):
         raise RuntimeError("stimulus taken")
 
     bench.trial = trial
-    monkeypatch.setattr(states, "history_start", lambda bench, state, history: "start.sp")  # no priming is run
+    monkeypatch.setattr(states, "history_start", lambda bench, state, history, pin=None: "start.sp")  # no priming is run
     with pytest.raises(RuntimeError, match="stimulus taken"):
         measure(separation)
     return seen
@@ -51,7 +51,7 @@ def test_the_select_in_the_deck_follows_the_when(in_root, kit_folder, header, tm
         for rising in (1, 0):
             for number in range(constraints.sides(bench, arc, rising)):
                 state, _ = cell.constraint_states(arc, cells.CONSTRAINT_TYPES[timing_type][0], rising)[number]
-                key = (arc_key(arc), bench.when(state, None), states.HISTORIES[0], rising, 20.0)
+                key = (arc_key(arc), bench.when(state, None), states.HISTORIES[0], None, rising, 20.0)
                 bench.relaxed[key] = 20.0  # no relaxed run is made
                 measure = constraints.measure(bench, arc, rising, 20.0, 20.0, number)
                 sources = sources_of(bench, measure, 10.0, monkeypatch)
@@ -140,7 +140,7 @@ def test_a_written_setup_passes_at_every_separation_above_it(in_root, kit_folder
     bench.start()
     try:
         failing = []
-        for history in states.HISTORIES:
+        for history in constraints.histories_of(bench, arc, 0):
             passes = constraints.judge(bench, arc, 0, 160.0, 320.0, history=history)
             failing += [(history, step) for step in (0.5, 1.0, 2.0, 3.0, 4.0) if not passes(written + step)]
     finally:

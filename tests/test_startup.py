@@ -5,7 +5,8 @@ import subprocess
 
 import pytest
 
-from metherm import cells, characterise, checks, conditions, delay, kit, passive, probe, pulse, rules, search, states
+from metherm import (cells, characterise, checks, conditions, constraints, delay, kit, passive, probe, pulse, rules, search,
+                     states)
 from metherm.bench import Bench
 from metherm.ngspice import spiceinit
 from metherm.stimulus import PS, Edge, Thresholds, pwl
@@ -150,7 +151,7 @@ def test_pulse_width_passes_at_its_value_and_fails_just_under(in_root, kit_folde
             state, = cell.pulse_states(arc, level)
             width = pulse.point(bench, arc, level, 20.0)
             narrower = []
-            for history in states.HISTORIES:
+            for history in constraints.histories_of(bench, arc, level):
                 expected, final, lowest, highest = pulse.trial(bench, level, width, 20.0, state, history)
                 assert rules.held(lowest, highest, final, expected), (level, width, history)
                 expected, final, lowest, highest = pulse.trial(bench, level, width - search.RESOLUTION_PS, 20.0, state, history)
@@ -230,13 +231,13 @@ def test_pulse_table_positions_of_one_axis():
 
 
 def test_known_entries_of_a_pulse_table_are_kept_by_edge_and_slew():
-    switched, idle = states.HISTORIES
+    switched, idle, moved = states.HISTORIES
     group = {"key": "CLK/CLK/min_pulse_width/D", "indices": [[5.0, 10.0]],
              "tables": {"rise_constraint": [30.0, 31.0], "fall_constraint": [20.0, 22.0]},
-             "histories": {"rise_constraint": [switched, idle], "fall_constraint": [idle, switched]}}
+             "histories": {"rise_constraint": [switched, idle], "fall_constraint": [moved, switched]}}
     found = characterise.known_entries({"timing": [group], "power": []})
     assert found["constraint"][group["key"]] == {("rise", 5.0): (30.0, switched), ("rise", 10.0): (31.0, idle),
-                                                 ("fall", 5.0): (20.0, idle), ("fall", 10.0): (22.0, switched)}
+                                                 ("fall", 5.0): (20.0, moved), ("fall", 10.0): (22.0, switched)}
 
 
 # PIN CAPACITANCE WHERE THE OUTPUT FOLLOWS THE PIN

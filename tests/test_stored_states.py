@@ -13,9 +13,9 @@ WARM = conditions.parse("tt_0p70v_25c")
 
 
 def entry_files(build, cell, condition):
-    """The entries of the states' idle solutions, without their switched starts."""
+    """The entries of the states' idle solutions, without their switched and moved starts."""
     return sorted(path for path in (build / "states" / cell.name / condition.name).glob("*.json")
-                  if ".switched." not in path.name)
+                  if ".switched." not in path.name and ".moved_" not in path.name)
 
 
 def counting(monkeypatch, stop_at=None):

@@ -1,5 +1,5 @@
-"""The switched start: the nearest state with the other stored value, the switching from its idle solution, and its
-key."""
+"""The switched and moved starts: the nearest state with the other stored value, the switching from its idle
+solution, the inputs that an arc leaves free and their moves, and the keys."""
 import itertools
 import os
 import subprocess
@@ -62,42 +62,126 @@ def test_a_path_refuses_a_garbled_target_or_start_and_names_one_out_of_reach():
         machine.path(held, {"C": 1, "D": 0}, 1)  # an open latch passes D
 
 
+# THE FREE INPUTS, CASES WORKED OUT HERE
+
+def scan_arc(cell, pin, timing_type, when):
+    arc, = [arc for arc in cell.arcs if (arc.pin, arc.timing_type, arc.when) == (pin, timing_type, when)]
+    return arc
+
+
+def test_the_unselected_input_is_free_and_the_selected_ones_are_not(in_root):
+    cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
+    # D's setup with SE low: SI selects nothing in either side state
+    arc = scan_arc(cell, "D", "setup_rising", "!SE")
+    for state, _ in cell.constraint_states(arc, "setup", 1):
+        assert cell.free_pins(arc, state) == ["SI"], state
+    # SI's hold with SE high: D is free
+    arc = scan_arc(cell, "SI", "hold_rising", "SE")
+    assert [cell.free_pins(arc, state) for state, _ in cell.constraint_states(arc, "hold", 0)] == [["D"], ["D"]]
+    # SE's when needs D and SI apart, so neither may move
+    arc = scan_arc(cell, "SE", "setup_rising", "(D&!SI)|(!D&SI)")
+    assert [cell.free_pins(arc, state) for state, _ in cell.constraint_states(arc, "setup", 1)] == [[], []]
+
+
+def test_a_pulse_frees_what_leaves_the_stored_value_alone(in_root):
+    cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
+    arc = scan_arc(cell, "CLK", "min_pulse_width", "(SE&SI)|(!SE&D)")
+    # SE low, D and SI high: SI is not selected, and SE selects a 1 either way; D is selected
+    assert cell.free_pins(arc, {"CLK": 1, "D": 1, "SE": 0, "SI": 1, "out": 1}) == ["SE", "SI"]
+    # SE low, D high and SI low: SE high would select SI's 0
+    assert cell.free_pins(arc, {"CLK": 1, "D": 1, "SE": 0, "SI": 0, "out": 1}) == ["SI"]
+    assert cell.free_pins(arc, {"CLK": 0, "D": 0, "SE": 1, "SI": 1, "out": 1}) == ["D"]
+    assert cell.moving({"CLK": 1, "D": 1, "SE": 0, "SI": 1, "out": 1}, "SI") == (
+        {"CLK": 1, "D": 1, "SE": 0, "SI": 0, "out": 1}, [("SI", 1)])
+    assert len(cell.moves()) == 32
+
+
+def test_cells_with_one_data_input_have_nothing_to_move(in_root):
+    for cell in cells.load("cells.toml", ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"]):
+        assert cell.moves() == [], cell.name
+
+
+def test_a_move_that_would_change_the_stored_value_or_of_no_input_is_refused(in_root):
+    cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
+    for pin in ("D", "CLK", "SI"):  # an open latch follows D; the clock is never free; DHLx1 has no SI
+        with pytest.raises(cells.CellError, match="cannot move"):
+            cell.moving({"CLK": 1, "D": 1, "out": 1}, pin)
+
+
+def test_only_arcs_with_a_free_input_take_the_moved_history(in_root, kit_folder, header, tmp_path):
+    scan, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
+    flop, = cells.load("cells.toml", ["DFFHQNx1_ASAP7_75t_R"])
+    bench = Bench(scan, WARM, header, kit_folder, tmp_path / "scan")  # no session
+    arc = scan_arc(scan, "D", "hold_rising", "!SE")
+    assert constraints.histories_of(bench, arc, 0) == ["switched", "idle", "moved"]
+    assert constraints.variants(bench, arc, 0, "moved") == [(0, "SI"), (1, "SI")]
+    assert constraints.variants(bench, arc, 0, "idle") == [(0, None), (1, None)]
+    pulse_arc = scan_arc(scan, "CLK", "min_pulse_width", "(SE&SI)|(!SE&D)")
+    assert len(constraints.variants(bench, pulse_arc, 0, "moved")) == 6
+    assert constraints.histories_of(bench, scan_arc(scan, "SE", "setup_rising", "(D&!SI)|(!D&SI)"), 1) == ["switched", "idle"]
+    bench = Bench(flop, WARM, header, kit_folder, tmp_path / "flop")
+    for arc in flop.arcs_of("setup_rising", "hold_rising", cells.PULSE):
+        assert constraints.histories_of(bench, arc, 1) == ["switched", "idle"], arc
+    with pytest.raises(ValueError, match="takes a moved pin"):
+        states.history_start(bench, {"CLK": 0, "D": 1, "out": 1}, "moved")
+    with pytest.raises(ValueError, match="takes no moved pin"):
+        states.history_start(bench, {"CLK": 0, "D": 1, "out": 1}, "idle", "D")
+
+
 # THE KEY
 
 def test_a_changed_dwell_or_priming_gives_a_new_start_and_does_not_read_the_old(in_root, build, header, monkeypatch):
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     state = {"CLK": 0, "D": 1, "out": 1}
     index = cell.states().index(state)
-    first = states.switch_one(cell, WARM, header, build, index)
+    first = states.lead_one(cell, WARM, header, build, index)
     assert first["transients"] == 1 and first["dwell_ns"] == states.DWELL_NS
-    assert states.switch_one(cell, WARM, header, build, index) == first  # read, not run
+    assert states.lead_one(cell, WARM, header, build, index) == first  # read, not run
     monkeypatch.setattr(states, "DWELL_NS", states.DWELL_NS + 0.5)
-    longer = states.switch_one(cell, WARM, header, build, index)
+    longer = states.lead_one(cell, WARM, header, build, index)
     assert longer["key"] != first["key"] and longer["dwell_ns"] == first["dwell_ns"] + 0.5
-    assert longer["switched"] != first["switched"]
+    assert longer["nodes"] != first["nodes"]
     monkeypatch.undo()
     other = cell.other(state)
     other_entry = states.one(cell, WARM, header, build, cell.states().index(other))
     bench = Bench(cell, WARM, header, build / "kit", build / "unused")
     events = [list(event) for event in cell.switching(state)[1]]
-    assert states.switch_key(bench, state, other_entry, events) == first["key"]
-    assert states.switch_key(bench, state, other_entry, [["D", 0], ["CLK", 1], ["CLK", 0], ["D", 1]]) != first["key"]
-    assert states.switch_key(bench, state, {**other_entry, "key": "0" * 64}, events) != first["key"]
+    assert states.lead_key(bench, state, other_entry, events) == first["key"]
+    assert states.lead_key(bench, state, other_entry, [["D", 0], ["CLK", 1], ["CLK", 0], ["D", 1]]) != first["key"]
+    assert states.lead_key(bench, state, {**other_entry, "key": "0" * 64}, events) != first["key"]
     files = sorted((build / "states" / cell.name / WARM.name).glob("*.switched.*.json"))
     assert len(files) == 2
+
+
+def test_a_moved_start_has_a_key_of_its_own_and_reaches_its_state(in_root, build, header):
+    cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
+    state = {"CLK": 1, "D": 1, "SE": 0, "SI": 1, "out": 1}
+    index = cell.states().index(state)
+    moved = {pin: states.lead_one(cell, WARM, header, build, index, pin) for pin in ("SI", "SE")}
+    switched = states.lead_one(cell, WARM, header, build, index)
+    assert moved["SI"]["origin"] == "CLK & D & !SE & !SI & QN" and moved["SI"]["events"] == [["SI", 1]]
+    assert moved["SE"]["origin"] == "CLK & D & SE & SI & QN" and moved["SE"]["events"] == [["SE", 0]]
+    assert len({moved["SI"]["key"], moved["SE"]["key"], switched["key"]}) == 3
+    assert all(entry["transients"] == 1 for entry in (*moved.values(), switched))
+    assert states.lead_one(cell, WARM, header, build, index, "SI") == moved["SI"]  # read, not run
+    folder = build / "states" / cell.name / WARM.name
+    assert sorted(path.name.split(".")[1] for path in folder.glob("CLK_D_nSE_SI_QN.*.*.json")) == [
+        "moved_SE", "moved_SI", "switched"]
+    with pytest.raises(cells.CellError, match="cannot move"):
+        states.lead_one(cell, WARM, header, build, index, "CLK")
 
 
 def test_a_garbled_switched_start_is_run_again_and_a_foreign_one_refused(in_root, build, header, capsys):
     cell, = cells.load("cells.toml", ["DHLx1_ASAP7_75t_R"])
     index = 0
-    entry = states.switch_one(cell, WARM, header, build, index)
+    entry = states.lead_one(cell, WARM, header, build, index)
     path, = (build / "states" / cell.name / WARM.name).glob("*.switched.*.json")
     path.write_text(path.read_text()[:100])
-    again = states.switch_one(cell, WARM, header, build, index)
+    again = states.lead_one(cell, WARM, header, build, index)
     assert str(path) in capsys.readouterr().err and again["key"] == entry["key"]
     store.write_checked(path, {**entry, "when": "CLK & D & Q"})
     with pytest.raises(MeasurementError, match="refused"):
-        states.switch_one(cell, WARM, header, build, index)
+        states.lead_one(cell, WARM, header, build, index)
 
 
 # AGAINST A PLAIN DECK WRITTEN OUT HERE
@@ -134,7 +218,7 @@ def test_the_switched_start_agrees_with_a_plain_deck_written_out_here(in_root, b
     state = {"CLK": 0, "D": 1, "SE": 0, "SI": 0, "out": 0}
     other, events = cell.switching(state)
     assert other == {**state, "out": 1} and events == [("CLK", 1), ("CLK", 0)]
-    entry = states.switch_one(cell, WARM, header, build, cell.states().index(state))
+    entry = states.lead_one(cell, WARM, header, build, cell.states().index(state))
     other_entry = states.one(cell, WARM, header, build, cell.states().index(other))
     folder = build / "hand"
     folder.mkdir()
@@ -148,7 +232,7 @@ def test_the_switched_start_agrees_with_a_plain_deck_written_out_here(in_root, b
                           env=dict(os.environ, HOME=str(folder)), timeout=None)
     assert done.returncode == 0, done.stdout[-2000:]
     hand = states.read_nodes(folder / "hand.nodes")
-    ours = states.parse_nodes(entry["switched"], "entry")
+    ours = states.parse_nodes(entry["nodes"], "entry")
     assert set(hand) == set(ours) and len(ours) > 50
     worst = max(abs(hand[node] - ours[node]) for node in ours)
     assert worst <= 1e-3, worst

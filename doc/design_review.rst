@@ -13,7 +13,8 @@ Y1 to Y5 from the runs that gave constraints two histories and compared them wit
 bench, and Z1 to Z5 from trying the tree with bad input and stopped runs. K1 to K5 come from the review of the plan's
 changes for the cold end of the grid: the stored states as a stage of their own, and the budgets. L1 to L4 come from
 the review of the plan's change of the just-switched history, which primed from power-up and now primes from the
-other stored value's idle solution.
+other stored value's idle solution. N1 to N5 come from the review of the change that places the last-interval checks
+by a study of the chord error, and P1 from a fault found in the samples.
 
 .. list-table::
    :header-rows: 1
@@ -591,6 +592,44 @@ other stored value's idle solution.
        1 mV in every node. At the priming's coarse accuracy it was 1.42 mV off on n_m12_s after a 0.2 ns dwell, and at
        the fine accuracy's step limit of 3.4 ps 1.3 mV off on n_m11_d after the priming's spacing, so the switching
        runs at the fine accuracy with steps of at most 0.5 ps.
+   * - N1
+     - Quarter and three-quarter points at every row of the other axis cost 24 points a table, about 5,300 to 9,500
+       transients for the 40 tables, which takes six-cell CI past 45 minutes on two cores.
+     - high
+     - CI checks each last interval, and both intervals beside a gained index value, at the two rows of the other axis
+       with the largest stray that ``checks.stray`` predicts from the table's own values; ``--every`` takes every
+       row.
+     - ``tests/test_checks.py``: the rows chosen in either order, every row with ``--every``, both sides of a gained
+       value. The own checks' transients and the CI time in the README.
+   * - N2
+     - The check reads its error against the passing end of its last bracket, so a pessimistic miss of 2.0 to 2.5 ps
+       can read under 2 ps at 0.5 ps resolution.
+     - high
+     - Covered by the search again to 0.1 ps of an error within one resolution of the bound, which the new positions
+       and the fixed points go through.
+     - ``tests/test_switched.py`` (the near-bound search); ``tests/test_checks.py`` (fixed points);
+       reports/own_checks_tt_0p70v_25c.md.
+   * - N3
+     - A rule taken from one condition and four cells gates the box, the cells to come and every release condition.
+     - high
+     - The study ran at tt_0p70v_25c and at the box condition, and runs again for each new cell
+       (``bin/metherm chords``); the rule is stated over the table's own values, not as fixed positions. The
+       regression judge that is to take the same positions is not built.
+     - reports/chord_study.md: the two rows past 2 ps (SDFHx1 SE setup at 80 ps data and SE hold at 320 ps clock)
+       are ranked first in their tables and axes.
+   * - N4
+     - The study took one deciding side state and history, so a history gap could read as chord error.
+     - medium
+     - Each study point is the largest least passing separation over every side state and history, searched as the
+       own checks search, and again to 0.25 ps.
+     - reports/chord_study.md.
+   * - N5
+     - A value added where the check missed leaves the fixed case near a grid value, where it passes unseen.
+     - medium
+     - A miss along a last interval grows only that axis, at the rule's share, and the checks after growth test both
+       new sub-intervals. Fixed points grow no table.
+     - fixed_points.toml: SDFHx1 SE setup at 69.59/202.91 ps lies inside 160 to 231.1 ps, the sub-interval that the
+       growth made, and SE hold at 260/300 ps inside 234.27 to 320 ps.
    * - P1
      - SDFHx1 low pulse at 160 ps, SE low, D and SI high: SI rising 400 ps earlier needs 72.7 ps, 66.98 written.
      - high

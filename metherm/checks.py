@@ -32,11 +32,44 @@ SECOND_POINTS = 3
 MARGIN_PS = 2.0  # a written constraint must pass 2 ps above and fail 2 ps below (or one resolution below)
 MOST_ROUNDS = 2  # rounds of adding index points to a table that misses
 
-CHECK_FILES = ["metherm/checks.py", "decks/second_energy.sp"]
+CHECK_FILES = ["metherm/checks.py", "decks/second_energy.sp", "fixed_points.toml"]
+FIXED_POINTS = ROOT / "fixed_points.toml"
+FIXED_KEYS = {"cell": str, "condition": str, "pin": str, "related_pin": str, "timing_type": str, "when": str,
+              "table": str, "at": list}
 
 
 class CheckError(Exception):
     pass
+
+
+def fixed_points(path, cell_name, condition_name):
+    """The fixed points of path for one cell at one condition, each a [[point]] entry with every key of FIXED_KEYS;
+    an entry with another key, a missing one, a value of the wrong type or a position that is no pair of slews (one
+    for a pulse width) is refused."""
+    import tomllib
+
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"{path}: {error}") from None
+    if set(data) - {"point"} or not isinstance(data.get("point", []), list):
+        raise CheckError(f"{path}: only [[point]] entries are read")
+    found = []
+    for entry in data.get("point", []):
+        if not isinstance(entry, dict) or set(entry) != set(FIXED_KEYS):
+            raise CheckError(f"{path}: a point needs exactly the keys {', '.join(FIXED_KEYS)}: {entry}")
+        for key, kind in FIXED_KEYS.items():
+            if not isinstance(entry[key], kind):
+                raise CheckError(f"{path}: {key} of {entry} must be a {kind.__name__}")
+        at = entry["at"]
+        if not (1 <= len(at) <= 2 and all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                                         for value in at)):
+            raise CheckError(f"{path}: at of {entry} must be one or two slews in ps")
+        if entry["table"] not in ("rise_constraint", "fall_constraint"):
+            raise CheckError(f"{path}: table of {entry} must be rise_constraint or fall_constraint")
+        if (entry["cell"], entry["condition"]) == (cell_name, condition_name):
+            found.append({**entry, "at": tuple(float(value) for value in at)})
+    return found
 
 
 # INTERPOLATION
@@ -94,20 +127,86 @@ def unseen_positions(indices, every=False):
     return points
 
 
-def constraint_positions(indices):
-    """Off-grid points of a constraint table: a diagonal midpoint, the last interval of each axis at the first of the
-    other, and the centre of the last cell in both axes, where the entries at the largest slews can twist (DHLx1's
-    setup of a falling D at tt 0.55 V -40 C was 5.25 ps pessimistic at 256.41/282.72 ps).
+def stray(index, values, interval):
+    """(share of interval along index, size) where the chord across that interval strays most from the curve through
+    the entries at its ends and the one before it, values along index (ps). The curve is the exponential through the
+    three (a + b e^(-kx)), which the study of the last intervals (reports/chord_study.md) found nearest to where the
+    direct runs leave the chord; where the two differences have opposite signs or one is zero, it is the parabola
+    through them, whose stray is largest at the middle. The first interval has no entry before it, and is taken as
+    straight."""
+    if len(index) != len(values) or not 0 <= interval < len(index) - 1:
+        raise ValueError(f"interval {interval} of {len(index)} index values and {len(values)} entries")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("the table holds a value that is not finite")
+    if interval == 0:
+        return 0.5, 0.0
+    (x0, x1, x2), (y0, y1, y2) = index[interval - 1:interval + 2], values[interval - 1:interval + 2]
+    before, width = x1 - x0, x2 - x1
+    near, far = y1 - y0, y2 - y1
+    if near * far <= 0:
+        bend = far / width - near / before
+        return 0.5, abs(bend) / ((before + width) / 2) * width * width / 8
 
-    A pulse-width table has one axis: the middle of its middle and of its last interval.
+    def ratio(rate):
+        # (y2 - y1) / (y1 - y0) of the exponential of this rate (per ps); it falls as the rate rises
+        if abs(rate * width) < 1e-9:
+            return width / before
+        return math.exp(-rate * before) * math.expm1(-rate * width) / math.expm1(-rate * before)
+
+    low, high = -50.0 / width, 50.0 / width
+    target = far / near
+    if not ratio(high) < target < ratio(low):
+        return 0.5, 0.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ratio(middle) > target else (low, middle)
+    shape = (low + high) / 2 * width
+    if abs(shape) < 1e-6:
+        return 0.5, 0.0
+    share = math.log(shape / -math.expm1(-shape)) / shape
+    return share, abs(far) * abs(math.expm1(-shape * share) / math.expm1(-shape) - share)
+
+
+STRAY_ROWS = 2  # rows of the other axis, a table and axis, whose last intervals CI checks (the release run: every row)
+
+
+def constraint_positions(indices, values, base, every=False):
+    """Off-grid points of a constraint table ((data, clock) slews, or (slew,) of a pulse width) and the axes that each
+    would grow: a diagonal midpoint and the centre of the last cell in both axes, where the entries at the largest
+    slews can twist (DHLx1's setup of a falling D at tt 0.55 V -40 C was 5.25 ps pessimistic at 256.41/282.72 ps), and
+    the points of largest stray (stray) along the last interval of each axis and along both intervals beside each
+    index value that the table gained over base, each at the STRAY_ROWS grid rows of the other axis with the largest
+    stray there (every: at every row). A pulse width has one axis, with the middle of its middle interval as well.
     """
+    rows = [values] if len(indices) == 1 else values
+    found = []
     if len(indices) == 1:
         slews = midpoints(indices[0])
-        return list(dict.fromkeys([(slews[len(slews) // 2],), (slews[-1],)]))
-    rows, columns = midpoints(indices[0]), midpoints(indices[1])
-    middle = min(len(rows), len(columns)) // 2
-    return list(dict.fromkeys([(rows[middle], columns[middle]), (rows[-1], columns[0]), (rows[0], columns[-1]),
-                               (rows[-1], columns[-1])]))
+        found.append(((slews[len(slews) // 2],), (0,)))
+    else:
+        middles = [midpoints(index) for index in indices]
+        middle = min(map(len, middles)) // 2
+        found += [((middles[0][middle], middles[1][middle]), (0, 1)), ((middles[0][-1], middles[1][-1]), (0, 1))]
+    for axis, index in enumerate(indices):
+        gained = [at for at, value in enumerate(index) if value not in base[axis]]
+        intervals = sorted({len(index) - 2, *(at - 1 for at in gained if at > 0),
+                            *(at for at in gained if at < len(index) - 1)})
+        if len(indices) == 1:
+            lines = [(None, rows[0])]
+        elif axis == 0:
+            lines = [(column, [row[column] for row in rows]) for column in range(len(indices[1]))]
+        else:
+            lines = list(enumerate(rows))
+        for interval in intervals:
+            ranked = sorted(((stray(index, line, interval), other) for other, line in lines),
+                            key=lambda each: -each[0][1])
+            for (share, _), other in ranked if every else ranked[:STRAY_ROWS]:
+                point = [0.0] * len(indices)
+                point[axis] = round(index[interval] + share * (index[interval + 1] - index[interval]), 2)
+                if other is not None:
+                    point[1 - axis] = indices[1 - axis][other]
+                found.append((tuple(point), (axis,)))
+    return list(dict.fromkeys(found))
 
 
 def near_bound(written, direct):
@@ -158,6 +257,7 @@ class Finding:
     kind: str  # delay, constraint, energy or second
     written: float
     direct: float
+    axes: tuple = None  # the axes that a miss grows; every axis where None
 
     @property
     def error(self):
@@ -245,7 +345,7 @@ class Checker:
         leakage = tables["leakage"]
         bench.leakage_power = sum(state["value"] for state in leakage) / len(leakage) * 1e-12
         bench.chosen = characterise.stored_states(tables)
-        self.transients = {"unseen": 0, "margin": 0, "second": 0}
+        self.transients = {"unseen": 0, "margin": 0, "second": 0, "fixed": 0}
 
     def arc(self, key):
         if key not in self.arcs:
@@ -275,6 +375,13 @@ class Checker:
         measures = [measure for history in self.histories(group, level)
                     for measure in self.measures(group, level, point, history)]
         return constraints.finer(self.bench, measures, value, FINE_PS)
+
+    def base(self, group):
+        """The index values that a constraint group starts from before any growth: the kit template's, and for a pulse
+        width those of pulse.default_slews."""
+        if group["template"].startswith("mpw"):
+            return [pulse.default_slews(self.bench.header)]
+        return self.bench.header["templates"][group["template"]]["indices"]
 
     def histories(self, group, level):
         """The histories of a constraint group's table of level (1 for rise_constraint)."""
@@ -322,13 +429,15 @@ class Checker:
                 if table not in group["tables"]:
                     continue
                 searched = self.search(group, table)
-                positions = unseen_positions(group["indices"], True) if every else constraint_positions(group["indices"])
-                for point in positions:
+                positions = constraint_positions(group["indices"], group["tables"][table], self.base(group), every)
+                if every:
+                    positions += [(point, None) for point in unseen_positions(group["indices"], True)]
+                for point, axes in dict.fromkeys(positions):
                     written = interpolate(group["indices"], group["tables"][table], point)
                     value = self.counted("unseen", searched, level, *point, written)
                     if near_bound(written, value):
                         value = self.counted("unseen", self.finer, group, level, point, value)
-                    found.append(Finding("unseen", group["key"], table, point, "constraint", written, value))
+                    found.append(Finding("unseen", group["key"], table, point, "constraint", written, value, axes))
         for group in passive_groups:
             positions = unseen_positions(group["indices"], every)
             if len(group["tables"]) == 2:
@@ -343,6 +452,26 @@ class Checker:
                 for point in positions:
                     found.append(Finding("unseen", group["key"], table, point, "energy",
                                          interpolate(group["indices"], values, point), measured[(table, point[0])]))
+        return found
+
+    def fixed(self, points):
+        """Each of points (fixed_points) of this checker's share against a direct search over every side state and
+        history, searched again to FINE_PS where it lies within a resolution of its bound; they grow no table."""
+        groups = {group["key"]: group for group in groups_of(self.tables)[1]}
+        found = []
+        for point in self.mine(points):
+            key = "/".join((point["pin"], point["related_pin"], point["timing_type"], point["when"]))
+            if key not in groups or point["table"] not in groups[key]["tables"]:
+                raise CheckError(f"{self.bench.cell.name}: the fixed point {point} names no table of its tables")
+            group, table = groups[key], point["table"]
+            if len(point["at"]) != len(group["indices"]):
+                raise CheckError(f"{self.bench.cell.name}: the fixed point {point} has not the table's {len(group['indices'])} axes")
+            level = 1 if table == "rise_constraint" else 0
+            written = interpolate(group["indices"], group["tables"][table], point["at"])
+            value = self.counted("fixed", self.search(group, table), level, *point["at"], written)
+            if near_bound(written, value):
+                value = self.counted("fixed", self.finer, group, level, point["at"], value)
+            found.append(Finding("fixed", key, table, point["at"], "constraint", written, value))
         return found
 
     def margins(self):
@@ -509,11 +638,14 @@ def result_path(build, condition_name, cell_name):
 
 
 def grow(grid, misses):
-    """Add the off-grid position of each miss to its group's indices; returns the groups that grew."""
+    """Add the off-grid position of each miss to its group's indices, on the axes that the miss grows; returns the
+    groups that grew."""
     grown = set()
     for miss in misses:
         indices = grid[miss.group]
         for axis, value in enumerate(miss.point):
+            if miss.axes is not None and axis not in miss.axes:
+                continue
             if value not in indices[axis]:
                 indices[axis] = sorted(indices[axis] + [value])
                 grown.add(miss.group)
@@ -524,7 +656,7 @@ def summary(findings, margins):
     """Per check: the worst finding or margin and the count of misses."""
     found = {}
     parts = {"unseen_delay": ("unseen", "delay"), "unseen_constraint": ("unseen", "constraint"),
-             "unseen_energy": ("unseen", "energy"), "second": ("second", "second")}
+             "unseen_energy": ("unseen", "energy"), "second": ("second", "second"), "fixed": ("fixed", "constraint")}
     for name, (check, kind) in parts.items():
         chosen = [finding for finding in findings if finding.check == check and finding.kind == kind]
         if chosen:
@@ -564,7 +696,8 @@ def check_cell(cell, condition, header, build, every=False):
             return earlier
     started, rounds, grown_transients = time.time(), 0, 0
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = {"unseen": 0, "margin": 0, "second": 0}
+    spent = {"unseen": 0, "margin": 0, "second": 0, "fixed": 0}
+    points = fixed_points(FIXED_POINTS, cell.name, condition.name)
     while True:
         # The groups of each kind are shared out over sessions that run side by side, each driven by a thread of
         # its own while its ngspice runs.
@@ -583,6 +716,8 @@ def check_cell(cell, condition, header, build, every=False):
                     margins = [margin for part in pool.map(Checker.margins, checkers) for margin in part]
                     findings += [finding for part in pool.map(lambda checker: checker.second(checker.bench.run_folder / "second"),
                                                               checkers) for finding in part]
+                    findings += [finding for part in pool.map(lambda checker: checker.fixed(points), checkers)
+                                 for finding in part]
             for checker in checkers:
                 for check, count in checker.transients.items():
                     spent[check] += count
@@ -602,7 +737,8 @@ def check_cell(cell, condition, header, build, every=False):
         store.write_text(path, json.dumps({name: grid[name] for name in sorted(grown | set(characterise.load_grid(build, cell.name)))},
                                           indent=1) + "\n")
         rounds += 1
-        print(f"{cell.name} at {condition.name}: round {rounds} adds index points to {', '.join(sorted(grown))}", flush=True)
+        print(f"{cell.name} at {condition.name}: round {rounds} adds index points to {', '.join(sorted(grown))}; "
+              f"misses: {'; '.join(miss.text() for miss in misses)}", flush=True)
         tables = characterise.run(cell, condition, header, build, known=tables)
         grown_transients += tables["grown_transients"]
     # Every ngspice process of the check (sessions, second simulations, grown tables) has ended and been waited for.
@@ -641,15 +777,17 @@ def passed(build, condition_name, cell_name):
 def report(results, condition, run):
     """Markdown: per cell the verdict and transients, then per check the worst point."""
     lines = [f"# Own checks at {condition}", "", f"Generated by metherm check ({run}).", "",
-             "| cell | verdict | rounds | unseen | margin | second | grown | ngspice core-s |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| cell | verdict | rounds | unseen | margin | second | fixed | grown | ngspice core-s |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for result in sorted(results, key=lambda each: each["cell"]):
         spent = result["transients"]
         lines.append(f"| {result['cell']} | {result['verdict']} | {result['rounds']} | {spent['unseen']} | "
-                     f"{spent['margin']} | {spent['second']} | {spent['grown']} | {result['ngspice_seconds']} |")
+                     f"{spent['margin']} | {spent['second']} | {spent['fixed']} | {spent['grown']} | "
+                     f"{result['ngspice_seconds']} |")
     titles = {"unseen_delay": "Unseen points of delay and slew tables", "unseen_constraint": "Unseen points of setup, hold and pulse-width tables",
               "unseen_energy": "Unseen points of internal-power tables", "margin": "Constraints at plus and minus 2 ps",
-              "second": "Internal energy against a second simulation"}
+              "second": "Internal energy against a second simulation",
+              "fixed": "Fixed points (fixed_points.toml) against direct searches"}
     for check, title in titles.items():
         lines += ["", f"## {title}", "", "| cell | points | misses | worst |", "|---|---|---|---|"]
         for result in sorted(results, key=lambda each: each["cell"]):
@@ -665,7 +803,7 @@ def report(results, condition, run):
         for entry in result["characterisation"]["search"]:
             if entry["points"]:
                 lines.append(f"| {result['cell']} | {entry['group']} | {entry['table']} | {entry['points']} | "
-                             f"{', '.join(entry['replayed']) or 'no'} | {entry['transients']} | "
+                             f"{', '.join(entry['replayed']) or 'none'} | {entry['transients']} | "
                              f"{entry['transients'] / entry['points']:.2f} |")
     misses = [(result["cell"], miss) for result in results for miss in result["misses"]]
     lines += ["", "## Misses", ""] + ([f"- {cell}: {miss}" for cell, miss in misses] or ["None."])

@@ -430,6 +430,22 @@ def histories_command(arguments):
     return histories.run(names, arguments.conditions, arguments.build, workers, arguments.report, arguments.starts)
 
 
+def chords_command(arguments):
+    from . import chords
+
+    names = arguments.cells or [cell.name for cell in cellmodel.load("cells.toml")]
+    status = chords.run(names, arguments.conditions, arguments.build, arguments.jobs or len(os.sched_getaffinity(0)))
+    if status == 0 and arguments.report:
+        cells = cellmodel.load("cells.toml")
+        header = store.read_json(Path(arguments.build) / "kit" / "header.json")
+        runs = ("Each run of the command searches the rows that build/study/chords does not hold yet for the tables now "
+                "built, and stores each as it is done; the report covers the tables of the build it was made in.")
+        conditions_reported = arguments.report_conditions or arguments.conditions
+        store.write_text(Path(arguments.report), chords.report(arguments.build, conditions_reported, cells, header, runs))
+        print(arguments.report)
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="metherm", description="Liberty for ASAP7 sequential cells at any supply and temperature")
     parser.add_argument("--build", default="build")
@@ -445,6 +461,7 @@ def main(argv=None):
     compare_parser.add_argument("--over", type=float, help="only entries that moved by more than this, in the library's units")
     for name, function in (("kit", kit_command), ("probe", probe_command), ("idle", idle_command),
                            ("characterise", characterise_command), ("histories", histories_command), ("tally", tally_command),
+                           ("chords", chords_command),
                            ("check", check_command),
                            ("liberty", liberty_command), ("merge", merge_command)):
         command = commands.add_parser(name)
@@ -454,13 +471,16 @@ def main(argv=None):
             command.add_argument("--conditions", nargs="+", required=True)
         else:
             command.add_argument("--kit", default="asap7")
-        if name in ("probe", "idle", "characterise", "check", "histories"):
+        if name in ("probe", "idle", "characterise", "check", "histories", "chords"):
             command.add_argument("--jobs", type=int, default=0)
         if name == "idle":
             command.add_argument("--before", help="an earlier report of this command, whose core-s are shown beside")
         if name == "histories":
             command.add_argument("--report", default="reports/history_study.md")
             command.add_argument("--starts", nargs="+", help="only these starts, as the report names them")
+        if name == "chords":
+            command.add_argument("--report", help="write the study's report here")
+            command.add_argument("--report-conditions", nargs="+", help="the conditions that the report covers")
         if name == "check":
             command.add_argument("--every", action="store_true", help="every interval in both axes (release run)")
             command.add_argument("--pending", default="signoff/pending")

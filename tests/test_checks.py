@@ -66,9 +66,77 @@ def test_unseen_positions_are_the_diagonal_both_last_intervals_and_the_last_cell
     assert checks.unseen_positions([INDICES[0]]) == [(15.0,), (30.0,)]
     kit = [[5, 10, 20, 40, 80, 160, 320], [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]]
     assert len(checks.unseen_positions(kit)) == 8 and len(checks.unseen_positions(kit, every=True)) == 36
-    assert checks.constraint_positions(kit[:1] * 2) == [(60, 60), (240, 7.5), (7.5, 240), (240, 240)]
-    assert checks.constraint_positions(kit[:1]) == [(60,), (240,)]
     assert checks.margin_positions(kit) == [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]
+
+
+# THE LAST INTERVALS
+
+def exponential(index, rate):
+    return [10.0 + 40.0 * math.exp(-rate * x) for x in index]
+
+
+def test_the_stray_of_an_exponential_lies_where_its_slope_meets_the_chords():
+    index = [40.0, 80.0, 160.0, 320.0]
+    for rate in (0.02, 0.005, -0.004):
+        share, size = checks.stray(index, exponential(index, rate), 2)
+        # the curve's slope equals the chord's at 160 + 160 share
+        values = exponential(index, rate)
+        chord = (values[3] - values[2]) / 160.0
+        slope = -rate * 40.0 * math.exp(-rate * (160.0 + 160.0 * share))
+        assert slope == pytest.approx(chord, rel=1e-4), rate
+        at = 160.0 + 160.0 * share
+        assert size == pytest.approx(abs(values[2] + chord * 160.0 * share - exponential([at], rate)[0]), rel=1e-4)
+    assert checks.stray(index, exponential(index, 0.04), 2)[0] < 0.35  # bent early: near the start
+    assert checks.stray(index, exponential(index, -0.004), 2)[0] > 0.5  # bent late: past the middle
+
+
+def test_a_straight_line_has_no_stray_and_a_turn_strays_at_the_middle():
+    index = [40.0, 80.0, 160.0, 320.0]
+    assert checks.stray(index, [1.0, 3.0, 7.0, 15.0], 2) == (0.5, 0.0)
+    # up by 4 over 80 ps and down by 8 over 160 ps: the parabola through them bends by 0.1 ps a ps over 120 ps
+    share, size = checks.stray(index, [0.0, 0.0, 4.0, -4.0], 2)
+    assert share == 0.5 and size == pytest.approx(0.1 / 120.0 * 160.0 ** 2 / 8)
+    assert checks.stray(index, [0.0, 1.0, 2.0, 3.0], 0) == (0.5, 0.0)  # no entry before the first interval
+    with pytest.raises(ValueError):
+        checks.stray(index, [0.0, 1.0, math.nan, 3.0], 2)
+    with pytest.raises(ValueError):
+        checks.stray(index, [0.0, 1.0, 2.0], 2)
+    with pytest.raises(ValueError):
+        checks.stray(index, [0.0, 1.0, 2.0, 3.0], 3)
+
+
+KIT = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+
+
+def bent_table(bent_rows, rate=0.02):
+    """Rows of clock slews: straight but for bent_rows, which bend early in the last interval; every entry differs."""
+    return [[exponential([x], rate)[0] + row if row in bent_rows else 50.0 - 0.1 * x + row for x in KIT]
+            for row in range(len(KIT))]
+
+
+def test_the_last_intervals_are_checked_at_the_rows_that_stray_most_in_either_order():
+    for bent in ({2, 5}, {5, 2}, {0, 6}):
+        values = bent_table(bent)
+        found = checks.constraint_positions([KIT, KIT], values, [KIT, KIT])
+        clock = [(point, axes) for point, axes in found if axes == (1,)]
+        assert {point[0] for point, _ in clock} == {KIT[row] for row in bent}, bent
+        assert all(160.0 < point[1] < 225.0 for point, _ in clock)  # before the middle of the last interval
+        assert ((60.0, 60.0), (0, 1)) in found and ((240.0, 240.0), (0, 1)) in found
+        assert len([axes for _, axes in found if axes == (0,)]) == checks.STRAY_ROWS
+    every = checks.constraint_positions([KIT, KIT], bent_table({2}), [KIT, KIT], every=True)
+    assert len([axes for _, axes in every if axes == (1,)]) == len(KIT)
+
+
+def test_a_grown_value_is_checked_on_both_of_its_sides():
+    grown = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 231.1, 320.0]
+    values = [[100.0 - 0.2 * x + 3 * row for x in grown] for row in range(len(KIT))]
+    found = checks.constraint_positions([KIT, grown], values, [KIT, KIT])
+    clock = sorted(point[1] for point, axes in found if axes == (1,))
+    assert len(clock) == 2 * checks.STRAY_ROWS and all(160 < at < 231.1 for at in clock[:2])
+    assert all(231.1 < at < 320 for at in clock[2:])
+    slews = sorted(KIT + [240.0])
+    pulse = [point for point, _ in checks.constraint_positions([slews], exponential(slews, 0.01), [KIT])]
+    assert len(pulse) == 3 and pulse[0] == (60.0,) and 160 < pulse[1][0] < 240 < pulse[2][0] < 320, pulse
 
 
 def test_second_positions_take_entries_above_0p4_fj_first():
@@ -167,6 +235,12 @@ def test_a_miss_grows_both_axes_of_its_group():
     grid = {"k": [list(INDICES[0]), list(INDICES[1])]}
     grown = checks.grow(grid, [checks.Finding("unseen", "k", "cell_rise", (15.0, 1.5), "delay", 120.0, 100.0)])
     assert grown == {"k"} and grid["k"] == [[10.0, 15.0, 20.0, 40.0], [1.0, 1.5, 2.0, 4.0]]
+
+
+def test_a_last_interval_miss_grows_only_its_own_axis():
+    grid = {"k": [list(INDICES[0]), list(INDICES[1])]}
+    miss = checks.Finding("unseen", "k", "rise_constraint", (20.0, 3.1), "constraint", 12.5, 10.0, (1,))
+    assert checks.grow(grid, [miss]) == {"k"} and grid["k"] == [list(INDICES[0]), [1.0, 2.0, 3.1, 4.0]]
 
 
 class StubSession:
@@ -336,7 +410,7 @@ def test_summary_gives_the_worst_of_each_kind_and_counts_misses():
     assert found["second"]["misses"] == 0 and found["margin"]["misses"] == 1
     assert "fall_constraint" in found["margin"]["worst"] and "unseen_energy" not in found
     text = checks.report([{"cell": "DHLx1_ASAP7_75t_R", "verdict": "left_out", "rounds": 2, "summary": found,
-                           "transients": {"unseen": 8, "margin": 3, "second": 1, "grown": 14}, "ngspice_seconds": 5.0,
+                           "transients": {"unseen": 8, "margin": 3, "second": 1, "fixed": 2, "grown": 14}, "ngspice_seconds": 5.0,
                            "misses": [findings[1].text()],
                            "characterisation": {"transients": 900, "ngspice_seconds": 80.0, "search": [
                                {"group": "D/CLK/setup_falling/", "table": "rise_constraint", "points": 49,
@@ -344,7 +418,7 @@ def test_summary_gives_the_worst_of_each_kind_and_counts_misses():
                                {"group": "D/CLK/setup_falling/", "table": "fall_constraint", "points": 0, "replayed": [],
                                 "transients": 0}]}}],
                          "tt_0p70v_25c", "a test run")
-    assert "a test run" in text and "| DHLx1_ASAP7_75t_R | left_out | 2 | 8 | 3 | 1 | 14 | 5.0 |" in text
+    assert "a test run" in text and "| DHLx1_ASAP7_75t_R | left_out | 2 | 8 | 3 | 1 | 2 | 14 | 5.0 |" in text
     assert "| DHLx1_ASAP7_75t_R | D/CLK/setup_falling/ | rise_constraint | 49 | switched, idle | 160 | 3.27 |" in text
     assert "fall_constraint | 0" not in text  # a table taken from an earlier grid was not searched
 
@@ -468,3 +542,54 @@ def test_summary_names_a_margin_that_fails_only_one_resolution_below():
     assert found["misses"] == 0 and "1 pass at -2 ps and fail at -0.5 ps" in found["worst"] and "(idle)" in found["worst"]
     found = checks.summary([], margins[:1])["margin"]
     assert found["worst"] == "every point passes at +2 ps in every history and fails at -2 ps"
+
+
+# FIXED POINTS
+
+FIXED = """[[point]]
+cell = "SDFHx1_ASAP7_75t_R"
+condition = "tt_0p70v_25c"
+pin = "SE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+when = "(D&!SI)|(!D&SI)"
+table = "rise_constraint"
+at = [69.59, 202.91]
+"""
+
+
+def test_fixed_points_are_read_for_their_cell_and_condition_and_a_garbled_file_is_refused(tmp_path):
+    path = tmp_path / "fixed.toml"
+    path.write_text(FIXED)
+    point, = checks.fixed_points(path, "SDFHx1_ASAP7_75t_R", "tt_0p70v_25c")
+    assert point["at"] == (69.59, 202.91) and point["pin"] == "SE"
+    assert checks.fixed_points(path, "SDFHx1_ASAP7_75t_R", "tt_0p55v_m40c") == []
+    assert checks.fixed_points(ROOT / "fixed_points.toml", "DHLx1_ASAP7_75t_R", "tt_0p70v_25c") == []
+    for text, match in ((FIXED.replace("at = ", "where = "), "exactly the keys"),
+                        (FIXED.replace('table = "rise_constraint"\n', ""), "exactly the keys"),
+                        (FIXED.replace("[69.59, 202.91]", "[69.59, 202.91, 5.0]"), "one or two slews"),
+                        (FIXED.replace("[69.59, 202.91]", '["69.59"]'), "one or two slews"),
+                        (FIXED.replace('"rise_constraint"', '"cell_rise"'), "rise_constraint or fall_constraint"),
+                        (FIXED.replace('pin = "SE"', "pin = 3"), "must be a str"),
+                        (FIXED[:40], "Expected|Invalid|Unterminated|line")):
+        path.write_text(text)
+        with pytest.raises(checks.CheckError, match=match):
+            checks.fixed_points(path, "SDFHx1_ASAP7_75t_R", "tt_0p70v_25c")
+    with pytest.raises(checks.CheckError):
+        checks.fixed_points(tmp_path / "missing.toml", "SDFHx1_ASAP7_75t_R", "tt_0p70v_25c")
+
+
+def test_a_fixed_point_is_judged_against_its_search_and_one_naming_no_table_fails(in_root, kit_folder, header, tmp_path):
+    cell, = cells.load("cells.toml", ["SDFHx1_ASAP7_75t_R"])
+    bench = Bench(cell, conditions.parse("tt_0p70v_25c"), header, kit_folder, tmp_path / "run")
+    checker = margin_checker(bench, states.HISTORIES[0])  # D setup of 20 ps everywhere, with no ngspice
+    point = {"cell": cell.name, "condition": "tt_0p70v_25c", "pin": "D", "related_pin": "CLK",
+             "timing_type": "setup_rising", "when": "!SE", "table": "rise_constraint", "at": (7.5, 7.5)}
+    for direct, passed in ((18.1, True), (17.9, False), (21.9, True), (22.1, False)):
+        checker.search = lambda group, table, direct=direct: lambda level, *point_and_start: direct
+        checker.finer = lambda group, level, at, value: value
+        finding, = checker.fixed([point])
+        assert (finding.check, finding.written, finding.passed) == ("fixed", 20.0, passed), direct
+    for wrong in ({"table": "fall_constraint"}, {"when": "SE"}, {"at": (7.5,)}):
+        with pytest.raises(checks.CheckError, match="fixed point"):
+            checker.fixed([{**point, **wrong}])

@@ -226,7 +226,9 @@ def test_pulse_width_arcs_are_described_on_the_clock_with_a_data_level(in_root, 
 
 def test_pulse_table_positions_of_one_axis():
     slews = [[5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]]
-    assert checks.constraint_positions(slews) == [(60.0,), (240.0,)]
+    values = [30.0 + 0.2 * slew + (5.0 if slew > 100 else 0.0) for slew in slews[0]]
+    found = checks.constraint_positions(slews, values, slews)
+    assert found[0] == ((60.0,), (0,)) and [axes for _, axes in found] == [(0,), (0,)] and 160.0 < found[1][0][0] < 320.0
     assert checks.margin_positions(slews) == [(0,), (6,), (3,)]
 
 

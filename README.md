@@ -71,20 +71,22 @@ Everything else of the specification that is not built yet stands in signoff/pen
 
 ## Results
 
-The figures below come from `make samples report` on an empty build folder on all eight cores of an 8-core machine (8 min 15 s, run of 2026-12-23), then signoff on the libraries written. The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c. The stored states are counted in each cell's figures (SDFHx1's 32 states took 68 transients, and their 32 switchings and 32 moves 64 transients and 26 core-s together). Core-seconds vary with the load on the machine, and transient counts do not.
+The figures below come from `make samples report` on an empty build folder on all eight cores of an 8-core machine (16 min 34 s, run of 2026-12-23), then signoff on the libraries written. The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c. The stored states are counted in each cell's figures (SDFHx1's 32 states took 68 transients, and their 32 switchings and 32 moves 64 transients). Core-seconds vary with the load on the machine, and transient counts do not.
 
-| cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
-|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1312 (0) | 140 | 283, 47 | 12,875 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1484 (0) | 94 | 238, 25 | 15,253 bytes |
-| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1307 (0) | 85 | 241, 25 | 14,714 bytes |
-| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 6014 (0) | 900 | 2015, 385 | 40,261 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1705 (0) | 112 | 639, 56 | 15,268 bytes |
-| total | | 11822 | 1331 | 3416, 538 | |
+| cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | rounds | Liberty file |
+|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1312 (0) | 153 | 342, 66 | 0 | 12,875 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1484 (0) | 110 | 318, 38 | 0 | 15,253 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1307 (0) | 91 | 276, 39 | 0 | 14,714 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 6341 (0) | 1179 | 4794, 1034 | 1 | 40,876 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1705 (0) | 133 | 814, 90 | 1 | 15,268 bytes |
+| total | | 12149 | 1666 | 6544, 1267 | | |
 
-The box's checks missed at the unseen point of DHLx1's setup of a falling D at 240/240 ps in their first round, so that group gained 240 ps on both axes at both conditions; its 227 transients are counted in the box's checks and characterisation.
+A table that grew counts the transients of its new entries in both columns. In their first round the checks missed at two points of largest stray, and each group gained the value on that axis alone: SDFHx1's setup of a rising SE at 80/231.1 ps, 9.63 ps written against 7.59 ps (clock axis, 231.1 ps), and its hold of a rising SE at 234.27/320 ps, -4.13 against -6.39 ps (data axis, 234.27 ps). Both were the rows that the study of the last intervals found past 2 ps (reports/chord_study.md). The box's first round missed DHLx1's setup of a falling D at 240/240 ps (+3.50 ps) and at 240/320 ps (+4.21 ps), and that group gained 240 ps on both axes at both conditions. Against the samples of 793343d no entry at an index value that both hold moved; SDFHx1 gained those two index values, and DHLx1 came out byte for byte the same.
 
-Transients a constraint point, relaxed runs, replays and walks included, against the floor of each kind (doc/method.md, Histories):
+The fixed points of fixed_points.toml, searched directly over every side state and history at every run: SDFHx1's setup of a rising SE at 69.59/202.91 ps is written 8.61 ps against 7.81 ps (9.72 ps written on the samples of 793343d, a 2.06 ps miss), and its hold of a rising SE at 260/300 ps -8.95 against -10.08 ps.
+
+Transients a constraint point, relaxed runs, replays and walks included, against the floor of each kind (doc/method.md, Histories), on the first search of each table:
 
 | table kind | floor | a point |
 |---|---|---|
@@ -95,13 +97,13 @@ Transients a constraint point, relaxed runs, replays and walks included, against
 | SDFHx1 D and SI setup and hold | 7 | 5.82 to 9.94 |
 | SDFHx1 pulse width | 15 | 14.75 to 26.12 |
 
-The moved history set 98 of SDFHx1's 490 setup_rising entries and 9 of its pulse widths. Against the committed samples of 6642d32, only SDFHx1 changed, in 106 entries: its low pulse when "(SE&SI)|(!SE&D)" rose at every slew, by up to 6.19 ps (80, 160, 240 and 320 ps: 50.57, 66.98, 79.50 and 90.08 ps before, 54.56, 73.17, 85.47 and 94.62 ps now), one entry of the other low pulse by 0.49 ps, and 97 D and SI setup entries by less than 0.54 ps either way. Decks written apart from the bench (tests/test_apart.py) put that low pulse at 160 ps, with SI risen 400 ps before CLK falls, at 72.80 ps, against 73.17 ps written (66.98 ps on the samples before).
+The moved history set 98 of SDFHx1's 490 setup_rising entries and 9 of its pulse widths. Decks written apart from the bench (tests/test_apart.py) put SDFHx1's low pulse at 160 ps, with SE low, D high and SI risen 400 ps before CLK falls, at 72.80 ps, against 73.17 ps written.
 
-At tt_0p70v_25c signoff ended in SIGNOFF PASS (liberty 16 of 16, logic 4 of 4, reference 1 of 1, arcs 123 of 123 items), and at tt_0p55v_m40c too (liberty 7 of 7, logic, rebuilt, arcs 30 of 30 items, and the planted fault). The own checks passed every cell (reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md). The worst unseen constraint was 1.5 ps (bound 2 ps, SDFHx1 SE hold_rising rise at 240/240 ps) at tt_0p70v_25c and 1.75 ps at tt_0p55v_m40c, and every written constraint at the corners and centre passed 2 ps above in every history and failed 2 ps below in the one that set it.
+At tt_0p70v_25c signoff ended in SIGNOFF PASS (liberty 16 of 16, logic 4 of 4, reference 1 of 1, arcs 123 of 123 items), and at tt_0p55v_m40c too (liberty 7 of 7, logic, rebuilt, arcs 30 of 30 items, and the planted fault). The own checks passed every cell (reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md). The worst unseen constraint was 1.24 ps (bound 2 ps, SDFHx1 SE setup_rising fall at 240/275.55 ps) at tt_0p70v_25c and 1.93 ps (DHLx1 setup_falling fall at 200/320 ps) at tt_0p55v_m40c, and every written constraint at the corners and centre passed 2 ps above in every history and failed 2 ps below in the one that set it.
 
 ### Beyond the CI sample
 
-The four cells were characterised and checked at ss_0p50v_m40c, the cold, slow, low-supply end of the grid, in a build folder of their own with `bin/metherm characterise` and `check` on five workers (run of 2026-12-23, 45 min 30 s of wall time with other work on the machine). DLLx1 is left out there: after two rounds of growth its setup of a rising D at 120/120 ps is written 71.6 ps against 67.34 ps direct (+4.26 ps, bound 2 ps). The others passed.
+The four cells were characterised and checked at ss_0p50v_m40c, the cold, slow, low-supply end of the grid, on 793343d, the tree before the last-interval checks took the rows of largest stray, in a build folder of their own with `bin/metherm characterise` and `check` on five workers (run of 2026-12-23, 45 min 30 s of wall time with other work on the machine). DLLx1 is left out there: after two rounds of growth its setup of a rising D at 120/120 ps is written 71.6 ps against 67.34 ps direct (+4.26 ps, bound 2 ps). The others passed.
 
 | cell | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | verdict |
 |---|---|---|---|---|---|
@@ -118,10 +120,10 @@ SDFHx1 there took 1,992 core-s with its checks, 1.56 times its 1,285 at tt_0p70v
 |---|---|
 | metherm/, bin/metherm | the characteriser and its command |
 | decks/ | the session deck and the trial templates |
-| cells.toml, conditions.toml | cell descriptions; the condition grid, the kit's corners and the CI sample, which the code reads |
+| cells.toml, conditions.toml, fixed_points.toml | cell descriptions; the condition grid, the kit's corners and the CI sample; the fixed points of the own checks |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | samples/tt_0p70v_25c/, samples/tt_0p55v_m40c/ | the per-cell Liberty of the CI sample, as built by `make samples` |
-| reports/ | short reports of named runs, as written by `make report`, `bin/metherm histories`, `bin/metherm compare` and tests/apart_round.py, and the figures of earlier runs (reports/earlier_runs.md) |
+| reports/ | short reports of named runs, as written by `make report`, `bin/metherm histories`, `bin/metherm chords`, `bin/metherm compare` and tests/apart_round.py, and the figures of earlier runs (reports/earlier_runs.md) |
 | tests/ | pytest; tests/cases for inputs we write, tests/fixtures for files taken from elsewhere, tests/faults for planted bugs (each run by signoff as a [[fault]] of a configuration); tests/apart_round.py, run on request, searches off-grid constraint points with the decks written apart from the bench |
 | doc/method.md | the method: stages, cache, measurement, histories, leakage and own checks |
 | doc/design_review.rst | the review findings with the test or run that covers each |

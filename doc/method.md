@@ -140,14 +140,17 @@ signoff runs its own ngspice against our delay and slew tables, but compares con
 | check | points | bound |
 |---|---|---|
 | unseen points of delay, slew and internal-power tables | diagonal midpoints, and the last interval of each axis at the first interval of the other (8 per 7x7 table); every interval midpoint of a 7x1 passive table, a pin's two edges swept in one transient where both leave the output alone; with `--every`, every interval in both axes | delay and slew 5 % or 2 ps, energy 5 % or 0.5 fJ |
-| unseen points of setup and hold tables | the diagonal midpoint at 60/60 ps, the last interval of each axis at 7.5 ps in the other, and the centre of the last cell in both axes at 240/240 ps (with `--every`, every interval in both axes), each searched from the interpolated value in every side state and every history of the arc, first in the history of the entry below it and raised in the others, the largest over every side state and history taken; a point whose error lies within the search's resolution of the bound (over 1.5 ps) is searched again to 0.1 ps over all of them before it passes, since a 0.5 ps search can pass an error of 2.4 ps as 2.0 | 2 ps |
-| unseen points of pulse-width tables | the middle of the middle interval (60 ps) and of the last (280 ps, since 240 ps is an entry), as setup and hold, searched again to 0.1 ps near the bound; with `--every`, every interval | 2 ps |
+| unseen points of setup and hold tables | the diagonal midpoint at 60/60 ps and the centre of the last cell in both axes at 240/240 ps; along the last interval of each axis, and along both intervals beside each index value that the table gained, the point of largest stray at the two grid rows of the other axis where it is largest (below; with `--every`, at every row, and every interval's centre in both axes). Each is searched from the interpolated value in every side state and every history of the arc, first in the history of the entry below it and raised in the others, the largest over every side state and history taken; a point whose error lies within the search's resolution of the bound (over 1.5 ps) is searched again to 0.1 ps over all of them before it passes, since a 0.5 ps search can pass an error of 2.4 ps as 2.0 | 2 ps |
+| unseen points of pulse-width tables | the middle of the middle interval (60 ps), and the point of largest stray along the last interval (240 to 320 ps) and along both intervals beside each slew that the table gained, as setup and hold | 2 ps |
+| fixed points | the points of fixed_points.toml for the cell and condition, each where a table was once found past its bound, searched as an unseen point; they grow no table | 2 ps |
 | constraints at the grid | four corners and the centre of every setup and hold table, both ends and the centre of every pulse-width table, in every side state | the written value passes 2 ps above in every side state and every history of the arc; in the history that set it, it fails 2 ps below in at least one state or, where a failing band narrower than 2 ps lets that pass, one resolution (0.5 ps) below |
 | internal energy against a second simulation | three entries, those above 0.4 fJ in magnitude first, of each arc's internal-power table and of the passive table of each pin and edge that holds the pin's largest energy | 5 % with a 0.02 fJ floor at entries above 0.4 fJ, else 5 % or 0.5 fJ |
 
 An unseen point is compared with the table's bilinear interpolation on its own index values, as OpenSTA reads it. The second simulation (decks/second_energy.sp) runs alone in batch mode, from the same ramped start as the bench, with a step limit a tenth of the bench's or 2 ps, whichever is larger. It integrates the supply charge over a window 2 ns longer than the bench's (scaled with the condition's pace), takes the state's own quiescent current at the end of that window in place of the cell's mean leakage, and takes C times VDD times V(final) off a rising output. It also requires the output to make the edge that the table names. The 0.02 fJ floor is there because most flop energies lie below 0.5 fJ, where 5 % or 0.5 fJ would pass a halved table or one with rise and fall swapped. A table whose entries all lie below 0.4 fJ is still held to 0.5 fJ, so a halved one passes. 86 of the 162 internal-power tables of the four cells at tt_0p70v_25c are of that kind (run of 2026-12-21), and tests/test_checks.py keeps the case as a listed miss (xfail). The second simulation covers every arc's table, but of the passive tables only the one of each pin and edge that holds the pin's largest energy, because SDFHx1's 128 passive tables would add about 400 batch runs to CI. The unseen points cover every passive table, each pin's two edges swept in one transient.
 
-A table that misses at an unseen point gains the point's slew and load as index values on the grid of its arc (build/grid/CELL.json, shared by every condition of the cell). The kit's points stay, only the new entries are simulated, and the checks run again. After two such rounds a cell that still misses, or that misses the plus-and-minus 2 ps runs or the second simulation, is left out. `bin/metherm liberty` then writes no file for it, and `bin/metherm check` fails until signoff/pending lists it as `metherm:liberty:CELL/CONDITION/present` with its measured error. An accuracy check never stands on that list as a row of its own. `bin/metherm pending`, which prints the list at the end of `make check`, fails when a row names one (signoff's arcs or reference, unseen points, held-out conditions, whole paths, kit median). The one exception is a row of signoff's own arcs or reference check whose reason starts with `tool:`, where signoff itself cannot run the check and an own check stands in and fails CI when missed.
+The chord across a wide last interval (160 to 320 ps) strays from the curve where the curve bends, which is not always at the middle and not at every row of the other axis. `checks.stray` takes the three entries of a row at the interval's ends and the one before it, fits the exponential through them (a + b e^(-kx)), or the parabola where the two differences have opposite signs, and gives the share of the interval where that curve's slope meets the chord's, with the size of the stray there. The rows of the other axis are ranked by that size, and the two largest are checked at that share. The study of the last intervals (reports/chord_study.md, `bin/metherm chords`, runs of 2026-12-23 on the tables of 793343d) searched every grid row of every constraint and pulse-width table at tt_0p70v_25c and DHLx1's at tt_0p55v_m40c at seven shares of the last interval of each axis (414 rows, 58,051 transients, 7,439 ngspice core-s). Two rows missed the bound along their last interval: SDFHx1's setup of a rising SE at a data slew of 80 ps by 2.84 ps a quarter of the way into the clock interval, and its hold of a rising SE at a clock slew of 320 ps by 2.50 ps five eighths of the way into the data interval. The ranking put each of them first in its table and axis. The exponential's share finds a row's largest error nearly as well as the middle does (99 % of it at the median, 71 % at least, against 100 % and 67 %), so the rule earns its place by the ranking of the rows, which a fixed position cannot give. The rule was chosen on the study's own results, so they are not held out from it.
+
+A table that misses at an unseen point gains the point's slew and load as index values on the grid of its arc (build/grid/CELL.json, shared by every condition of the cell), and a miss along a last interval gains its value on that axis alone, at the share where the rule puts the largest stray. The kit's points stay, only the new entries are simulated, and the checks run again. After two such rounds a cell that still misses, or that misses the plus-and-minus 2 ps runs or the second simulation, is left out. `bin/metherm liberty` then writes no file for it, and `bin/metherm check` fails until signoff/pending lists it as `metherm:liberty:CELL/CONDITION/present` with its measured error. An accuracy check never stands on that list as a row of its own. `bin/metherm pending`, which prints the list at the end of `make check`, fails when a row names one (signoff's arcs or reference, unseen points, held-out conditions, whole paths, kit median). The one exception is a row of signoff's own arcs or reference check whose reason starts with `tool:`, where signoff itself cannot run the check and an own check stands in and fails CI when missed.
 
 signoff's arcs decks start from the DC operating point with the full supply. At tt_0p55v_m40c that needs more than ngspice's default of 100 Newton iterations, so signoff/metherm-box.toml sets `options = "itl1=2000"` under `[spice]`, and its arcs check runs every item there.
 
@@ -164,6 +167,7 @@ Each kind of measurement is a module of its own whose functions take a bench, so
 | metherm/pulse.py | min_pulse_width, on the same search |
 | metherm/passive.py | pin capacitance, leakage and passive internal energy |
 | metherm/states.py | stored states: the stage and its entries, the priming transient, the held transient and the operating points behind it, the switching from the other stored value, the move of a free input, and the start of a trial in each history |
+| metherm/chords.py | the study of the last intervals (`bin/metherm chords`): every grid row of every constraint table searched at seven shares of the last interval of each axis, and its report |
 | metherm/histories.py | the study of the histories (`bin/metherm histories`), and the count of the history that set each entry (`bin/metherm tally`) |
 | metherm/characterise.py | the run of one cell and condition: its parts, the cache, the assembly of the tables |
 | metherm/checks.py | the own checks |

@@ -1,6 +1,6 @@
 # Earlier runs
 
-These are the figures of the runs of 2026-12-21 and 2026-12-22, made on the code before the moved history. Each section names its run, and the last one notes how the method of these runs differed from the current one.
+These are the figures of the runs of 2026-12-21 and 2026-12-22, made on the code before the moved history, and of the runs of 2026-12-23 on 793343d, before the last-interval checks took the rows of largest stray (The CI sample with the moved history). Each section names its run, and the last one notes how the method of the runs of 2026-12-21 and 2026-12-22 differed from the current one.
 
 The figures below come from the runs of 2026-12-21 of the change that gave constraints two histories (`make samples report` on its code with up to eight sessions side by side on an 8-core machine, then signoff on the libraries written). The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c.
 
@@ -227,6 +227,52 @@ Against the committed samples of 3f1af7b, 274 constraint and pulse-width entries
 | DHLx1, tt_0p55v_m40c | 74 | setup_falling fall_constraint at 160/320 ps, 47.95 to 63.72 ps (idle) |
 
 At tt_0p55v_m40c the idle history raised the latch's setup of a falling D by 4 to 15 ps at slow clock edges. A latch that has sat with CLK high has its stack nodes near the rails (n_m10_d at 0.023 V after a 16 us hold in the decks written apart, against 0.210 V just after the priming), and its D-Q is slower: by 0.9 % in the relaxed run (93.62 against 92.87 ps in those decks) and by 2.9 % near the limit (104.25 against 101.31 ps at a 56 ps separation). The pushout curve there gains only 0.2 ps of D-Q a ps of separation, so the difference becomes 12 ps of setup.
+
+## The CI sample with the moved history
+
+The figures of the README on 793343d, the change that added the moved history, before the last-interval checks took the rows of largest stray.
+
+The figures below come from `make samples report` on an empty build folder on all eight cores of an 8-core machine (8 min 15 s, run of 2026-12-23), then signoff on the libraries written. The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c. The stored states are counted in each cell's figures (SDFHx1's 32 states took 68 transients, and their 32 switchings and 32 moves 64 transients and 26 core-s together). Core-seconds vary with the load on the machine, and transient counts do not.
+
+| cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | Liberty file |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1312 (0) | 140 | 283, 47 | 12,875 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1484 (0) | 94 | 238, 25 | 15,253 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1307 (0) | 85 | 241, 25 | 14,714 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 6014 (0) | 900 | 2015, 385 | 40,261 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1705 (0) | 112 | 639, 56 | 15,268 bytes |
+| total | | 11822 | 1331 | 3416, 538 | |
+
+The box's checks missed at the unseen point of DHLx1's setup of a falling D at 240/240 ps in their first round, so that group gained 240 ps on both axes at both conditions; its 227 transients are counted in the box's checks and characterisation.
+
+Transients a constraint point, relaxed runs, replays and walks included, against the floor of each kind (doc/method.md, Histories):
+
+| table kind | floor | a point |
+|---|---|---|
+| flop setup and hold (DFFHQNx1) | 3 | 3.84 to 4.88 |
+| latch setup and hold (DHLx1, DLLx1) | 3 | 4.10 to 6.08 |
+| pulse width (8 points a table) | 3 | 7.25 to 9.00 |
+| SDFHx1 SE setup and hold | 5 | 5.94 to 8.55 |
+| SDFHx1 D and SI setup and hold | 7 | 5.82 to 9.94 |
+| SDFHx1 pulse width | 15 | 14.75 to 26.12 |
+
+The moved history set 98 of SDFHx1's 490 setup_rising entries and 9 of its pulse widths. Against the committed samples of 6642d32, only SDFHx1 changed, in 106 entries: its low pulse when "(SE&SI)|(!SE&D)" rose at every slew, by up to 6.19 ps (80, 160, 240 and 320 ps: 50.57, 66.98, 79.50 and 90.08 ps before, 54.56, 73.17, 85.47 and 94.62 ps now), one entry of the other low pulse by 0.49 ps, and 97 D and SI setup entries by less than 0.54 ps either way. Decks written apart from the bench (tests/test_apart.py) put that low pulse at 160 ps, with SI risen 400 ps before CLK falls, at 72.80 ps, against 73.17 ps written (66.98 ps on the samples before).
+
+At tt_0p70v_25c signoff ended in SIGNOFF PASS (liberty 16 of 16, logic 4 of 4, reference 1 of 1, arcs 123 of 123 items), and at tt_0p55v_m40c too (liberty 7 of 7, logic, rebuilt, arcs 30 of 30 items, and the planted fault). The own checks passed every cell (reports/own_checks_tt_0p70v_25c.md and reports/own_checks_tt_0p55v_m40c.md). The worst unseen constraint was 1.5 ps (bound 2 ps, SDFHx1 SE hold_rising rise at 240/240 ps) at tt_0p70v_25c and 1.75 ps at tt_0p55v_m40c, and every written constraint at the corners and centre passed 2 ps above in every history and failed 2 ps below in the one that set it.
+
+### Beyond the CI sample, with the moved history
+
+The four cells were characterised and checked at ss_0p50v_m40c, the cold, slow, low-supply end of the grid, in a build folder of their own with `bin/metherm characterise` and `check` on five workers (run of 2026-12-23, 45 min 30 s of wall time with other work on the machine). DLLx1 is left out there: after two rounds of growth its setup of a rising D at 120/120 ps is written 71.6 ps against 67.34 ps direct (+4.26 ps, bound 2 ps). The others passed.
+
+| cell | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | verdict |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 1470 (6) | 144 | 537 (27), 83 | 1 | pass |
+| DHLx1_ASAP7_75t_R | 2360 (24) | 149 | 1375 (833), 107 | 2 | pass |
+| DLLx1_ASAP7_75t_R | 1940 (8) | 114 | 1040 (479), 94 | 2 | left out |
+| SDFHx1_ASAP7_75t_R | 8257 (5) | 1144 | 4556 (835), 848 | 1 | pass |
+
+SDFHx1 there took 1,992 core-s with its checks, 1.56 times its 1,285 at tt_0p70v_25c, inside the budget of three times.
+
 
 ## Run times
 

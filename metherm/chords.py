@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import cells as cellmodel
-from . import checks, conditions, constraints, kit, states, stopping, store
+from . import checks, conditions, constraints, states, stopping, store
 from .bench import Bench, MeasurementError
 
 # Shares of the last interval of an axis at which the study searches each row of the other axis.
@@ -97,17 +97,11 @@ def run(names, condition_names, build, workers):
     """Search every row of the last intervals of the cells' constraint and pulse-width tables, as the tables in build
     stand, and store the results in build/study/chords_COND.json; 1 where any search failed. Each row is kept in
     build/study/chords as it is done, and read there by a later run on the same tables."""
-    from .cli import solve_states
+    from .cli import study_setup
 
     build = Path(build)
-    kit.prepare(build / "kit", names)
-    cells = cellmodel.load("cells.toml", names)
-    chosen = [conditions.parse(name) for name in condition_names]
-    _, unsolved = solve_states([(cell.name, condition.name, str(build)) for condition in chosen for cell in cells],
-                               workers)
-    if unsolved:
-        for (name, condition), error in unsolved.items():
-            print(f"FAILED stored states of {name} at {condition}: {error}", flush=True)
+    cells, chosen = study_setup(names, condition_names, build, workers)
+    if cells is None:
         return 1
     jobs = [job for condition in chosen for cell in cells for job in jobs_of(cell, condition, build)]
     jobs.sort(key=lambda job: (job[0] != "SDFHx1_ASAP7_75t_R", job))  # the dearest cell first

@@ -85,6 +85,20 @@ def solve_states(jobs, workers):
             if cell not in failed}, failed
 
 
+def study_setup(names, condition_names, build, workers):
+    """(cells, conditions) of a study, with the kit prepared and every stored state solved; (None, None) after
+    printing each cell whose states failed."""
+    build = Path(build)
+    kit.prepare(build / "kit", names)
+    cells = cellmodel.load("cells.toml", names)
+    chosen = [conditions.parse(name) for name in condition_names]
+    _, unsolved = solve_states([(cell.name, condition.name, str(build)) for condition in chosen for cell in cells],
+                               workers)
+    for (name, condition), error in unsolved.items():
+        print(f"FAILED stored states of {name} at {condition}: {error}", flush=True)
+    return (None, None) if unsolved else (cells, chosen)
+
+
 def state_cost(entries):
     return (f"{len(entries)} states, {sum(entry['transients'] for entry in entries)} transients, "
             f"{sum(entry['operating_points'] for entry in entries)} operating points, "

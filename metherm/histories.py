@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 from . import cells as cellmodel
-from . import conditions, constraints, kit, search, states, stopping, store
+from . import conditions, constraints, search, states, stopping, store
 from .bench import Bench
 
 # 0 is the priming's own spacing after its last edge (60 ps at tt and 0.70 V, and the output's settling where that
@@ -81,17 +81,11 @@ def _search(job):
 def run(names, condition_names, build, workers, report, only=None):
     """Run the study (only the starts named in only, where given) and write its report from every result stored in
     build/study, this run's replacing those of the same search; 1 where any search failed."""
-    from .cli import solve_states
+    from .cli import study_setup
 
     build = Path(build)
-    kit.prepare(build / "kit", names)
-    cells = cellmodel.load("cells.toml", names)
-    chosen = [conditions.parse(name) for name in condition_names]
-    _, unsolved = solve_states([(cell.name, condition.name, str(build)) for condition in chosen for cell in cells],
-                               workers)
-    if unsolved:
-        for (name, condition), error in unsolved.items():
-            print(f"FAILED stored states of {name} at {condition}: {error}", flush=True)
+    cells, chosen = study_setup(names, condition_names, build, workers)
+    if cells is None:
         return 1
     starts = [start for start in STARTS if only is None or start_name(*start) in only]
     if only is not None and len(starts) != len(set(only)):

@@ -131,8 +131,8 @@ def stray(index, values, interval):
     """(share of interval along index, size) where the chord across that interval strays most from the curve through
     the entries at its ends and the one before it, values along index (ps). The curve is the exponential through the
     three (a + b e^(-kx)), which the study of the last intervals (reports/chord_study.md) found nearest to where the
-    direct runs leave the chord; where the two differences have opposite signs or one is zero, it is the parabola
-    through them, whose stray is largest at the middle. The first interval has no entry before it, and is taken as
+    direct runs leave the chord; where the two differences have opposite signs or one is zero, or the bend is too
+    sharp for an exponential of a bounded rate, it is the parabola through them, whose stray is largest at the middle. The first interval has no entry before it, and is taken as
     straight."""
     if len(index) != len(values) or not 0 <= interval < len(index) - 1:
         raise ValueError(f"interval {interval} of {len(index)} index values and {len(values)} entries")
@@ -143,28 +143,38 @@ def stray(index, values, interval):
     (x0, x1, x2), (y0, y1, y2) = index[interval - 1:interval + 2], values[interval - 1:interval + 2]
     before, width = x1 - x0, x2 - x1
     near, far = y1 - y0, y2 - y1
+    bend = far / width - near / before
+    parabola = 0.5, abs(bend) / ((before + width) / 2) * width * width / 8
     if near * far <= 0:
-        bend = far / width - near / before
-        return 0.5, abs(bend) / ((before + width) / 2) * width * width / 8
+        return parabola
 
-    def ratio(rate):
-        # (y2 - y1) / (y1 - y0) of the exponential of this rate (per ps); it falls as the rate rises
-        if abs(rate * width) < 1e-9:
+    def ratio(shape):
+        # (y2 - y1) / (y1 - y0) of the exponential that bends by shape over the interval; it falls as shape rises
+        if abs(shape) < 1e-9:
             return width / before
-        return math.exp(-rate * before) * math.expm1(-rate * width) / math.expm1(-rate * before)
+        return math.exp(-shape * before / width) * math.expm1(-shape) / math.expm1(-shape * before / width)
 
-    low, high = -50.0 / width, 50.0 / width
+    # Exponents stay within 40 so that nothing overflows; a bend sharper than that takes the parabola.
+    limit = 40.0 / max(1.0, before / width)
     target = far / near
-    if not ratio(high) < target < ratio(low):
-        return 0.5, 0.0
+    if not ratio(limit) < target < ratio(-limit):
+        return parabola
+    low, high = -limit, limit
     for _ in range(100):
         middle = (low + high) / 2
         low, high = (middle, high) if ratio(middle) > target else (low, middle)
-    shape = (low + high) / 2 * width
+    shape = (low + high) / 2
     if abs(shape) < 1e-6:
         return 0.5, 0.0
     share = math.log(shape / -math.expm1(-shape)) / shape
     return share, abs(far) * abs(math.expm1(-shape * share) / math.expm1(-shape) - share)
+
+
+def ranked_strays(index, lines, interval):
+    """[(stray, row)] of lines [(row, values along index)] for one interval, the largest stray first. Strays that
+    agree to a millionth of a ps are ties, which go to the earlier row, so that rounding in the fit never changes the
+    rows chosen."""
+    return sorted(((stray(index, line, interval), row) for row, line in lines), key=lambda each: -round(each[0][1], 6))
 
 
 STRAY_ROWS = 2  # rows of the other axis, a table and axis, whose last intervals CI checks (the release run: every row)
@@ -198,8 +208,7 @@ def constraint_positions(indices, values, base, every=False):
         else:
             lines = list(enumerate(rows))
         for interval in intervals:
-            ranked = sorted(((stray(index, line, interval), other) for other, line in lines),
-                            key=lambda each: -each[0][1])
+            ranked = ranked_strays(index, lines, interval)
             for (share, _), other in ranked if every else ranked[:STRAY_ROWS]:
                 point = [0.0] * len(indices)
                 point[axis] = round(index[interval] + share * (index[interval + 1] - index[interval]), 2)

@@ -170,17 +170,19 @@ def report(build, condition_names, cells, header, runs):
                   "(share) | their largest |", "|---|---|---|---|---|---|---|---|"]
         for (cell, key, table, axis), found in sorted(by_table.items()):
             group, = [group for group in constraint_groups(tables[cell]) if group["key"] == key]
-            largest = {}
+            largest, along = {}, []
             for entry in found:
                 errors = [point["written"] - point["direct"] for point in entry["points"]]
                 index, values = lines_of(entry, group)
                 share, size = checks.stray(index, values, len(index) - 2)
                 peak = max(abs(error) for error in errors)
                 largest[entry["row"]] = (peak, errors, share, size)
+                along.append((entry["row"], values))
                 if peak >= 0.75:
                     captured.append(abs(at_share(errors, share)) / peak)
                     middle.append(abs(at_share(errors, 0.5)) / peak)
-            ranked = sorted(largest, key=lambda row: -largest[row][3])[:checks.STRAY_ROWS]
+            ranked = [row for _, row in checks.ranked_strays(index, sorted(along, key=lambda line: line[0] or 0),
+                                                             len(index) - 2)][:checks.STRAY_ROWS]
             top = max(largest, key=lambda row: largest[row][0])
             if len(largest) > 1 and largest[top][0] >= 1.0:
                 hits += top in ranked

@@ -593,3 +593,13 @@ def test_a_fixed_point_is_judged_against_its_search_and_one_naming_no_table_fail
     for wrong in ({"table": "fall_constraint"}, {"when": "SE"}, {"at": (7.5,)}):
         with pytest.raises(checks.CheckError, match="fixed point"):
             checker.fixed([{**point, **wrong}])
+
+
+def test_a_bend_too_sharp_for_the_exponential_takes_the_parabola_and_never_overflows():
+    # a grown value 3.89 ps past 240 ps: 10 ps up over the short interval, 1 ps over the long one after it
+    index = [160.0, 240.0, 243.89, 320.0]
+    share, size = checks.stray(index, [100.0, 120.0, 130.0, 131.0], 2)
+    bend = 1.0 / 76.11 - 10.0 / 3.89
+    assert share == 0.5 and size == pytest.approx(abs(bend) / ((3.89 + 76.11) / 2) * 76.11 ** 2 / 8)
+    share, size = checks.stray(index, [100.0, 120.0, 130.0, 131.0], 1)  # the short interval beside it
+    assert 0.0 < share < 1.0 and size > 0.0

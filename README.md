@@ -71,22 +71,22 @@ Everything else of the specification that is not built yet stands in signoff/pen
 
 ## Results
 
-The figures below come from `make samples report` on an empty build folder on all eight cores of an 8-core machine (16 min 34 s, run of 2026-12-23), then signoff on the libraries written. The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c. The stored states are counted in each cell's figures (SDFHx1's 32 states took 68 transients, and their 32 switchings and 32 moves 64 transients). Core-seconds vary with the load on the machine, and transient counts do not.
+The figures below come from `make samples report` on an empty build folder on four cores of an 8-core machine (`taskset -c 0-3`, 20 min 52 s with the cold run below on the other four, run of 2026-12-23), then signoff on the libraries written. The CI sample is the four cells at tt_0p70v_25c (kit TT models, 0.70 V, 25 C) and DHLx1 at tt_0p55v_m40c. The stored states are counted in each cell's figures. Core-seconds vary with the load on the machine, and transient counts do not.
 
 | cell | condition | transients (retried) | ngspice core-s | checks: transients, core-s | rounds | Liberty file |
 |---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1312 (0) | 153 | 342, 66 | 0 | 12,875 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1484 (0) | 110 | 318, 38 | 0 | 15,253 bytes |
-| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1307 (0) | 91 | 276, 39 | 0 | 14,714 bytes |
-| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 6341 (0) | 1179 | 4794, 1034 | 1 | 40,876 bytes |
-| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1705 (0) | 133 | 814, 90 | 1 | 15,268 bytes |
-| total | | 12149 | 1666 | 6544, 1267 | | |
+| DFFHQNx1_ASAP7_75t_R | tt_0p70v_25c | 1312 (0) | 138 | 342, 53 | 0 | 12,875 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p70v_25c | 1484 (0) | 92 | 318, 30 | 0 | 15,253 bytes |
+| DLLx1_ASAP7_75t_R | tt_0p70v_25c | 1307 (0) | 83 | 276, 27 | 0 | 14,714 bytes |
+| SDFHx1_ASAP7_75t_R | tt_0p70v_25c | 6341 (0) | 949 | 4788, 943 | 1 | 40,876 bytes |
+| DHLx1_ASAP7_75t_R | tt_0p55v_m40c | 1705 (0) | 107 | 814, 65 | 1 | 15,268 bytes |
+| total | | 12149 | 1368 | 6538, 1118 | | |
 
 A table that grew counts the transients of its new entries in both columns. In their first round the checks missed at two points of largest stray, and each group gained the value on that axis alone: SDFHx1's setup of a rising SE at 80/231.1 ps, 9.63 ps written against 7.59 ps (clock axis, 231.1 ps), and its hold of a rising SE at 234.27/320 ps, -4.13 against -6.39 ps (data axis, 234.27 ps). Both were the rows that the study of the last intervals found past 2 ps (reports/chord_study.md). The box's first round missed DHLx1's setup of a falling D at 240/240 ps (+3.50 ps) and at 240/320 ps (+4.21 ps), and that group gained 240 ps on both axes at both conditions. Against the samples of 793343d no entry at an index value that both hold moved; SDFHx1 gained those two index values, and DHLx1 came out byte for byte the same.
 
 The fixed points of fixed_points.toml, searched directly over every side state and history at every run: SDFHx1's setup of a rising SE at 69.59/202.91 ps is written 8.61 ps against 7.81 ps (9.72 ps written on the samples of 793343d, a 2.06 ps miss), and its hold of a rising SE at 260/300 ps -8.95 against -10.08 ps.
 
-Transients a constraint point, relaxed runs, replays and walks included, against the floor of each kind (doc/method.md, Histories), on the first search of each table:
+Transients a constraint point on the first search of each table, relaxed runs, replays and walks included, against the floor of each kind (doc/method.md, Histories):
 
 | table kind | floor | a point |
 |---|---|---|
@@ -103,16 +103,16 @@ At tt_0p70v_25c signoff ended in SIGNOFF PASS (liberty 16 of 16, logic 4 of 4, r
 
 ### Beyond the CI sample
 
-The four cells were characterised and checked at ss_0p50v_m40c, the cold, slow, low-supply end of the grid, on 793343d, the tree before the last-interval checks took the rows of largest stray, in a build folder of their own with `bin/metherm characterise` and `check` on five workers (run of 2026-12-23, 45 min 30 s of wall time with other work on the machine). DLLx1 is left out there: after two rounds of growth its setup of a rising D at 120/120 ps is written 71.6 ps against 67.34 ps direct (+4.26 ps, bound 2 ps). The others passed.
+The four cells were characterised and checked at ss_0p50v_m40c, the cold, slow, low-supply end of the grid, in a build folder of their own with `bin/metherm characterise` and `check` on four cores (run of 2026-12-23, beside the build above). SDFHx1 and DFFHQNx1 passed. DHLx1 and DLLx1 are left out there after two rounds of growth: DHLx1's setup of a falling D at 200/280 ps is written 128.3 ps against 130.4 ps direct (-2.08 ps), and DLLx1's setup of a rising D at 210.75/200 ps 91.1 against 89.08 ps (+2.02 ps). On 793343d, before the last intervals were checked at the rows of largest stray, DHLx1 passed there and DLLx1 was left out by 4.26 ps (reports/earlier_runs.md).
 
 | cell | transients (retried) | ngspice core-s | checks: transients (of them grown), core-s | rounds | verdict |
 |---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | 1470 (6) | 144 | 537 (27), 83 | 1 | pass |
-| DHLx1_ASAP7_75t_R | 2360 (24) | 149 | 1375 (833), 107 | 2 | pass |
-| DLLx1_ASAP7_75t_R | 1940 (8) | 114 | 1040 (479), 94 | 2 | left out |
-| SDFHx1_ASAP7_75t_R | 8257 (5) | 1144 | 4556 (835), 848 | 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | 1470 (6) | 160 | 689 (27), 94 | 1 | pass |
+| DHLx1_ASAP7_75t_R | 2659 (24) | 182 | 2479 (1132), 132 | 2 | left out |
+| DLLx1_ASAP7_75t_R | 2038 (8) | 125 | 1715 (577), 105 | 2 | left out |
+| SDFHx1_ASAP7_75t_R | 8780 (7) | 1362 | 9867 (1358), 1422 | 2 | pass |
 
-SDFHx1 there took 1,992 core-s with its checks, 1.56 times its 1,285 at tt_0p70v_25c, inside the budget of three times.
+SDFHx1 there took 2,784 core-s with its checks, 1.47 times its 1,892 at tt_0p70v_25c, inside the budget of three times.
 
 ## Repository
 

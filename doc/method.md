@@ -73,7 +73,7 @@ Internal energy is the supply's energy over the window, less the cell's mean lea
 
 ### Constraint search
 
-Setup and hold are searched on the separation between the 50 % points of the data and clock edges. Each rule has a continuous quantity as well as its verdict: the pushout past its 10 % limit, or the output's move toward the other rail past its 10 % limit. The search (metherm/search.py) is regula falsi (Illinois) on that quantity inside a pass and fail bracket, and ends on a bracket of 0.5 ps or less, whose passing end is written. A point starts from the value that its neighbours predict (a plane through three entries already found, or a line along the row), with the previous point's slope, and the table is taken row by row, each row the other way round. Where a rule fails at a cliff, with no quantity on the failing side (a latch that stops capturing, a pulse that stores nothing), the passing side's slope and the quantity at which the neighbour failed are extrapolated, and a one-sided prediction that misses is not used again in that search. The first point of a table starts from -100 to +200 ps, widened by doubling at most four times. The relaxed delay is taken with the data edge 1 ns from the clock edge, once for each slew of the edge that the delay runs from (the clock for a flop, the data for a latch's D-Q), since the other slew moves it by hundredths of a ps. A search that has not closed after 30 trials fails.
+Setup and hold are searched on the separation between the 50 % points of the data and clock edges. Every setup, hold and pulse-width trial loads the output with the smallest load index of the kit's delay template (0.72 fF). Each rule has a continuous quantity as well as its verdict: the pushout past its 10 % limit, or the output's move toward the other rail past its 10 % limit. The search (metherm/search.py) is regula falsi (Illinois) on that quantity inside a pass and fail bracket, and ends on a bracket of 0.5 ps or less, whose passing end is written. A point starts from the value that its neighbours predict (a plane through three entries already found, or a line along the row), with the previous point's slope, and the table is taken row by row, each row the other way round. Where a rule fails at a cliff, with no quantity on the failing side (a latch that stops capturing, a pulse that stores nothing), the passing side's slope and the quantity at which the neighbour failed are extrapolated, and a one-sided prediction that misses is not used again in that search. The first point of a table starts from -100 to +200 ps, widened by doubling at most four times. The relaxed delay is taken with the data edge 1 ns from the clock edge, once for each slew of the edge that the delay runs from (the clock for a flop, the data for a latch's D-Q), since the other slew moves it by hundredths of a ps. A search that has not closed after 30 trials fails.
 
 A written value must pass at every separation above it. Where a rule is flat, its quantity moving by less than 1 % of its limit a ps, it can cross the limit more than once. So where the search's own passing trials (1 ps or more apart, or else the bracket's two ends) show it flat, the search walks upward in 1 ps steps until the quantity is 1 % of its limit clear, or for 4 ps, and searches upward again from any failure. A replay that passes within 1 % of the limit is walked the same way. Constraint and pulse-width trials take a step limit of 4 ps (scaled with the pace), because a flat rule magnifies every error of the delay: at DHLx1's setup of a falling D at 160/320 ps and tt_0p55v_m40c, 1 % of the relaxed D-Q moves the answer by 5.5 ps, and at a fiftieth of the transient the pushout crossed its limit three times between 48 and 52 ps (design review V7, Y2).
 

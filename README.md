@@ -42,7 +42,7 @@ A condition is refused before any run where its process is not among the `[grid]
 
 ### How long
 
-The fresh-clone CI (`CI=true HOME= taskset -c 0,1 bash .ci/run`) runs `make check`, the tests beside the build, and then signoff. On 793343d it took 25 min 7 s and 25 min 8 s in two runs side by side on cores 0,1 and 2,3 of an 8-core machine, with a study running on the other four (runs of 2026-12-23), its tests 17 min 7 s of the slower. The times of earlier runs are in reports/earlier_runs.md.
+The fresh-clone CI (`CI=true HOME= taskset -c 0,1 bash .ci/run`) runs `make check`, the tests beside the build, and then signoff. On the tree of 4dfafbe it took 32 min 47 s and 32 min 55 s in two runs side by side on cores 0,1 and 2,3 of an 8-core machine (runs of 2026-12-23), its tests 16 min 46 s of the slower. The times of earlier runs are in reports/earlier_runs.md.
 
 ## Flow
 

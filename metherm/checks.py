@@ -130,10 +130,11 @@ def unseen_positions(indices, every=False):
 def stray(index, values, interval):
     """(share of interval along index, size) where the chord across that interval strays most from the curve through
     the entries at its ends and the one before it, values along index (ps). The curve is the exponential through the
-    three (a + b e^(-kx)), which the study of the last intervals (reports/chord_study.md) found nearest to where the
-    direct runs leave the chord; where the two differences have opposite signs or one is zero, or the bend is too
-    sharp for an exponential of a bounded rate, it is the parabola through them, whose stray is largest at the middle. The first interval has no entry before it, and is taken as
-    straight."""
+    three (a + b e^(-kx)), whose stray ranked first both rows that the study of the last intervals
+    (reports/chord_study.md) found past the bound, and whose share found a row's largest error about as well as the
+    middle did. Where the two differences have opposite signs or one is zero, or the bend is too sharp for an
+    exponential of a bounded rate, it is the parabola through them, whose stray is largest at the middle. The first
+    interval has no entry before it, and is taken as straight."""
     if len(index) != len(values) or not 0 <= interval < len(index) - 1:
         raise ValueError(f"interval {interval} of {len(index)} index values and {len(values)} entries")
     if not all(math.isfinite(value) for value in values):

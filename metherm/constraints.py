@@ -22,7 +22,8 @@ def trial(bench, arc, kind, rising, separation, data_slew, clock_slew, state, ex
 
     state is the cell before arc.pin's edge (rising), and expected the output level that the trial must end with.
     The trial starts in state after the history (HISTORIES, with the pin that moved in the moved one), and the
-    earlier of the two edges starts START_PS later. Setup separations count the pin's edge ahead of the closing clock edge, hold separations after it. The
+    earlier of the two edges starts START_PS later. Setup separations count the pin's edge ahead of the closing clock
+    edge, hold separations after it. The
     delay runs from the clock edge for a flop and from the pin's edge for a latch (D-Q).
     """
     cell = bench.cell
@@ -224,8 +225,9 @@ def searched_table(bench, positions, measures_of, guess_of, first, corners, hist
     before it in positions, from the first of histories, and run (raised) in each history that is run at every point.
     Each of corners is searched in every other history as well. Where one of them differs there from the largest
     value so far by more than the resolution, it and the history that set that value are run at every point from
-    then on, those searched before included. The largest value is written, with the history that set it. known maps positions to (value, history) measured on an earlier grid, and the new points
-    of such a table are run in every history.
+    then on, those searched before included. The largest value is written, with the history that set it. known maps
+    positions to (value, history) measured on an earlier grid, and the new points of such a table are run in every
+    history.
     """
     known = known or {}
     found = {position: value for position, (value, _) in known.items()}

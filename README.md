@@ -42,7 +42,7 @@ A condition is refused before any run where its process is not among the `[grid]
 
 ### How long
 
-The fresh-clone CI (`CI=true HOME= taskset -c 0,1 bash .ci/run`) runs `make check`, the tests beside the build, and then signoff. On the tree of 4dfafbe it took 32 min 47 s and 32 min 55 s in two runs side by side on cores 0,1 and 2,3 of an 8-core machine (runs of 2026-12-23), its tests 16 min 46 s of the slower. The times of earlier runs are in reports/earlier_runs.md.
+The fresh-clone CI (`CI=true HOME= taskset -c 0,1 bash .ci/run`) runs `make check`, the tests beside the build, and then signoff. On 99a7b4b it took 39 min 22 s and 39 min 40 s in two runs side by side on cores 0,1 and 2,3 of an 8-core machine (runs of 2026-12-23), its tests 20 min 2 s of the slower; the same tree but for two docstrings took 32 min 47 s and 32 min 55 s an hour before. The times of earlier runs are in reports/earlier_runs.md.
 
 ## Flow
 
